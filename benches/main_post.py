@@ -1,0 +1,32 @@
+import sys
+from pathlib import Path
+
+# the package sits in the project root, which is not on the path of a script in benches/
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from mystank.measure import MeasurementError, cycle_average, frequency, last_cycles, read_table, run_file, window_amplitude
+
+CYCLES = 20
+
+
+def main():
+    table = read_table(run_file("main.txt"), 6)
+    time, tankp, tankn, divp, divn, power = table.T
+    core = tankp - tankn
+
+    start, end = last_cycles(time, core, CYCLES)
+    figures = {
+        "f_ghz": frequency(time, core, CYCLES) / 1e9,
+        "core_amp_v": window_amplitude(time, core, start, end),
+        "div_amp_v": window_amplitude(time, divp - divn, start, end),
+        "power_mw": cycle_average(time, core, power, CYCLES) * 1e3,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        sys.exit(f"main_post: {error}")
