@@ -1,0 +1,99 @@
+band coverage, eight codes at 0 and 1.2 v tuning, loaded by the divider input
+
+.include ../cells/vco.spice
+
+* supplies
+vsup sup 0 {vdd}
+rsup sup vdd 1
+cdec vdd 0 100p
+vdiv divsup 0 {vdd}
+
+* pins through 1 kohm, set per run
+vtune tune_src 0 0
+rtune tune_src vtune 1k
+vband0 band0_src 0 0
+vband1 band1_src 0 0
+vband2 band2_src 0 0
+rband0 band0_src band0 1k
+rband1 band1_src band1 1k
+rband2 band2_src band2 1k
+
+xvco vdd 0 vtune band0 band1 band2 outp outn vco
+xdiv outp outn divsup 0 divider_input
+
+* each run starts from its operating point, so a short current pulse starts the tank
+ikick xvco.tankn xvco.tankp pulse(0 5m 0 20p 20p 80p 1)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* supply level for the band pins
+op
+let supply = v(sup)
+setplot const
+let supply = op1.supply
+destroy op1
+
+* peak stress over every run, -1 until a run sets it
+let stress = -1*unitvec(8)
+let runs_done = 0
+
+let code = 0
+while code < 8
+  let tune = 0
+  while tune < 2
+    alter vband0 dc = supply*(code - 2*floor(code/2))
+    alter vband1 dc = supply*(floor(code/2) - 2*floor(code/4))
+    alter vband2 dc = supply*floor(code/4)
+    alter vtune dc = 1.2*tune
+    save xvco.tankp xvco.tankn xvco.src vdd vtune outp xvco.xvar.gatep xvco.xbuf.gatep
+    + xvco.xcore.xarray.xu0.sa xvco.xcore.xarray.xu2a.sa
+    tran 2p 15n 0 2p
+
+    let tankp = v(xvco.tankp)
+    let tankn = v(xvco.tankn)
+    wrdata sweep_code{$&code}_vt{$&tune}.txt tankp tankn
+
+    let run = vector(8)
+    let run[0] = vecmax(abs(v(xvco.tankp) - v(xvco.src)))
+    let run[1] = vecmax(abs(v(xvco.tankp) - v(xvco.tankn)))
+    let run[2] = vecmax(abs(v(vdd) - v(xvco.tankp)))
+    let run[3] = vecmax(abs(v(xvco.xcore.xarray.xu0.sa) - supply*(code - 2*floor(code/2))))
+    let run[4] = vecmax(abs(v(xvco.xcore.xarray.xu2a.sa) - supply*floor(code/4)))
+    let run[5] = vecmax(abs(v(vtune) - v(xvco.xvar.gatep)))
+    let run[6] = vecmax(abs(v(vdd) - v(xvco.xbuf.gatep)))
+    let run[7] = vecmax(abs(v(xvco.xbuf.gatep) - v(outp)))
+    let k = 0
+    while k < 8
+      if run[k] > const.stress[k]
+        let const.stress[k] = run[k]
+      end
+      let k = k + 1
+    end
+    let const.runs_done = const.runs_done + 1
+    destroy all
+    setplot const
+    let tune = tune + 1
+  end
+  let code = code + 1
+end
+
+if runs_done <> 16
+  echo error: only $&runs_done of 16 sweep runs finished
+  quit 1
+end
+let pair_n_vgs_v = stress[0]
+let pair_n_vgd_v = stress[1]
+let pair_p_vsg_v = stress[2]
+let switch_bit0_vgd_v = stress[3]
+let switch_bit2_vgd_v = stress[4]
+let varactor_vgw_v = stress[5]
+let buffer_vgd_v = stress[6]
+let buffer_vgs_v = stress[7]
+let stress_max_v = vecmax(stress)
+print pair_n_vgs_v pair_n_vgd_v pair_p_vsg_v switch_bit0_vgd_v switch_bit2_vgd_v varactor_vgw_v buffer_vgd_v buffer_vgs_v
+print stress_max_v
+.endc
+.end
