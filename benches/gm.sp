@@ -7,7 +7,7 @@ vsup sup 0 {vdd}
 rsup sup vdd 1
 cdec vdd 0 100p
 vdiv divsup 0 {vdd}
-vtune tune_src 0 {vdd/2}
+vtune tune_src 0 1.2
 rtune tune_src vtune 1k
 vband band_src 0 {vdd}
 rb0 band_src band0 1k

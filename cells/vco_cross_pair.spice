@@ -1,9 +1,9 @@
 * complementary cross-coupled pairs, no tail
 .subckt vco_cross_pair tankp tankn src vdd vss
 * lp at minimum: pmos vth varies little with l, so length buys only capacitance
-xmp1 tankp tankn vdd vdd sg13_lv_pmos w=144u l=0.13u ng=24
-xmp2 tankn tankp vdd vdd sg13_lv_pmos w=144u l=0.13u ng=24
+xmp1 tankp tankn vdd vdd sg13_lv_pmos w=120u l=0.13u ng=20
+xmp2 tankn tankp vdd vdd sg13_lv_pmos w=120u l=0.13u ng=20
 * ln 0.3 um cuts the slow, cold vth by about 0.1 V against minimum length
-xmn1 tankp tankn src vss sg13_lv_nmos w=72u l=0.3u ng=12
-xmn2 tankn tankp src vss sg13_lv_nmos w=72u l=0.3u ng=12
+xmn1 tankp tankn src vss sg13_lv_nmos w=60u l=0.3u ng=10
+xmn2 tankn tankp src vss sg13_lv_nmos w=60u l=0.3u ng=10
 .ends

@@ -2,12 +2,12 @@
 .subckt vco_varactor tankp tankn vtune vdd vss
 
 * varactors
-xvarp vtune gatep vtune vtune sg13_lv_pmos w=300u l=0.25u ng=150
-xvarn vtune gaten vtune vtune sg13_lv_pmos w=300u l=0.25u ng=150
+xvarp vtune gatep vtune vtune sg13_lv_pmos w=240u l=0.25u ng=120
+xvarn vtune gaten vtune vtune sg13_lv_pmos w=240u l=0.25u ng=120
 
 * coupling
-xcoupp tankp gatep cap_cmim w=56u l=56u
-xcoupn tankn gaten cap_cmim w=56u l=56u
+xcoupp tankp gatep cap_cmim w=50u l=50u
+xcoupn tankn gaten cap_cmim w=50u l=50u
 
 * gate bias resistors
 xrgatep bias gatep vss rhigh w=0.5u l=700u

@@ -16,7 +16,7 @@ def uneven_time(end, seed=1, shortest=1e-12, longest=5e-12):
     return time[:np.searchsorted(time, end) + 1]
 
 
-def sine(cycles=30, peak=0.6, offset=0.0, f=F0):
+def sine(cycles=30.3, peak=0.6, offset=0.0, f=F0):
     time = uneven_time(cycles / f)
     return time, offset + peak * np.sin(2 * np.pi * f * time)
 
@@ -68,7 +68,7 @@ def test_tiny_waveform_is_dead():
 
 
 def test_flat_waveform_is_dead():
-    time = uneven_time(30 / F0)
+    time = uneven_time(30.3 / F0)
     with pytest.raises(DeadWaveform):
         frequency(time, np.zeros_like(time))
 
@@ -85,8 +85,10 @@ def test_cycle_average_over_whole_cycles():
 # start-up
 
 def startup(end, final=0.7, middle=10e-9, rise=1e-9):
+    # the overshoot peaks at 30 ns and is gone by 50 ns, so it moves neither t90 nor the final amplitude
     time = uneven_time(end)
-    envelope = final / (1 + np.exp(-(time - middle) / rise))
+    overshoot = 1 + 0.2 * np.exp(-((time - 30e-9) / 3e-9) ** 2)
+    envelope = final * overshoot / (1 + np.exp(-(time - middle) / rise))
     return time, envelope * np.sin(2 * np.pi * F0 * time)
 
 
@@ -167,7 +169,6 @@ GOOD = "time tankp tankn\n0 0.1 0.2\n1e-12 0.3 0.4\n2e-12 0.5 0.6\n"
 def test_bad_table_fails(tmp_path, text):
     path = tmp_path / "run.txt"
     path.write_text(text)
-    assert read_table(tmp_path / "run.txt", 3) is not None if text == GOOD else True
     with pytest.raises(MeasurementError):
         read_table(path, 3)
 

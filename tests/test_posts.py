@@ -1,0 +1,149 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+BENCHES = Path(__file__).resolve().parents[1] / "benches"
+
+# band edges in GHz at vtune 1.2 V and 0 V, with the narrowest overlap between codes 3 and 4
+LOW_EDGES = [2.10, 2.18, 2.26, 2.34, 2.43, 2.51, 2.59, 2.67]
+SPAN = 0.16
+
+
+def uneven_time(end, seed):
+    steps = np.random.default_rng(seed).uniform(1e-12, 5e-12, int(end / 1e-12) + 2)
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return time[:np.searchsorted(time, end) + 1]
+
+
+def write_run(path, time, *columns):
+    names = ["time", "tankp", "tankn", "divp", "divn", "power"][:len(columns) + 1]
+    np.savetxt(path, np.column_stack((time,) + columns), fmt="%.9e", header=" ".join(names), comments="")
+
+
+def write_tank(path, time, differential, common=0.6):
+    write_run(path, time, common + differential / 2, common - differential / 2)
+
+
+def run(script, folder):
+    result = subprocess.run([sys.executable, str(BENCHES / script)], capture_output=True, text=True,
+                            env=dict(os.environ, SIGNOFF_DIR=str(folder)))
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return result.returncode, figures
+
+
+def garble(path):
+    lines = path.read_text().splitlines()
+    lines[len(lines) // 2] = "doAnalyses: TRAN:  Timestep too small"
+    path.write_text("\n".join(lines) + "\n")
+
+
+# sweep
+
+@pytest.fixture
+def sweep(tmp_path):
+    for code, low in enumerate(LOW_EDGES):
+        for tune, f in ((1, low), (0, low + SPAN)):
+            time = uneven_time(20.3 / (f * 1e9), seed=10 * code + tune)
+            peak = 0.35 if (code, tune) == (6, 0) else 0.8 - 0.02 * code
+            write_tank(tmp_path / f"sweep_code{code}_vt{tune}.txt", time, peak * np.sin(2 * np.pi * f * 1e9 * time))
+    return tmp_path
+
+
+def test_sweep_figures(sweep):
+    code, figures = run("sweep_post.py", sweep)
+    assert code == 0
+    assert figures["f_code3_vt1_ghz"] == pytest.approx(2.34, rel=1e-4)
+    assert figures["f_code3_vt0_ghz"] == pytest.approx(2.50, rel=1e-4)
+    assert figures["f_low_ghz"] == pytest.approx(2.10, rel=1e-4)
+    assert figures["f_high_ghz"] == pytest.approx(2.83, rel=1e-4)
+    assert figures["overlap_pct"] == pytest.approx(0.07 / SPAN * 100, rel=1e-3)
+    assert figures["amp_min_v"] == pytest.approx(0.35, rel=2e-3)
+
+
+@pytest.mark.parametrize("spoil", [Path.unlink, garble])
+def test_sweep_bad_run_fails(sweep, spoil):
+    spoil(sweep / "sweep_code5_vt1.txt")
+    code, figures = run("sweep_post.py", sweep)
+    assert code != 0
+    assert "f_code5_vt1_ghz" not in figures and "amp_code5_vt1_v" not in figures
+    assert not {"f_low_ghz", "f_high_ghz", "overlap_pct", "amp_min_v"} & figures.keys()
+    assert figures["f_code5_vt0_ghz"] == pytest.approx(2.67, rel=1e-4)
+
+
+def test_sweep_dead_run_fails(sweep):
+    time = uneven_time(20.3 / 2.51e9, seed=99)
+    write_tank(sweep / "sweep_code5_vt1.txt", time, 0.01 * np.sin(2 * np.pi * 2.51e9 * time))
+    code, figures = run("sweep_post.py", sweep)
+    assert code != 0
+    assert "f_code5_vt1_ghz" not in figures and "f_low_ghz" not in figures
+    assert figures["amp_min_v"] == pytest.approx(0.01, rel=2e-2)
+
+
+# main
+
+@pytest.fixture
+def main(tmp_path):
+    f = 2.44e9
+    time = uneven_time(30.3 / f, seed=3)
+    core = 0.9 * np.sin(2 * np.pi * f * time)
+    divider = 0.5 * np.sin(np.pi * f * time + 0.4)
+    power = 4.8e-3 + 3e-3 * np.sin(2 * np.pi * f * time + 0.3) + 1e-3 * np.cos(4 * np.pi * f * time)
+    write_run(tmp_path / "main.txt", time, 0.6 + core / 2, 0.6 - core / 2, 0.6 + divider / 2, 0.6 - divider / 2, power)
+    return tmp_path
+
+
+def test_main_figures(main):
+    code, figures = run("main_post.py", main)
+    assert code == 0
+    assert figures["f_ghz"] == pytest.approx(2.44, rel=1e-4)
+    assert figures["core_amp_v"] == pytest.approx(0.9, rel=2e-3)
+    assert figures["div_amp_v"] == pytest.approx(0.5, rel=2e-3)
+    assert figures["power_mw"] == pytest.approx(4.8, rel=1e-3)
+
+
+@pytest.mark.parametrize("spoil", [Path.unlink, garble])
+def test_main_bad_run_fails(main, spoil):
+    spoil(main / "main.txt")
+    code, figures = run("main_post.py", main)
+    assert code != 0
+    assert figures == {}
+
+
+# start-up
+
+def write_startup(folder, end):
+    time = uneven_time(end, seed=4)
+    overshoot = 1 + 0.2 * np.exp(-((time - 30e-9) / 3e-9) ** 2)
+    envelope = 0.7 * overshoot / (1 + np.exp(-(time - 10e-9) / 1e-9))
+    write_tank(folder / "startup.txt", time, envelope * np.sin(2 * np.pi * 2.44e9 * time))
+
+
+def test_startup_figures(tmp_path):
+    write_startup(tmp_path, 60e-9)
+    code, figures = run("startup_post.py", tmp_path)
+    assert code == 0
+    assert figures["t90_ns"] == pytest.approx(10 + np.log(9), abs=0.02)
+    assert figures["final_amp_v"] == pytest.approx(0.7, rel=2e-3)
+
+
+def test_startup_short_run_fails(tmp_path):
+    write_startup(tmp_path, 55e-9)
+    code, figures = run("startup_post.py", tmp_path)
+    assert code != 0
+    assert "t90_ns" not in figures
+
+
+@pytest.mark.parametrize("spoil", [Path.unlink, garble])
+def test_startup_bad_run_fails(tmp_path, spoil):
+    write_startup(tmp_path, 60e-9)
+    spoil(tmp_path / "startup.txt")
+    code, figures = run("startup_post.py", tmp_path)
+    assert code != 0
+    assert "t90_ns" not in figures
