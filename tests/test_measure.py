@@ -42,7 +42,7 @@ def test_rising_crossings_take_the_rising_edge():
 
 
 def test_frequency_and_amplitude_use_the_last_cycles():
-    time = uneven_time(60 / F0)
+    time = uneven_time(60.3 / F0)
     change = 30 / F0
     phase = np.where(time < change, 2e9 * time, 2e9 * change + F0 * (time - change))
     v = np.where(time < change, 1.0, 0.6) * np.sin(2 * np.pi * phase)
@@ -77,7 +77,7 @@ def test_flat_waveform_is_dead():
 
 def test_cycle_average_over_whole_cycles():
     # the ripple is large, so a window off by half a cycle would miss by a few percent
-    time, v = sine(cycles=25)
+    time, v = sine(cycles=25.3)
     power = 4.8e-3 + 4e-3 * np.sin(2 * np.pi * F0 * time + 0.3) + 1e-3 * np.cos(4 * np.pi * F0 * time)
     assert cycle_average(time, v, power) == pytest.approx(4.8e-3, rel=1e-3)
 
@@ -165,7 +165,8 @@ GOOD = "time tankp tankn\n0 0.1 0.2\n1e-12 0.3 0.4\n2e-12 0.5 0.6\n"
     GOOD + "3e-12 nan 0.8\n",
     GOOD + "3e-12 0.7 inf\n",
     GOOD + "1e-12 0.7 0.8\n",
-])
+], ids=["empty", "blank", "no header", "one row", "message", "short row", "long row", "text", "nan", "inf",
+        "backwards"])
 def test_bad_table_fails(tmp_path, text):
     path = tmp_path / "run.txt"
     path.write_text(text)
