@@ -1,7 +1,8 @@
 PYTHON ?= python3
+PLOT_PYTHON ?= $(PYTHON)
 CONFIG = signoff/vco.toml
 
-.PHONY: main test signoff sweep startup gm varactor devices clean
+.PHONY: main test signoff sweep startup gm varactor devices plots clean
 
 # whole circuit at the typical corner, with its results table
 main:
@@ -26,3 +27,10 @@ benches/devices.sp: benches/make_devices.py
 
 clean:
 	rm -rf build
+
+# datasheet plots, from fresh schematic runs
+plots:
+	for corner in tt slow fast; do signoff sim $(CONFIG) sweep --corner $$corner --out build/plot_sweep_$$corner || exit 1; done
+	signoff sim $(CONFIG) startup --corner slow --samples 0 --out build/plot_startup
+	$(PLOT_PYTHON) doc/plots.py bands build/plot_sweep_tt build/plot_sweep_slow build/plot_sweep_fast
+	$(PLOT_PYTHON) doc/plots.py startup build/plot_startup

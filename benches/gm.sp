@@ -45,8 +45,8 @@ let vgs_n_v = abs(v(tn) - v(src))
 let vgd_n_v = abs(v(tn) - v(tp))
 let vsg_p_v = abs(v(vdd) - v(tn))
 let v_src_mv = v(src)*1e3
-let i_core_ma = abs(i(vsup))*1e3
-print vgs_n_v vsg_p_v vgd_n_v v_src_mv i_core_ma
+let i_supply_ma = abs(i(vsup))*1e3
+print vgs_n_v vsg_p_v vgd_n_v v_src_mv i_supply_ma
 
 ac lin 801 1.2e9 4.0e9
 let ypair = 1/(v(tp)-v(tn)) - 1/(v(lp)-v(ln))

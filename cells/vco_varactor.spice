@@ -1,21 +1,23 @@
 * tuning varactor pair with replica gate bias
 .subckt vco_varactor tankp tankn vtune vdd vss
 
-* varactors
+* varactors, 240 um for about 2.5 lsb steps of span through the coupling caps
 xvarp vtune gatep vtune vtune sg13_lv_pmos w=240u l=0.25u ng=120
 xvarn vtune gaten vtune vtune sg13_lv_pmos w=240u l=0.25u ng=120
 
-* coupling
+* coupling, about 3.8 pF, near 5 times the varactor's largest capacitance
 xcoupp tankp gatep cap_cmim w=50u l=50u
 xcoupn tankn gaten cap_cmim w=50u l=50u
 
-* gate bias resistors
-xrgatep bias gatep vss rhigh w=0.5u l=700u
-xrgaten bias gaten vss rhigh w=0.5u l=700u
+* gate feeds, about 2 mohm so that their noise at 1 mhz is filtered by the coupling caps
+xrgatep bias gatep vss rhigh w=0.5u l=760u
+xrgaten bias gaten vss rhigh w=0.5u l=760u
 
-* divider and replica
+* tap near vdd/2, 12 ua with the replica branch
 xrtop vdd tap vss rppd w=0.5u l=97u
 xrbot tap vss vss rppd w=0.5u l=146u
+* replica at the varactor's length, so the gate bias is the tap less a tracking vsg
 xrep bias bias tap tap sg13_lv_pmos w=8u l=0.25u ng=4
+* about 4 ua through the replica
 xrrep bias vss vss rppd w=0.5u l=97u
 .ends
