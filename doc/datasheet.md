@@ -59,6 +59,10 @@ The small-signal margin at the same point is 2.57 at -40 C and 3.00 at 85 C, and
 
 The divider input is supplied separately and its current is not part of the macro power. Peak stress is the largest |Vgs| or |Vgd| of the cross pairs, an off switch, the varactor and the buffer followers. Over the whole sweep at the fast corner it is 1.59 V, set by the NMOS cross pair, and 1.60 V in a run of the same corner at -40 C, against the 1.65 V of the process specification. The swing is limited by the supply rather than by the core current, so a smaller pair lowers the current but hardly the stress.
 
+## Bias
+
+No block is self-biased. The varactor's gate bias, the buffer's gate bias and the divider input's tail are each set by rppd resistors from vdd, so they need no start-up circuit, and no block has a feedback amplifier. The varactor bias draws 12 uA and the buffer's gate divider about 25 uA at tt. Each off unit of the array draws about 24 uA in its two bias dividers, so the array draws about 0.17 mA at code 0 and none at code 7.
+
 ## Changes from the reference design
 
 | Item | Reference design (0.18 um, 1.8 V) | Mystank (sg13_lv, 1.2 V) | Reason |
