@@ -2,7 +2,7 @@ PYTHON ?= python3
 PLOT_PYTHON ?= $(PYTHON)
 CONFIG = signoff/vco.toml
 
-.PHONY: main test signoff sweep startup gm varactor devices plots clean
+.PHONY: main test signoff sweep startup gm varactor devices source_node plots clean
 
 # whole circuit at the typical corner, with its results table
 main:
@@ -16,7 +16,7 @@ test:
 signoff:
 	signoff run $(CONFIG)
 
-sweep startup gm devices:
+sweep startup gm devices source_node:
 	signoff sim $(CONFIG) $@ --out build/$@
 
 varactor:

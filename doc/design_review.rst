@@ -20,7 +20,7 @@ The plan was reviewed against the specification and its locked limits before des
    * - DR2
      - The start-up budget used half the cross-pair capacitance and left out the source inductor's DC drop, so at slow and -40 C no length might meet it.
      - high
-     - Vth, gm/Id and gm/C were measured against length at tt and at slow, -40 and 85 C before sizing. Ln is 0.3 um and Lp 0.13 um, and the budget is written with the measured figures. The margin is 2.57 at -40 C.
+     - Vth, gm/Id and gm/C were measured against length at tt and at slow, -40 and 85 C before sizing. Ln is 0.3 um and Lp 0.13 um, and the budget is written with the measured figures. The margin is 2.65 at -40 C.
      - doc/devices.md, benches/devices.sp; startup_margin, startup_margin_mismatch and startup_time at slow, -40 and 85 C.
    * - DR3
      - The cross pair's capacitance differs from its bias-point value by -55 to +34 fF under a large swing, so a model built on the operating point misses 1% by up to 2.6%.
@@ -40,12 +40,12 @@ The plan was reviewed against the specification and its locked limits before des
    * - DR6
      - With a 72 fF step and a 144 fF span the overlap falls to 41% at the slow cap corner.
      - medium
-     - The unit is two 9.3 um cmim in series, sized for a 66 fF step, and the varactor's small-signal span is 166 fF at tt. The least overlap is 65% (fast).
+     - The unit is two 9.3 um cmim in series, sized for a 66 fF step, and the varactor's small-signal span is 166 fF at tt. The least overlap is 65.6% (slow).
      - band_overlap at every corner (sweep bench).
    * - DR7
      - An off switch biased at vdd sees 1.76 V from gate to drain at the fast corner, above the 1.65 V of the process specification.
      - medium
-     - Both sides of each switch are biased off at 0.65 vdd from bn by an rppd divider. Every transient bench prints the peak |Vgs| and |Vgd| of the pairs, switches, varactor and buffer. The largest is 1.59 V at fast, on the NMOS pair, and an off switch sees 1.48 V.
+     - Both sides of each switch are biased off at 0.65 vdd from bn by an rppd divider. Every transient bench prints the peak |Vgs| and |Vgd| of the pairs, switches, varactor and buffer. The largest is 1.54 V at fast, on the NMOS pair, and an off switch sees 1.47 V.
      - The project's own rows and goals stress_sweep, stress_main and stress_startup at fast.
    * - DR8
      - The locked configuration is of kind models, which runs no DRC, LVS or extraction, so the layout fault had no check to fail.

@@ -21,18 +21,18 @@ All figures are from the schematic with junction areas and estimated wire loads,
 
 | Row | Limit | Worst | Where | Run |
 |---|---|---|---|---|
-| lowest frequency of the eight codes | at most 2.30 GHz | 2.22 GHz | fast | sweep |
-| highest frequency of the eight codes | at least 2.60 GHz | 2.75 GHz | fast | sweep |
-| least overlap of adjacent codes | at least 40% | 65.1% | fast | sweep |
-| least core amplitude, peak differential | at least 0.6 V | 1.06 V | slow | sweep |
-| start-up margin, code 7 | at least 2 | 2.57 | slow, -40 C | gm |
-| start-up margin with mismatch, 10 samples | at least 2 | 2.55 | slow, -40 C | gm |
-| start-up time to 90% | at most 20 ns | 5.8 ns | slow, -40 C | startup |
-| total power | at most 10 mW | 3.72 mW | tt | main |
-| divider input amplitude, typical | at least 0.3 V | 0.59 V | tt | main |
-| divider input amplitude, every corner | at least 0.3 V | 0.49 V | slow | main |
-| core amplitude with mismatch, 10 samples | at least 0.6 V | 1.33 V | tt | main |
-| peak device stress over the sweep | at most 1.65 V | 1.59 V | fast | sweep |
+| lowest frequency of the eight codes | at most 2.30 GHz | 2.20 GHz | fast | sweep |
+| highest frequency of the eight codes | at least 2.60 GHz | 2.71 GHz | fast | sweep |
+| least overlap of adjacent codes | at least 40% | 65.6% | slow | sweep |
+| least core amplitude, peak differential | at least 0.6 V | 1.07 V | slow | sweep |
+| start-up margin, code 7 | at least 2 | 2.65 | slow, -40 C | gm |
+| start-up margin with mismatch, 10 samples | at least 2 | 2.63 | slow, -40 C | gm |
+| start-up time to 90% | at most 20 ns | 5.5 ns | slow, -40 C | startup |
+| total power | at most 10 mW | 3.76 mW | tt | main |
+| divider input amplitude, typical | at least 0.3 V | 0.60 V | tt | main |
+| divider input amplitude, every corner | at least 0.3 V | 0.50 V | slow | main |
+| core amplitude with mismatch, 10 samples | at least 0.6 V | 1.30 V | tt | main |
+| peak device stress over the sweep | at most 1.65 V | 1.54 V | fast | sweep |
 | varactor C-V midpoint | 0.5 to 0.7 V | 0.588 V | slow | varactor_cv |
 
 Phase noise, calibration, model agreement and the band-select logic are not built yet and have no figure. The [datasheet](doc/datasheet.md) has the tuning range per code and the start-up curve.

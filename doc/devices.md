@@ -46,11 +46,11 @@ The budget is taken at code 7 and vtune 1.2 V, where the tank capacitance is lar
 | Vsg of the PMOS pair | 0.581 V | 0.560 V | |
 | DC drop in the source inductor | 20 mV | 39 mV | 25 mV |
 | sum of thresholds (table above) | 0.898 V | 0.750 V | 0.89 V or less |
-| resonance | 2.173 GHz | 2.176 GHz | |
+| resonance | 2.215 GHz | 2.218 GHz | |
 | negative conductance of the pairs, differential | 5.66 mS | 6.68 mS | |
-| tank loss, differential | 2.20 mS | 2.23 mS | 3.1 mS |
-| margin, negative conductance over loss | 2.57 | 3.00 | 2 or more |
+| tank loss, differential | 2.14 mS | 2.16 mS | 3.1 mS |
+| margin, negative conductance over loss | 2.65 | 3.09 | 2 or more |
 | cross-pair capacitance, differential | 275 fF | 278 fF | 350 fF or less |
 | (gm,n + gm,p) over the pair capacitance on one node | 2.06e10/s | 2.40e10/s | 1.8e10/s or more |
 
-The last line is the differential negative conductance over the differential pair capacitance, which equals the plan's single-node ratio. Over 10 mismatch samples the least margin is 2.55 at -40 C. The loss is below the plan's budget of 3.1 mS. Every start-up row is therefore met at -40 C on the schematic, and none of them is pending.
+The last line is the differential negative conductance over the differential pair capacitance, which equals the plan's single-node ratio. Over 10 mismatch samples the least margin is 2.63 at -40 C. The loss is below the plan's budget of 3.1 mS. Every start-up row is therefore met at -40 C on the schematic, and none of them is pending.
