@@ -46,7 +46,7 @@ python3 -m pip install numpy && make main
 python3 -m pip install numpy pytest && make test
 ```
 
-`make sweep`, `make startup`, `make gm`, `make varactor` and `make devices` run one bench at every corner, and `make plots` remakes the datasheet plots (it needs matplotlib).
+`make sweep`, `make startup`, `make gm`, `make varactor`, `make devices` and `make source_node` run one bench at every corner, and `make plots` remakes the datasheet plots (it needs matplotlib).
 
 ## Sign-off
 

@@ -1,6 +1,6 @@
 # Mystank datasheet
 
-Mystank is a differential LC VCO for the 2.4 GHz ISM band on IHP SG13G2 sg13_lv devices. A 3-bit band code selects one of eight overlapping tuning curves, and vtune moves the frequency within the curve. The frequency falls as the code or vtune rises. Every figure on this page is from the schematic with junction areas and estimated wire loads, simulated in ngspice under `signoff sim` or `signoff run` with `signoff/vco.toml`. No figure is from an extracted layout or from the model yet.
+Mystank is a differential LC VCO for the 2.4 GHz ISM band on IHP SG13G2 sg13_lv devices. A 3-bit band code selects one of eight overlapping tuning curves, and vtune moves the frequency within the curve. The frequency falls as the code or vtune rises. Every figure on this page is from the schematic with junction areas and estimated wire loads, simulated in ngspice under `signoff sim` or `signoff run` with `signoff/vco.toml`. No figure is from an extracted layout or from the model yet. The two plots are written by doc/plots.py from fresh runs (`make plots`).
 
 ## Pins
 
