@@ -1,8 +1,9 @@
 PYTHON ?= python3
 PLOT_PYTHON ?= $(PYTHON)
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG = signoff/vco.toml
 
-.PHONY: main test signoff sweep startup gm varactor devices source_node plots clean
+.PHONY: main test signoff sweep startup gm varactor devices source_node plots layout layout_plots clean
 
 # whole circuit at the typical corner, with its results table
 main:
@@ -24,6 +25,14 @@ varactor:
 
 benches/devices.sp: benches/make_devices.py
 	$(PYTHON) benches/make_devices.py
+
+# drawn cross pair and band array, GDS in build/gds
+layout:
+	$(PYTHON_EXE) layout/vco_layout.py
+
+# layout pictures for the documents
+layout_plots:
+	$(PYTHON_EXE) layout/vco_layout.py --png
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-band coverage, eight codes at 0 and 1.2 v tuning, loaded by the divider input
+band coverage and calibration window, eight codes at five tuning voltages, loaded by the divider input
 
 .include ../cells/vco.spice
 
@@ -40,21 +40,25 @@ destroy op1
 let stress = -1*unitvec(8)
 let runs_done = 0
 
+* band edges at 0 and 1200 mv, the search point and window at 600, 200 and 1000 mv
+compose tune_mv values 0 200 600 1000 1200
+
 let code = 0
 while code < 8
   let tune = 0
-  while tune < 2
+  while tune < 5
+    let mv = tune_mv[tune]
     alter vband0 dc = supply*(code - 2*floor(code/2))
     alter vband1 dc = supply*(floor(code/2) - 2*floor(code/4))
     alter vband2 dc = supply*floor(code/4)
-    alter vtune dc = 1.2*tune
+    alter vtune dc = mv/1000
     save xvco.tankp xvco.tankn xvco.src vdd vtune outp xvco.xvar.gatep xvco.xbuf.gatep
     + xvco.xcore.xarray.xu0.sa xvco.xcore.xarray.xu2a.sa
     tran 2p 15n 0 2p
 
     let tankp = v(xvco.tankp)
     let tankn = v(xvco.tankn)
-    wrdata sweep_code{$&code}_vt{$&tune}.txt tankp tankn
+    wrdata sweep_code{$&code}_vt{$&mv}.txt tankp tankn
 
     let run = vector(8)
     let run[0] = vecmax(abs(v(xvco.tankp) - v(xvco.src)))
@@ -80,8 +84,8 @@ while code < 8
   let code = code + 1
 end
 
-if runs_done <> 16
-  echo error: only $&runs_done of 16 sweep runs finished
+if runs_done <> 40
+  echo error: only $&runs_done of 40 sweep runs finished
   quit 1
 end
 let pair_n_vgs_v = stress[0]

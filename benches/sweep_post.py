@@ -4,10 +4,15 @@ from pathlib import Path
 # the package sits in the project root, which is not on the path of a script in benches/
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from mystank.measure import DeadWaveform, MeasurementError, amplitude, frequency, least_overlap, read_table, run_file
+from mystank.measure import (DeadWaveform, MeasurementError, amplitude, calibration_window, frequency,
+                             least_overlap, read_table, run_file)
 
 CODES = range(8)
-VTUNE = {0: "0 V", 1: "1.2 V"}
+TUNE_MV = (0, 200, 600, 1000, 1200)
+
+# the search settles at 600 mV and may land a target half a step away, plus one count and its rounding
+SEARCH_MV, WINDOW_MV = 600, (200, 1000)
+COUNT_OFFSET_HZ = 7.5e6
 
 
 def measure(code, tune):
@@ -19,31 +24,37 @@ def measure(code, tune):
 def main():
     frequencies, amplitudes, failures = {}, {}, []
     for code in CODES:
-        for tune in VTUNE:
+        for tune in TUNE_MV:
             try:
                 frequencies[code, tune], amplitudes[code, tune] = measure(code, tune)
             except DeadWaveform as error:
-                failures.append(f"code {code} at vtune {VTUNE[tune]} is dead: {error}")
+                failures.append(f"code {code} at vtune {tune} mV is dead: {error}")
                 if error.amplitude is not None:
                     amplitudes[code, tune] = error.amplitude
                 continue
             except MeasurementError as error:
-                failures.append(f"code {code} at vtune {VTUNE[tune]}: {error}")
+                failures.append(f"code {code} at vtune {tune} mV: {error}")
                 continue
             print(f"f_code{code}_vt{tune}_ghz = {frequencies[code, tune] / 1e9:.6g}")
             print(f"amp_code{code}_vt{tune}_v = {amplitudes[code, tune]:.6g}")
 
     # summary only from a full set
-    runs = len(CODES) * len(VTUNE)
-    if len(frequencies) == runs:
-        print(f"f_low_ghz = {min(frequencies.values()) / 1e9:.6g}")
-        print(f"f_high_ghz = {max(frequencies.values()) / 1e9:.6g}")
-        bands = [(frequencies[code, 1], frequencies[code, 0]) for code in CODES]
+    if len(frequencies) == len(CODES) * len(TUNE_MV):
+        edges = [frequencies[code, tune] for code in CODES for tune in (TUNE_MV[0], TUNE_MV[-1])]
+        print(f"f_low_ghz = {min(edges) / 1e9:.6g}")
+        print(f"f_high_ghz = {max(edges) / 1e9:.6g}")
+        bands = [(frequencies[code, TUNE_MV[-1]], frequencies[code, TUNE_MV[0]]) for code in CODES]
         try:
             print(f"overlap_pct = {least_overlap(bands):.6g}")
+            margins = calibration_window([frequencies[code, SEARCH_MV] for code in CODES],
+                                         [frequencies[code, WINDOW_MV[0]] for code in CODES],
+                                         [frequencies[code, WINDOW_MV[1]] for code in CODES], COUNT_OFFSET_HZ)
+            for code in CODES:
+                print(f"window_code{code}_mhz = {margins[code] / 1e6:.6g}")
+            print(f"window_margin_mhz = {margins.min() / 1e6:.6g}")
         except MeasurementError as error:
-            failures.append(f"overlap: {error}")
-    if len(amplitudes) == runs:
+            failures.append(str(error))
+    if len(amplitudes) == len(CODES) * len(TUNE_MV):
         print(f"amp_min_v = {min(amplitudes.values()):.6g}")
 
     for failure in failures:

@@ -1,15 +1,18 @@
-* unit switched capacitor, 66 fF step
+* unit switched capacitor, 72 fF step
 .subckt vco_switch_unit tankp tankn b bn vss
-* two 132 fF in series give the 66 fF step
-xca tankp sa cap_cmim w=9.3u l=9.3u
-xcb sb tankn cap_cmim w=9.3u l=9.3u
+* two 144 fF in series give the 72 fF step
+* both top plates face the tank so that the bottom plates' substrate load sits on a and b, the same on both sides
+xca tankp sa cap_cmim w=9.76u l=9.76u
+xcb tankn sb cap_cmim w=9.76u l=9.76u
 * 30 um keeps ron near 30 ohm for a unit q of 30
 xsw sa b sb vss sg13_lv_nmos w=30u l=0.13u ng=6
 
 * off bias at 0.65 vdd from bn
 * thevenin 22 kohm settles a and b in about 6 ns
-xrta bn sa vss rppd w=0.5u l=65u
-xrba sa vss vss rppd w=0.5u l=121u
-xrtb bn sb vss rppd w=0.5u l=65u
-xrbb sb vss vss rppd w=0.5u l=121u
+* rhigh keeps each resistor one short straight body, because an extracted serpentine of rppd
+* pieces adds hundreds of nets and made a transient about 40 times slower
+xrta bn sa vss rhigh w=0.5u l=11.2u
+xrba sa vss vss rhigh w=0.5u l=21u
+xrtb bn sb vss rhigh w=0.5u l=11.2u
+xrbb sb vss vss rhigh w=0.5u l=21u
 .ends

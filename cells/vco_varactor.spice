@@ -1,13 +1,13 @@
 * tuning varactor pair with replica gate bias
 .subckt vco_varactor tankp tankn vtune vdd vss
 
-* varactors, 240 um for about 2.5 lsb steps of span through the coupling caps
-xvarp vtune gatep vtune vtune sg13_lv_pmos w=240u l=0.25u ng=120
-xvarn vtune gaten vtune vtune sg13_lv_pmos w=240u l=0.25u ng=120
+* varactors, 312 um for about 210 fF of span through the coupling caps
+xvarp vtune gatep vtune vtune sg13_lv_pmos w=312u l=0.25u ng=156
+xvarn vtune gaten vtune vtune sg13_lv_pmos w=312u l=0.25u ng=156
 
-* coupling, about 3.8 pF, near 5 times the varactor's largest capacitance
-xcoupp tankp gatep cap_cmim w=50u l=50u
-xcoupn tankn gaten cap_cmim w=50u l=50u
+* coupling, about 4.9 pF, near 5 times the varactor's largest capacitance
+xcoupp tankp gatep cap_cmim w=57u l=57u
+xcoupn tankn gaten cap_cmim w=57u l=57u
 
 * gate feeds, about 2 mohm so that their noise at 1 mhz is filtered by the coupling caps
 xrgatep bias gatep vss rhigh w=0.5u l=760u

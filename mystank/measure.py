@@ -170,3 +170,28 @@ def least_overlap(bands):
     if len(bands) < 2:
         raise MeasurementError("overlap needs at least two bands")
     return min(overlap(band, other) for band, other in zip(bands[:-1], bands[1:]))
+
+
+# calibration window
+
+def calibration_window(f_mid, f_low_tune, f_high_tune, offset):
+    """Margin in Hz of each code's reach about its frequency at the search's tuning voltage.
+
+    Arguments are per code, code 0 first: f_mid at the search's vtune, f_low_tune at the lowest
+    vtune calibration may use (highest frequency), f_high_tune at the highest (lowest frequency).
+    """
+    f_mid, f_low_tune, f_high_tune = (np.asarray(values, dtype=float) for values in (f_mid, f_low_tune, f_high_tune))
+    if not f_mid.ndim == 1 or f_mid.size < 2 or not f_mid.shape == f_low_tune.shape == f_high_tune.shape:
+        raise MeasurementError("the window needs the same two or more codes at each tuning voltage")
+    if not np.all(np.isfinite(np.concatenate((f_mid, f_low_tune, f_high_tune)))):
+        raise MeasurementError("a frequency of the window is not finite")
+    steps = -np.diff(f_mid)
+    if np.any(steps <= 0):
+        raise MeasurementError("the frequency does not fall from each code to the next")
+
+    # the step to the neighbour on each side, the inner one at the ends
+    step_above = np.concatenate(([steps[0]], steps))
+    step_below = np.concatenate((steps, [steps[-1]]))
+    above = f_low_tune - f_mid - step_above / 2 - offset
+    below = f_mid - f_high_tune - step_below / 2 - offset
+    return np.minimum(above, below)

@@ -3,8 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from mystank.measure import (DeadWaveform, MeasurementError, amplitude, cycle_average, final_amplitude,
-                             frequency, least_overlap, overlap, read_table, rising_crossings, t90)
+from mystank.measure import (DeadWaveform, MeasurementError, amplitude, calibration_window, cycle_average,
+                             final_amplitude, frequency, least_overlap, overlap, read_table, rising_crossings, t90)
 
 CASES = Path(__file__).parent / "cases"
 F0 = 2.44e9
@@ -183,3 +183,48 @@ def test_good_table_reads(tmp_path):
     path = tmp_path / "run.txt"
     path.write_text(GOOD)
     assert read_table(path, 3) == pytest.approx(np.array([[0, 0.1, 0.2], [1e-12, 0.3, 0.4], [2e-12, 0.5, 0.6]]))
+
+
+# calibration window
+
+# three codes 100 MHz apart, reaching 60 MHz above and 55 MHz below the search point
+MID = np.array([2.6e9, 2.5e9, 2.4e9])
+
+
+def test_window_known_answer():
+    margins = calibration_window(MID, MID + 60e6, MID - 55e6, 7.5e6)
+    assert margins == pytest.approx([55e6 - 50e6 - 7.5e6] * 3)
+
+
+def test_window_takes_the_step_on_each_side():
+    mid = np.array([2.6e9, 2.5e9, 2.44e9])
+    margins = calibration_window(mid, mid + 60e6, mid - 55e6, 0)
+    # code 1 has 100 MHz above and 60 below it; code 2, the last, takes its one step on both sides
+    assert margins == pytest.approx([5e6, 10e6, 25e6])
+
+
+def test_window_worst_code_in_either_place():
+    up, down = MID + 60e6, MID - 55e6
+    short = down.copy()
+    short[0] += 20e6
+    assert calibration_window(MID, up, short, 0).min() == pytest.approx(-15e6)
+    short = down.copy()
+    short[2] += 20e6
+    assert np.argmin(calibration_window(MID, up, short, 0)) == 2
+
+
+def test_window_swapped_tuning_ends_go_negative():
+    assert np.all(calibration_window(MID, MID - 55e6, MID + 60e6, 0) < -100e6)
+
+
+@pytest.mark.parametrize("mid", [MID[::-1], np.array([2.6e9, 2.6e9, 2.4e9]), MID[:1]])
+def test_window_bad_code_order_fails(mid):
+    with pytest.raises(MeasurementError):
+        calibration_window(mid, mid + 60e6, mid - 55e6, 0)
+
+
+def test_window_missing_or_garbled_values_fail():
+    with pytest.raises(MeasurementError):
+        calibration_window(MID, (MID + 60e6)[:2], MID - 55e6, 0)
+    with pytest.raises(MeasurementError):
+        calibration_window(MID, MID + 60e6, np.array([2.5e9, np.nan, 2.3e9]), 0)

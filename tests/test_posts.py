@@ -8,9 +8,11 @@ import pytest
 
 BENCHES = Path(__file__).resolve().parents[1] / "benches"
 
-# band edges in GHz at vtune 1.2 V and 0 V, with the narrowest overlap between codes 3 and 4
+# band edges in GHz at vtune 1.2 V, code 7 first, with the narrowest overlap between codes 4 and 3
 LOW_EDGES = [2.10, 2.18, 2.26, 2.34, 2.43, 2.51, 2.59, 2.67]
 SPAN = 0.16
+# share of the span above each band's low edge, by vtune in mV
+TUNE_SHARE = {0: 1.0, 200: 0.8, 600: 0.45, 1000: 0.15, 1200: 0.0}
 
 
 def uneven_time(end, seed):
@@ -48,10 +50,11 @@ def garble(path):
 
 @pytest.fixture
 def sweep(tmp_path):
-    for code, low in enumerate(LOW_EDGES):
-        for tune, f in ((1, low), (0, low + SPAN)):
+    for code, low in zip(range(7, -1, -1), LOW_EDGES):
+        for tune, share in TUNE_SHARE.items():
+            f = low + SPAN * share
             time = uneven_time(20.3 / (f * 1e9), seed=10 * code + tune)
-            peak = 0.35 if (code, tune) == (6, 0) else 0.8 - 0.02 * code
+            peak = 0.35 if (code, tune) == (1, 0) else 0.8 - 0.02 * code
             write_tank(tmp_path / f"sweep_code{code}_vt{tune}.txt", time, peak * np.sin(2 * np.pi * f * 1e9 * time))
     return tmp_path
 
@@ -59,30 +62,47 @@ def sweep(tmp_path):
 def test_sweep_figures(sweep):
     code, figures = run("sweep_post.py", sweep)
     assert code == 0
-    assert figures["f_code3_vt1_ghz"] == pytest.approx(2.34, rel=1e-4)
-    assert figures["f_code3_vt0_ghz"] == pytest.approx(2.50, rel=1e-4)
+    assert figures["f_code4_vt1200_ghz"] == pytest.approx(2.34, rel=1e-4)
+    assert figures["f_code4_vt0_ghz"] == pytest.approx(2.50, rel=1e-4)
+    assert figures["f_code4_vt600_ghz"] == pytest.approx(2.412, rel=1e-4)
     assert figures["f_low_ghz"] == pytest.approx(2.10, rel=1e-4)
     assert figures["f_high_ghz"] == pytest.approx(2.83, rel=1e-4)
     assert figures["overlap_pct"] == pytest.approx(0.07 / SPAN * 100, rel=1e-3)
     assert figures["amp_min_v"] == pytest.approx(0.35, rel=2e-3)
 
 
+def test_sweep_window(sweep):
+    # 0.3 of the span below the search point, less half the 90 MHz step to code 4 and 7.5 MHz
+    code, figures = run("sweep_post.py", sweep)
+    assert code == 0
+    assert figures["window_code3_mhz"] == pytest.approx(48 - 45 - 7.5, abs=0.05)
+    assert figures["window_margin_mhz"] == pytest.approx(-4.5, abs=0.05)
+    assert figures["window_code0_mhz"] == pytest.approx(48 - 40 - 7.5, abs=0.05)
+
+
 @pytest.mark.parametrize("spoil", [Path.unlink, garble])
 def test_sweep_bad_run_fails(sweep, spoil):
-    spoil(sweep / "sweep_code5_vt1.txt")
+    spoil(sweep / "sweep_code2_vt1200.txt")
     code, figures = run("sweep_post.py", sweep)
     assert code != 0
-    assert "f_code5_vt1_ghz" not in figures and "amp_code5_vt1_v" not in figures
-    assert not {"f_low_ghz", "f_high_ghz", "overlap_pct", "amp_min_v"} & figures.keys()
-    assert figures["f_code5_vt0_ghz"] == pytest.approx(2.67, rel=1e-4)
+    assert "f_code2_vt1200_ghz" not in figures and "amp_code2_vt1200_v" not in figures
+    assert not {"f_low_ghz", "f_high_ghz", "overlap_pct", "window_margin_mhz", "amp_min_v"} & figures.keys()
+    assert figures["f_code2_vt0_ghz"] == pytest.approx(2.67, rel=1e-4)
+
+
+def test_sweep_window_run_missing_fails(sweep):
+    (sweep / "sweep_code6_vt600.txt").unlink()
+    code, figures = run("sweep_post.py", sweep)
+    assert code != 0
+    assert "window_margin_mhz" not in figures and "f_low_ghz" not in figures
 
 
 def test_sweep_dead_run_fails(sweep):
     time = uneven_time(20.3 / 2.51e9, seed=99)
-    write_tank(sweep / "sweep_code5_vt1.txt", time, 0.01 * np.sin(2 * np.pi * 2.51e9 * time))
+    write_tank(sweep / "sweep_code2_vt1200.txt", time, 0.01 * np.sin(2 * np.pi * 2.51e9 * time))
     code, figures = run("sweep_post.py", sweep)
     assert code != 0
-    assert "f_code5_vt1_ghz" not in figures and "f_low_ghz" not in figures
+    assert "f_code2_vt1200_ghz" not in figures and "f_low_ghz" not in figures
     assert figures["amp_min_v"] == pytest.approx(0.01, rel=2e-2)
 
 
