@@ -2,25 +2,28 @@ PYTHON ?= python3
 PLOT_PYTHON ?= $(PYTHON)
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG = signoff/vco.toml
+CORE_CONFIG = signoff/vco_core.toml
 
 .PHONY: main test signoff sweep startup gm varactor devices source_node plots layout layout_plots clean
 
 # whole circuit at the typical corner, with its results table
-main:
+main: layout
 	signoff sim $(CONFIG) main --corner tt --samples 0 --out build/main
 	cat build/main/spec/table.md
 
-test:
+test: layout
 	$(PYTHON) -m pytest -q tests
+	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 
-signoff:
+signoff: layout
+	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 
-sweep startup gm devices source_node:
+sweep startup gm devices source_node: layout
 	signoff sim $(CONFIG) $@ --out build/$@
 
-varactor:
+varactor: layout
 	signoff sim $(CONFIG) varactor_cv --out build/varactor
 
 benches/devices.sp: benches/make_devices.py

@@ -29,7 +29,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save xvco.tankp xvco.tankn outp outn vdd vsup#branch xvco.src vtune
-+ xvco.xvar.gatep xvco.xbuf.gatep xvco.xcore.xarray.xu0.sa xvco.xcore.xarray.xu1a.sa
++ xvco.xvar.gatep xvco.xbuf.gatep xvco.xcore.xarray.xu0.sa xvco.xcore.xarray.xu0.sb
 tran 2p 60n 0 2p
 
 * waveforms for the post script
@@ -44,18 +44,18 @@ wrdata main.txt tankp tankn divp divn power
 let pair_n_vgs_v = vecmax(abs(v(xvco.tankp) - v(xvco.src)))
 let pair_n_vgd_v = vecmax(abs(v(xvco.tankp) - v(xvco.tankn)))
 let pair_p_vsg_v = vecmax(abs(v(vdd) - v(xvco.tankp)))
-let switch_off_vgd_v = vecmax(abs(v(xvco.xcore.xarray.xu0.sa)))
-let switch_off_vgd1_v = vecmax(abs(v(xvco.xcore.xarray.xu1a.sa)))
+let switch_a_vgd_v = vecmax(abs(v(xvco.xcore.xarray.xu0.sa)))
+let switch_b_vgd_v = vecmax(abs(v(xvco.xcore.xarray.xu0.sb)))
 let varactor_vgw_v = vecmax(abs(v(vtune) - v(xvco.xvar.gatep)))
 let buffer_vgd_v = vecmax(abs(v(vdd) - v(xvco.xbuf.gatep)))
 let buffer_vgs_v = vecmax(abs(v(xvco.xbuf.gatep) - v(outp)))
-print pair_n_vgs_v pair_n_vgd_v pair_p_vsg_v switch_off_vgd_v switch_off_vgd1_v varactor_vgw_v buffer_vgd_v buffer_vgs_v
+print pair_n_vgs_v pair_n_vgd_v pair_p_vsg_v switch_a_vgd_v switch_b_vgd_v varactor_vgw_v buffer_vgd_v buffer_vgs_v
 let stress = vector(8)
 let stress[0] = pair_n_vgs_v
 let stress[1] = pair_n_vgd_v
 let stress[2] = pair_p_vsg_v
-let stress[3] = switch_off_vgd_v
-let stress[4] = switch_off_vgd1_v
+let stress[3] = switch_a_vgd_v
+let stress[4] = switch_b_vgd_v
 let stress[5] = varactor_vgw_v
 let stress[6] = buffer_vgd_v
 let stress[7] = buffer_vgs_v

@@ -53,7 +53,7 @@ while code < 8
     alter vband2 dc = supply*floor(code/4)
     alter vtune dc = mv/1000
     save xvco.tankp xvco.tankn xvco.src vdd vtune outp xvco.xvar.gatep xvco.xbuf.gatep
-    + xvco.xcore.xarray.xu0.sa xvco.xcore.xarray.xu2a.sa
+    + xvco.xcore.xarray.xu0.sa xvco.xcore.xarray.xu0.sb
     tran 2p 15n 0 2p
 
     let tankp = v(xvco.tankp)
@@ -64,8 +64,9 @@ while code < 8
     let run[0] = vecmax(abs(v(xvco.tankp) - v(xvco.src)))
     let run[1] = vecmax(abs(v(xvco.tankp) - v(xvco.tankn)))
     let run[2] = vecmax(abs(v(vdd) - v(xvco.tankp)))
+    * only xu0 keeps its inner net names in the extracted array, and it is off in every even code
     let run[3] = vecmax(abs(v(xvco.xcore.xarray.xu0.sa) - supply*(code - 2*floor(code/2))))
-    let run[4] = vecmax(abs(v(xvco.xcore.xarray.xu2a.sa) - supply*floor(code/4)))
+    let run[4] = vecmax(abs(v(xvco.xcore.xarray.xu0.sb) - supply*(code - 2*floor(code/2))))
     let run[5] = vecmax(abs(v(vtune) - v(xvco.xvar.gatep)))
     let run[6] = vecmax(abs(v(vdd) - v(xvco.xbuf.gatep)))
     let run[7] = vecmax(abs(v(xvco.xbuf.gatep) - v(outp)))
@@ -91,13 +92,13 @@ end
 let pair_n_vgs_v = stress[0]
 let pair_n_vgd_v = stress[1]
 let pair_p_vsg_v = stress[2]
-let switch_bit0_vgd_v = stress[3]
-let switch_bit2_vgd_v = stress[4]
+let switch_a_vgd_v = stress[3]
+let switch_b_vgd_v = stress[4]
 let varactor_vgw_v = stress[5]
 let buffer_vgd_v = stress[6]
 let buffer_vgs_v = stress[7]
 let stress_max_v = vecmax(stress)
-print pair_n_vgs_v pair_n_vgd_v pair_p_vsg_v switch_bit0_vgd_v switch_bit2_vgd_v varactor_vgw_v buffer_vgd_v buffer_vgs_v
+print pair_n_vgs_v pair_n_vgd_v pair_p_vsg_v switch_a_vgd_v switch_b_vgd_v varactor_vgw_v buffer_vgd_v buffer_vgs_v
 print stress_max_v
 .endc
 .end

@@ -1,4 +1,3 @@
-import math
 import os
 import sys
 
@@ -31,9 +30,9 @@ SWITCH_WIDTH = 30.0
 SWITCH_FINGERS = 6
 SWITCH_LENGTH = 0.13
 TRIM_CAP_SIDE = 5.0
-RES_WIDTH = 0.5
-RES_TOP_LENGTH = 65.0
-RES_BOTTOM_LENGTH = 121.0
+RHIGH_WIDTH = 0.5
+RHIGH_TOP_LENGTH = 11.2
+RHIGH_BOTTOM_LENGTH = 21.0
 TANK_BUS_WIDTH = 6.0
 LINE_WIDTH = 0.4
 LINE_PITCH = LINE_WIDTH + METAL_WIDE_SPACE + 0.06
@@ -48,7 +47,7 @@ NMOS_LENGTH = 0.3
 SOURCE_CAP_SIDE = 14.5
 
 DEVICE_GAP = 0.6
-RES_PITCH = 0.8
+RHIGH_PITCH = 0.8
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0), "pSD": (14, 0),
@@ -299,38 +298,27 @@ def draw_cross_pair(layout):
 
 # band array
 
-def resistor_pieces(length, longest):
-    count = math.ceil(length / longest)
-    count += count % 2
-    return count, round(length / count, 2)
-
-
-def serpentine(d, x0, sign, y0, count, piece):
-    # pieces of one rppd in series, both ends near y0
-    heads = []
-    for i in range(count):
-        x = x0 + i * RES_PITCH
-        d.pcell("rppd", {"w": f"{RES_WIDTH}u", "l": f"{piece}u"}, x, sign * y0, mirror=(sign < 0))
-        near = sorted((sign * (y0 - 0.43), sign * (y0 - 0.13)))
-        far = sorted((sign * (y0 + piece + 0.13), sign * (y0 + piece + 0.43)))
-        heads.append((x, near, far))
-    for i in range(count - 1):
-        x, near, far = heads[i]
-        y1, y2 = far if i % 2 == 0 else near
-        d.box("Metal1", x + 0.02, y1, x + RES_PITCH + 0.48, y2)
-    return heads[0], heads[-1]
+def divider_resistor(d, x, sign, y0, length):
+    # one straight rhigh body running outwards from y0, heads returned near end first
+    params = {"w": f"{RHIGH_WIDTH}u", "l": f"{length}u", "b": "0"}
+    child, trans = d.pcell("rhigh", params, x, sign * y0, mirror=(sign < 0))
+    heads = d.shapes_of(child, trans, "Metal1")
+    near, far = sorted(heads, key=lambda head: abs(head.center().y))
+    outer = (trans * child.dbbox()).top if sign > 0 else -(trans * child.dbbox()).bottom
+    return near, far, outer
 
 
 def draw_unit(d, x0, unit, lines):
-    top_count, top_piece = resistor_pieces(RES_TOP_LENGTH, UNIT_CAP_SIDE + 2 * MIM_M5_ENCLOSURE)
-    bottom_count, bottom_piece = resistor_pieces(RES_BOTTOM_LENGTH, UNIT_CAP_SIDE + 2 * MIM_M5_ENCLOSURE)
     finger = SWITCH_WIDTH / SWITCH_FINGERS
     plate = UNIT_CAP_SIDE + 2 * MIM_M5_ENCLOSURE
 
-    left_group = x0
-    cap_left = left_group + bottom_count * RES_PITCH + 1.0
-    right_group = cap_left + plate + 1.0
-    unit_right = right_group + top_count * RES_PITCH
+    # columns: vss return, bottom resistor, cap and switch, top resistor, bn return
+    vss_x = x0 + 0.25
+    bottom_x = x0 + RHIGH_PITCH
+    cap_left = bottom_x + RHIGH_PITCH + 1.0
+    top_x = cap_left + plate + 1.0
+    bn_x = top_x + RHIGH_PITCH + 0.25
+    unit_right = top_x + 2 * RHIGH_PITCH
     cap_center = cap_left + plate / 2
     body = finger / 2 + 2.0
     bit = unit[1]
@@ -360,30 +348,27 @@ def draw_unit(d, x0, unit, lines):
     d.box("Metal2", gate_x - 0.2, line_y - LINE_WIDTH / 2, gate_x + 0.2, gate_y + 0.2)
     d.cuts("Via2", gate_x - VIA / 2, line_y - VIA / 2, gate_x + VIA / 2, line_y + VIA / 2)
 
+    outer = body + plate
     for sign in (1, -1):
         c1, c2 = collector[sign]
-        d.box("Metal2", cap_left, c1, right_group + 0.48, c2)
-        d.box("Metal2", left_group + (bottom_count - 1) * RES_PITCH, c1, cap_left, c2)
+        d.box("Metal2", bottom_x, c1, top_x + 0.48, c2)
         d.stack("Metal2", "Metal5", cap_center - 1.2, c1, cap_center + 1.2, c2)
 
         # unit cap, top plate to the tank bus
         d.pcell("cmim", {"w": f"{UNIT_CAP_SIDE}u", "l": f"{UNIT_CAP_SIDE}u"}, cap_left + MIM_M5_ENCLOSURE, sign * body, mirror=(sign < 0))
         d.box("Metal5", cap_center - 1.2, c1 if sign > 0 else c2, cap_center + 1.2, sign * (body + 0.1))
 
-        # divider: bottom resistor on the left, top resistor on the right
-        outer, inner = serpentine(d, left_group, sign, body, bottom_count, bottom_piece)
-        vss_x = outer[0] + 0.25
-        first, last = serpentine(d, right_group, sign, body, top_count, top_piece)
-        bn_x = last[0] + 0.25
-        for head in (inner, first):
-            x = head[0] + 0.25
-            near = head[1]
-            d.cuts("Via1", x - VIA / 2, sum(near) / 2 - VIA / 2, x + VIA / 2, sum(near) / 2 + VIA / 2)
-            d.box("Metal2", x - 0.2, min(near[0], c1), x + 0.2, max(near[1], c2))
-        for x, head in ((vss_x, outer), (bn_x, last)):
-            near = head[1]
-            d.cuts("Via1", x - VIA / 2, sum(near) / 2 - VIA / 2, x + VIA / 2, sum(near) / 2 + VIA / 2)
-            d.box("Metal2", x - 0.2, min(near[0], 0), x + 0.2, max(near[1], 0))
+        # divider resistors
+        # The long returns are drawn on vss and bn rather than on a and b, to keep wire off the switched nodes.
+        for x, length, return_x in ((bottom_x, RHIGH_BOTTOM_LENGTH, vss_x), (top_x, RHIGH_TOP_LENGTH, bn_x)):
+            near, far, extent = divider_resistor(d, x, sign, body, length)
+            outer = max(outer, extent)
+            xc = near.center().x
+            d.cuts("Via1", xc - VIA / 2, near.center().y - VIA / 2, xc + VIA / 2, near.center().y + VIA / 2)
+            d.box("Metal2", xc - 0.2, min(near.bottom, c1), xc + 0.2, max(near.top, c2))
+            d.box("Metal1", min(far.left, return_x - 0.2), far.bottom, max(far.right, return_x + 0.2), far.top)
+            d.cuts("Via1", return_x - VIA / 2, far.center().y - VIA / 2, return_x + VIA / 2, far.center().y + VIA / 2)
+            d.box("Metal2", return_x - 0.2, min(far.bottom, 0), return_x + 0.2, max(far.top, 0))
 
     # column taps on the bias lines, and a substrate tie under the vss column
     for x, net in ((vss_x, "vss"), (bn_x, "bn" + bit)):
@@ -395,7 +380,7 @@ def draw_unit(d, x0, unit, lines):
     if switch.activ.right - (vss_x + NTAP_WIDTH / 2) > LATCHUP_TIE_DISTANCE:
         raise ValueError("the switch lies farther than LU.b from its substrate tie")
 
-    height = body + max(plate, top_piece, bottom_piece) + 1.0
+    height = outer + 1.0
     return unit_right, height, cap_left + MIM_M5_ENCLOSURE + 0.24, cap_left + MIM_M5_ENCLOSURE + UNIT_CAP_SIDE - 0.24
 
 
