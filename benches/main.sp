@@ -29,7 +29,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save xvco.tankp xvco.tankn outp outn vdd vsup#branch xvco.src vtune
-+ xvco.xvar.gatep xvco.xbuf.gatep xvco.xcore.xarray.xu0.sa xvco.xcore.xarray.xu0.sb
++ xvco.xvar.gatep xvco.xbuf.gatep xvco.xcore.xarray.xu0_sa xvco.xcore.xarray.xu0_sb
 tran 2p 60n 0 2p
 
 * waveforms for the post script
@@ -44,8 +44,9 @@ wrdata main.txt tankp tankn divp divn power
 let pair_n_vgs_v = vecmax(abs(v(xvco.tankp) - v(xvco.src)))
 let pair_n_vgd_v = vecmax(abs(v(xvco.tankp) - v(xvco.tankn)))
 let pair_p_vsg_v = vecmax(abs(v(vdd) - v(xvco.tankp)))
-let switch_a_vgd_v = vecmax(abs(v(xvco.xcore.xarray.xu0.sa)))
-let switch_b_vgd_v = vecmax(abs(v(xvco.xcore.xarray.xu0.sb)))
+* the extracted array is flat and names only xu0's inner nets
+let switch_a_vgd_v = vecmax(abs(v(xvco.xcore.xarray.xu0_sa)))
+let switch_b_vgd_v = vecmax(abs(v(xvco.xcore.xarray.xu0_sb)))
 let varactor_vgw_v = vecmax(abs(v(vtune) - v(xvco.xvar.gatep)))
 let buffer_vgd_v = vecmax(abs(v(vdd) - v(xvco.xbuf.gatep)))
 let buffer_vgs_v = vecmax(abs(v(xvco.xbuf.gatep) - v(outp)))

@@ -53,7 +53,7 @@ while code < 8
     alter vband2 dc = supply*floor(code/4)
     alter vtune dc = mv/1000
     save xvco.tankp xvco.tankn xvco.src vdd vtune outp xvco.xvar.gatep xvco.xbuf.gatep
-    + xvco.xcore.xarray.xu0.sa xvco.xcore.xarray.xu0.sb
+    + xvco.xcore.xarray.xu0_sa xvco.xcore.xarray.xu0_sb
     tran 2p 15n 0 2p
 
     let tankp = v(xvco.tankp)
@@ -64,9 +64,10 @@ while code < 8
     let run[0] = vecmax(abs(v(xvco.tankp) - v(xvco.src)))
     let run[1] = vecmax(abs(v(xvco.tankp) - v(xvco.tankn)))
     let run[2] = vecmax(abs(v(vdd) - v(xvco.tankp)))
-    * only xu0 keeps its inner net names in the extracted array, and it is off in every even code
-    let run[3] = vecmax(abs(v(xvco.xcore.xarray.xu0.sa) - supply*(code - 2*floor(code/2))))
-    let run[4] = vecmax(abs(v(xvco.xcore.xarray.xu0.sb) - supply*(code - 2*floor(code/2))))
+    * the extracted array is flat and names only xu0's inner nets (xu0_sa), so xu0 stands for
+    * every unit; it is off in every even code
+    let run[3] = vecmax(abs(v(xvco.xcore.xarray.xu0_sa) - supply*(code - 2*floor(code/2))))
+    let run[4] = vecmax(abs(v(xvco.xcore.xarray.xu0_sb) - supply*(code - 2*floor(code/2))))
     let run[5] = vecmax(abs(v(vtune) - v(xvco.xvar.gatep)))
     let run[6] = vecmax(abs(v(vdd) - v(xvco.xbuf.gatep)))
     let run[7] = vecmax(abs(v(xvco.xbuf.gatep) - v(outp)))
