@@ -4,7 +4,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG = signoff/vco.toml
 CORE_CONFIG = signoff/vco_core.toml
 
-.PHONY: main test signoff sweep startup gm varactor devices source_node plots layout layout_plots clean
+.PHONY: main test signoff sweep startup gm varactor devices source_node crossings plots layout layout_plots sweep_mismatch clean
 
 # whole circuit at the typical corner, with its results table
 main: layout
@@ -26,12 +26,32 @@ sweep startup gm devices source_node: layout
 varactor: layout
 	signoff sim $(CONFIG) varactor_cv --out build/varactor
 
+# short benches, main and sweep at the crossings beyond the locked corners, one run a call
+crossings: layout
+	status=0; \
+	for bench in varactor_cv source_node gm main sweep; do \
+	  for crossing in fast_low_supply,fast_low_supply,1.08,85 \
+	      fast_mos_slow_passives_1v08,fast_mos_slow_passives,1.08,85 \
+	      slow_mos_fast_passives_85c,slow_mos_fast_passives,1.08,85 \
+	      fast_mos_slow_passives_m40c,fast_mos_slow_passives,1.32,-40 \
+	      sf,sf,1.2,27 fs,fs,1.2,27; do \
+	    set -- $$(echo $$crossing | tr , ' '); \
+	    signoff sim benches/crossings.toml $$bench --corner $$2 --at vdd=$$3 --at temp=$$4 \
+	      --samples 0 -j 1 --out build/crossings/$${bench}_$$1 || status=1; \
+	  done; \
+	done; \
+	exit $$status
+
 benches/devices.sp: benches/make_devices.py
 	$(PYTHON) benches/make_devices.py
 
 # drawn cross pair and band array, GDS in build/gds
 layout:
 	$(PYTHON_EXE) layout/vco_layout.py
+
+# band sweep with five fixed-seed mismatch samples at tt, outside CI
+sweep_mismatch: layout
+	signoff sim benches/mismatch.toml sweep --corner tt --at temp=27 --samples 5 --out build/sweep_mismatch
 
 # layout pictures for the documents
 layout_plots:

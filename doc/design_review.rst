@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification and its locked limits before design work. Each finding below has a failing case, a fix, and the test or run that covers it. Findings on the model, the logic and the layout are covered in the steps that build those parts, and until then their tests stand in ``signoff/pending``. A second review of the plan added case R1.
+The plan was reviewed against the specification and its locked limits before design work. Each finding below has a failing case, a fix, and the test or run that covers it. Findings on the model, the logic and the layout are covered in the steps that build those parts, and until then their tests stand in ``signoff/pending``. A second review of the plan added case R1. A review of the landed schematic, with its benches run at eight crossings of the specification's ranges, and of the plan for the drawn core added cases R2 to R7.
 
 .. list-table::
    :header-rows: 1
@@ -50,8 +50,8 @@ The plan was reviewed against the specification and its locked limits before des
    * - DR8
      - The locked configuration is of kind models, which runs no DRC, LVS or extraction, so the layout fault had no check to fail.
      - high
-     - The drawn core gets signoff/vco_core.toml of kind analog, and vco_core gets its layout key in signoff/vco.toml.
-     - Layout step: drc, lvs, pex and the missing-via fault. Pending as vco_core_layout and fault_missing_via.
+     - The two drawn leaf cells, vco_cross_pair and vco_band_array, are judged by signoff/vco_core.toml of kind analog, and each has its layout key in signoff/vco.toml, so every transistor row simulates their extracted netlists.
+     - signoff/vco_core.toml: drc, lvs and pex of both cells, one row on each, and the fault missing_via caught by lvs.
    * - DR9
      - An extracted core may hold hundreds of devices, and sixteen 40 ns transients a corner would pass the 30 minute aim.
      - medium
@@ -67,3 +67,33 @@ The plan was reviewed against the specification and its locked limits before des
      - high
      - The toggle must flip once per window, when the divide-by-16 domain sees the window close, and hold until the reference domain reads it. A timeout raises error. This rule is part of the band-select logic's description.
      - Logic step: a bench case with a code at exactly 2.56 GHz. Pending as band_select_alias_2p56ghz.
+   * - R2
+     - Slow and fast each pair devices and passives the same way, but the pairs' and varactor's capacitance grows with the swing while the passives' corner moves every cmim. On the schematic the lowest code edge was 2.2987 GHz with ss devices at 1.08 V, -40 C and fast passives (0.06% inside 2.30), and the highest 2.6541 GHz with ff devices at 1.32 V, 85 C and slow passives. Extraction adds capacitance and would push one end out.
+     - high
+     - Two more locked corners, slow_mos_fast_passives and fast_mos_slow_passives. The range was widened (unit step 66 to 72 fF, varactor 240 to 312 um with 57 um coupling caps, trim 8 to 3.6 um) so that each end keeps 1.5% margin on the extracted cells.
+     - band_low, band_high, band_overlap and amplitude at five corners; the goals band_low at most 2.2655 GHz and band_high at least 2.639 GHz.
+   * - R3
+     - A vco_core drawn and extracted flat leaves the gm and source_node benches, which instantiate vco_cross_pair and vco_band_array directly, on the schematic, so startup_margin would pass without seeing the layout and the pair fault would move nothing simulated.
+     - high
+     - The two leaf cells are drawn, each with its layout key in signoff/vco.toml. vco_core stays a schematic wrapper with an estimated link load. The pair fault patches the layout script and the schematic together and is built with ``make layout``.
+     - startup_margin on the extracted pair; the fault nmos_pair_diode; lvs of both cells in signoff/vco_core.toml.
+   * - R4
+     - With the varactor's coupling cmim left out, about half the calibration targets have no root in 0 to 1.2 V, so a model bench that stops on them crashes, and a crash is no catch.
+     - high
+     - The model bench must print both calibration figures as numbers, counting unreachable targets apart, and take every quantity from a simulation.
+     - Model step: the fault with fails = spec:calibration_low. Not built yet, listed in ``signoff/pending``.
+   * - R5
+     - The count in a window is the floor or ceiling of f times 3.2 us over 16, depending on the phase of the divide-by-16 clock, so a bench that compares only the chosen code fails a correct RTL near a tie.
+     - high
+     - The logic bench reads the count latched in each window and holds the decisions on those counts to the Python search. The calibration rows take the worse vtune of two codes within a count of a tie.
+     - Logic step: logic_bench, calibration_low and calibration_high. Not built yet, listed in ``signoff/pending``.
+   * - R6
+     - The divide-by-16 clock was to be constrained for the fast corner, but the VCO runs fastest with slow devices and fast passives, where the logic is slowest.
+     - medium
+     - The flow constrains the divide-by-16 clock at 3.2 GHz over 16 (5.0 ns) at both flow corners, and bounds the count bus by set_max_delay -datapath_only. The highest extracted frequency of the five corners is 2.93 GHz.
+     - Logic step: flow_setup_slack and flow_hold_slack. Not built yet, listed in ``signoff/pending``.
+   * - R7
+     - The search settles at vtune 0.6 V and keeps the nearer code, so each code must reach half a code step plus 7.5 MHz above and below f(code, 0.6 V) within 0.2 to 1.0 V. The C-V is lopsided about 0.6 V, and on the landed schematic the least such margin was 6.7 MHz (fast_mos_slow_passives, code 7), which a wider step would have used up.
+     - high
+     - The sweep also runs every code at vtune 0.2, 0.6 and 1.0 V, and the project's own row calibration_window holds the least margin at 0 MHz or more at every corner. The step and the varactor were sized from it.
+     - calibration_window at five corners, with its goal.

@@ -13,29 +13,41 @@ Mystank is a 2.4 GHz LC VCO hard macro for IHP SG13G2, built on sg13_lv devices 
        +-- vco_buffer (NMOS followers, 0.85 V gate bias) -- outp/outn -> divider_input
 ```
 
-The band-select search that calibrates the code, the Python model and the drawn core come in later steps. Until then they are listed in `signoff/pending`.
+The cross pair and the band array are drawn by one klayout.db script (layout/vco_layout.py, built with `make layout`), pass the kit's DRC and netgen LVS, and are simulated as Magic's capacitance-only extraction in every transistor bench. The other blocks are simulated as schematics with junction areas, and the routing between blocks is an estimated wire load in cells/vco.spice and cells/vco_core.spice. The Python model and the band-select search that calibrates the code come in a later step and are listed in `signoff/pending`.
 
 ## Results
 
-All figures are from the schematic with junction areas and estimated wire loads, simulated in ngspice by `signoff run signoff/vco.toml` at the corners tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 85 C). Start-up rows also run at slow and 85 C. None of them is from an extracted layout yet.
+The figures below come from one `signoff run signoff/vco.toml` on 2026-12-25, with the drawn cross pair and band array extracted and the other blocks as schematics. The five corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives), fast (ff, 1.32 V, 85 C, bcs passives), slow_mos_fast_passives (ss, 1.08 V, -40 C, bcs) and fast_mos_slow_passives (ff, 1.32 V, 85 C, wcs). Start-up rows run at slow, at -40 and 85 C. signoff's table calls each row "met on the schematic" because some blocks are schematic, while its notes list the cells that were extracted.
 
-| Row | Limit | Worst | Where | Run |
+| Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
-| lowest frequency of the eight codes | at most 2.30 GHz | 2.20 GHz | fast | sweep |
-| highest frequency of the eight codes | at least 2.60 GHz | 2.71 GHz | fast | sweep |
-| least overlap of adjacent codes | at least 40% | 65.6% | slow | sweep |
-| least core amplitude, peak differential | at least 0.6 V | 1.07 V | slow | sweep |
-| start-up margin, code 7 | at least 2 | 2.65 | slow, -40 C | gm |
-| start-up margin with mismatch, 10 samples | at least 2 | 2.63 | slow, -40 C | gm |
-| start-up time to 90% | at most 20 ns | 5.5 ns | slow, -40 C | startup |
-| total power | at most 10 mW | 3.76 mW | tt | main |
-| divider input amplitude, typical | at least 0.3 V | 0.60 V | tt | main |
-| divider input amplitude, every corner | at least 0.3 V | 0.50 V | slow | main |
-| core amplitude with mismatch, 10 samples | at least 0.6 V | 1.30 V | tt | main |
-| peak device stress over the sweep | at most 1.65 V | 1.54 V | fast | sweep |
-| varactor C-V midpoint | 0.5 to 0.7 V | 0.588 V | slow | varactor_cv |
+| band_low, lowest frequency of the eight codes | at most 2.30 GHz | 2.228 GHz | slow_mos_fast_passives | sweep |
+| band_high, highest frequency of the eight codes | at least 2.60 GHz | 2.670 GHz | fast_mos_slow_passives | sweep |
+| band_overlap, least overlap of adjacent codes | at least 40% | 66.3% | fast_mos_slow_passives | sweep |
+| amplitude, least core amplitude, peak differential | at least 0.6 V | 1.05 V | slow | sweep |
+| startup_margin, code 7 | at least 2 | 2.49 | slow, -40 C | gm |
+| startup_margin_mismatch, 10 samples | at least 2 | 2.47 | slow, -40 C | gm |
+| startup_time to 90% | at most 20 ns | 6.7 ns | slow, -40 C | startup |
+| power | at most 10 mW | 3.80 mW | tt | main |
+| main_typical, divider input amplitude | at least 0.3 V | 0.60 V | tt | main |
+| main_corners, divider input amplitude | at least 0.3 V | 0.47 V | slow_mos_fast_passives | main |
+| amplitude_mismatch, core amplitude, 10 samples | at least 0.6 V | 1.30 V | tt | main |
+| calibration_window (own row) | at least 0 MHz | 15.9 MHz | fast_mos_slow_passives | sweep |
+| stress_sweep, stress_sweep_cold (own rows) | at most 1.65 V | 1.56 V | fast, -40 C | sweep |
+| stress_main, stress_main_cold (own rows) | at most 1.65 V | 1.54 V | fast, -40 C | main |
+| stress_startup, stress_startup_cold (own rows) | at most 1.65 V | 1.53 V | fast, -40 C | startup |
+| varactor_midpoint (own row) | 0.5 to 0.7 V | 0.584 V | slow_mos_fast_passives | varactor_cv |
 
-Phase noise, calibration, model agreement and the band-select logic are not built yet and have no figure. The [datasheet](doc/datasheet.md) has the tuning range per code and the start-up curve.
+The goals band_low at most 2.2655 GHz and band_high at least 2.639 GHz keep 1.5% margin at each end of the band, and both are met. `signoff run signoff/vco_core.toml` judges the two drawn cells alone:
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| pair_gneg, both pairs on their inductors at 2.44 GHz | at least 4.5 mS | 5.67 mS | slow |
+| array_code0, differential capacitance at code 0 | 115 to 170 fF | 129.6 and 138.9 fF | fast, slow |
+| array_code7, differential capacitance at code 7 | 475 to 670 fF | 494.0 and 598.0 fF | slow_mos_fast_passives, fast_mos_slow_passives |
+| drc, lvs, pex | zero DRC errors, LVS match | met on both cells | |
+
+The vco_cross_pair cell covers 1,106 um2 and vco_band_array 8,696 um2. Phase noise, calibration, model agreement and the band-select logic are not built yet and have no figure. The benches at the crossings beyond the five corners are recorded in [corners.md](doc/corners.md), and the [datasheet](doc/datasheet.md) has the tuning range per code and the start-up curve.
 
 ## Setting up and running
 
@@ -46,22 +58,23 @@ python3 -m pip install numpy && make main
 python3 -m pip install numpy pytest && make test
 ```
 
-`make sweep`, `make startup`, `make gm`, `make varactor`, `make devices` and `make source_node` run one bench at every corner, and `make plots` remakes the datasheet plots (it needs matplotlib).
+The layout is built with the klayout module of `$PYTHON_EXE` (default /opt/eda/bin/python3). `make sweep`, `make startup`, `make gm`, `make varactor`, `make devices` and `make source_node` run one bench at every corner. `make crossings` and `make sweep_mismatch` make the runs recorded in doc/corners.md, outside CI, and `make plots` and `make layout_plots` remake the datasheet plots and layout pictures (the first needs matplotlib).
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on these machines. `make test` runs it on `signoff/vco.toml`, which includes the locked limits in `signoff/vco.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. The current verdict is SIGNOFF OPEN, because the rows of the model, the logic and the flow are not built yet. Every row, cell and planted fault that is not met or not built stands in `signoff/pending` with its reason.
+The project needs `signoff`, the sign-off command installed on these machines. `make test` builds the layout and runs it on `signoff/vco_core.toml` (kind analog: DRC, LVS, extraction and one row on each drawn cell, with the planted missing via) and on `signoff/vco.toml`, which includes the locked limits in `signoff/vco.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. The current verdict is SIGNOFF OPEN, because the rows of the model, the logic and the flow are not built yet. Every row, cell and planted fault that is not met or not built stands in `signoff/pending` with its reason.
 
-The project adds its own rows to the locked ones: the peak |Vgs| and |Vgd| of the devices in each transient bench, held to the 1.65 V of the process specification at the fast corner, and the varactor's C-V midpoint, held between 0.5 and 0.7 V at every corner. A [[goal]] bounds each of them too.
+The project adds its own rows to the locked ones: the peak |Vgs| and |Vgd| of the devices in each transient bench, held to the 1.65 V of the process specification at fast and fast_mos_slow_passives, at 85 and -40 C; the calibration window, which holds every code's reach from vtune 0.6 V to 0.2 and 1.0 V against half its step plus 7.5 MHz; and the varactor's C-V midpoint, held between 0.5 and 0.7 V at every corner. A [[goal]] bounds each of them too.
 
-The specification also asks for an own measurement of the kit's LU.b and wide-line spacing rules. No layout exists yet, so no such measurement is written.
+The specification also asks for an own measurement of the kit's LU.b and wide-line spacing rules (M1.e, Mn.e, TM2.bR). No such measurement is written, and this check is skipped: signoff's drc check runs the kit's own deck, which holds these rules, and the project writes no check that signoff makes. The layout script draws to them as named constants and stops if a switch lies more than 20 um from its substrate tie.
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| cells/ | one subcircuit a file, and the top cell vco.spice with its estimated wire loads |
+| cells/ | one subcircuit a file, the wrapper vco_core.spice and the top cell vco.spice with their estimated wire loads |
+| layout/ | the klayout.db script that draws vco_cross_pair and vco_band_array |
 | benches/ | ngspice decks, with the post scripts that read their waveforms |
-| mystank/measure.py | frequency from crossings, amplitude, start-up time and band overlap |
+| mystank/measure.py | frequency from crossings, amplitude, start-up time, band overlap and the calibration window |
 | tests/ | tests of the measurement code, and the planted faults |
-| doc/ | datasheet, device table, design review and design notes |
+| doc/ | datasheet, device table, crossings, design review, design notes and layout pictures |

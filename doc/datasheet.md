@@ -1,6 +1,6 @@
 # Mystank datasheet
 
-Mystank is a differential LC VCO for the 2.4 GHz ISM band on IHP SG13G2 sg13_lv devices. A 3-bit band code selects one of eight overlapping tuning curves, and vtune moves the frequency within the curve. The frequency falls as the code or vtune rises. Every figure on this page is from the schematic with junction areas and estimated wire loads, simulated in ngspice under `signoff sim` or `signoff run` with `signoff/vco.toml`. No figure is from an extracted layout or from the model yet. The two plots are written by doc/plots.py from fresh runs (`make plots`).
+Mystank is a differential LC VCO for the 2.4 GHz ISM band on IHP SG13G2 sg13_lv devices. A 3-bit band code selects one of eight overlapping tuning curves, and vtune moves the frequency within the curve. The frequency falls as the code or vtune rises. Unless a section says otherwise, every figure on this page comes from one `signoff run signoff/vco.toml` in ngspice, with the cross pair and the band array simulated as extracted layout (capacitance only) and the other blocks as schematics with junction areas and estimated wire loads. No figure is from the model yet. The two plots are written by doc/plots.py from fresh runs (`make plots`) and were made before the layout, on the schematic with an earlier sizing, so they show the shape of the curves but not the figures of the tables.
 
 ## Pins
 
@@ -18,50 +18,82 @@ Mystank is a differential LC VCO for the 2.4 GHz ISM band on IHP SG13G2 sg13_lv 
 |---|---|---|---|---|
 | tt | tt | 1.2 V | 27 C | typical |
 | slow | ss | 1.08 V | -40 C (start-up also at 85 C) | wcs |
-| fast | ff | 1.32 V | 85 C | bcs |
+| fast | ff | 1.32 V | 85 C (stress also at -40 C) | bcs |
+| slow_mos_fast_passives | ss | 1.08 V | -40 C | bcs |
+| fast_mos_slow_passives | ff | 1.32 V | 85 C (stress also at -40 C) | wcs |
+
+The last two bound the frequency. The pairs' and the varactor's capacitance grows with the swing, which the supply limits, so slow devices at low supply run highest and fast devices at high supply lowest, while the passives' corner moves every cmim on its own.
 
 ## Tuning range
 
-Each code was run from its operating point with a differential kick and measured over the last 10 cycles of a 15 ns transient (`make sweep`). The table gives f at vtune 1.2 V and at 0 V in GHz.
+Each code was run from its operating point with a differential kick and measured over the last 10 cycles of a 15 ns transient (sweep bench). The table gives f at vtune 1.2 V and at 0 V in GHz.
 
-| Code | tt | slow | fast |
-|---|---|---|---|
-| 0 | 2.575 to 2.797 | 2.639 to 2.904 | 2.529 to 2.709 |
-| 1 | 2.508 to 2.712 | 2.559 to 2.799 | 2.473 to 2.640 |
-| 2 | 2.446 to 2.634 | 2.485 to 2.703 | 2.421 to 2.577 |
-| 3 | 2.388 to 2.563 | 2.418 to 2.618 | 2.371 to 2.518 |
-| 4 | 2.334 to 2.496 | 2.355 to 2.539 | 2.325 to 2.462 |
-| 5 | 2.283 to 2.435 | 2.297 to 2.467 | 2.281 to 2.410 |
-| 6 | 2.236 to 2.378 | 2.243 to 2.401 | 2.239 to 2.362 |
-| 7 | 2.191 to 2.325 | 2.192 to 2.340 | 2.199 to 2.316 |
+| Code | tt | slow | fast | slow_mos_fast_passives | fast_mos_slow_passives |
+|---|---|---|---|---|---|
+| 0 | 2.522 to 2.804 | 2.581 to 2.918 | 2.479 to 2.706 | 2.615 to 2.948 | 2.443 to 2.670 |
+| 1 | 2.454 to 2.712 | 2.500 to 2.803 | 2.422 to 2.633 | 2.548 to 2.853 | 2.374 to 2.581 |
+| 2 | 2.391 to 2.628 | 2.426 to 2.701 | 2.369 to 2.565 | 2.485 to 2.766 | 2.311 to 2.501 |
+| 3 | 2.333 to 2.552 | 2.358 to 2.609 | 2.319 to 2.502 | 2.427 to 2.687 | 2.253 to 2.428 |
+| 4 | 2.278 to 2.481 | 2.296 to 2.525 | 2.272 to 2.443 | 2.373 to 2.614 | 2.198 to 2.360 |
+| 5 | 2.228 to 2.417 | 2.238 to 2.450 | 2.227 to 2.389 | 2.322 to 2.547 | 2.148 to 2.299 |
+| 6 | 2.180 to 2.357 | 2.184 to 2.380 | 2.185 to 2.338 | 2.274 to 2.485 | 2.100 to 2.241 |
+| 7 | 2.135 to 2.301 | 2.133 to 2.316 | 2.146 to 2.290 | 2.228 to 2.427 | 2.056 to 2.188 |
 
-![Tuning range per code at the three corners](bands.png)
+![Tuning range per code, schematic with an earlier sizing](bands.png)
 
-The least overlap of adjacent codes is 65.6% of the narrower span (slow), against the 40% that the specification asks for and the 56% of the plan. Each code spans 5% to 8% of f and the code step is 2% to 3%, so the overlap leaves room to trim the varactor in a later step if phase noise needs it. At code 4 and vtune 0.6 V the frequency is 2.427, 2.463 and 2.404 GHz at tt, slow and fast (the main bench at each corner). The slow corner runs highest because its smaller swing adds less capacitance.
+The least overlap of adjacent codes is 66.3% of the narrower span (fast_mos_slow_passives), against the 40% that the specification asks for. The band reaches from 2.228 GHz or lower to 2.670 GHz or higher at every corner, 3.1% and 2.7% beyond the 2.30 to 2.60 GHz that the specification asks for.
+
+## Calibration window
+
+The band search settles at vtune 0.6 V and keeps the nearer of two codes, so a code must reach half its step to the next code plus 7.5 MHz (one count and the target's rounding) above and below its frequency at 0.6 V, within 0.2 to 1.0 V. The sweep measures every code at 0.2, 0.6 and 1.0 V. The least margin over the codes is 29.4 MHz at tt, 34.8 MHz at slow, 23.2 MHz at fast, 44.9 MHz at slow_mos_fast_passives and 15.9 MHz at fast_mos_slow_passives, in each case at code 7, where the large swing flattens the varactor's C-V and the step is smallest in MHz but the reach is smaller still.
+
+| Code | f at vtune 0.6 V, GHz: tt | slow | fast | slow_mos_fast_passives | fast_mos_slow_passives |
+|---|---|---|---|---|---|
+| 0 | 2.678 | 2.770 | 2.606 | 2.800 | 2.571 |
+| 1 | 2.598 | 2.672 | 2.541 | 2.718 | 2.492 |
+| 2 | 2.524 | 2.583 | 2.480 | 2.644 | 2.420 |
+| 3 | 2.456 | 2.502 | 2.423 | 2.574 | 2.354 |
+| 4 | 2.393 | 2.429 | 2.370 | 2.510 | 2.292 |
+| 5 | 2.335 | 2.361 | 2.320 | 2.451 | 2.235 |
+| 6 | 2.281 | 2.298 | 2.273 | 2.395 | 2.182 |
+| 7 | 2.230 | 2.240 | 2.229 | 2.343 | 2.133 |
 
 ## Start-up
 
-The start-up bench ramps vdd and the band pins in 100 ps at code 7 and vtune 1.2 V, from a 10 mV differential initial condition. At the slow corner and 1.08 V the envelope reaches 90% of its final 1.08 V in 5.5 ns at -40 C and 4.4 ns at 85 C (`make startup`).
+The start-up bench ramps vdd and the band pins in 100 ps at code 7 and vtune 1.2 V, from a 10 mV differential initial condition. At the slow corner and 1.08 V the envelope reaches 90% of its final 1.06 V in 6.7 ns at -40 C and 4.8 ns at 85 C (startup bench).
 
-![Start-up envelope at the slow corner](startup.png)
+![Start-up envelope at the slow corner, schematic with an earlier sizing](startup.png)
 
-The small-signal margin at the same point is 2.65 at -40 C and 3.09 at 85 C, and 2.63 at worst over 10 mismatch samples (`make gm`). The device table and the start-up budget are in [devices.md](devices.md).
+The small-signal margin at the same point is 2.49 at -40 C and 2.90 at 85 C, and 2.47 at worst over 10 mismatch samples (gm bench, on the extracted cross pair and band array). The device table and the start-up budget are in [devices.md](devices.md).
 
 ## Power, amplitude and stress
 
-| Figure, main bench (code 4, vtune 0.6 V, 60 ns) | tt | slow | fast |
-|---|---|---|---|
-| frequency | 2.427 GHz | 2.463 GHz | 2.404 GHz |
-| core amplitude, peak differential | 1.31 V | 1.11 V | 1.49 V |
-| divider input amplitude, peak differential | 0.60 V | 0.50 V | 0.67 V |
-| macro power | 3.76 mW | 2.43 mW | 5.33 mW |
-| peak device stress | 1.33 V | 1.19 V | 1.53 V |
+| Figure, main bench (code 4, vtune 0.6 V, 60 ns) | tt | slow | fast | slow_mos_fast_passives | fast_mos_slow_passives |
+|---|---|---|---|---|---|
+| frequency | 2.393 GHz | 2.429 GHz | 2.370 GHz | 2.510 GHz | 2.292 GHz |
+| core amplitude, peak differential | 1.30 V | 1.11 V | 1.49 V | 1.12 V | 1.47 V |
+| divider input amplitude, peak differential | 0.60 V | 0.50 V | 0.67 V | 0.47 V | 0.70 V |
+| macro power | 3.80 mW | 2.44 mW | 5.46 mW | 2.48 mW | 5.36 mW |
+| peak device stress | 1.33 V | 1.18 V | 1.52 V | 1.16 V | 1.50 V |
 
-The divider input is supplied separately and its current is not part of the macro power. Peak stress is the largest |Vgs| or |Vgd| of the cross pairs, an off switch, the varactor and the buffer followers. Over the whole sweep at the fast corner it is 1.54 V, set by the NMOS cross pair, and 1.56 V in a sweep of the same corner at -40 C, set by the varactor's gate-to-well voltage at vtune 1.2 V. Both are below the 1.65 V of the process specification. The swing is limited by the supply rather than by the core current, so a smaller pair lowers the current but hardly the stress.
+The divider input is supplied separately and its current is not part of the macro power. Peak stress is the largest |Vgs| or |Vgd| of the cross pairs, an off switch, the varactor and the buffer followers. Over the whole sweep it is 1.54 V at fast and 1.56 V at fast and -40 C, below the 1.65 V of the process specification. The swing is limited by the supply rather than by the core current, so a smaller pair lowers the current but hardly the stress.
 
 ## Bias
 
-No block is self-biased. The varactor's gate bias, the buffer's gate bias and the divider input's tail are each set by rppd resistors from vdd, so they need no start-up circuit, and no block has a feedback amplifier. The varactor bias draws 12 uA and the buffer's gate divider about 25 uA at tt. Each off unit of the array draws about 24 uA in its two bias dividers, so the array draws about 0.17 mA at code 0 and none at code 7.
+No block is self-biased. The varactor's gate bias, the buffer's gate bias and the divider input's tail are each set by rppd resistors from vdd, so they need no start-up circuit, and no block has a feedback amplifier. The varactor bias draws 12 uA and the buffer's gate divider about 25 uA at tt. Each off unit of the array draws about 25 uA in its two rhigh bias dividers from bn at tt, so the array draws about 0.18 mA at code 0 and none at code 7.
+
+## Layout
+
+The cross pair and the band array are drawn by layout/vco_layout.py and pass the kit's DRC and netgen LVS (`signoff run signoff/vco_core.toml`). Each pair is split into four devices placed ABBA with a shorted dummy at each end, and tankp and tankn run mirror-symmetric over the rows. The array places its units u2 u1 u2 u0 u2 u1 u2 about its axis, each unit mirrored between two 6 um TopMetal1 tank busses. The inductors are lumped models outside the drawn cells, and vco_core, which joins the two cells, is a schematic wrapper with an estimated link load.
+
+| Cell | Area | Devices in the extraction |
+|---|---|---|
+| vco_cross_pair | 1,106 um2 | 60 transistor fingers, 4 dummies, 1 cmim |
+| vco_band_array | 8,696 um2 | 42 switch fingers, 28 rhigh, 15 cmim |
+
+![Cross pair](layout_cross_pair.png)
+
+![Band array](layout_band_array.png)
 
 ## Changes from the reference design
 
@@ -71,6 +103,6 @@ No block is self-biased. The varactor's gate bias, the buffer's gate bias and th
 | core | tail-less NMOS and PMOS pairs, source inductor | the same, source inductor 2.9 nH with Q 3, resonant with a cmim at src near 4.88 GHz | the technique is kept |
 | pair overdrive | about 0.45 V | 0.1 to 0.2 V at slow, -40 C | Vgs,n + Vsg,p is the supply less the source inductor's drop |
 | pair sizes | Wn Ln = Wp Lp from matched gm | Wp 120 um at 0.13 um, Wn 60 um at 0.3 um | the NMOS is lengthened for a lower Vth at slow, -40 C, see the device table |
-| tuning range | 1.92 to 3.35 GHz | 2.19 to 2.80 GHz at tt | the band only needs 2.30 to 2.60 GHz with margin, and a narrower range keeps the pair's capacitance for start-up |
-| switched capacitor | one NMOS switch per unit | the same, off bias at 0.65 vdd | keeps the off switch's gate oxide below 1.65 V |
+| tuning range | 1.92 to 3.35 GHz | 2.14 to 2.80 GHz at tt | the band only needs 2.30 to 2.60 GHz with 1.5% margin at every corner, and a narrower range keeps the pair's capacitance for start-up |
+| switched capacitor | one NMOS switch per unit | the same, 72 fF step, off bias at 0.65 vdd from rhigh dividers | keeps the off switch's gate oxide below 1.65 V |
 | varactor | inversion-mode MOS | PMOS with AC-coupled gates and replica bias | puts the C-V midpoint at vtune 0.6 V at every corner |

@@ -37,3 +37,28 @@ The gm bench printed the supply current as i_core_ma, but its supply also feeds 
 ## Two runs of one bench
 
 Two `signoff sim` runs of the same bench at once fail with "another run is using build/signoff/vco.sim.BENCH". Runs in parallel each take their own `--out` folder.
+
+## Band too narrow at the passives crossings
+
+With the two crossings of passives against transistors added to the corners, the schematic's lowest code edge was 2.2987 GHz at slow_mos_fast_passives and its highest 2.6541 GHz at fast_mos_slow_passives. Both ends need 1.5% margin on the extracted cells (2.2655 and 2.639 GHz). The calibration window was 6.7 MHz at fast_mos_slow_passives, code 7, where the large swing flattens the varactor's C-V. A first-order capacitance fit of those sweeps showed that a larger varactor widens the range and the window together, while a larger step alone eats the window. The unit step went from 66 to 72 fF (cmim 9.3 to 9.76 um), the varactors from 240 to 312 um with coupling caps from 50 to 57 um, and the trim from 8 to 5 um. On the schematic this gave 2.048 to 2.675 GHz at fast_mos_slow_passives and 2.231 to 2.983 GHz at slow_mos_fast_passives, with a window of 14.7 MHz. The cost is start-up margin: 2.65 to 2.48 at slow and -40 C on the schematic (`signoff sim signoff/vco.toml gm --corner slow`).
+
+## Extracted resistor serpentines
+
+The first drawn array built each rppd divider resistor from 6 or 12 straight pieces in series. The extracted array then held 252 resistor pieces and 2,765 coupling capacitors, and one 3 ns transient of the whole VCO took 68 s against 0.8 s with the schematic array. With the extracted capacitors removed it took 3.5 s, so the cost was the many resistor nets and not the devices. The dividers are now rhigh, whose sheet resistance is five times that of rppd, so each resistor is one straight body (11.2 and 21 um for the same 33 and 62 kohm). The extracted array has 28 resistors and 348 capacitors, and the same transient takes about 3 s.
+
+## Unit nets in the extracted array
+
+The sweep and main benches probed the switch nodes of xu2a and xu1a. Magic's flat extraction names only xu0's inner nets (xu0_sa, xu0_sb), because units of one bit are interchangeable for the matcher, and signoff does not map a schematic path such as xu0.sa in a `save` or `let` of a control block. Every run then failed on its stress vector. The benches now probe xu0_sa and xu0_sb, the flat names. xu0 is off in every even code, so the off-switch stress is still seen, but a run with `--schematic` no longer finds these nets.
+
+## Layout faults met while drawing
+
+- LVS found no `vco_switch_unit` for the array, because only the cell's own file was read. The array's [[cell]] entry lists both files.
+- The schematic had the second unit cmim's top plate on the switch side. Both top plates now face the tank, so the bottom plates' substrate load is on a and b and the same on both sides.
+- A contact on an outer gate finger stood past the gate bar (Cnt.g, Cnt.h, M1.c), because the contact is 0.16 um and the finger 0.13 um. The poly and Metal1 bars now extend 0.1 um past the outer fingers.
+- Resistor piece lengths and the switch position fell off the 5 nm grid. Coordinates snap to 5 nm.
+- Separate PMOS PCells left pSD gaps of 0.24 um (pSD.b). One pSD covers the PMOS row.
+- Via arrays larger than 3 by 3 need 0.29 um spacing (V2.b1 to V4.b1), which every via array now uses.
+
+## Extraction moved the band down
+
+With both cells extracted, the wire-load estimate cut from 120 to 90 fF a tank node and a 15 fF link load in vco_core, the band sat at 2.042 to 2.640 GHz at fast_mos_slow_passives, leaving band_high 0.05% above its 2.639 GHz goal, while band_low had 2.3% to spare at slow_mos_fast_passives (2.214 GHz). The array alone added about 37 fF at code 0 and 21 fF at code 7 over its schematic. The trim was cut from 5 to 3.6 um to move both ends up by about 1%.

@@ -1,0 +1,95 @@
+# Mystank at the crossings beyond the sign-off corners
+
+Mystank is a 2.4 GHz LC VCO hard macro on IHP SG13G2 sg13_lv devices at 1.2 V. Sign-off holds it at five corners, while the specification allows 1.08 to 1.32 V and -40 to 85 C, so this page gives the figures of each block's shortest bench at the crossings of those ranges that the five corners leave out. The cross pair (vco_cross_pair) and the band array (vco_band_array) are simulated as layout extracted by Magic with capacitance only, and every other block is simulated as schematic. The runs were made in ngspice under `signoff sim` with `benches/crossings.toml`, outside CI and without mismatch samples. `make crossings` repeats them, one run a call, each call of the form
+
+```
+signoff sim benches/crossings.toml BENCH --corner CORNER --at vdd=VDD --at temp=TEMP --samples 0 -j 1 --out build/crossings/BENCH_CROSSING
+```
+
+with BENCH one of varactor_cv, source_node, gm, main and sweep. The supply and temperature are given explicitly in every call because the stress rows carry their own temperatures and would otherwise start more runs at -40 or 85 C. The header of each run's deck (run.sp) was checked against the table below, and every call produced exactly one run.
+
+## Crossings
+
+| Crossing | CORNER | Devices | VDD | TEMP | Resistors, capacitors, HBT |
+|---|---|---|---|---|---|
+| fast_low_supply | fast_low_supply | ff | 1.08 V | 85 C | bcs |
+| fast_mos_slow_passives_1v08 | fast_mos_slow_passives | ff | 1.08 V | 85 C | wcs |
+| slow_mos_fast_passives_85c | slow_mos_fast_passives | ss | 1.08 V | 85 C | bcs |
+| fast_mos_slow_passives_m40c | fast_mos_slow_passives | ff | 1.32 V | -40 C | wcs |
+| sf | sf | sf | 1.2 V | 27 C | typical |
+| fs | fs | fs | 1.2 V | 27 C | typical |
+
+## Varactor C-V midpoint
+
+The varactor_midpoint row holds cv_mid_v between 0.5 and 0.7 V at every corner in CI.
+
+| Crossing | cv_mid_v | Met |
+|---|---|---|
+| fast_low_supply | 0.523 V | yes |
+| fast_mos_slow_passives_1v08 | 0.530 V | yes |
+| slow_mos_fast_passives_85c | 0.563 V | yes |
+| fast_mos_slow_passives_m40c | 0.630 V | yes |
+| sf | 0.586 V | yes |
+| fs | 0.605 V | yes |
+
+## Source node resonance
+
+No row holds f_src_ghz in CI. The source inductor is sized to resonate near twice the carrier (4.88 GHz).
+
+| Crossing | f_src_ghz | Met |
+|---|---|---|
+| fast_low_supply | 4.961 GHz | no limit |
+| fast_mos_slow_passives_1v08 | 4.656 GHz | no limit |
+| slow_mos_fast_passives_85c | 4.737 GHz | no limit |
+| fast_mos_slow_passives_m40c | 4.904 GHz | no limit |
+| sf | 4.820 GHz | no limit |
+| fs | 4.792 GHz | no limit |
+
+## Start-up margin
+
+The startup_margin row holds the ratio of negative conductance to tank loss at code 7 to at least 2. In CI it runs at the slow corner only, at -40 and 85 C, and the crossings are compared with the same limit.
+
+| Crossing | ratio | Met |
+|---|---|---|
+| fast_low_supply | 5.41 | yes |
+| fast_mos_slow_passives_1v08 | 4.87 | yes |
+| slow_mos_fast_passives_85c | 3.23 | yes |
+| fast_mos_slow_passives_m40c | 8.10 | yes |
+| sf | 5.45 | yes |
+| fs | 5.33 | yes |
+
+## Main bench
+
+The main bench runs the whole macro at code 4 and vtune 0.6 V. In CI the divider input amplitude must be at least 0.3 V at every corner, the core amplitude at least 0.6 V over 10 mismatch samples, the power at most 10 mW at tt only, and the peak device stress at most 1.65 V at fast and fast_mos_slow_passives. The crossings are compared with the same numbers, and the core amplitude here is the nominal run alone.
+
+| Crossing | div_amp_v (at least 0.3 V) | core_amp_v (at least 0.6 V) | power_mw (at most 10 mW) | stress_max_v (at most 1.65 V) | Met |
+|---|---|---|---|---|---|
+| fast_low_supply | 0.496 V | 1.17 V | 3.30 mW | 1.20 V | yes |
+| fast_mos_slow_passives_1v08 | 0.524 V | 1.15 V | 3.25 mW | 1.18 V | yes |
+| slow_mos_fast_passives_85c | 0.448 V | 1.10 V | 2.64 mW | 1.14 V | yes |
+| fast_mos_slow_passives_m40c | 0.740 V | 1.50 V | 5.18 mW | 1.52 V | yes |
+| sf | 0.578 V | 1.30 V | 3.80 mW | 1.33 V | yes |
+| fs | 0.611 V | 1.30 V | 3.79 mW | 1.32 V | yes |
+
+## Band sweep
+
+The sweep runs the eight codes at five tuning voltages. In CI band_low, band_high, band_overlap, amplitude and calibration_window hold at every corner, and the peak device stress is held at fast and fast_mos_slow_passives at -40 and 85 C.
+
+| Crossing | f_low_ghz (at most 2.30 GHz) | f_high_ghz (at least 2.60 GHz) | overlap_pct (at least 40%) | window_margin_mhz (at least 0 MHz) | amp_min_v (at least 0.6 V) | stress_max_v (at most 1.65 V) | Met |
+|---|---|---|---|---|---|---|---|
+| fast_low_supply | 2.164 | 2.784 | 75.7 | 42.2 | 1.14 | 1.45 | yes |
+| fast_mos_slow_passives_1v08 | 2.073 | 2.752 | 70.6 | 35.1 | 1.11 | 1.44 | yes |
+| slow_mos_fast_passives_85c | 2.226 | 2.925 | 75.4 | 42.8 | 1.06 | 1.48 | yes |
+| fast_mos_slow_passives_m40c | 2.055 | 2.686 | 69.7 | 19.7 | 1.47 | 1.56 | yes |
+| sf | 2.129 | 2.792 | 73.4 | 32.2 | 1.27 | 1.52 | yes |
+| fs | 2.142 | 2.815 | 72.5 | 26.1 | 1.27 | 1.53 | yes |
+
+## Misses and failed runs
+
+No figure misses its limit at any crossing, and all 30 runs finished without an ngspice error or a failed measure. The closest figures are the calibration window of 19.7 MHz and the sweep stress of 1.56 V, both at fast_mos_slow_passives at -40 C, and the start-up margin of 3.23 at slow_mos_fast_passives at 85 C.
+
+Note that `signoff sim` reports every row as met "on the schematic" and writes "schematic" in the netlist column of spec/values.csv, although the cells.spice of every run holds the Magic netlists of the cross pair and the band array.
+
+## Mismatch
+
+Not run yet.
