@@ -1,0 +1,66 @@
+import pytest
+
+from mystank.search import count, possible_codes, search, target_count
+
+# frequencies per code at vtune 0.6 V, code 0 first, about 65 MHz apart
+BANDS = [2.678e9, 2.598e9, 2.524e9, 2.456e9, 2.393e9, 2.335e9, 2.281e9, 2.230e9]
+
+
+def counts_of(frequencies):
+    return lambda code: count(frequencies[code])
+
+
+def test_count_known_answer():
+    # 2.4403 GHz over 16 for 3.2 us is 488.06 edges
+    assert count(2.4403e9) == 488
+    assert count(2.4403e9, 0.95) == 489
+    assert count(2 * 2.4403e9) == 976
+    assert target_count(2.44e9) == 488
+
+
+def test_count_rejects_a_phase_outside_one_cycle():
+    with pytest.raises(ValueError):
+        count(2.44e9, 1.0)
+    with pytest.raises(ValueError):
+        count(2.44e9, -0.1)
+
+
+@pytest.mark.parametrize("target_hz, code", [(2.46e9, 3), (2.40e9, 4), (2.60e9, 1), (2.7e9, 0), (2.1e9, 7)])
+def test_search_lands_the_nearest_code(target_hz, code):
+    assert search(counts_of(BANDS), target_count(target_hz)) == code
+
+
+def test_search_keeps_the_nearer_of_two_codes_either_way():
+    # 2.42 GHz lies 27 MHz below code 4's top neighbour and 36 MHz above code 4
+    near_upper = [f + (30e6 if code == 3 else 0) for code, f in enumerate(BANDS)]
+    assert search(counts_of(BANDS), target_count(2.43e9)) == 3
+    assert search(counts_of(near_upper), target_count(2.46e9)) == 3
+    assert search(counts_of(BANDS), target_count(2.40e9)) == 4
+
+
+def test_search_order_of_windows():
+    calls = []
+
+    def measure(code):
+        calls.append(code)
+        return count(BANDS[code])
+
+    search(measure, target_count(2.46e9))
+    # MSB first, then the code found and the next one
+    assert calls == [4, 2, 3, 2, 3]
+
+
+def test_search_with_a_swapped_band_order_fails_to_land():
+    rising = BANDS[::-1]
+    assert search(counts_of(rising), target_count(2.46e9)) != 4
+
+
+def test_possible_codes_near_a_tie():
+    middle = (BANDS[3] + BANDS[4]) / 2
+    assert possible_codes(BANDS, target_count(middle)) == {3, 4}
+    assert possible_codes(BANDS, target_count(BANDS[3])) == {3}
+
+
+def test_possible_codes_needs_eight_codes():
+    with pytest.raises(ValueError):
+        possible_codes(BANDS[:7], 488)
