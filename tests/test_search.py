@@ -31,7 +31,6 @@ def test_search_lands_the_nearest_code(target_hz, code):
 
 
 def test_search_keeps_the_nearer_of_two_codes_either_way():
-    # 2.42 GHz lies 27 MHz below code 4's top neighbour and 36 MHz above code 4
     near_upper = [f + (30e6 if code == 3 else 0) for code, f in enumerate(BANDS)]
     assert search(counts_of(BANDS), target_count(2.43e9)) == 3
     assert search(counts_of(near_upper), target_count(2.46e9)) == 3
