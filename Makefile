@@ -4,7 +4,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG = signoff/vco.toml
 CORE_CONFIG = signoff/vco_core.toml
 
-.PHONY: main test signoff sweep startup gm varactor devices source_node crossings plots layout layout_plots sweep_mismatch clean
+.PHONY: main test signoff sweep startup gm varactor devices source_node crossings plots layout layout_plots sweep_mismatch flow clean
 
 # whole circuit at the typical corner, with its results table
 main: layout
@@ -52,6 +52,10 @@ layout:
 # band sweep with five fixed-seed mismatch samples at tt, outside CI
 sweep_mismatch: layout
 	signoff sim benches/mismatch.toml sweep --corner tt --at temp=27 --samples 5 --out build/sweep_mismatch
+
+# band-select logic through the stock OpenROAD flow, run folders in build/flow
+flow:
+	flow/run_flow.sh
 
 # layout pictures for the documents
 layout_plots:

@@ -55,7 +55,7 @@ On a fresh machine with the kit and the tools of this workplace, the first comma
 
 ```
 python3 -m pip install numpy && make main
-python3 -m pip install numpy pytest && make test
+python3 -m pip install numpy pytest scipy 'cocotb>=2.1,<3' && make test
 ```
 
 The layout is built with the klayout module of `$PYTHON_EXE` (default /opt/eda/bin/python3). `make sweep`, `make startup`, `make gm`, `make varactor`, `make devices` and `make source_node` run one bench at every corner. `make crossings` and `make sweep_mismatch` make the runs recorded in doc/corners.md, outside CI, and `make plots` and `make layout_plots` remake the datasheet plots and layout pictures (the first needs matplotlib).

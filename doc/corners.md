@@ -92,4 +92,17 @@ Note that `signoff sim` reports every row as met "on the schematic" and writes "
 
 ## Mismatch
 
-Not run yet.
+The band sweep was run at tt (1.2 V, 27 C) with five fixed-seed mismatch samples on the extracted cross pair and band array (`make sweep_mismatch`, which runs `signoff sim benches/mismatch.toml sweep --corner tt --at temp=27 --samples 5`), outside CI. The table gives the nominal frequency and the range over the five samples, in MHz.
+
+| Code | vtune 0 V | vtune 0.6 V | vtune 1.2 V |
+|---|---|---|---|
+| 0 | 2804.3 (2803.6 to 2804.8) | 2678.5 (2677.8 to 2679.1) | 2521.9 (2521.0 to 2523.0) |
+| 1 | 2711.9 (2711.1 to 2712.4) | 2598.0 (2597.2 to 2598.5) | 2454.1 (2453.1 to 2455.1) |
+| 2 | 2627.9 (2627.4 to 2628.6) | 2524.1 (2523.5 to 2524.8) | 2391.2 (2390.4 to 2392.3) |
+| 3 | 2551.6 (2550.9 to 2552.1) | 2456.3 (2455.7 to 2456.9) | 2332.9 (2332.1 to 2333.9) |
+| 4 | 2481.3 (2480.6 to 2481.8) | 2393.4 (2392.7 to 2393.9) | 2278.4 (2277.5 to 2279.3) |
+| 5 | 2416.8 (2416.0 to 2417.2) | 2335.4 (2334.6 to 2335.8) | 2227.7 (2226.8 to 2228.5) |
+| 6 | 2356.9 (2356.3 to 2357.4) | 2281.1 (2280.5 to 2281.6) | 2180.0 (2179.2 to 2180.9) |
+| 7 | 2301.2 (2300.6 to 2301.7) | 2230.4 (2229.7 to 2230.9) | 2135.2 (2134.4 to 2136.0) |
+
+Every code moves by at most 2.0 MHz over the samples, less than 0.1% of its frequency. The least overlap of adjacent codes is 72.90% at worst over the samples (73.01% nominal), and the calibration window 29.25 MHz (29.35 MHz nominal). The run took about 40 minutes of wall time on a shared machine.
