@@ -62,3 +62,17 @@ The sweep and main benches probed the switch nodes of xu2a and xu1a. Magic's fla
 ## Extraction moved the band down
 
 With both cells extracted, the wire-load estimate cut from 120 to 90 fF a tank node and a 15 fF link load in vco_core, the band sat at 2.042 to 2.640 GHz at fast_mos_slow_passives, leaving band_high 0.05% above its 2.639 GHz goal, while band_low had 2.3% to spare at slow_mos_fast_passives (2.214 GHz). The array alone added about 37 fF at code 0 and 21 fF at code 7 over its schematic. The trim was cut from 5 to 3.6 um to move both ends up by about 1%.
+
+## Band-select logic
+
+band_select.sv waits 2048 reference cycles after reset, then sets each trial code, waits 8 reference cycles (200 ns) for the band drivers, the switch bias and the tank, and opens a 128-cycle window. The window's close is the handshake request: the div16 domain flips its edge toggle once after its last count and holds it until the next window, and the reference domain copies the count only when the synchronised toggle arrives. If it has not arrived 32 reference cycles (800 ns) after the window closes, the search ends with done and error set. A start during the bias wait is held and the search begins when the wait ends, a start while busy is ignored, and target must be held while busy.
+
+- The first search after every reset never started in the first bench. The bench pulsed start on the first clock edge after rst_n rose, while the reference reset synchroniser still held the logic in reset. The behaviour is now defined (a start pulse on the first two edges after release is not seen, a start held through release counts), and a case checks it.
+- A target midway between codes 3 and 4 never gave equal counts, so a reversed tie rule went unseen. A jitter-free chip on a 5 MHz grid now gives exact counts, and two targets tie exactly on it.
+- A one-flop synchroniser is not caught by the bench, because Icarus does not model metastability.
+
+## Band-select flow
+
+- The first routed run had -0.249 ns of setup slack. rst_n reset the div16-domain flops directly, so OpenSTA timed the reset release against the 5 ns div16 clock with the 5 ns input delay of the reference domain. The div16 domain now has its own reset synchroniser, asserted by rst_n and released on div16, whose two flops are the only endpoints of rst_n in that domain. With no div16 edges it stays in reset, and the toggle timeout still reports the dead VCO. Setup slack is 2.49 ns and hold slack 0.11 ns after the change (`make flow`).
+- OpenSTA has no `set_max_delay -datapath_only`, so read_sdc stopped with STA-0563. The count bus bound uses `-ignore_clock_latency` with `set_false_path -hold` on the same path, which has the same effect.
+- The flow's KLayout deck reported 15 density errors on the unfilled block. Fill is added at chip level, so the deck runs with its density rules off.
