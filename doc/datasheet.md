@@ -82,6 +82,24 @@ The divider input is supplied separately and its current is not part of the macr
 
 No block is self-biased. The varactor's gate bias, the buffer's gate bias and the divider input's tail are each set by rppd resistors from vdd, so they need no start-up circuit, and no block has a feedback amplifier. The varactor bias draws 12 uA and the buffer's gate divider about 25 uA at tt. Each off unit of the array draws about 25 uA in its two rhigh bias dividers from bn at tt, so the array draws about 0.18 mA at code 0 and none at code 7.
 
+## Band-select logic
+
+band_select.sv runs on the 40 MHz reference and calibrates the band code at vtune 0.6 V. After reset it waits 2048 reference cycles for the varactor bias to settle. On start it binary-searches the code from the MSB, counting rising edges of the prescaler's divide-by-16 output over 128 reference cycles (3.2 us, 488 counts at 2.44 GHz, one count per 5 MHz) for each trial, keeps each bit while the count is above the target, and ends with one window on the code found and one on the next code, keeping the nearer. A search takes five windows, about 17.5 us after the bias wait.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | input | 40 MHz reference |
+| rst_n | input | asynchronous reset, active low |
+| start | input | a search begins on its rising edge while busy is low |
+| div16 | input | prescaler's divide-by-16 output, asynchronous to clk |
+| target[9:0] | input | target count, held while busy |
+| band[2:0] | output | trial code during a search, the result after it |
+| busy | output | high from an accepted start to the end of the search |
+| done | output | high from the end of a search until the next start |
+| error | output | set with done when no divide-by-16 edges arrive in a window (dead VCO) |
+
+The count runs in the div16 domain and crosses into the reference domain through a toggle handshake, so the count bus is stable when read. Timing through the kit's stock OpenROAD flow (`make flow`) closes with 2.49 ns of setup and 0.11 ns of hold slack at the worse of the slow and fast corners with a 5% derate, the divide-by-16 clock constrained at 3.2 GHz over 16 (5.0 ns). The logic bench and reset test are in tests/logic.
+
 ## Layout
 
 The cross pair and the band array are drawn by layout/vco_layout.py and pass the kit's DRC and netgen LVS (`signoff run signoff/vco_core.toml`). Each pair is split into four devices placed ABBA with a shorted dummy at each end, and tankp and tankn run mirror-symmetric over the rows. The array places its units u2 u1 u2 u0 u2 u1 u2 about its axis, each unit mirrored between two 6 um TopMetal1 tank busses. The inductors are lumped models outside the drawn cells, and vco_core, which joins the two cells, is a schematic wrapper with an estimated link load.
