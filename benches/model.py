@@ -1,0 +1,401 @@
+"""Phase noise printed here is an estimate: ngspice has no periodic noise analysis, so the .noise of
+the tank and the cross pairs at the operating point goes into Leeson's relation, with the FM noise
+of the tuning path added through df/dvtune."""
+
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from mystank import measure, search
+from mystank.model import (BOLTZMANN, CELSIUS_ZERO, SEARCH_TUNE, TUNE_RANGE, AdmittanceTable,
+                           FrequencyTable, Model, ModelError, admittance, array_bits, calibrate,
+                           calibration_targets, cycle_mean, fm_noise, fundamental, land, leeson, power_sum_db)
+
+TEMPLATES = ROOT / "benches" / "model"
+PARALLEL = 2
+
+# drive tables
+CORE_FREQUENCIES = (2.05e9, 2.45e9, 2.85e9)
+CORE_AMPLITUDES = (0.2, 0.5, 0.8, 1.1, 1.4, 1.7, 2.0, 2.4)
+CORE_SETTLE, CORE_CYCLES = 1.5e-9, 5
+HARMONICS = (3, 5)
+VARACTOR_FREQUENCY = 2.44e9
+VARACTOR_TUNES = tuple(round(0.1 * step, 2) for step in range(13))
+VARACTOR_AMPLITUDES = (0.4, 0.8, 1.2, 1.6, 2.0, 2.6)
+VARACTOR_SETTLE, VARACTOR_CYCLES = 0.5e-9, 4
+AC_POINTS, AC_FIRST, AC_LAST = 21, 1.9e9, 3.1e9
+
+# comparison runs, one per code, vtune 0.2, 0.6 and 1.0 V in turn
+COMPARISON_TUNES = (0.2, 0.6, 1.0)
+TRANSIENT_START, TRANSIENT_STOP = 8e-9, 15e-9
+
+# calibration and noise
+WINDOW_TUNES = (0.2, 1.0)
+COUNT_OFFSET_HZ = 7.5e6
+CARRIER_HZ = 2.44e9
+OFFSET_HZ = 1e6
+NOISE_RATIO_LIMITS = (0.8, 1.25)
+GATE_BIAS_FLOOR_V = 1e-3
+
+# ngspice reports that void a run even when it carries on
+FATAL_LINES = re.compile(r"^error|timestep too small|simulation\(s\) aborted|singular matrix|no such vector|"
+                         r"error on line|unknown subckt|could not find|cannot open", re.IGNORECASE | re.MULTILINE)
+
+
+class SimulationError(Exception):
+    pass
+
+
+# runs
+
+def setting(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SimulationError(f"{name} is not set; the model bench runs under signoff")
+    return value
+
+
+def write_spiceinit(folder, header):
+    """ngspice in the run folder loads the kit's OSDI models, found beside the model libraries."""
+    libraries = re.findall(r"^\.lib\s+(\S+)", Path(header).read_text(), re.MULTILINE)
+    if not libraries:
+        raise SimulationError(f"{header} names no model library")
+    osdi = sorted((Path(libraries[0]).parent.parent / "osdi").glob("*.osdi"))
+    if not osdi:
+        raise SimulationError(f"no OSDI models beside {libraries[0]}")
+    lines = ["set ng_nomodcheck", "set num_threads=1", *(f"osdi {path}" for path in osdi)]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def write_deck(folder, template, name, tokens):
+    text = (TEMPLATES / template).read_text()
+    for key, value in tokens.items():
+        text = text.replace(f"@{key}@", str(value))
+    left = re.findall(r"@[A-Z_]+@", text)
+    if left:
+        raise SimulationError(f"{template} keeps {', '.join(sorted(set(left)))}")
+    (folder / name).write_text(text)
+    return name
+
+
+def run_deck(folder, deck):
+    log = folder / (Path(deck).stem + ".log")
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice stopped with {result.returncode} on {deck}, see {log}")
+    fatal = FATAL_LINES.search(text)
+    if fatal:
+        raise SimulationError(f"{deck}: '{fatal.group(0)}', see {log}")
+    if "model_deck_done" not in text:
+        raise SimulationError(f"{deck} did not finish, see {log}")
+    return text
+
+
+def printed(text, name, deck):
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", text, re.MULTILINE)
+    if not found:
+        raise SimulationError(f"{deck} printed no {name}")
+    try:
+        value = float(found[-1])
+    except ValueError:
+        raise SimulationError(f"{deck} printed {name} = {found[-1]}, not a number") from None
+    if not math.isfinite(value):
+        raise SimulationError(f"{deck} printed {name} = {found[-1]}")
+    return value
+
+
+def spice_list(values):
+    return " ".join(f"{value:.6g}" for value in values)
+
+
+# tables from the runs
+
+def driven_table(folder, pattern, rows, columns, frequency_of_row, cycles, file_columns, orders=()):
+    """Amplitude, admittance and harmonic currents of each driven run, a row per outer variable."""
+    amplitudes, values, harmonics = [], [], {order: [] for order in orders}
+    for row in range(rows):
+        row_amplitudes, row_values, row_harmonics = [], [], {order: [] for order in orders}
+        for column in range(columns):
+            table = read_columns(folder / pattern.format(row=row, column=column), file_columns)
+            time_s, voltage, current = table[:, 0], table[:, 1], table[:, 2]
+            frequency = frequency_of_row(row)
+            row_amplitudes.append(abs(fundamental(time_s, voltage, frequency, cycles)))
+            row_values.append(admittance(time_s, voltage, current, frequency, cycles))
+            for order in orders:
+                row_harmonics[order].append(abs(fundamental(time_s, current, order * frequency, order * cycles)))
+        amplitudes.append(row_amplitudes)
+        values.append(row_values)
+        for order in orders:
+            harmonics[order].append(row_harmonics[order])
+    return np.array(amplitudes), np.array(values), {order: np.array(rows) for order, rows in harmonics.items()}
+
+
+def common_mode(folder, core_log):
+    """Tank common mode of the core run nearest the carrier: its operating point, and per varactor
+    amplitude its mean and second harmonic, the phase as ngspice's SIN takes it beside a sine drive."""
+    row = int(np.argmin(np.abs(np.array(CORE_FREQUENCIES) - VARACTOR_FREQUENCY)))
+    frequency = CORE_FREQUENCIES[row]
+    amplitudes, levels, seconds = [], [], []
+    for column in range(len(CORE_AMPLITUDES)):
+        table = read_columns(folder / f"core_f{row}_a{column}.txt", 4)
+        time_s, voltage, common = table[:, 0], table[:, 1], table[:, 3]
+        phasor = fundamental(time_s, voltage, frequency, CORE_CYCLES)
+        amplitudes.append(abs(phasor))
+        levels.append(cycle_mean(time_s, common, frequency, CORE_CYCLES))
+        # second harmonic relative to the fundamental's phase
+        seconds.append(fundamental(time_s, common, 2 * frequency, 2 * CORE_CYCLES) * np.exp(-2j * np.angle(phasor)))
+    order = np.argsort(amplitudes)
+    amplitudes, levels, seconds = (np.array(values)[order] for values in (amplitudes, levels, seconds))
+    second = np.array([complex(np.interp(a, amplitudes, seconds.real), np.interp(a, amplitudes, seconds.imag))
+                       for a in VARACTOR_AMPLITUDES])
+    # the drive is sin(w t), a cosine at -90 degrees, so its second harmonic sits at -180 degrees
+    phases = np.degrees(np.angle(second)) - 90
+    return {"CM_OP": f"{printed(core_log, 'core_cm_op_v', 'core.sp'):.6g}",
+            "CM_DC": spice_list(np.interp(VARACTOR_AMPLITUDES, amplitudes, levels)),
+            "CM_SECOND": spice_list(np.abs(second)), "CM_PHASE": spice_list(phases)}
+
+
+def read_columns(path, columns):
+    try:
+        return measure.read_table(path, columns)
+    except measure.MeasurementError as error:
+        raise SimulationError(str(error)) from None
+
+
+def cv_midpoint(tunes, capacitance):
+    half = (capacitance[0] + capacitance[-1]) / 2
+    for index in range(1, len(tunes)):
+        low, high = capacitance[index - 1], capacitance[index]
+        if (low - half) * (high - half) <= 0 and high != low:
+            return tunes[index - 1] + (tunes[index] - tunes[index - 1]) * (half - low) / (high - low)
+    raise SimulationError("the varactor's C-V has no midpoint between 0 and 1.2 V")
+
+
+# figures
+
+def show(name, value, digits=6):
+    print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+def main():
+    started = time.monotonic()
+    folder = Path(setting("SIGNOFF_DIR")).resolve()
+    header, netlist = (Path(setting(name)).resolve() for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    temperature = float(setting("SIGNOFF_TEMP")) + CELSIUS_ZERO
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder, header)
+    common = {"HEADER": header, "NETLIST": netlist, "VCO": ROOT / "cells" / "vco.spice"}
+
+    # decks
+    core_deck = write_deck(folder, "core.sp", "core.sp", {
+        **common, "FREQUENCIES": spice_list(CORE_FREQUENCIES), "AMPLITUDES": spice_list(CORE_AMPLITUDES),
+        "SETTLE": CORE_SETTLE, "CYCLES": CORE_CYCLES})
+    blocks_deck = write_deck(folder, "blocks.sp", "blocks.sp", {
+        **common, "POINTS": AC_POINTS, "FIRST": AC_FIRST, "LAST": AC_LAST})
+    comparison = {code: COMPARISON_TUNES[code % len(COMPARISON_TUNES)] for code in range(8)}
+    transient_decks = []
+    for half, codes in (("a", (0, 1, 2, 3)), ("b", (4, 5, 6, 7))):
+        transient_decks.append(write_deck(folder, "transient.sp", f"transient_{half}.sp", {
+            **common, "CODES": spice_list(codes), "TUNES": spice_list(comparison[code] for code in codes),
+            "START": TRANSIENT_START, "STOP": TRANSIENT_STOP}))
+
+    # Two ngspice at most: the blocks and the transients run in turn beside the core, the varactor
+    # and the noise, and the varactor run waits for the common mode that the core run finds.
+    logs = {}
+    with ThreadPoolExecutor(max_workers=PARALLEL - 1) as pool:
+        others = pool.submit(lambda: [run_deck(folder, deck) for deck in (blocks_deck, *transient_decks)])
+        logs["core"] = run_deck(folder, core_deck)
+        varactor_deck = write_deck(folder, "varactor.sp", "varactor.sp", {
+            **common, "TUNES": spice_list(VARACTOR_TUNES), "AMPLITUDES": spice_list(VARACTOR_AMPLITUDES),
+            "FREQUENCY": VARACTOR_FREQUENCY, "SETTLE": VARACTOR_SETTLE, "CYCLES": VARACTOR_CYCLES,
+            **common_mode(folder, logs["core"])})
+        logs["varactor"] = run_deck(folder, varactor_deck)
+        try:
+            logs["blocks"] = others.result()[0]
+            model, cv_mid = fit(folder, logs)
+            show("cv_mid_v", cv_mid, 4)
+
+            # noise at the operating point for 2.44 GHz
+            f_search = [model.frequency(code, SEARCH_TUNE) for code in range(8)]
+            noise_code = search.search(lambda code: search.count(f_search[code]), search.target_count(CARRIER_HZ))
+            noise_tune, landed = land(lambda v: model.frequency(noise_code, v), CARRIER_HZ, TUNE_RANGE)
+            bits = array_bits(noise_code)
+            noise_deck = write_deck(folder, "noise.sp", "noise.sp", {
+                **common, "BITS": " ".join("vdd" if bit else "0" for bit in bits),
+                "BITS_N": " ".join("0" if bit else "vdd" for bit in bits),
+                "TUNE": f"{noise_tune:.6g}", "CARRIER": CARRIER_HZ, "OFFSET": OFFSET_HZ})
+            logs["noise"] = run_deck(folder, noise_deck)
+        finally:
+            others.result()
+
+    # agreement with the whole circuit
+    errors = []
+    for code in range(8):
+        tune = comparison[code]
+        table = read_columns(folder / f"transient_code{code}.txt", 3)
+        try:
+            f_circuit = measure.frequency(table[:, 0], table[:, 1] - table[:, 2])
+            amplitude_circuit = measure.amplitude(table[:, 0], table[:, 1] - table[:, 2])
+        except measure.MeasurementError as error:
+            raise SimulationError(f"transient of code {code} at vtune {tune} V: {error}") from None
+        f_model, amplitude_model, _ = model.operating_point(code, tune)
+        error_pct = (f_model - f_circuit) / f_circuit * 100
+        errors.append(abs(error_pct))
+        millivolts = round(tune * 1000)
+        show(f"f_code{code}_vt{millivolts}_circuit_ghz", f_circuit / 1e9)
+        show(f"f_code{code}_vt{millivolts}_model_ghz", f_model / 1e9)
+        show(f"error_code{code}_pct", error_pct, 4)
+        show(f"amp_code{code}_circuit_v", amplitude_circuit, 4)
+        show(f"amp_code{code}_model_v", amplitude_model, 4)
+    show("f_error_pct", max(errors), 4)
+
+    # calibration on the model
+    lowest, highest, unreachable, _ = calibrate(model.frequency, calibration_targets())
+    show("cal_vtune_min_v", lowest, 4)
+    show("cal_vtune_max_v", highest, 4)
+    print(f"cal_unreachable = {unreachable}", flush=True)
+    margins = measure.calibration_window(f_search, [model.frequency(code, WINDOW_TUNES[0]) for code in range(8)],
+                                         [model.frequency(code, WINDOW_TUNES[1]) for code in range(8)],
+                                         COUNT_OFFSET_HZ)
+    for code in range(8):
+        show(f"f_search_code{code}_model_ghz", f_search[code] / 1e9)
+        show(f"window_code{code}_mhz", margins[code] / 1e6, 4)
+    show("window_margin_mhz", margins.min() / 1e6, 4)
+
+    phase_noise(model, logs, temperature, noise_code, noise_tune, landed)
+
+    show("model_wall_s", time.monotonic() - started, 4)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    show("model_ngspice_cpu_s", usage.ru_utime + usage.ru_stime, 4)
+    return 0
+
+
+def fit(folder, logs):
+    """Model of this corner from the core, varactor and block runs."""
+    core_amplitudes, core_values, core_harmonics = driven_table(
+        folder, "core_f{row}_a{column}.txt", len(CORE_FREQUENCIES), len(CORE_AMPLITUDES),
+        lambda row: CORE_FREQUENCIES[row], CORE_CYCLES, 4, HARMONICS)
+    core = AdmittanceTable(CORE_FREQUENCIES, core_amplitudes, core_values)
+    harmonics = {order: AdmittanceTable(CORE_FREQUENCIES, core_amplitudes, currents)
+                 for order, currents in core_harmonics.items()}
+    varactor_amplitudes, varactor_values, _ = driven_table(
+        folder, "varactor_t{row}_a{column}.txt", len(VARACTOR_TUNES), len(VARACTOR_AMPLITUDES),
+        lambda row: VARACTOR_FREQUENCY, VARACTOR_CYCLES, 3)
+    varactor = AdmittanceTable(VARACTOR_TUNES, varactor_amplitudes, varactor_values, smooth_rows=True)
+
+    blocks = read_columns(folder / "blocks_ac.txt", 11)
+    frequencies = blocks[:, 0]
+    columns = blocks[:, 1::2] + 1j * blocks[:, 2::2]
+    bits = [FrequencyTable(frequencies, columns[:, bit]) for bit in range(3)]
+    fixed = FrequencyTable(frequencies, columns[:, 3])
+    inductor = FrequencyTable(frequencies, columns[:, 4])
+    model = Model(core, varactor, VARACTOR_FREQUENCY, bits, fixed, inductor, harmonics)
+
+    # small-signal c-v, for the midpoint
+    omega = 2 * math.pi * VARACTOR_FREQUENCY
+    small_signal = np.array([read_columns(folder / f"varactor_ac_t{row}.txt", 3)[0, 2] / omega
+                             for row in range(len(VARACTOR_TUNES))])
+
+    # fitted quantities at the search point of code 4
+    frequency, amplitude, capacitance = model.operating_point(4, SEARCH_TUNE)
+    show("l_tank_nh", model.inductance(frequency) * 1e9, 5)
+    show("r_tank_ohm", model.resistance(frequency), 5)
+    show("c_core_ff", model.core_capacitance(frequency, amplitude) * 1e15, 5)
+    show("g_core_ms", model.core_conductance(frequency, amplitude) * 1e3, 5)
+    show("c_core_small_ff", model.core_capacitance(frequency, core.amplitude_range()[0]) * 1e15, 5)
+    show("c_fixed_ff", model.fixed_capacitance(frequency) * 1e15, 5)
+    for bit in range(3):
+        show(f"dc_bit{bit}_ff", model.bit_capacitance(bit, frequency) * 1e15, 5)
+    show("c_var_eff_ff", model.varactor_capacitance(SEARCH_TUNE, amplitude) * 1e15, 5)
+    show("c_var_small_ff", np.interp(SEARCH_TUNE, VARACTOR_TUNES, small_signal) * 1e15, 5)
+    show("c_tank_ff", capacitance * 1e15, 5)
+    show("harmonic_shift_pct", model.harmonic_shift(frequency, amplitude, capacitance) * 100, 4)
+    show("amp_code4_vt600_model_v", amplitude, 4)
+    return model, cv_midpoint(np.array(VARACTOR_TUNES), small_signal)
+
+
+def phase_noise(model, logs, temperature, code, tune, landed):
+    """Leeson's relation with the .noise of the tank and the cross pairs, plus the tuning path's FM."""
+    print("phase noise is an estimate from .noise at the operating point and Leeson's relation, "
+          "since ngspice has no periodic noise analysis", flush=True)
+    if not landed:
+        print(f"model: 2.44 GHz is beyond code {code}, so the noise is taken at vtune {tune:.3g} V", flush=True)
+    thermal = 4 * BOLTZMANN * temperature
+
+    # kit resistors and their 4kTR
+    blocks = logs["blocks"]
+    for kind in ("rppd", "rhigh"):
+        ratio = printed(blocks, f"{kind}_noise", "blocks.sp") ** 2 / (thermal * printed(blocks, f"{kind}_ohm", "blocks.sp"))
+        show(f"{kind}_noise_ratio", ratio, 4)
+        if not NOISE_RATIO_LIMITS[0] <= ratio <= NOISE_RATIO_LIMITS[1]:
+            raise SimulationError(f"the kit's {kind} makes {ratio:.3g} times its 4kTR in .noise, so the estimate "
+                                  "would miss it")
+    noise = logs["noise"]
+    if re.search(r"using klu", noise, re.IGNORECASE):
+        raise SimulationError("noise.sp ran on KLU, which breaks .noise")
+
+    frequency, amplitude, capacitance = model.operating_point(code, tune)
+    conductance = model.loss(code, tune, frequency, amplitude)
+    tank = printed(noise, "tank_noise", "noise.sp") ** 2
+    pair = printed(noise, "pair_noise", "noise.sp") ** 2
+    factor = (tank + pair) / (thermal * conductance)
+    power = conductance * amplitude ** 2 / 2
+    quality = 2 * math.pi * frequency * capacitance / conductance
+    carrier = leeson(tank + pair, amplitude, capacitance, OFFSET_HZ)
+
+    # The varactor's capacitance follows the sum of both gate-to-well voltages. A slow vtune step
+    # moves that sum by -2 V per volt because the gates hold their bias, which is what df/dvtune sees.
+    slope = model.tuning_slope(code, tune)
+    vtune = printed(noise, "vtune_noise", "noise.sp") ** 2
+    if printed(noise, "gate_bias_v", "noise.sp") > GATE_BIAS_FLOOR_V:
+        gate_sum = printed(noise, "gate_sum_noise", "noise.sp") ** 2
+        gain = printed(noise, "gate_sum_gain", "noise.sp")
+        bias = max(gate_sum - gain ** 2 * vtune, 0.0)
+    else:
+        # gates on the tank leave the sum on two idle nodes, so the vtune pin alone tunes
+        print("model: the varactor has no gate nets of its own, so its bias resistors add no FM term")
+        gain, bias = -2.0, 0.0
+    fm_vtune = fm_noise(slope * gain / 2, vtune, OFFSET_HZ)
+    fm_bias = fm_noise(slope / 2, bias, OFFSET_HZ) if bias > 0 else -math.inf
+
+    print(f"pn_code = {code}")
+    show("pn_vtune_v", tune, 4)
+    show("pn_carrier_ghz", frequency / 1e9)
+    show("pn_amplitude_v", amplitude, 4)
+    show("pn_tank_noise_pa_rthz", math.sqrt(tank) * 1e12, 4)
+    show("pn_pair_noise_pa_rthz", math.sqrt(pair) * 1e12, 4)
+    show("pn_tank_loss_ms", conductance * 1e3, 4)
+    show("pn_loaded_q", quality, 4)
+    show("pn_noise_factor", factor, 4)
+    show("pn_signal_power_mw", power * 1e3, 4)
+    show("pn_leeson_dbc", carrier, 4)
+    show("pn_kvco_mhz_per_v", slope / 1e6, 4)
+    show("pn_vtune_noise_nv_rthz", math.sqrt(vtune) * 1e9, 4)
+    show("pn_bias_noise_nv_rthz", math.sqrt(bias) * 1e9, 4)
+    show("pn_fm_vtune_dbc", fm_vtune, 4)
+    if bias > 0:
+        show("pn_fm_bias_dbc", fm_bias, 4)
+    else:
+        print("model: the varactor bias resistors add no noise at the offset")
+    show("pn_1mhz_dbc", power_sum_db([carrier, fm_vtune, fm_bias]), 4)
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SimulationError, ModelError, measure.MeasurementError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

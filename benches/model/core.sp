@@ -1,0 +1,80 @@
+model: large-signal admittance of the cross pairs with the band array at code 0, and the tank's common mode
+
+.include @HEADER@
+.include @NETLIST@
+.include @VCO@
+
+* supplies
+vsup sup 0 {vdd}
+rsup sup vdd 1
+cdec vdd 0 100p
+
+* core at code 0, with its source inductor and the wire loads
+xcore tankp tankn src 0 0 0 vdd vdd vdd vdd 0 vco_core
+xlsrc src 0 source_inductor
+xwire tankp tankn src outp outn 0 vco_wire_load
+
+* The varactor at vtune 0.6 V and the buffer with its load hang on the tank through sense sources.
+* Their currents are taken out of the core's, and they load the tank's common mode as in the VCO.
+vdiv divsup 0 {vdd}
+vtune tune_src 0 0.6
+rtune tune_src vtune 1k
+vsensevp tankp varp 0
+vsensevn tankn varn 0
+xvar varp varn vtune vdd 0 vco_varactor
+vsensebp tankp bufp 0
+vsensebn tankn bufn 0
+xbuf bufp bufn outp outn vdd 0 vco_buffer
+xdiv outp outn divsup 0 divider_input
+
+* floating differential drive through 5 ohm a side, so the pairs set their own common mode
+vdrivep drivep mid dc 0 sin(0 0.1 2.44e9)
+vdriven mid driven dc 0 sin(0 0.1 2.44e9)
+rsourcep drivep tankp 5
+rsourcen driven tankn 5
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+op
+let core_cm_op_v = (v(tankp) + v(tankn))/2
+print core_cm_op_v
+destroy all
+setplot const
+
+compose drives values @FREQUENCIES@
+compose amplitudes values @AMPLITUDES@
+let settle = @SETTLE@
+let cycles = @CYCLES@
+let runs = 0
+let i = 0
+while i < length(drives)
+  let j = 0
+  while j < length(amplitudes)
+    let drive = drives[i]
+    let half = amplitudes[j]/2
+    let period = 1/drive
+    let step = period/200
+    let stop = settle + (cycles + 0.25)*period
+    alter @vdrivep[sin] = [ 0 $&half $&drive ]
+    alter @vdriven[sin] = [ 0 $&half $&drive ]
+    save tankp tankn vdrivep#branch vsensevp#branch vsensebp#branch
+    tran $&step $&stop $&settle $&step
+    let vdiff = v(tankp) - v(tankn)
+    let vcm = (v(tankp) + v(tankn))/2
+    * current into the core at tankp
+    let icore = -i(vdrivep) - i(vsensevp) - i(vsensebp)
+    wrdata core_f{$&i}_a{$&j}.txt vdiff icore vcm
+    destroy all
+    setplot const
+    let runs = runs + 1
+    let j = j + 1
+  end
+  let i = i + 1
+end
+echo model_runs = $&runs
+echo model_deck_done
+.endc
+.end

@@ -1,0 +1,406 @@
+"""Behavioural model of the Mystank VCO, fitted from block simulations at one corner.
+
+The oscillation frequency is the resonance of the tank inductor, with its series resistance, and
+the sum of the differential capacitances on the tank:
+
+    f(code, vtune) = sqrt(1 / (L C) - (R / L)^2) / (2 pi) * (1 - s(A))
+    C = C_core(A) + C_fixed + sum over k of b_k dC_k + C_var,eff(vtune, A)
+
+A is the peak differential amplitude of the fundamental at which the cross pairs' large-signal
+negative conductance meets the tank loss. C_core(A) and the pairs' conductance are the quadrature
+and in-phase parts of the fundamental current of the cross pairs and the band array at code 0,
+with the link and tank wire loads, driven by a sine at several amplitudes. C_var,eff(vtune, A) is
+the same for the varactor pair, driven at each vtune and amplitude, so the varactor's C-V is
+weighted by the fundamental (2 sin^2 over the cycle) rather than averaged. The varactor is driven
+on the tank's common mode as the core run finds it, with its shift from the operating point and its
+second harmonic, because both reach the gates through the coupling caps and together move
+C_var,eff by about 20 fF at the fast corners. dC_k, C_fixed (buffer with the divider input and the
+output wire load), L and R come from AC runs of the blocks.
+
+s(A) is Groszkowski's shift. The core's odd harmonic currents flow into the tank capacitance, and
+the fundamental runs below resonance to balance their reactive power. The shift is about 0.4% at
+the typical corner, too much to leave out of a 1% agreement.
+
+Phase noise is an estimate. ngspice has no periodic noise analysis, so the tank's and the pairs'
+noise are taken from .noise at the operating point and put into Leeson's relation, and the FM
+noise of the tuning path is added through the model's df/dvtune.
+"""
+
+import math
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+from scipy.optimize import brentq
+
+from mystank import search
+
+BOLTZMANN = 1.380649e-23
+CELSIUS_ZERO = 273.15
+BITS = 3
+TUNE_RANGE = (0.0, 1.2)
+SEARCH_TUNE = 0.6
+
+
+class ModelError(Exception):
+    pass
+
+
+def _finite(name, values):
+    values = np.asarray(values)
+    if values.size == 0:
+        raise ModelError(f"{name} is empty")
+    if not np.all(np.isfinite(values)):
+        raise ModelError(f"{name} holds a value that is not finite")
+    return values
+
+
+# fundamental of a periodic waveform
+
+def _last_cycles(time, signal, frequency, cycles):
+    """The signal on a fine uniform grid over the last whole cycles."""
+    time = _finite("time", np.asarray(time, dtype=float))
+    signal = _finite("signal", np.asarray(signal, dtype=float))
+    if time.shape != signal.shape or time.ndim != 1:
+        raise ModelError("time and signal must be one-dimensional and of one length")
+    if not frequency > 0 or cycles < 1:
+        raise ModelError(f"a fundamental needs a positive frequency and at least one cycle, not {frequency}, {cycles}")
+    if np.any(np.diff(time) <= 0):
+        raise ModelError("time does not rise")
+
+    period = 1 / frequency
+    end = time[-1]
+    start = end - cycles * period
+    if start < time[0] - 1e-3 * period:
+        raise ModelError(f"the waveform spans {(end - time[0]) / period:.3g} cycles, fewer than {cycles}")
+
+    # on whole cycles of a uniform grid a plain mean is exact for the harmonics
+    points = 256 * cycles
+    grid = start + (np.arange(points) + 0.5) * (cycles * period / points)
+    return grid, np.interp(grid, time, signal)
+
+
+def fundamental(time, signal, frequency, cycles):
+    """Complex amplitude X of the fundamental over the last whole cycles, signal ~ Re(X exp(j w t))."""
+    grid, values = _last_cycles(time, signal, frequency, cycles)
+    return 2 * np.mean(values * np.exp(-2j * np.pi * frequency * grid))
+
+
+def cycle_mean(time, signal, frequency, cycles):
+    """Mean of the signal over the last whole cycles."""
+    return float(np.mean(_last_cycles(time, signal, frequency, cycles)[1]))
+
+
+def admittance(time, voltage, current, frequency, cycles):
+    """Fundamental admittance I1 / V1 of a driven port."""
+    voltage_phasor = fundamental(time, voltage, frequency, cycles)
+    if abs(voltage_phasor) == 0:
+        raise ModelError("the drive voltage has no fundamental")
+    return fundamental(time, current, frequency, cycles) / voltage_phasor
+
+
+# tank
+
+def resonance(inductance, resistance, capacitance):
+    """Frequency in Hz at which a series R-L branch resonates with a shunt capacitance."""
+    if not inductance > 0 or not capacitance > 0 or not resistance >= 0:
+        raise ModelError(f"no resonance for L {inductance}, R {resistance}, C {capacitance}")
+    omega_squared = 1 / (inductance * capacitance) - (resistance / inductance) ** 2
+    if omega_squared <= 0:
+        raise ModelError(f"R {resistance} ohm overdamps L {inductance} H with C {capacitance} F")
+    return math.sqrt(omega_squared) / (2 * math.pi)
+
+
+def groszkowski_shift(harmonic_currents, amplitude, frequency, capacitance):
+    """Relative fall of the frequency from the harmonics that the core drives into the tank.
+
+    The tank must take no reactive power in total. A harmonic current I_n into the tank
+    capacitance C gives V_n = I_n / (w C (n - 1/n)) and takes the reactive power that the
+    fundamental gives up by running below resonance, so df/f = -1/2 sum (n - 1/n) (V_n / A)^2.
+    harmonic_currents maps n to the peak of the n-th harmonic of the core's current.
+    """
+    if not (amplitude > 0 and frequency > 0 and capacitance > 0):
+        raise ModelError("the harmonic shift needs a positive amplitude, frequency and capacitance")
+    omega = 2 * math.pi * frequency
+    shift = 0.0
+    for order, current in harmonic_currents.items():
+        if order < 2:
+            raise ModelError(f"harmonic {order} is not above the fundamental")
+        shift += current ** 2 / (2 * (order - 1 / order) * (amplitude * omega * capacitance) ** 2)
+    return shift
+
+
+def inductor_conductance(inductance, resistance, frequency):
+    """Parallel-equivalent conductance of the series R-L branch."""
+    omega = 2 * math.pi * frequency
+    return resistance / (resistance ** 2 + (omega * inductance) ** 2)
+
+
+def solve_amplitude(amplitudes, negative_conductance, loss):
+    """Amplitude at which the core's negative conductance, falling with amplitude, meets the loss.
+
+    negative_conductance and loss are callables of the amplitude, and the root is bracketed on
+    the given amplitudes.
+    """
+    amplitudes = np.sort(_finite("amplitudes", np.asarray(amplitudes, dtype=float)))
+    if amplitudes.size < 2:
+        raise ModelError("the amplitude solve needs two or more amplitudes")
+    excess = [negative_conductance(a) - loss(a) for a in amplitudes]
+    if excess[0] <= 0:
+        raise ModelError(f"the core does not start: {-excess[0] * 1e3:.3g} mS short at {amplitudes[0]:.3g} V")
+    for low, high, low_excess, high_excess in zip(amplitudes[:-1], amplitudes[1:], excess[:-1], excess[1:]):
+        if low_excess > 0 >= high_excess:
+            return brentq(lambda a: negative_conductance(a) - loss(a), low, high, xtol=1e-6)
+    raise ModelError(f"the core's conductance exceeds the loss up to {amplitudes[-1]:.3g} V, the top of its table")
+
+
+# tables from the block runs
+
+class AdmittanceTable:
+    """Complex admittance of a driven block against an outer variable and the amplitude.
+
+    Each row (one frequency for the core, one vtune for the varactor) holds its own amplitudes,
+    the fundamentals measured at the block, and is smooth in amplitude (PCHIP). Between rows the
+    table is linear, or PCHIP with smooth_rows.
+    """
+
+    POINTS = 241
+
+    def __init__(self, rows, amplitudes, values, smooth_rows=False):
+        self.rows = _finite("table rows", np.asarray(rows, dtype=float))
+        self.amplitudes = _finite("table amplitudes", np.asarray(amplitudes, dtype=float))
+        self.values = _finite("table values", np.asarray(values, dtype=complex))
+        if self.rows.ndim != 1 or self.values.shape != self.amplitudes.shape or self.values.ndim != 2 \
+                or self.values.shape[0] != self.rows.size:
+            raise ModelError(f"a table of {self.values.shape} values and {self.amplitudes.shape} amplitudes "
+                             f"for {self.rows.size} rows")
+        if np.any(np.diff(self.rows) <= 0) or np.any(np.diff(self.amplitudes, axis=1) <= 0):
+            raise ModelError("table rows and each row's amplitudes must rise")
+        if self.amplitudes.shape[1] < 2:
+            raise ModelError("a table needs two or more amplitudes")
+
+        # every row resampled on one fine grid of the amplitudes that all rows cover
+        self.grid = np.linspace(*self.amplitude_range(), self.POINTS)
+        resampled = np.array([PchipInterpolator(a, np.stack((v.real, v.imag), axis=1))(self.grid)
+                              for a, v in zip(self.amplitudes, self.values)])
+        if smooth_rows and self.rows.size > 2:
+            self._across = PchipInterpolator(self.rows, resampled, axis=0, extrapolate=True)
+        else:
+            self._across = lambda row: _linear(self.rows, resampled, row)
+
+    def amplitude_range(self):
+        """Amplitudes that every row covers."""
+        low, high = self.amplitudes[:, 0].max(), self.amplitudes[:, -1].min()
+        if not low < high:
+            raise ModelError("the rows of the table share no range of amplitudes")
+        return low, high
+
+    def __call__(self, row, amplitude):
+        column = self._across(row)
+        return complex(np.interp(amplitude, self.grid, column[:, 0]), np.interp(amplitude, self.grid, column[:, 1]))
+
+
+def _linear(rows, values, row):
+    """Linear between rows and beyond the end rows, along the first axis."""
+    if rows.size == 1:
+        return values[0]
+    index = int(np.clip(np.searchsorted(rows, row) - 1, 0, rows.size - 2))
+    weight = (row - rows[index]) / (rows[index + 1] - rows[index])
+    return values[index] * (1 - weight) + values[index + 1] * weight
+
+
+class FrequencyTable:
+    """Complex admittance or impedance of a linear block against frequency, from AC."""
+
+    def __init__(self, frequencies, values):
+        self.frequencies = _finite("AC frequencies", np.asarray(frequencies, dtype=float))
+        self.values = _finite("AC values", np.asarray(values, dtype=complex))
+        if self.values.shape != self.frequencies.shape or np.any(np.diff(self.frequencies) <= 0):
+            raise ModelError("an AC table needs one value per rising frequency")
+
+    def __call__(self, frequency):
+        return complex(np.interp(frequency, self.frequencies, self.values.real)
+                       + 1j * np.interp(frequency, self.frequencies, self.values.imag))
+
+
+class Model:
+    """f(code, vtune) and the amplitude of the tank, from the tables of one corner.
+
+    core: admittance of the cross pairs with the band array at code 0, the link and tank wire
+    loads, rows in Hz. varactor: admittance of the varactor pair, rows in V of vtune, taken at
+    varactor_frequency. bits: admittance added by bit k of the array, one FrequencyTable each.
+    fixed: buffer, divider input and output wires. inductor: impedance of the tank inductor.
+    harmonics: peak harmonic current of the core, a table like core's for each odd order.
+    """
+
+    def __init__(self, core, varactor, varactor_frequency, bits, fixed, inductor, harmonics=None):
+        if len(bits) != BITS:
+            raise ModelError(f"{len(bits)} array bits, expected {BITS}")
+        self.core, self.varactor, self.bits, self.fixed, self.inductor = core, varactor, bits, fixed, inductor
+        self.harmonics = harmonics or {}
+        self.varactor_omega = 2 * math.pi * varactor_frequency
+        self._points = {}
+
+    # tank elements at one frequency
+
+    def inductance(self, frequency):
+        return self.inductor(frequency).imag / (2 * math.pi * frequency)
+
+    def resistance(self, frequency):
+        return self.inductor(frequency).real
+
+    def core_capacitance(self, frequency, amplitude):
+        return self.core(frequency, amplitude).imag / (2 * math.pi * frequency)
+
+    def core_conductance(self, frequency, amplitude):
+        return self.core(frequency, amplitude).real
+
+    def varactor_capacitance(self, vtune, amplitude):
+        return self.varactor(vtune, amplitude).imag / self.varactor_omega
+
+    def varactor_conductance(self, vtune, amplitude):
+        return self.varactor(vtune, amplitude).real
+
+    def fixed_capacitance(self, frequency):
+        return self.fixed(frequency).imag / (2 * math.pi * frequency)
+
+    def bit_capacitance(self, bit, frequency):
+        return self.bits[bit](frequency).imag / (2 * math.pi * frequency)
+
+    def loss(self, code, vtune, frequency, amplitude):
+        """Conductance of everything on the tank but the core."""
+        steps = array_bits(code)
+        return (inductor_conductance(self.inductance(frequency), self.resistance(frequency), frequency)
+                + self.fixed(frequency).real
+                + sum(step * self.bits[bit](frequency).real for bit, step in enumerate(steps))
+                + self.varactor_conductance(vtune, amplitude))
+
+    def capacitance(self, code, vtune, frequency, amplitude):
+        steps = array_bits(code)
+        return (self.core_capacitance(frequency, amplitude)
+                + self.fixed_capacitance(frequency)
+                + sum(step * self.bit_capacitance(bit, frequency) for bit, step in enumerate(steps))
+                + self.varactor_capacitance(vtune, amplitude))
+
+    def amplitude(self, code, vtune, frequency):
+        low, high = self.core.amplitude_range()
+        return solve_amplitude(np.linspace(low, high, 12),
+                               lambda a: -self.core_conductance(frequency, a),
+                               lambda a: self.loss(code, vtune, frequency, a))
+
+    # operating point
+
+    def harmonic_shift(self, frequency, amplitude, capacitance):
+        currents = {order: abs(table(frequency, amplitude)) for order, table in self.harmonics.items()}
+        return groszkowski_shift(currents, amplitude, frequency, capacitance)
+
+    def operating_point(self, code, vtune):
+        """Frequency, amplitude and tank capacitance, solved together by fixed-point iteration."""
+        _check_code(code)
+        key = (int(code), float(vtune))
+        if key in self._points:
+            return self._points[key]
+        frequency = 2.44e9
+        for _ in range(50):
+            amplitude = self.amplitude(code, vtune, frequency)
+            capacitance = self.capacitance(code, vtune, frequency, amplitude)
+            following = resonance(self.inductance(frequency), self.resistance(frequency), capacitance)
+            following *= 1 - self.harmonic_shift(frequency, amplitude, capacitance)
+            if abs(following - frequency) < 1e-9 * frequency:
+                self._points[key] = following, amplitude, capacitance
+                return self._points[key]
+            frequency = following
+        raise ModelError(f"code {code} at vtune {vtune:.4g} V: the frequency did not settle")
+
+    def frequency(self, code, vtune):
+        return self.operating_point(code, vtune)[0]
+
+    def tuning_slope(self, code, vtune, step=0.01):
+        """df/dvtune in Hz/V, a central difference kept inside the tuning range."""
+        low, high = max(vtune - step, TUNE_RANGE[0]), min(vtune + step, TUNE_RANGE[1])
+        return (self.frequency(code, high) - self.frequency(code, low)) / (high - low)
+
+
+def array_bits(code):
+    _check_code(code)
+    return [(code >> bit) & 1 for bit in range(BITS)]
+
+
+def _check_code(code):
+    if not (isinstance(code, (int, np.integer)) and 0 <= code < 2 ** BITS):
+        raise ModelError(f"code {code} is not one of 0 to {2 ** BITS - 1}")
+
+
+# calibration
+
+def land(frequency_of_tune, target, tune_range=TUNE_RANGE):
+    """vtune that lands the target on one code, and whether it lies in the range.
+
+    The frequency falls as vtune rises. A target beyond the code's reach takes the end of the
+    range it was driven to.
+    """
+    low, high = tune_range
+    f_low, f_high = frequency_of_tune(low), frequency_of_tune(high)
+    if f_low < f_high:
+        raise ModelError(f"the frequency rises with vtune ({f_low:.6g} to {f_high:.6g} Hz)")
+    if target > f_low:
+        return low, False
+    if target < f_high:
+        return high, False
+    if target == f_low:
+        return low, True
+    if target == f_high:
+        return high, True
+    return brentq(lambda v: frequency_of_tune(v) - target, low, high, xtol=1e-6), True
+
+
+def calibrate(frequency, targets, search_tune=SEARCH_TUNE, tune_range=TUNE_RANGE):
+    """vtune range over the targets, taking every code the search can end on.
+
+    frequency(code, vtune) in Hz. Returns the lowest and highest vtune, the number of targets
+    that some possible code cannot land, and the codes chosen per target.
+    """
+    search_frequencies = [frequency(code, search_tune) for code in range(2 ** BITS)]
+    lowest, highest, unreachable, choices = math.inf, -math.inf, 0, []
+    for target in targets:
+        codes = sorted(search.possible_codes(search_frequencies, search.target_count(target)))
+        missed = False
+        for code in codes:
+            tune, landed = land(lambda v: frequency(code, v), target, tune_range)
+            lowest, highest = min(lowest, tune), max(highest, tune)
+            missed = missed or not landed
+        unreachable += missed
+        choices.append(codes)
+    if not choices:
+        raise ModelError("no calibration targets")
+    return lowest, highest, unreachable, choices
+
+
+def calibration_targets(first=2.400e9, last=2.4835e9, step=0.5e6):
+    count = int(round((last - first) / step)) + 1
+    return first + step * np.arange(count)
+
+
+# phase noise estimate
+
+def leeson(noise_current, amplitude, capacitance, offset):
+    """Single-sideband phase noise in dBc/Hz of white noise current into a parallel tank.
+
+    noise_current is the one-sided differential density in A^2/Hz, amplitude the peak
+    differential voltage, capacitance the differential tank capacitance. Half the noise is
+    phase noise, so L = S_i / (A^2 (4 pi C offset)^2), which is Leeson's relation with
+    F = S_i / (4 k T G), P = G A^2 / 2 and Q = 2 pi f C / G.
+    """
+    if not (noise_current > 0 and amplitude > 0 and capacitance > 0 and offset > 0):
+        raise ModelError("phase noise needs positive noise, amplitude, capacitance and offset")
+    return 10 * math.log10(noise_current / (amplitude * 4 * math.pi * capacitance * offset) ** 2)
+
+
+def fm_noise(slope, voltage_noise, offset):
+    """Phase noise in dBc/Hz of voltage noise (V^2/Hz) on a control input of slope Hz/V."""
+    if not (voltage_noise > 0 and offset > 0) or slope == 0:
+        raise ModelError("FM noise needs a slope and positive noise and offset")
+    return 10 * math.log10(slope ** 2 * voltage_noise / (2 * offset ** 2))
+
+
+def power_sum_db(levels):
+    return 10 * math.log10(sum(10 ** (level / 10) for level in levels))
