@@ -228,6 +228,12 @@ def main():
             model, cv_mid = fit(folder, logs)
             show("cv_mid_v", cv_mid, 4)
 
+            # curves for the datasheet
+            tunes = np.linspace(*TUNE_RANGE, 25)
+            curves = [[tune] + [model.frequency(code, tune) for code in range(8)] for tune in tunes]
+            np.savetxt(folder / "model_curves.txt", curves, fmt="%.9g", comments="",
+                       header="vtune " + " ".join(f"f_code{code}" for code in range(8)))
+
             # noise at the operating point for 2.44 GHz
             f_search = [model.frequency(code, SEARCH_TUNE) for code in range(8)]
             noise_code = search.search(lambda code: search.count(f_search[code]), search.target_count(CARRIER_HZ))

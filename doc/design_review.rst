@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification and its locked limits before design work. Each finding below has a failing case, a fix, and the test or run that covers it. Findings on the model, the logic and the layout are covered in the steps that build those parts, and until then their tests stand in ``signoff/pending``. A second review of the plan added case R1. A review of the landed schematic, with its benches run at eight crossings of the specification's ranges, and of the plan for the drawn core added cases R2 to R7.
+The plan was reviewed against the specification and its locked limits before design work. Each finding below has a failing case, a fix, and the test or run that covers it. A second review of the plan added case R1. A review of the landed schematic, with its benches run at eight crossings of the specification's ranges, and of the plan for the drawn core added cases R2 to R7.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed against the specification and its locked limits before des
      - A varactor bias resistor of 2 kohm instead of 2 Mohm moves phase noise by only 1.5 dB, well inside the limit, so a fault planted there would never be caught.
      - high
      - The circuit fault that must move a model figure is the varactor coupling cmim left out, which moves the C-V midpoint near vtune 1.0 V. The 2 Mohm minimum stays a design rule (the gate resistors are rhigh, 0.5 by 760 um, about 2.07 Mohm).
-     - Model step: the fault with fails = spec:calibration_low. Pending as fault_varactor_coupling.
+     - The fault varactor_coupling with fails = spec:calibration_low. With the coupling cmim left out, cal_vtune_min_v is 0 V at every corner, and 134 to 168 of the 168 targets are not landed.
    * - DR2
      - The start-up budget used half the cross-pair capacitance and left out the source inductor's DC drop, so at slow and -40 C no length might meet it.
      - high
@@ -26,12 +26,12 @@ The plan was reviewed against the specification and its locked limits before des
      - The cross pair's capacitance differs from its bias-point value by -55 to +34 fF under a large swing, so a model built on the operating point misses 1% by up to 2.6%.
      - high
      - The model takes C_core(A) and the pair's conductance from a large-signal drive of vco_core at several amplitudes.
-     - Model step: model_agreement at every corner. Pending.
+     - model_agreement at every corner, 0.41% at worst (slow). The model also takes Groszkowski's shift from the core's odd harmonics (about 0.4%) and drives the varactor on the tank's large-signal common mode, without which the error reached 1.17% at tt.
    * - DR4
      - The plain average of the varactor's C-V under swing differs from the fundamental-weighted value by about 20 fF at vtune 0.4 and 0.8 V, and a check at 0.6 V alone hides it.
      - medium
      - The model weights the C-V by 2 sin^2 over the cycle, and its comparison transients take vtune 0.2, 0.6 and 1.0 V in turn.
-     - Model step: model_agreement, calibration_low and calibration_high. Pending.
+     - The varactor's C_var,eff comes from a large-signal drive at each vtune and amplitude, whose fundamental is the 2 sin^2 weighting. model_agreement, calibration_low and calibration_high at every corner.
    * - DR5
      - A gate bias from a plain divider of vdd lets the C-V midpoint rise by about 0.1 V at slow and -40 C, which leaves calibration_low no margin.
      - high
@@ -61,12 +61,12 @@ The plan was reviewed against the specification and its locked limits before des
      - A dead VCO leaves a count register in the divide-by-16 domain stale, and a search started right after reset sees the varactor gate still settling.
      - medium
      - A toggle from the divide-by-16 domain shows that edges arrived, and the search waits 2048 reference cycles after reset.
-     - Logic step: cocotb cases for no edges, start after reset, start while busy, and targets outside the range. Pending.
+     - logic_bench: cocotb cases for a dead VCO, a VCO that stops after two windows, start right after reset, start while busy, reset in mid-search and targets outside the range.
    * - R1
      - A chip 4% fast puts code 2 at 2.56 GHz. Divided by 16 and toggled on each edge, that is 80 MHz, which reads as a constant level when sampled at 40 MHz, so a healthy VCO ends the search with the error flag.
      - high
      - The toggle must flip once per window, when the divide-by-16 domain sees the window close, and hold until the reference domain reads it. A timeout raises error. This rule is part of the band-select logic's description.
-     - Logic step: a bench case with a code at exactly 2.56 GHz. Pending as band_select_alias_2p56ghz.
+     - logic_bench: cases with code 0 and with code 1 at exactly 2.56 GHz, with div16 edges on the clock edges.
    * - R2
      - Slow and fast each pair devices and passives the same way, but the pairs' and varactor's capacitance grows with the swing while the passives' corner moves every cmim. On the schematic the lowest code edge was 2.2987 GHz with ss devices at 1.08 V, -40 C and fast passives (0.06% inside 2.30), and the highest 2.6541 GHz with ff devices at 1.32 V, 85 C and slow passives. Extraction adds capacitance and would push one end out.
      - high
@@ -81,17 +81,17 @@ The plan was reviewed against the specification and its locked limits before des
      - With the varactor's coupling cmim left out, about half the calibration targets have no root in 0 to 1.2 V, so a model bench that stops on them crashes, and a crash is no catch.
      - high
      - The model bench must print both calibration figures as numbers, counting unreachable targets apart, and take every quantity from a simulation.
-     - Model step: the fault with fails = spec:calibration_low. Not built yet, listed in ``signoff/pending``.
+     - The fault varactor_coupling, caught by calibration_low with the bench exiting 0 and printing cal_unreachable.
    * - R5
      - The count in a window is the floor or ceiling of f times 3.2 us over 16, depending on the phase of the divide-by-16 clock, so a bench that compares only the chosen code fails a correct RTL near a tie.
      - high
      - The logic bench reads the count latched in each window and holds the decisions on those counts to the Python search. The calibration rows take the worse vtune of two codes within a count of a tie.
-     - Logic step: logic_bench, calibration_low and calibration_high. Not built yet, listed in ``signoff/pending``.
+     - logic_bench (1,096 checks, each count within 2 of its ideal and each decision held to mystank/search.py), calibration_low and calibration_high.
    * - R6
      - The divide-by-16 clock was to be constrained for the fast corner, but the VCO runs fastest with slow devices and fast passives, where the logic is slowest.
      - medium
      - The flow constrains the divide-by-16 clock at 3.2 GHz over 16 (5.0 ns) at both flow corners, and bounds the count bus by set_max_delay -datapath_only. The highest extracted frequency of the five corners is 2.93 GHz.
-     - Logic step: flow_setup_slack and flow_hold_slack. Not built yet, listed in ``signoff/pending``.
+     - flow_setup_slack (2.49 ns) and flow_hold_slack (0.11 ns). The div16 reset is released through its own synchroniser, so no other path is relaxed.
    * - R7
      - The search settles at vtune 0.6 V and keeps the nearer code, so each code must reach half a code step plus 7.5 MHz above and below f(code, 0.6 V) within 0.2 to 1.0 V. The C-V is lopsided about 0.6 V, and on the landed schematic the least such margin was 6.7 MHz (fast_mos_slow_passives, code 7), which a wider step would have used up.
      - high

@@ -13,7 +13,7 @@ Mystank is a 2.4 GHz LC VCO hard macro for IHP SG13G2, built on sg13_lv devices 
        +-- vco_buffer (NMOS followers, 0.85 V gate bias) -- outp/outn -> divider_input
 ```
 
-The cross pair and the band array are drawn by one klayout.db script (layout/vco_layout.py, built with `make layout`), pass the kit's DRC and netgen LVS, and are simulated as Magic's capacitance-only extraction in every transistor bench. The other blocks are simulated as schematics with junction areas, and the routing between blocks is an estimated wire load in cells/vco.spice and cells/vco_core.spice. The band-select search that calibrates the code is synthesisable SystemVerilog (rtl/band_select.sv), checked by a cocotb bench under Icarus against the Python search in mystank/search.py and taken through the kit's stock OpenROAD flow (`make flow`). The Python model is listed in `signoff/pending` until it is built.
+The cross pair and the band array are drawn by one klayout.db script (layout/vco_layout.py, built with `make layout`), pass the kit's DRC and netgen LVS, and are simulated as Magic's capacitance-only extraction in every transistor bench. The other blocks are simulated as schematics with junction areas, and the routing between blocks is an estimated wire load in cells/vco.spice and cells/vco_core.spice. The band-select search that calibrates the code is synthesisable SystemVerilog (rtl/band_select.sv), checked by a cocotb bench under Icarus against the Python search in mystank/search.py and taken through the kit's stock OpenROAD flow (`make flow`). A Python model (mystank/model.py), fitted at each corner from block runs of the same netlists, gives the frequency per code and vtune, the amplitude, the calibration result and a phase-noise estimate.
 
 ## Results
 
@@ -38,6 +38,16 @@ The figures below come from one `signoff run signoff/vco.toml` on 2026-12-25, wi
 | stress_startup, stress_startup_cold (own rows) | at most 1.65 V | 1.53 V | fast, -40 C | startup |
 | varactor_midpoint (own row) | 0.5 to 0.7 V | 0.584 V | slow_mos_fast_passives | varactor_cv |
 
+The model's rows come from the model bench at each corner (`signoff sim signoff/vco.toml model --corner CORNER`), and are model figures:
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| phase_noise at 1 MHz from 2.44 GHz, an estimate from .noise and Leeson's relation | at most -108 dBc/Hz | -118.3 dBc/Hz | tt |
+| phase_noise_stretch (gates nothing) | at most -114 dBc/Hz | -118.3 dBc/Hz | tt |
+| calibration_low, lowest vtune that lands a 2.40 to 2.48 GHz target | at least 0.2 V | 0.374 V | fast_mos_slow_passives |
+| calibration_high, highest vtune that lands a target | at most 1.0 V | 0.753 V | fast_mos_slow_passives |
+| model_agreement, frequency error against eight whole-circuit transients | at most 1% | 0.41% | slow |
+
 The goals band_low at most 2.2655 GHz and band_high at least 2.639 GHz keep 1.5% margin at each end of the band, and both are met. `signoff run signoff/vco_core.toml` judges the two drawn cells alone:
 
 | Row | Limit | Worst | Where |
@@ -57,7 +67,7 @@ The band-select logic is judged by command benches with no corners in signoff/vc
 | flow_setup_slack, worse of slow and fast with 5% derate | at least 0 ns | 2.49 ns | flow |
 | flow_hold_slack, worse of slow and fast with 5% derate | at least 0 ns | 0.11 ns | flow |
 
-The vco_cross_pair cell covers 1,106 um2 and vco_band_array 8,696 um2. Phase noise, calibration and model agreement come from the Python model, which is not built yet, so they have no figure. The benches at the crossings beyond the five corners are recorded in [corners.md](doc/corners.md), and the [datasheet](doc/datasheet.md) has the tuning range per code and the start-up curve.
+The vco_cross_pair cell covers 1,106 um2 and vco_band_array 8,696 um2. The benches at the crossings beyond the five corners are recorded in [corners.md](doc/corners.md), and the [datasheet](doc/datasheet.md) has the tuning range per code and the start-up curve.
 
 ## Setting up and running
 
@@ -72,7 +82,7 @@ The layout is built with the klayout module of `$PYTHON_EXE` (default /opt/eda/b
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on these machines. `make test` builds the layout and runs it on `signoff/vco_core.toml` (kind analog: DRC, LVS, extraction and one row on each drawn cell, with the planted missing via) and on `signoff/vco.toml`, which includes the locked limits in `signoff/vco.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. The current verdict is SIGNOFF OPEN, because the rows of the model are not built yet. Every row, cell and planted fault that is not met or not built stands in `signoff/pending` with its reason.
+The project needs `signoff`, the sign-off command installed on these machines. `make test` builds the layout and runs it on `signoff/vco_core.toml` (kind analog: DRC, LVS, extraction and one row on each drawn cell, with the planted missing via) and on `signoff/vco.toml`, which includes the locked limits in `signoff/vco.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. Every row, cell and planted fault that is not met or not built stands in `signoff/pending` with its reason, and that list is empty now.
 
 The project adds its own rows to the locked ones: the peak |Vgs| and |Vgd| of the devices in each transient bench, held to the 1.65 V of the process specification at fast and fast_mos_slow_passives, at 85 and -40 C; the calibration window, which holds every code's reach from vtune 0.6 V to 0.2 and 1.0 V against half its step plus 7.5 MHz; and the varactor's C-V midpoint, held between 0.5 and 0.7 V at every corner. A [[goal]] bounds each of them too.
 
@@ -87,7 +97,8 @@ The specification also asks for an own measurement of the kit's LU.b and wide-li
 | benches/ | ngspice decks, with the post scripts that read their waveforms |
 | mystank/measure.py | frequency from crossings, amplitude, start-up time, band overlap and the calibration window |
 | mystank/search.py | the band search in Python, the reference of the logic |
+| mystank/model.py | the model, its fit from block runs, calibration and phase-noise estimate |
 | rtl/ | band_select.sv |
 | flow/ | the OpenROAD flow script, its configuration and constraints |
-| tests/ | tests of the measurement and search code, the logic bench and reset test (tests/logic), and the planted faults |
+| tests/ | tests of the measurement, search and model code, the logic bench and reset test (tests/logic), and the planted faults |
 | doc/ | datasheet, device table, crossings, design review, design notes and layout pictures |

@@ -1,6 +1,6 @@
 # Mystank datasheet
 
-Mystank is a differential LC VCO for the 2.4 GHz ISM band on IHP SG13G2 sg13_lv devices. A 3-bit band code selects one of eight overlapping tuning curves, and vtune moves the frequency within the curve. The frequency falls as the code or vtune rises. Unless a section says otherwise, every figure on this page comes from one `signoff run signoff/vco.toml` in ngspice, with the cross pair and the band array simulated as extracted layout (capacitance only) and the other blocks as schematics with junction areas and estimated wire loads. No figure is from the model yet. The two plots are written by doc/plots.py from fresh runs (`make plots`) and were made before the layout, on the schematic with an earlier sizing, so they show the shape of the curves but not the figures of the tables.
+Mystank is a differential LC VCO for the 2.4 GHz ISM band on IHP SG13G2 sg13_lv devices. A 3-bit band code selects one of eight overlapping tuning curves, and vtune moves the frequency within the curve. The frequency falls as the code or vtune rises. Unless a section says otherwise, every figure on this page comes from one `signoff run signoff/vco.toml` in ngspice, with the cross pair and the band array simulated as extracted layout (capacitance only) and the other blocks as schematics with junction areas and estimated wire loads. Figures from the Python model (mystank/model.py) say so, and come from its bench (`signoff sim signoff/vco.toml model --corner CORNER`), which fits the model from block runs at that corner. The plots are written by doc/plots.py (`make plots`): the bands and start-up plots from the same `signoff run`, the tuning curves from the model runs.
 
 ## Pins
 
@@ -39,9 +39,58 @@ Each code was run from its operating point with a differential kick and measured
 | 6 | 2.180 to 2.357 | 2.184 to 2.380 | 2.185 to 2.338 | 2.274 to 2.485 | 2.100 to 2.241 |
 | 7 | 2.135 to 2.301 | 2.133 to 2.316 | 2.146 to 2.290 | 2.228 to 2.427 | 2.056 to 2.188 |
 
-![Tuning range per code, schematic with an earlier sizing](bands.png)
+![Tuning range per code at the five corners](bands.png)
 
 The least overlap of adjacent codes is 66.3% of the narrower span (fast_mos_slow_passives), against the 40% that the specification asks for. The band reaches from 2.228 GHz or lower to 2.670 GHz or higher at every corner, 3.1% and 2.7% beyond the 2.30 to 2.60 GHz that the specification asks for.
+
+## Tuning curves and Kvco
+
+The model gives f(code, vtune) at each corner from block runs alone. Eight whole-circuit transients per corner (one per code, at vtune 0.2, 0.6 and 1.0 V in turn), none of them used in the fit, agree with it within 0.35% at tt, 0.41% at slow, 0.21% at fast, 0.31% at slow_mos_fast_passives and 0.14% at fast_mos_slow_passives.
+
+![Model per code and whole-circuit transients at the five corners](tuning.png)
+
+| Kvco at vtune 0.6 V, MHz/V (model) | code 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| tt | -330 | -303 | -280 | -259 | -236 | -222 | -209 | -197 |
+| slow | -439 | -398 | -363 | -334 | -305 | -285 | -266 | -250 |
+| fast | -257 | -239 | -223 | -204 | -192 | -182 | -172 | -163 |
+| slow_mos_fast_passives | -441 | -406 | -377 | -351 | -328 | -306 | -287 | -272 |
+| fast_mos_slow_passives | -254 | -232 | -207 | -192 | -179 | -168 | -158 | -148 |
+
+## Supply pushing and temperature drift
+
+At code 4 and vtune 0.6 V the main bench at tt gives 2.4012, 2.3934 and 2.3859 GHz at 1.14, 1.2 and 1.26 V (`signoff sim signoff/vco.toml main --corner tt --at vdd=1.14,1.2,1.26 --at temp=27`), a pushing of -128 MHz/V. The tail-less core's swing and its capacitance follow the supply, so the pushing is of the size of Kvco itself. To keep the pushing's contribution 6 dB under the phase-noise estimate below (-124.3 dBc/Hz at 1 MHz), the supply noise density at 1 MHz must stay under 6.8 nV/sqrt(Hz), from L = (K_push v_n)^2 / (2 f_m^2). The same bench gives 2.3971, 2.3934 and 2.3866 GHz at -40, 27 and 85 C (`--at temp=-40,27,85 --at vdd=1.2`), a drift of -84 kHz/C (-35 ppm/C).
+
+## Calibration
+
+The model runs the band search of mystank/search.py (the same algorithm as band_select.sv, with the counter's quantisation) for targets from 2.400 to 2.4835 GHz in 0.5 MHz steps, and solves the vtune that lands each target on the chosen code. Where two codes lie within one count of a tie, the worse vtune of the two is taken. Every target lands at every corner.
+
+| Corner | lowest vtune | highest vtune | targets not landed |
+|---|---|---|---|
+| tt | 0.435 V | 0.722 V | 0 of 168 |
+| slow | 0.459 V | 0.719 V | 0 of 168 |
+| fast | 0.434 V | 0.735 V | 0 of 168 |
+| slow_mos_fast_passives | 0.488 V | 0.708 V | 0 of 168 |
+| fast_mos_slow_passives | 0.374 V | 0.753 V | 0 of 168 |
+
+The specification asks for 0.2 to 1.0 V. These are model figures.
+
+## Phase noise
+
+Phase noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the model bench takes the tank's and the cross pairs' noise from .noise at the operating point for 2.44 GHz and puts it into Leeson's relation, and adds the FM noise of the vtune source (1 kohm) and of the varactor's gate bias resistors through the model's df/dvtune. The pairs' noise at their DC operating point probably overstates their noise in oscillation, so the noise factor is pessimistic.
+
+| Term at 1 MHz from 2.44 GHz (model) | tt | slow | fast | slow_mos_fast_passives | fast_mos_slow_passives |
+|---|---|---|---|---|---|
+| code, vtune | 3, 0.68 V | 4, 0.58 V | 3, 0.51 V | 5, 0.64 V | 2, 0.51 V |
+| loaded Q | 9.5 | 9.2 | 9.6 | 9.5 | 9.4 |
+| noise factor F | 9.7 | 5.0 | 13.5 | 5.0 | 13.3 |
+| signal power in the tank | 1.50 mW | 1.11 mW | 1.93 mW | 1.08 mW | 1.94 mW |
+| Leeson term | -120.5 dBc/Hz | -122.9 dBc/Hz | -119.5 dBc/Hz | -123.0 dBc/Hz | -119.5 dBc/Hz |
+| FM of the vtune source | -123.0 dBc/Hz | -123.4 dBc/Hz | -125.9 dBc/Hz | -123.3 dBc/Hz | -125.6 dBc/Hz |
+| FM of the gate bias resistors | -129.7 dBc/Hz | -132.5 dBc/Hz | -129.9 dBc/Hz | -128.5 dBc/Hz | -133.5 dBc/Hz |
+| total | -118.3 dBc/Hz | -119.9 dBc/Hz | -118.3 dBc/Hz | -119.5 dBc/Hz | -118.4 dBc/Hz |
+
+The specification asks for -108 dBc/Hz at tt, with -114 dBc/Hz as a stretch. At tt and 3.80 mW the figure of merit is FOM = L - 20 log(f0/fm) + 10 log(P/1 mW) = -180.2 dBc/Hz, and with the 27.1% tuning range FOMT = FOM - 20 log(FTR/10%) = -188.9 dBc/Hz.
 
 ## Calibration window
 
@@ -62,7 +111,7 @@ The band search settles at vtune 0.6 V and keeps the nearer of two codes, so a c
 
 The start-up bench ramps vdd and the band pins in 100 ps at code 7 and vtune 1.2 V, from a 10 mV differential initial condition. At the slow corner and 1.08 V the envelope reaches 90% of its final 1.06 V in 6.7 ns at -40 C and 4.8 ns at 85 C (startup bench).
 
-![Start-up envelope at the slow corner, schematic with an earlier sizing](startup.png)
+![Start-up envelope at the slow corner](startup.png)
 
 The small-signal margin at the same point is 2.49 at -40 C and 2.90 at 85 C, and 2.47 at worst over 10 mismatch samples (gm bench, on the extracted cross pair and band array). The device table and the start-up budget are in [devices.md](devices.md).
 

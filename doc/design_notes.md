@@ -76,3 +76,15 @@ band_select.sv waits 2048 reference cycles after reset, then sets each trial cod
 - The first routed run had -0.249 ns of setup slack. rst_n reset the div16-domain flops directly, so OpenSTA timed the reset release against the 5 ns div16 clock with the 5 ns input delay of the reference domain. The div16 domain now has its own reset synchroniser, asserted by rst_n and released on div16, whose two flops are the only endpoints of rst_n in that domain. With no div16 edges it stays in reset, and the toggle timeout still reports the dead VCO. Setup slack is 2.49 ns and hold slack 0.11 ns after the change (`make flow`).
 - OpenSTA has no `set_max_delay -datapath_only`, so read_sdc stopped with STA-0563. The count bus bound uses `-ignore_clock_latency` with `set_false_path -hold` on the same path, which has the same effect.
 - The flow's KLayout deck reported 15 density errors on the unfilled block. Fill is added at chip level, so the deck runs with its density rules off.
+
+## Model agreement
+
+The first fit, with C_core(A) from the fundamental of a large-signal drive of the core and C_var,eff from a drive of the varactor on the operating point's common mode, missed the whole-circuit transients by 1.17% at tt. Two effects were left out. The core's 3rd and 5th harmonic currents flow into the tank capacitance, and the fundamental runs below resonance to balance their reactive power (Groszkowski's shift, about 0.4%). With that term alone the error was 0.57% at tt, 0.97% at fast and 1.01% at fast_mos_slow_passives. The tank's common mode under the swing also moves from its operating point and carries a 2nd harmonic of about 130 mV at fast_mos_slow_passives, and both reach the varactor gates through the coupling caps, which moved C_var,eff by about 21 fF. The varactor is now driven on the common mode that the core run finds, and the error is 0.41% at worst over the five corners (`signoff sim signoff/vco.toml model`).
+
+## Model bench
+
+- .noise stopped because its input source had no AC value. The noise deck has an AC reference source.
+- A one-point .noise gives scalars, so `onoise_spectrum[0]` fails. The bench reads the scalars.
+- ngspice's `$&name` substitution stops at an underscore, and `ac lin 2 f1 f2` gave one point in ngspice-45. The decks use plain names and three points.
+- Under the varactor coupling fault the gate nets vanish and the 1 Gohm ties gave a bogus bias term (-68.7 dBc/Hz). When the gate sits under 1 mV the bench drops that term and says so.
+- df/dvtune at 0 V was taken outside the table. The slope is kept inside 0 to 1.2 V.
