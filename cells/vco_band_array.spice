@@ -1,6 +1,6 @@
 * binary-weighted switched capacitor array
 .subckt vco_band_array tankp tankn b0 b1 b2 bn0 bn1 bn2 vss
-* fixed trim, margin for extraction
+* fixed trim, cut to centre the band once the cells were extracted
 xtrim tankp tankn cap_cmim w=3.6u l=3.6u
 
 * band array, bit k has 2^k units
