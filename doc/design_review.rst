@@ -91,7 +91,7 @@ The plan was reviewed against the specification and its locked limits before des
      - The divide-by-16 clock was to be constrained for the fast corner, but the VCO runs fastest with slow devices and fast passives, where the logic is slowest.
      - medium
      - The flow constrains the divide-by-16 clock at 3.2 GHz over 16 (5.0 ns) at both flow corners, and bounds the count bus by set_max_delay -datapath_only. The highest extracted frequency of the five corners is 2.93 GHz.
-     - flow_setup_slack (2.49 ns) and flow_hold_slack (0.11 ns). The div16 reset is released through its own synchroniser, so no other path is relaxed.
+     - flow_setup_slack (2.44 ns) and flow_hold_slack (0.12 ns). The div16 reset is released through its own synchroniser, so no other path is relaxed.
    * - R7
      - The search settles at vtune 0.6 V and keeps the nearer code, so each code must reach half a code step plus 7.5 MHz above and below f(code, 0.6 V) within 0.2 to 1.0 V. The C-V is lopsided about 0.6 V, and on the landed schematic the least such margin was 6.7 MHz (fast_mos_slow_passives, code 7), which a wider step would have used up.
      - high

@@ -88,6 +88,9 @@ module band_select (
 
     assign next_code = (measured > target) ? band : code;
 
+    // a search starts from idle, or when the bias wait ends with a start pending
+    wire launch = (state == IDLE && start_edge) || (state == BIAS && timer == '0 && (busy || start_edge));
+
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
             state <= BIAS;
@@ -117,26 +120,9 @@ module band_select (
 
             case (state)
                 BIAS:
-                    if (timer == '0) begin
-                        if (busy || start_edge) begin
-                            state <= SETTLE;
-                            timer <= 11'(SETTLE_CYCLES - 1);
-                            step <= '0;
-                            code <= '0;
-                            band <= 3'b100;
-                        end else begin
-                            state <= IDLE;
-                        end
-                    end
+                    if (timer == '0 && !launch) state <= IDLE;
 
-                IDLE:
-                    if (start_edge) begin
-                        state <= SETTLE;
-                        timer <= 11'(SETTLE_CYCLES - 1);
-                        step <= '0;
-                        code <= '0;
-                        band <= 3'b100;
-                    end
+                IDLE: ;
 
                 SETTLE:
                     if (timer == '0) begin
@@ -201,6 +187,14 @@ module band_select (
                 default:
                     state <= BIAS;
             endcase
+
+            if (launch) begin
+                state <= SETTLE;
+                timer <= 11'(SETTLE_CYCLES - 1);
+                step <= '0;
+                code <= '0;
+                band <= 3'b100;
+            end
         end
 
 endmodule

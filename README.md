@@ -64,8 +64,8 @@ The band-select logic is judged by command benches with no corners in signoff/vc
 | logic_bench, failed checks of the cocotb bench (34 cases, 1,096 checks) | at most 0 | 0 | logic |
 | logic_reset, outputs unknown after reset | at most 0 | 0 | logic |
 | flow_violations, routing, antenna, DRC and Liberty violations | at most 0 | 0 | flow |
-| flow_setup_slack, worse of slow and fast with 5% derate | at least 0 ns | 2.49 ns | flow |
-| flow_hold_slack, worse of slow and fast with 5% derate | at least 0 ns | 0.11 ns | flow |
+| flow_setup_slack, worse of slow and fast with 5% derate | at least 0 ns | 2.44 ns | flow |
+| flow_hold_slack, worse of slow and fast with 5% derate | at least 0 ns | 0.12 ns | flow |
 
 The vco_cross_pair cell covers 1,106 um2 and vco_band_array 8,696 um2. The benches at the crossings beyond the five corners are recorded in [corners.md](doc/corners.md), and the [datasheet](doc/datasheet.md) has the tuning range per code and the start-up curve.
 

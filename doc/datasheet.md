@@ -147,7 +147,7 @@ band_select.sv runs on the 40 MHz reference and calibrates the band code at vtun
 | done | output | high from the end of a search until the next start |
 | error | output | set with done when no divide-by-16 edges arrive in a window (dead VCO) |
 
-The count runs in the div16 domain and crosses into the reference domain through a toggle handshake, so the count bus is stable when read. Timing through the kit's stock OpenROAD flow (`make flow`) closes with 2.49 ns of setup and 0.11 ns of hold slack at the worse of the slow and fast corners with a 5% derate, the divide-by-16 clock constrained at 3.2 GHz over 16 (5.0 ns). The logic bench and reset test are in tests/logic.
+The count runs in the div16 domain and crosses into the reference domain through a toggle handshake, so the count bus is stable when read. Timing through the kit's stock OpenROAD flow (`make flow`) closes with 2.44 ns of setup and 0.12 ns of hold slack at the worse of the slow and fast corners with a 5% derate, the divide-by-16 clock constrained at 3.2 GHz over 16 (5.0 ns). The logic bench and reset test are in tests/logic.
 
 ## Layout
 

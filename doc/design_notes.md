@@ -73,7 +73,7 @@ band_select.sv waits 2048 reference cycles after reset, then sets each trial cod
 
 ## Band-select flow
 
-- The first routed run had -0.249 ns of setup slack. rst_n reset the div16-domain flops directly, so OpenSTA timed the reset release against the 5 ns div16 clock with the 5 ns input delay of the reference domain. The div16 domain now has its own reset synchroniser, asserted by rst_n and released on div16, whose two flops are the only endpoints of rst_n in that domain. With no div16 edges it stays in reset, and the toggle timeout still reports the dead VCO. Setup slack is 2.49 ns and hold slack 0.11 ns after the change (`make flow`).
+- The first routed run had -0.249 ns of setup slack. rst_n reset the div16-domain flops directly, so OpenSTA timed the reset release against the 5 ns div16 clock with the 5 ns input delay of the reference domain. The div16 domain now has its own reset synchroniser, asserted by rst_n and released on div16, whose two flops are the only endpoints of rst_n in that domain. With no div16 edges it stays in reset, and the toggle timeout still reports the dead VCO. Setup slack is 2.44 ns and hold slack 0.12 ns after the change (`make flow`).
 - OpenSTA has no `set_max_delay -datapath_only`, so read_sdc stopped with STA-0563. The count bus bound uses `-ignore_clock_latency` with `set_false_path -hold` on the same path, which has the same effect.
 - The flow's KLayout deck reported 15 density errors on the unfilled block. Fill is added at chip level, so the deck runs with its density rules off.
 
