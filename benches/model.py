@@ -42,7 +42,6 @@ TRANSIENT_START, TRANSIENT_STOP = 8e-9, 15e-9
 
 # calibration and noise
 WINDOW_TUNES = (0.2, 1.0)
-COUNT_OFFSET_HZ = 7.5e6
 CARRIER_HZ = 2.44e9
 OFFSET_HZ = 1e6
 NOISE_RATIO_LIMITS = (0.8, 1.25)
@@ -275,7 +274,7 @@ def main():
     print(f"cal_unreachable = {unreachable}", flush=True)
     margins = measure.calibration_window(f_search, [model.frequency(code, WINDOW_TUNES[0]) for code in range(8)],
                                          [model.frequency(code, WINDOW_TUNES[1]) for code in range(8)],
-                                         COUNT_OFFSET_HZ)
+                                         search.WINDOW_OFFSET_HZ)
     for code in range(8):
         show(f"f_search_code{code}_model_ghz", f_search[code] / 1e9)
         show(f"window_code{code}_mhz", margins[code] / 1e6, 4)

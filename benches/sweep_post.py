@@ -6,13 +6,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from mystank.measure import (DeadWaveform, MeasurementError, amplitude, calibration_window, frequency,
                              least_overlap, read_table, run_file)
+from mystank.search import WINDOW_OFFSET_HZ
 
 CODES = range(8)
 TUNE_MV = (0, 200, 600, 1000, 1200)
 
 # the search settles at 600 mV and may land a target half a step away, plus one count and its rounding
 SEARCH_MV, WINDOW_MV = 600, (200, 1000)
-COUNT_OFFSET_HZ = 7.5e6
 
 
 def measure(code, tune):
@@ -48,7 +48,7 @@ def main():
             print(f"overlap_pct = {least_overlap(bands):.6g}")
             margins = calibration_window([frequencies[code, SEARCH_MV] for code in CODES],
                                          [frequencies[code, WINDOW_MV[0]] for code in CODES],
-                                         [frequencies[code, WINDOW_MV[1]] for code in CODES], COUNT_OFFSET_HZ)
+                                         [frequencies[code, WINDOW_MV[1]] for code in CODES], WINDOW_OFFSET_HZ)
             for code in CODES:
                 print(f"window_code{code}_mhz = {margins[code] / 1e6:.6g}")
             print(f"window_margin_mhz = {margins.min() / 1e6:.6g}")

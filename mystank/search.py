@@ -7,6 +7,9 @@ WINDOW_S = WINDOW_CYCLES / REFERENCE_HZ
 CODES = 8
 BITS = (4, 2, 1)
 
+# a landed target may sit one count plus half a count of rounding beyond the nearer code's midpoint
+WINDOW_OFFSET_HZ = 1.5 * PRESCALE / WINDOW_S
+
 
 def count(frequency_hz, phase=0.0):
     """Rising edges of the divide-by-16 output in one window, for a start phase in [0, 1)."""

@@ -1,6 +1,6 @@
 import pytest
 
-from mystank.search import count, possible_codes, search, target_count
+from mystank.search import WINDOW_OFFSET_HZ, count, possible_codes, search, target_count
 
 # frequencies per code at vtune 0.6 V, code 0 first, about 65 MHz apart
 BANDS = [2.678e9, 2.598e9, 2.524e9, 2.456e9, 2.393e9, 2.335e9, 2.281e9, 2.230e9]
@@ -63,3 +63,8 @@ def test_possible_codes_near_a_tie():
 def test_possible_codes_needs_eight_codes():
     with pytest.raises(ValueError):
         possible_codes(BANDS[:7], 488)
+
+
+def test_window_offset_is_one_and_a_half_counts():
+    # one count is 5 MHz at 128 cycles of 40 MHz on the divide-by-16 output
+    assert WINDOW_OFFSET_HZ == pytest.approx(7.5e6, rel=1e-9)
