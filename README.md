@@ -17,7 +17,7 @@ The cross pair and the band array are drawn by one klayout.db script (layout/vco
 
 ## Results
 
-The figures below come from `signoff run signoff/vco.toml`, with the drawn cross pair and band array extracted and the other blocks as schematics. The last run of .ci/run on a clean clone gave these figures and ended SIGNOFF PASS on both configurations, in 24.7 minutes of wall time and 121 minutes of CPU time on 8 cores. The five corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives), fast (ff, 1.32 V, 85 C, bcs passives), slow_mos_fast_passives (ss, 1.08 V, -40 C, bcs) and fast_mos_slow_passives (ff, 1.32 V, 85 C, wcs). Start-up rows run at slow, at -40 and 85 C. signoff's table calls each row "met on the schematic" because some blocks are schematic, while its notes list the cells that were extracted.
+The figures below come from `signoff run signoff/vco.toml`, with the drawn cross pair and band array extracted and the other blocks as schematics. The last run of .ci/run on a clean clone gave these figures and ended SIGNOFF PASS on both configurations, in 23.3 minutes of wall time and 114 minutes of CPU time on 8 cores. The five corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives), fast (ff, 1.32 V, 85 C, bcs passives), slow_mos_fast_passives (ss, 1.08 V, -40 C, bcs) and fast_mos_slow_passives (ff, 1.32 V, 85 C, wcs). Start-up rows run at slow, at -40 and 85 C. signoff's table calls each row "met on the schematic" because some blocks are schematic, while its notes list the cells that were extracted.
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
