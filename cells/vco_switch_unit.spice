@@ -5,7 +5,9 @@
 xca tankp sa cap_cmim w=9.76u l=9.76u
 xcb tankn sb cap_cmim w=9.76u l=9.76u
 * 30 um keeps ron near 30 ohm for a unit q of 30
-xsw sa b sb vss sg13_lv_nmos w=30u l=0.13u ng=6
+* Five fingers give a and b one end strip each, so both sides carry the same junction. Six put both ends on b,
+* and alternating the units' orientation instead would still leave bit 0, a single unit, lopsided.
+xsw sa b sb vss sg13_lv_nmos w=30u l=0.13u ng=5
 
 * off bias at 0.65 vdd from bn
 * thevenin 22 kohm settles a and b in about 6 ns

@@ -27,7 +27,7 @@ LATCHUP_TIE_DISTANCE = 20.0
 # band array sizes
 UNIT_CAP_SIDE = 9.76
 SWITCH_WIDTH = 30.0
-SWITCH_FINGERS = 6
+SWITCH_FINGERS = 5  # odd, to give a and b one end strip each
 SWITCH_LENGTH = 0.13
 TRIM_CAP_SIDE = 3.6
 RHIGH_WIDTH = 0.5
