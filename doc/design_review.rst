@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification and its locked limits before design work. Each finding below has a failing case, a fix, and the test or run that covers it. A second review of the plan added case R1. A review of the landed schematic, with its benches run at eight crossings of the specification's ranges, and of the plan for the drawn core added cases R2 to R7.
+The plan was reviewed against the specification and its locked limits before design work. Each finding below has a failing case, a fix, and the test or run that covers it. A second review of the plan added case R1. A review of the landed schematic, with its benches run at eight crossings of the specification's ranges, and of the plan for the drawn core added cases R2 to R7. Case R11 is from the review of the landed drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -97,3 +97,8 @@ The plan was reviewed against the specification and its locked limits before des
      - high
      - The sweep also runs every code at vtune 0.2, 0.6 and 1.0 V, and the project's own row calibration_window holds the least margin at 0 MHz or more at every corner. The step and the varactor were sized from it.
      - calibration_window at five corners, with its goal.
+   * - R11
+     - Each six-finger switch put both end strips on node b, about 1.6 fF more junction per unit on the tankn side, so the units were not the mirror images that the datasheet describes. At code 0 the array's tankn side read 8.5 to 10 fF above tankp.
+     - low
+     - The switch has five 6 um fingers at the same 30 um, so a and b each take one end strip and ron stays near 30 ohm. Alternating the units' orientation was not taken, because bit 0 is a single unit and would stay lopsided.
+     - array_cap per side, with the project's own row and goal array_side_imbalance (at most 0.8 fF) at every corner. The balanced array gives 0.57 fF, from the trim cap's bottom plate on tankn.

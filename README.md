@@ -53,8 +53,9 @@ The goals band_low at most 2.2655 GHz and band_high at least 2.639 GHz keep 1.5%
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | pair_gneg, both pairs on their inductors at 2.44 GHz | at least 4.5 mS | 5.67 mS | slow |
-| array_code0, differential capacitance at code 0 | 115 to 170 fF | 129.6 and 138.9 fF | fast, slow |
+| array_code0, differential capacitance at code 0 | 115 to 170 fF | 129.6 and 139.0 fF | fast, slow |
 | array_code7, differential capacitance at code 7 | 475 to 670 fF | 494.0 and 598.0 fF | slow_mos_fast_passives, fast_mos_slow_passives |
+| array_side_imbalance, tankp against tankn to ground at codes 0 and 7 | at most 0.8 fF | 0.57 fF | fast |
 | drc, lvs, pex | zero DRC errors, LVS match | met on both cells | |
 
 The band-select logic is judged by command benches with no corners in signoff/vco.toml. The figures below are from the same run:
@@ -67,7 +68,7 @@ The band-select logic is judged by command benches with no corners in signoff/vc
 | flow_setup_slack, worse of slow and fast with 5% derate | at least 0 ns | 2.44 ns | flow |
 | flow_hold_slack, worse of slow and fast with 5% derate | at least 0 ns | 0.12 ns | flow |
 
-The vco_cross_pair cell covers 1,106 um2 and vco_band_array 8,696 um2. The benches at the crossings beyond the five corners are recorded in [corners.md](doc/corners.md), and the [datasheet](doc/datasheet.md) has the tuning range per code and the start-up curve.
+The vco_cross_pair cell covers 1,106 um2 and vco_band_array 8,827 um2. The benches at the crossings beyond the five corners are recorded in [corners.md](doc/corners.md), and the [datasheet](doc/datasheet.md) has the tuning range per code and the start-up curve.
 
 ## Setting up and running
 
@@ -84,7 +85,7 @@ The layout is built with the klayout module of `$PYTHON_EXE` (default /opt/eda/b
 
 The project needs `signoff`, the sign-off command installed on these machines. `make test` builds the layout and runs it on `signoff/vco_core.toml` (kind analog: DRC, LVS, extraction and one row on each drawn cell, with the planted missing via) and on `signoff/vco.toml`, which includes the locked limits in `signoff/vco.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. Every row, cell and planted fault that is not met or not built stands in `signoff/pending` with its reason, and that list is empty now.
 
-The project adds its own rows to the locked ones: the peak |Vgs| and |Vgd| of the devices in each transient bench, held to the 1.65 V of the process specification at fast and fast_mos_slow_passives, at 85 and -40 C; the calibration window, which holds every code's reach from vtune 0.6 V to 0.2 and 1.0 V against half its step plus 7.5 MHz; and the varactor's C-V midpoint, held between 0.5 and 0.7 V at every corner. A [[goal]] bounds each of them too.
+The project adds its own rows to the locked ones: the peak |Vgs| and |Vgd| of the devices in each transient bench, held to the 1.65 V of the process specification at fast and fast_mos_slow_passives, at 85 and -40 C; the calibration window, which holds every code's reach from vtune 0.6 V to 0.2 and 1.0 V against half its step plus 7.5 MHz; and the varactor's C-V midpoint, held between 0.5 and 0.7 V at every corner. In signoff/vco_core.toml the band array's side imbalance, the larger difference between tankp's and tankn's capacitance to ground at codes 0 and 7, is held at 0.8 fF or less. A [[goal]] bounds each of them too.
 
 The specification also asks for an own measurement of the kit's LU.b and wide-line spacing rules (M1.e, Mn.e, TM2.bR). No such measurement is written, and this check is skipped: signoff's drc check runs the kit's own deck, which holds these rules, and the project writes no check that signoff makes. The layout script draws to them as named constants and stops if a switch lies more than 20 um from its substrate tie.
 

@@ -156,7 +156,7 @@ The cross pair and the band array are drawn by layout/vco_layout.py and pass the
 | Cell | Area | Devices in the extraction |
 |---|---|---|
 | vco_cross_pair | 1,106 um2 | 60 transistor fingers, 4 dummies, 1 cmim |
-| vco_band_array | 8,696 um2 | 42 switch fingers, 28 rhigh, 15 cmim |
+| vco_band_array | 8,827 um2 | 35 switch fingers, 28 rhigh, 15 cmim |
 
 ![Cross pair](layout_cross_pair.png)
 

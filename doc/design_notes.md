@@ -88,3 +88,19 @@ The first fit, with C_core(A) from the fundamental of a large-signal drive of th
 - ngspice's `$&name` substitution stops at an underscore, and `ac lin 2 f1 f2` gave one point in ngspice-45. The decks use plain names and three points.
 - Under the varactor coupling fault the gate nets vanish and the 1 Gohm ties gave a bogus bias term (-68.7 dBc/Hz). When the gate sits under 1 mV the bench drops that term and says so.
 - df/dvtune at 0 V was taken outside the table. The slope is kept inside 0 to 1.2 V.
+
+## Switch junctions on one side
+
+The band unit's switch had six fingers, and its seven diffusion strips put both end strips on b. Magic gives an end strip 1.7 um2 of junction and an inner one 1.9 um2, so b carried 7.2 um2 against 5.7 um2 on a, and every unit loaded tankn more than tankp. The switch now has five 6 um fingers at the same 30 um, so a and b each take one end strip and two inner ones (6.6 um2 each), and ron stays near 30 ohm. Alternating the units' orientation along the array was not taken, because bit 0 is a single unit and would stay lopsided. The units are 1 um taller and the array covers 8,827 um2.
+
+The array bench also prints each side's capacitance to ground, with that side driven by a voltage source on the common mode and the other side held at the common mode. The figures below are from `signoff sim signoff/vco_core.toml array_cap --corner tt,slow,fast,slow_mos_fast_passives,fast_mos_slow_passives` on the extracted array, in fF as tankp / tankn.
+
+| Corner | Code 0, six fingers | Code 0, five fingers | Code 7, six fingers | Code 7, five fingers |
+|---|---|---|---|---|
+| tt | 224.11 / 233.33 | 229.16 / 228.88 | 666.04 / 666.61 | 666.38 / 666.95 |
+| slow | 230.50 / 240.45 | 235.98 / 235.67 | 718.83 / 719.40 | 719.21 / 719.78 |
+| fast | 217.59 / 226.05 | 222.20 / 221.94 | 612.92 / 613.49 | 613.23 / 613.80 |
+| slow_mos_fast_passives | 220.93 / 230.25 | 226.05 / 225.80 | 611.14 / 611.71 | 611.49 / 612.06 |
+| fast_mos_slow_passives | 226.77 / 235.79 | 231.69 / 231.38 | 720.76 / 721.33 | 721.10 / 721.66 |
+
+The largest difference fell from 8.5 to 10.0 fF to 0.57 fF at every corner. What remains is at code 7 on tankn, where the trim cap's bottom plate and its landing add about 0.54 fF to substrate. The row array_side_imbalance holds it to at most 0.8 fF, below the 1.25 to 1.47 fF that a single unit with both end strips on one side adds at code 0. The differential figures hardly moved (c0_ff 134.33 to 134.37 fF, c7_ff 546.03 to 546.04 fF and q7 46.2 to 46.7 at tt).
