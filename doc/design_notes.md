@@ -103,4 +103,4 @@ The array bench also prints each side's capacitance to ground, with that side dr
 | slow_mos_fast_passives | 220.93 / 230.25 | 226.05 / 225.80 | 611.14 / 611.71 | 611.49 / 612.06 |
 | fast_mos_slow_passives | 226.77 / 235.79 | 231.69 / 231.38 | 720.76 / 721.33 | 721.10 / 721.66 |
 
-The largest difference fell from 8.5 to 10.0 fF to 0.57 fF at every corner. What remains is at code 7 on tankn, where the trim cap's bottom plate and its landing add about 0.54 fF to substrate. The row array_side_imbalance holds it to at most 0.8 fF, below the 1.25 to 1.47 fF that a single unit with both end strips on one side adds at code 0. The differential figures hardly moved (c0_ff 134.33 to 134.37 fF, c7_ff 546.03 to 546.04 fF and q7 46.2 to 46.7 at tt).
+The largest difference fell from 8.5 to 10.0 fF to 0.57 fF at every corner. What remains is at code 7 on tankn, where the trim cap's bottom plate and its landing add about 0.54 fF to substrate. The row array_side_imbalance holds it to at most 0.8 fF, below the 1.25 to 1.47 fF a unit that the six-finger switches added at code 0, so a single lopsided unit is caught at every corner. The differential figures hardly moved (c0_ff 134.33 to 134.37 fF, c7_ff 546.03 to 546.04 fF and q7 46.2 to 46.7 at tt).
