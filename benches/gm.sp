@@ -1,6 +1,7 @@
 start-up margin, cross pairs against tank loss at code 7
 
 .include ../cells/vco.spice
+.include wire_load.spice
 
 * supplies
 vsup sup 0 {vdd}

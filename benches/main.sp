@@ -1,6 +1,9 @@
 whole macro at code 4 and 0.6 v tuning, loaded by the divider input
 
-.include ../cells/vco.spice
+.include @HEADER@
+.include @NETLIST@
+.include @VCO@
+.include @WIRE@
 
 * supplies
 vsup sup 0 {vdd}
@@ -19,18 +22,20 @@ rband1 band1_src band1 1k
 rband2 band2_src band2 1k
 
 xvco vdd 0 vtune band0 band1 band2 outp outn vco
+xwire xvco.tankp xvco.tankn xvco.src outp outn 0 vco_wire_load
 xdiv outp outn divsup 0 divider_input
 
 * the run starts from the operating point, so a short current pulse starts the tank
 ikick xvco.tankn xvco.tankp pulse(0 5m 0 20p 20p 80p 1)
 
+* charge into the varactor gates, zero in the operating point
+@GATE_SOURCES@
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save xvco.tankp xvco.tankn outp outn vdd vsup#branch xvco.src vtune
-+ xvco.xvar.gatep xvco.xbuf.gatep xvco.xcore.xarray.xu0_sa xvco.xcore.xarray.xu0_sb
-tran 2p 60n 0 2p
+@SETTLE@
 
 * waveforms for the post script
 let tankp = v(xvco.tankp)
@@ -38,7 +43,12 @@ let tankn = v(xvco.tankn)
 let divp = v(outp)
 let divn = v(outn)
 let power = -v(vdd)*i(vsup)
-wrdata main.txt tankp tankn divp divn power
+let gatep = v(@GATE_P@)
+let gaten = v(@GATE_N@)
+let bias = v(@BIAS@)
+let leakp = @LEAK_P@
+let leakn = @LEAK_N@
+wrdata main.txt tankp tankn divp divn power gatep gaten bias leakp leakn
 
 * peak stress of the devices driven hardest
 let pair_n_vgs_v = vecmax(abs(v(xvco.tankp) - v(xvco.src)))
@@ -47,7 +57,7 @@ let pair_p_vsg_v = vecmax(abs(v(vdd) - v(xvco.tankp)))
 * the extracted array is flat and names only xu0's inner nets
 let switch_a_vgd_v = vecmax(abs(v(xvco.xcore.xarray.xu0_sa)))
 let switch_b_vgd_v = vecmax(abs(v(xvco.xcore.xarray.xu0_sb)))
-let varactor_vgw_v = vecmax(abs(v(vtune) - v(xvco.xvar.gatep)))
+let varactor_vgw_v = vecmax(abs(v(vtune) - v(@GATE_P@)))
 let buffer_vgd_v = vecmax(abs(v(vdd) - v(xvco.xbuf.gatep)))
 let buffer_vgs_v = vecmax(abs(v(xvco.xbuf.gatep) - v(outp)))
 print pair_n_vgs_v pair_n_vgd_v pair_p_vsg_v switch_a_vgd_v switch_b_vgd_v varactor_vgw_v buffer_vgd_v buffer_vgs_v
@@ -62,5 +72,6 @@ let stress[6] = buffer_vgd_v
 let stress[7] = buffer_vgs_v
 let stress_max_v = vecmax(stress)
 print stress_max_v
+echo deck_done
 .endc
 .end

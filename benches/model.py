@@ -3,10 +3,8 @@ the tank and the cross pairs at the operating point goes into Leeson's relation,
 of the tuning path added through df/dvtune."""
 
 import math
-import os
 import re
 import resource
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -17,13 +15,14 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from mystank import measure, search
+from mystank import measure, runs, search
+from mystank.runs import SimulationError, printed, run_deck, setting, spice_list, write_spiceinit
 from mystank.model import (BOLTZMANN, CELSIUS_ZERO, SEARCH_TUNE, TUNE_RANGE, AdmittanceTable,
                            FrequencyTable, Model, ModelError, admittance, array_bits, calibrate,
-                           calibration_targets, cycle_mean, fm_noise, fundamental, land, leeson, power_sum_db)
+                           calibration_targets, fm_noise, fundamental, land, leeson, power_sum_db)
 
 TEMPLATES = ROOT / "benches" / "model"
-PARALLEL = 2
+PARALLEL = 4
 
 # drive tables
 CORE_FREQUENCIES = (2.05e9, 2.45e9, 2.85e9)
@@ -33,12 +32,11 @@ HARMONICS = (3, 5)
 VARACTOR_FREQUENCY = 2.44e9
 VARACTOR_TUNES = tuple(round(0.1 * step, 2) for step in range(13))
 VARACTOR_AMPLITUDES = (0.4, 0.8, 1.2, 1.6, 2.0, 2.6)
-VARACTOR_SETTLE, VARACTOR_CYCLES = 0.5e-9, 4
+VARACTOR_CYCLES = 4
 AC_POINTS, AC_FIRST, AC_LAST = 21, 1.9e9, 3.1e9
 
 # comparison runs, one per code, vtune 0.2, 0.6 and 1.0 V in turn
 COMPARISON_TUNES = (0.2, 0.6, 1.0)
-TRANSIENT_START, TRANSIENT_STOP = 8e-9, 15e-9
 
 # calibration and noise
 WINDOW_TUNES = (0.2, 1.0)
@@ -47,77 +45,9 @@ OFFSET_HZ = 1e6
 NOISE_RATIO_LIMITS = (0.8, 1.25)
 GATE_BIAS_FLOOR_V = 1e-3
 
-# ngspice reports that void a run even when it carries on
-FATAL_LINES = re.compile(r"^error|timestep too small|simulation\(s\) aborted|singular matrix|no such vector|"
-                         r"error on line|unknown subckt|could not find|cannot open", re.IGNORECASE | re.MULTILINE)
-
-
-class SimulationError(Exception):
-    pass
-
-
-# runs
-
-def setting(name):
-    value = os.environ.get(name)
-    if not value:
-        raise SimulationError(f"{name} is not set; the model bench runs under signoff")
-    return value
-
-
-def write_spiceinit(folder, header):
-    """ngspice in the run folder loads the kit's OSDI models, found beside the model libraries."""
-    libraries = re.findall(r"^\.lib\s+(\S+)", Path(header).read_text(), re.MULTILINE)
-    if not libraries:
-        raise SimulationError(f"{header} names no model library")
-    osdi = sorted((Path(libraries[0]).parent.parent / "osdi").glob("*.osdi"))
-    if not osdi:
-        raise SimulationError(f"no OSDI models beside {libraries[0]}")
-    lines = ["set ng_nomodcheck", "set num_threads=1", *(f"osdi {path}" for path in osdi)]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
-def write_deck(folder, template, name, tokens):
-    text = (TEMPLATES / template).read_text()
-    for key, value in tokens.items():
-        text = text.replace(f"@{key}@", str(value))
-    left = re.findall(r"@[A-Z_]+@", text)
-    if left:
-        raise SimulationError(f"{template} keeps {', '.join(sorted(set(left)))}")
-    (folder / name).write_text(text)
-    return name
-
-
-def run_deck(folder, deck):
-    log = folder / (Path(deck).stem + ".log")
-    with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice stopped with {result.returncode} on {deck}, see {log}")
-    fatal = FATAL_LINES.search(text)
-    if fatal:
-        raise SimulationError(f"{deck}: '{fatal.group(0)}', see {log}")
-    if "model_deck_done" not in text:
-        raise SimulationError(f"{deck} did not finish, see {log}")
-    return text
-
-
-def printed(text, name, deck):
-    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", text, re.MULTILINE)
-    if not found:
-        raise SimulationError(f"{deck} printed no {name}")
-    try:
-        value = float(found[-1])
-    except ValueError:
-        raise SimulationError(f"{deck} printed {name} = {found[-1]}, not a number") from None
-    if not math.isfinite(value):
-        raise SimulationError(f"{deck} printed {name} = {found[-1]}")
-    return value
-
-
-def spice_list(values):
-    return " ".join(f"{value:.6g}" for value in values)
+# gate settling of the comparison runs and the varactor drive
+TRANSIENT_TIMING = {"first": 3.5e-9, "stop": 40e-9, "step": "2p", "final_cycles": measure.CYCLES}
+VARACTOR_TIMING = {"first": 2e-9, "stop": 40e-9, "step": "$&step", "final_cycles": VARACTOR_CYCLES}
 
 
 # tables from the runs
@@ -144,26 +74,24 @@ def driven_table(folder, pattern, rows, columns, frequency_of_row, cycles, file_
 
 def common_mode(folder, core_log):
     """Tank common mode of the core run nearest the carrier: its operating point, and per varactor
-    amplitude its mean and second harmonic, the phase as ngspice's SIN takes it beside a sine drive."""
+    amplitude its second harmonic, the phase as ngspice's SIN takes it beside a sine drive."""
     row = int(np.argmin(np.abs(np.array(CORE_FREQUENCIES) - VARACTOR_FREQUENCY)))
     frequency = CORE_FREQUENCIES[row]
-    amplitudes, levels, seconds = [], [], []
+    amplitudes, seconds = [], []
     for column in range(len(CORE_AMPLITUDES)):
         table = read_columns(folder / f"core_f{row}_a{column}.txt", 4)
         time_s, voltage, common = table[:, 0], table[:, 1], table[:, 3]
         phasor = fundamental(time_s, voltage, frequency, CORE_CYCLES)
         amplitudes.append(abs(phasor))
-        levels.append(cycle_mean(time_s, common, frequency, CORE_CYCLES))
         # second harmonic relative to the fundamental's phase
         seconds.append(fundamental(time_s, common, 2 * frequency, 2 * CORE_CYCLES) * np.exp(-2j * np.angle(phasor)))
     order = np.argsort(amplitudes)
-    amplitudes, levels, seconds = (np.array(values)[order] for values in (amplitudes, levels, seconds))
+    amplitudes, seconds = (np.array(values)[order] for values in (amplitudes, seconds))
     second = np.array([complex(np.interp(a, amplitudes, seconds.real), np.interp(a, amplitudes, seconds.imag))
                        for a in VARACTOR_AMPLITUDES])
     # the drive is sin(w t), a cosine at -90 degrees, so its second harmonic sits at -180 degrees
     phases = np.degrees(np.angle(second)) - 90
     return {"CM_OP": f"{printed(core_log, 'core_cm_op_v', 'core.sp'):.6g}",
-            "CM_DC": spice_list(np.interp(VARACTOR_AMPLITUDES, amplitudes, levels)),
             "CM_SECOND": spice_list(np.abs(second)), "CM_PHASE": spice_list(phases)}
 
 
@@ -189,14 +117,17 @@ def show(name, value, digits=6):
     print(f"{name} = {value:.{digits}g}", flush=True)
 
 
+def write_deck(folder, template, name, tokens):
+    return runs.write_deck(folder, TEMPLATES / template, name, tokens)
+
+
 def main():
     started = time.monotonic()
-    folder = Path(setting("SIGNOFF_DIR")).resolve()
-    header, netlist = (Path(setting(name)).resolve() for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    folder, header, netlist = runs.corner_files()
     temperature = float(setting("SIGNOFF_TEMP")) + CELSIUS_ZERO
-    folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder, header)
-    common = {"HEADER": header, "NETLIST": netlist, "VCO": ROOT / "cells" / "vco.spice"}
+    common = {"HEADER": header, "NETLIST": netlist, "VCO": ROOT / "cells" / "vco.spice",
+              "WIRE": ROOT / "benches" / "wire_load.spice"}
 
     # decks
     core_deck = write_deck(folder, "core.sp", "core.sp", {
@@ -205,25 +136,26 @@ def main():
     blocks_deck = write_deck(folder, "blocks.sp", "blocks.sp", {
         **common, "POINTS": AC_POINTS, "FIRST": AC_FIRST, "LAST": AC_LAST})
     comparison = {code: COMPARISON_TUNES[code % len(COMPARISON_TUNES)] for code in range(8)}
+    transient_gates = runs.settle_tokens(netlist, "xvco.xvar", "xvco.tankp", "xvco.tankn", **TRANSIENT_TIMING)
     transient_decks = []
     for half, codes in (("a", (0, 1, 2, 3)), ("b", (4, 5, 6, 7))):
         transient_decks.append(write_deck(folder, "transient.sp", f"transient_{half}.sp", {
             **common, "CODES": spice_list(codes), "TUNES": spice_list(comparison[code] for code in codes),
-            "START": TRANSIENT_START, "STOP": TRANSIENT_STOP}))
+            **transient_gates}))
 
-    # Two ngspice at most: the blocks and the transients run in turn beside the core, the varactor
+    # Four ngspice at most: the blocks and the two transient decks beside the core, the varactor
     # and the noise, and the varactor run waits for the common mode that the core run finds.
     logs = {}
     with ThreadPoolExecutor(max_workers=PARALLEL - 1) as pool:
-        others = pool.submit(lambda: [run_deck(folder, deck) for deck in (blocks_deck, *transient_decks)])
+        others = [pool.submit(run_deck, folder, deck) for deck in (blocks_deck, *transient_decks)]
         logs["core"] = run_deck(folder, core_deck)
         varactor_deck = write_deck(folder, "varactor.sp", "varactor.sp", {
             **common, "TUNES": spice_list(VARACTOR_TUNES), "AMPLITUDES": spice_list(VARACTOR_AMPLITUDES),
-            "FREQUENCY": VARACTOR_FREQUENCY, "SETTLE": VARACTOR_SETTLE, "CYCLES": VARACTOR_CYCLES,
-            **common_mode(folder, logs["core"])})
+            "FREQUENCY": VARACTOR_FREQUENCY, "CYCLES": VARACTOR_CYCLES, **common_mode(folder, logs["core"]),
+            **runs.settle_tokens(netlist, "xdut", "tankp", "tankn", save="vdrivep#branch", **VARACTOR_TIMING)})
         logs["varactor"] = run_deck(folder, varactor_deck)
         try:
-            logs["blocks"] = others.result()[0]
+            logs["blocks"] = others[0].result()
             model, cv_mid = fit(folder, logs)
             show("cv_mid_v", cv_mid, 4)
 
@@ -244,16 +176,27 @@ def main():
                 "TUNE": f"{noise_tune:.6g}", "CARRIER": CARRIER_HZ, "OFFSET": OFFSET_HZ})
             logs["noise"] = run_deck(folder, noise_deck)
         finally:
-            others.result()
+            transient_logs = [other.result() for other in others[1:]]
 
     # agreement with the whole circuit
-    errors = []
+    errors, offsets = [], []
+    if transient_gates["SETTLED"]:
+        feeds = [value for deck, log in zip(transient_decks, transient_logs)
+                 for value in runs.printed_all(log, "settle_feed_ohm", deck)]
+        if len(feeds) != 8:
+            raise SimulationError(f"the comparison transients settled {len(feeds)} of 8 runs")
+    else:
+        print("model: the varactor has no gate nets of its own, so no gate is settled or measured")
     for code in range(8):
         tune = comparison[code]
-        table = read_columns(folder / f"transient_code{code}.txt", 3)
+        table = read_columns(folder / f"transient_code{code}.txt", 8)
+        time_s, tankp, tankn, gatep, gaten, bias, leakp, leakn = table.T
         try:
-            f_circuit = measure.frequency(table[:, 0], table[:, 1] - table[:, 2])
-            amplitude_circuit = measure.amplitude(table[:, 0], table[:, 1] - table[:, 2])
+            f_circuit = measure.frequency(time_s, tankp - tankn)
+            amplitude_circuit = measure.amplitude(time_s, tankp - tankn)
+            if transient_gates["SETTLED"]:
+                offsets.append(measure.gate_offset(time_s, tankp - tankn, (gatep, gaten), bias, (leakp, leakn),
+                                                   feeds[code]))
         except measure.MeasurementError as error:
             raise SimulationError(f"transient of code {code} at vtune {tune} V: {error}") from None
         f_model, amplitude_model, _ = model.operating_point(code, tune)
@@ -266,6 +209,8 @@ def main():
         show(f"amp_code{code}_circuit_v", amplitude_circuit, 4)
         show(f"amp_code{code}_model_v", amplitude_model, 4)
     show("f_error_pct", max(errors), 4)
+    if offsets:
+        show("gate_offset_mv", max(offsets) * 1e3, 4)
 
     # calibration on the model
     lowest, highest, unreachable, _ = calibrate(model.frequency, calibration_targets())

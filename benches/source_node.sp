@@ -1,6 +1,7 @@
 source node impedance of the cross pairs at their operating point
 
 .include ../cells/vco.spice
+.include wire_load.spice
 
 vsup sup 0 {vdd}
 rsup sup vdd 1
@@ -10,7 +11,7 @@ cdec vdd 0 100p
 xpair tankp tankn src vdd 0 vco_cross_pair
 xlsrc src 0 source_inductor
 xltank tankp tankn tank_inductor
-cwsrc src 0 20f
+xwire tankp tankn src 0 0 0 vco_wire_load
 isrc 0 src dc 0 ac 1
 
 .control
@@ -37,5 +38,9 @@ if f_src <= fr[1] or f_src >= fr[n-2]
 end
 let f_src_ghz = f_src/1e9
 print f_src_ghz z_src_ohm
+set wr_singlescale
+set wr_vecnames
+wrdata source_node.txt z
+echo deck_done
 .endc
 .end

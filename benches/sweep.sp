@@ -1,6 +1,9 @@
-band coverage and calibration window, eight codes at five tuning voltages, loaded by the divider input
+band sweep of code @CODE@ at five tuning voltages, loaded by the divider input
 
-.include ../cells/vco.spice
+.include @HEADER@
+.include @NETLIST@
+.include @VCO@
+.include @WIRE@
 
 * supplies
 vsup sup 0 {vdd}
@@ -8,32 +11,36 @@ rsup sup vdd 1
 cdec vdd 0 100p
 vdiv divsup 0 {vdd}
 
-* pins through 1 kohm, set per run
+* pins through 1 kohm
 vtune tune_src 0 0
 rtune tune_src vtune 1k
-vband0 band0_src 0 0
-vband1 band1_src 0 0
-vband2 band2_src 0 0
+vband0 band0_src 0 {@BIT0@*vdd}
+vband1 band1_src 0 {@BIT1@*vdd}
+vband2 band2_src 0 {@BIT2@*vdd}
 rband0 band0_src band0 1k
 rband1 band1_src band1 1k
 rband2 band2_src band2 1k
 
 xvco vdd 0 vtune band0 band1 band2 outp outn vco
+xwire xvco.tankp xvco.tankn xvco.src outp outn 0 vco_wire_load
 xdiv outp outn divsup 0 divider_input
 
 * each run starts from its operating point, so a short current pulse starts the tank
 ikick xvco.tankn xvco.tankp pulse(0 5m 0 20p 20p 80p 1)
+
+* charge into the varactor gates, zero in the operating point
+@GATE_SOURCES@
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* supply level for the band pins
 op
 let supply = v(sup)
 setplot const
 let supply = op1.supply
+let bit_a = @BIT0@*supply
 destroy op1
 
 * peak stress over every run, -1 until a run sets it
@@ -41,53 +48,47 @@ let stress = -1*unitvec(8)
 let runs_done = 0
 
 * band edges at 0 and 1200 mv, the search point and window at 600, 200 and 1000 mv
-compose tune_mv values 0 200 600 1000 1200
+compose tune_mv values @TUNES_MV@
+let tune = 0
+while tune < length(tune_mv)
+  let mv = tune_mv[tune]
+  alter vtune dc = mv/1000
+@SETTLE@
+  let tankp = v(xvco.tankp)
+  let tankn = v(xvco.tankn)
+  let gatep = v(@GATE_P@)
+  let gaten = v(@GATE_N@)
+  let bias = v(@BIAS@)
+  let leakp = @LEAK_P@
+  let leakn = @LEAK_N@
+  wrdata @OUT@/sweep_code@CODE@_vt{$&mv}.txt tankp tankn gatep gaten bias leakp leakn
 
-let code = 0
-while code < 8
-  let tune = 0
-  while tune < 5
-    let mv = tune_mv[tune]
-    alter vband0 dc = supply*(code - 2*floor(code/2))
-    alter vband1 dc = supply*(floor(code/2) - 2*floor(code/4))
-    alter vband2 dc = supply*floor(code/4)
-    alter vtune dc = mv/1000
-    save xvco.tankp xvco.tankn xvco.src vdd vtune outp xvco.xvar.gatep xvco.xbuf.gatep
-    + xvco.xcore.xarray.xu0_sa xvco.xcore.xarray.xu0_sb
-    tran 2p 15n 0 2p
-
-    let tankp = v(xvco.tankp)
-    let tankn = v(xvco.tankn)
-    wrdata sweep_code{$&code}_vt{$&mv}.txt tankp tankn
-
-    let run = vector(8)
-    let run[0] = vecmax(abs(v(xvco.tankp) - v(xvco.src)))
-    let run[1] = vecmax(abs(v(xvco.tankp) - v(xvco.tankn)))
-    let run[2] = vecmax(abs(v(vdd) - v(xvco.tankp)))
-    * the extracted array is flat and names only xu0's inner nets (xu0_sa), so xu0 stands for
-    * every unit; it is off in every even code
-    let run[3] = vecmax(abs(v(xvco.xcore.xarray.xu0_sa) - supply*(code - 2*floor(code/2))))
-    let run[4] = vecmax(abs(v(xvco.xcore.xarray.xu0_sb) - supply*(code - 2*floor(code/2))))
-    let run[5] = vecmax(abs(v(vtune) - v(xvco.xvar.gatep)))
-    let run[6] = vecmax(abs(v(vdd) - v(xvco.xbuf.gatep)))
-    let run[7] = vecmax(abs(v(xvco.xbuf.gatep) - v(outp)))
-    let k = 0
-    while k < 8
-      if run[k] > const.stress[k]
-        let const.stress[k] = run[k]
-      end
-      let k = k + 1
+  let run = vector(8)
+  let run[0] = vecmax(abs(v(xvco.tankp) - v(xvco.src)))
+  let run[1] = vecmax(abs(v(xvco.tankp) - v(xvco.tankn)))
+  let run[2] = vecmax(abs(v(vdd) - v(xvco.tankp)))
+  * the extracted array is flat and names only xu0's inner nets (xu0_sa), so xu0 stands for
+  * every unit; it is off in every even code
+  let run[3] = vecmax(abs(v(xvco.xcore.xarray.xu0_sa) - const.bit_a))
+  let run[4] = vecmax(abs(v(xvco.xcore.xarray.xu0_sb) - const.bit_a))
+  let run[5] = vecmax(abs(v(vtune) - v(@GATE_P@)))
+  let run[6] = vecmax(abs(v(vdd) - v(xvco.xbuf.gatep)))
+  let run[7] = vecmax(abs(v(xvco.xbuf.gatep) - v(outp)))
+  let k = 0
+  while k < 8
+    if run[k] > const.stress[k]
+      let const.stress[k] = run[k]
     end
-    let const.runs_done = const.runs_done + 1
-    destroy all
-    setplot const
-    let tune = tune + 1
+    let k = k + 1
   end
-  let code = code + 1
+  let const.runs_done = const.runs_done + 1
+  destroy all
+  setplot const
+  let tune = tune + 1
 end
 
-if runs_done <> 40
-  echo error: only $&runs_done of 40 sweep runs finished
+if runs_done <> length(tune_mv)
+  echo error: only $&runs_done sweep runs of code @CODE@ finished
   quit 1
 end
 let pair_n_vgs_v = stress[0]
@@ -98,8 +99,7 @@ let switch_b_vgd_v = stress[4]
 let varactor_vgw_v = stress[5]
 let buffer_vgd_v = stress[6]
 let buffer_vgs_v = stress[7]
-let stress_max_v = vecmax(stress)
 print pair_n_vgs_v pair_n_vgd_v pair_p_vsg_v switch_a_vgd_v switch_b_vgd_v varactor_vgw_v buffer_vgd_v buffer_vgs_v
-print stress_max_v
+echo deck_done
 .endc
 .end

@@ -1,4 +1,4 @@
-* mystank vco macro, schematic with estimated wire loads
+* mystank vco macro with its off-core inductors, as the benches place it
 .include vco_core.spice
 
 .subckt vco vdd vss vtune band0 band1 band2 outp outn
@@ -11,15 +11,4 @@ xbuf tankp tankn outp outn vdd vss vco_buffer
 * off-core inductors
 xltank tankp tankn tank_inductor
 xlsrc src vss source_inductor
-
-xwire tankp tankn src outp outn vss vco_wire_load
-.ends
-
-.subckt vco_wire_load tankp tankn src outp outn vss
-* tank routing from the core to the varactor, buffer and inductor ports; the core's own wiring is extracted
-cwtp tankp vss 90f
-cwtn tankn vss 90f
-cwsrc src vss 20f
-cwop outp vss 30f
-cwon outn vss 30f
 .ends

@@ -2,8 +2,4 @@
 .subckt vco_core tankp tankn src b0 b1 b2 bn0 bn1 bn2 vdd vss
 xpair tankp tankn src vdd vss vco_cross_pair
 xarray tankp tankn b0 b1 b2 bn0 bn1 bn2 vss vco_band_array
-
-* link between the two drawn cells, about 40 um of wide top metal a side
-clinkp tankp vss 15f
-clinkn tankn vss 15f
 .ends

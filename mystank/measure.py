@@ -26,7 +26,7 @@ def run_file(name):
     return Path(folder) / name
 
 
-def read_table(path, columns):
+def read_table(path, columns, rising=True):
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path} is missing")
@@ -55,7 +55,7 @@ def read_table(path, columns):
         number = lines[1 + int(np.flatnonzero(~np.all(np.isfinite(table), axis=1))[0])][0]
         raise MeasurementError(f"{path} line {number} holds a value that is not finite")
     backwards = np.flatnonzero(np.diff(table[:, 0]) < 0)
-    if backwards.size:
+    if rising and backwards.size:
         raise MeasurementError(f"{path} line {lines[2 + int(backwards[0])][0]}: time runs backwards")
     return table
 
@@ -195,3 +195,35 @@ def calibration_window(f_mid, f_low_tune, f_high_tune, offset):
     above = f_low_tune - f_mid - step_above / 2 - offset
     below = f_mid - f_high_tune - step_below / 2 - offset
     return np.minimum(above, below)
+
+
+# varactor gates
+
+def gate_offset(time, v, gates, bias, leaks, feed_ohm, cycles=CYCLES):
+    """Largest distance in V of a gate's mean from its settled level, over the last whole cycles.
+
+    A gate settles where its feed carries the cycle-mean gate current, at the bias plus the feed
+    resistance times that current. gates and leaks hold one waveform for each gate.
+    """
+    if len(gates) != len(leaks) or not gates:
+        raise MeasurementError("the gate offset needs a leakage current for each gate")
+    if not feed_ohm > 0:
+        raise MeasurementError(f"a gate feed of {feed_ohm} ohm")
+    offsets = [cycle_average(time, v, gate, cycles) - cycle_average(time, v, bias, cycles)
+               - feed_ohm * cycle_average(time, v, leak, cycles) for gate, leak in zip(gates, leaks)]
+    return max(abs(offset) for offset in offsets)
+
+
+# source node
+
+def impedance_at(frequencies, magnitudes, frequency):
+    """Impedance magnitude at one frequency of a sweep, linear between its points."""
+    frequencies, magnitudes = (np.asarray(values, dtype=float) for values in (frequencies, magnitudes))
+    if frequencies.ndim != 1 or frequencies.size < 2 or frequencies.shape != magnitudes.shape:
+        raise MeasurementError("an impedance sweep needs two or more points of frequency and magnitude")
+    if np.any(np.diff(frequencies) <= 0):
+        raise MeasurementError("the sweep's frequency does not rise")
+    if not frequencies[0] <= frequency <= frequencies[-1]:
+        raise MeasurementError(f"{frequency / 1e9:.4g} GHz lies outside the sweep, "
+                               f"{frequencies[0] / 1e9:.4g} to {frequencies[-1] / 1e9:.4g} GHz")
+    return float(np.interp(frequency, frequencies, magnitudes))

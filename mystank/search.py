@@ -56,3 +56,52 @@ def possible_codes(frequencies_hz, target):
 
         choices.add(search(measure, target))
     return choices
+
+
+# varactor gates during a search
+
+REFERENCE_WAIT_CYCLES = 2048
+SETTLE_CYCLES = 8
+HANDSHAKE_CYCLES = 4
+RESET_CODE = 0
+STEP_S = (SETTLE_CYCLES + WINDOW_CYCLES + HANDSHAKE_CYCLES) / REFERENCE_HZ
+
+
+def window_codes():
+    """Codes of the windows of every search, one list for each outcome of the three bit decisions."""
+    paths = []
+    for pattern in range(CODES):
+        code, windows = 0, []
+        for index, bit in enumerate(BITS):
+            windows.append(code | bit)
+            if (pattern >> index) & 1:
+                code |= bit
+        if code != CODES - 1:
+            windows += [code, code + 1]
+        paths.append(windows)
+    return paths
+
+
+def gate_error_hz(levels, slopes, time_constant, power_up=0.0):
+    """Largest frequency error in Hz that the varactor gates' memory adds to any window of a search.
+
+    levels[code] is the level in V, less the settled one, at which a gate started from its
+    operating point would sit in that code's oscillation, so a gate settled in code A sits
+    levels[A] - levels[B] off after a change to code B until its feed relaxes it. slopes[code] is
+    df/dvtune in Hz/V. power_up is the gates' offset in V when the reset wait starts.
+    """
+    if len(levels) != CODES or len(slopes) != CODES:
+        raise ValueError(f"{len(levels)} levels and {len(slopes)} slopes, expected {CODES} of each")
+    if not time_constant > 0:
+        raise ValueError(f"a gate time constant of {time_constant} s")
+    decay = math.exp(-STEP_S / time_constant)
+    offset_at_start = power_up * math.exp(-REFERENCE_WAIT_CYCLES / REFERENCE_HZ / time_constant)
+    worst = 0.0
+    for windows in window_codes():
+        offset, code = offset_at_start, RESET_CODE
+        for index, trial in enumerate(windows):
+            offset = (offset if index == 0 else offset * decay) + levels[code] - levels[trial]
+            code = trial
+            # the gates' offset acts on the varactor as vtune less that offset
+            worst = max(worst, abs(slopes[trial] * offset))
+    return worst

@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from mystank.measure import (DeadWaveform, MeasurementError, amplitude, calibration_window, cycle_average,
-                             final_amplitude, frequency, least_overlap, overlap, read_table, rising_crossings, t90)
+                             final_amplitude, frequency, gate_offset, impedance_at, least_overlap, overlap,
+                             read_table, rising_crossings, t90)
 
 CASES = Path(__file__).parent / "cases"
 F0 = 2.44e9
@@ -228,3 +229,62 @@ def test_window_missing_or_garbled_values_fail():
         calibration_window(MID, (MID + 60e6)[:2], MID - 55e6, 0)
     with pytest.raises(MeasurementError):
         calibration_window(MID, MID + 60e6, np.array([2.5e9, np.nan, 2.3e9]), 0)
+
+
+# varactor gates
+
+def gate_runs(offsets, leak=1e-9, feed=2e6):
+    # gates swinging 0.5 V about a 0.3 V bias raised by the feed's drop, plus the given offsets
+    time, v = sine(cycles=20.3)
+    swing = 0.5 * np.sin(2 * np.pi * F0 * time)
+    bias = np.full_like(time, 0.3)
+    leaks = [leak + 3e-9 * np.sin(2 * np.pi * F0 * time)] * 2
+    gates = [0.3 + feed * leak + offset + sign * swing for offset, sign in zip(offsets, (1, -1))]
+    return time, v, gates, bias, leaks
+
+
+@pytest.mark.parametrize("offsets", [(1e-3, -3e-3), (-3e-3, 1e-3)])
+def test_gate_offset_takes_the_worse_gate_in_either_place(offsets):
+    time, v, gates, bias, leaks = gate_runs(offsets)
+    assert gate_offset(time, v, gates, bias, leaks, 2e6) == pytest.approx(3e-3, abs=2e-5)
+
+
+def test_gate_offset_counts_the_feed_drop():
+    # read with half the feed, the settled level sits 1 mV lower, so the gates read 1 mV higher
+    time, v, gates, bias, leaks = gate_runs((0.0, 0.0))
+    assert gate_offset(time, v, gates, bias, leaks, 2e6) == pytest.approx(0.0, abs=2e-5)
+    assert gate_offset(time, v, gates, bias, leaks, 1e6) == pytest.approx(1e-3, abs=2e-5)
+
+
+def test_gate_offset_sign_of_the_leakage():
+    # a gate current out of the gate node would put the settled level 4 mV under the gates
+    time, v, gates, bias, leaks = gate_runs((0.0, 0.0))
+    assert gate_offset(time, v, gates, bias, [-leak for leak in leaks], 2e6) == pytest.approx(4e-3, abs=2e-5)
+
+
+def test_gate_offset_needs_each_gate_and_a_feed():
+    time, v, gates, bias, leaks = gate_runs((0.0, 0.0))
+    with pytest.raises(MeasurementError):
+        gate_offset(time, v, gates, bias, leaks[:1], 2e6)
+    with pytest.raises(MeasurementError):
+        gate_offset(time, v, [], bias, [], 2e6)
+    with pytest.raises(MeasurementError):
+        gate_offset(time, v, gates, bias, leaks, 0.0)
+
+
+# source node
+
+def test_impedance_between_points():
+    assert impedance_at([4e9, 5e9, 6e9], [40.0, 80.0, 60.0], 4.25e9) == pytest.approx(50.0)
+    assert impedance_at([4e9, 5e9, 6e9], [40.0, 80.0, 60.0], 5.5e9) == pytest.approx(70.0)
+
+
+@pytest.mark.parametrize("frequencies, magnitudes, at", [
+    ([4e9, 5e9], [40.0, 80.0], 6e9),
+    ([5e9, 4e9], [40.0, 80.0], 4.5e9),
+    ([4e9], [40.0], 4e9),
+    ([4e9, 5e9, 6e9], [40.0, 80.0], 4.5e9),
+])
+def test_impedance_outside_or_garbled_fails(frequencies, magnitudes, at):
+    with pytest.raises(MeasurementError):
+        impedance_at(frequencies, magnitudes, at)

@@ -295,14 +295,14 @@ def test_common_mode_for_the_varactor_drive(tmp_path):
         write_core_run(tmp_path / f"core_f{row}_a{column}.txt", bench.CORE_FREQUENCIES[row], amplitude,
                        0.7 - 0.05 * amplitude, 0.06 * amplitude, math.radians(40))
     values = bench.common_mode(tmp_path, "core_cm_op_v = 0.74\n")
-    levels = np.array(values["CM_DC"].split(), dtype=float)
     seconds = np.array(values["CM_SECOND"].split(), dtype=float)
     phases = np.array(values["CM_PHASE"].split(), dtype=float)
     inside = (np.array(bench.VARACTOR_AMPLITUDES) >= min(bench.CORE_AMPLITUDES)) & \
         (np.array(bench.VARACTOR_AMPLITUDES) <= max(bench.CORE_AMPLITUDES))
     expected = np.array(bench.VARACTOR_AMPLITUDES)[inside]
+    # the settled gates take no dc step from the tank, so the drive has none
     assert values["CM_OP"] == "0.74"
-    assert levels[inside] == pytest.approx(0.7 - 0.05 * expected, abs=1e-3)
+    assert "CM_DC" not in values
     assert seconds[inside] == pytest.approx(0.06 * expected, rel=1e-2)
     assert phases == pytest.approx(-50.0, abs=0.5)
 

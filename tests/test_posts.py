@@ -30,8 +30,25 @@ def write_tank(path, time, differential, common=0.6):
     write_run(path, time, common + differential / 2, common - differential / 2)
 
 
-def run(script, folder):
-    result = subprocess.run([sys.executable, str(BENCHES / script)], capture_output=True, text=True,
+# gates 0.5 mV and -1.5 mV off a 0.2 V bias raised 2 mV by 1 nA in a 2 Mohm feed
+FEED_OHM = 2e6
+
+
+def gate_columns(time, frequency, offsets=(0.5e-3, -1.5e-3)):
+    swing = 0.4 * np.sin(2 * np.pi * frequency * time)
+    bias = np.full_like(time, 0.2)
+    leak = 1e-9 + 2e-9 * np.cos(2 * np.pi * frequency * time)
+    return (0.202 + offsets[0] + swing, 0.202 + offsets[1] - swing, bias, leak, leak)
+
+
+def write_sweep_run(path, time, differential, frequency, common=0.6):
+    np.savetxt(path, np.column_stack((time, common + differential / 2, common - differential / 2,
+                                      *gate_columns(time, frequency))),
+               fmt="%.9e", header="time tankp tankn gatep gaten bias leakp leakn", comments="")
+
+
+def run(script, folder, *arguments):
+    result = subprocess.run([sys.executable, str(BENCHES / script), *arguments], capture_output=True, text=True,
                             env=dict(os.environ, SIGNOFF_DIR=str(folder)))
     figures = {}
     for line in result.stdout.splitlines():
@@ -48,6 +65,13 @@ def garble(path):
 
 # sweep
 
+def write_gates(folder, odd_level):
+    # odd codes sit odd_level above their settled level and even codes on it
+    rows = [f"{code} {tune} {FEED_OHM} 5e-12 {-odd_level * (code % 2)} 3" for code in range(8) for tune in TUNE_SHARE]
+    (folder / "sweep_gates.txt").write_text("code tune_mv feed_ohm gate_cap_f first_error_v pulses\n"
+                                            + "\n".join(rows) + "\n")
+
+
 @pytest.fixture
 def sweep(tmp_path):
     for code, low in zip(range(7, -1, -1), LOW_EDGES):
@@ -55,7 +79,14 @@ def sweep(tmp_path):
             f = low + SPAN * share
             time = uneven_time(20.3 / (f * 1e9), seed=10 * code + tune)
             peak = 0.35 if (code, tune) == (1, 0) else 0.8 - 0.02 * code
-            write_tank(tmp_path / f"sweep_code{code}_vt{tune}.txt", time, peak * np.sin(2 * np.pi * f * 1e9 * time))
+            write_sweep_run(tmp_path / f"sweep_code{code}_vt{tune}.txt", time,
+                            peak * np.sin(2 * np.pi * f * 1e9 * time), f * 1e9)
+    write_gates(tmp_path, 0.005)
+    # source node peaking at 4.6 GHz, linear on each side
+    frequencies = np.linspace(1e9, 20e9, 381)
+    magnitudes = 80 * np.clip(1 - np.abs(frequencies - 4.6e9) / 4e9, 0.05, None)
+    np.savetxt(tmp_path / "source_node.txt", np.column_stack((frequencies, magnitudes)), fmt="%.9e",
+               header="frequency z", comments="")
     return tmp_path
 
 
@@ -69,6 +100,35 @@ def test_sweep_figures(sweep):
     assert figures["f_high_ghz"] == pytest.approx(2.83, rel=1e-4)
     assert figures["overlap_pct"] == pytest.approx(0.07 / SPAN * 100, rel=1e-3)
     assert figures["amp_min_v"] == pytest.approx(0.35, rel=2e-3)
+    assert figures["gate_offset_mv"] == pytest.approx(1.5, abs=0.02)
+    assert figures["gate_offset_code4_vt600_mv"] == pytest.approx(1.5, abs=0.02)
+
+
+def test_sweep_source_node(sweep):
+    # twice 2.10 GHz is 0.4 GHz below the peak, twice 2.83 GHz is 1.06 GHz above it
+    code, figures = run("sweep_post.py", sweep)
+    assert code == 0
+    assert figures["z_src_2f_low_ratio"] == pytest.approx(0.9, abs=1e-3)
+    assert figures["z_src_2f_high_ratio"] == pytest.approx(1 - 1.06 / 4, abs=1e-3)
+    assert figures["z_src_ratio_min"] == pytest.approx(1 - 1.06 / 4, abs=1e-3)
+
+
+def test_sweep_gate_memory(sweep):
+    # a change from an even to an odd code leaves the gates 10 mV off, and df/dvtune is -130 MHz/V
+    write_gates(sweep, 0.01)
+    code, figures = run("sweep_post.py", sweep)
+    assert code == 0
+    assert figures["gate_tau_us"] == pytest.approx(10, rel=1e-4)
+    assert figures["cal_gate_error_mhz"] == pytest.approx(1.3, abs=0.01)
+    assert figures["window_margin_mhz"] == pytest.approx(-4.5 - 1.3, abs=0.05)
+
+
+def test_sweep_small_gate_memory(sweep):
+    # 0.65 MHz is left to the window's rounding allowance
+    code, figures = run("sweep_post.py", sweep)
+    assert code == 0
+    assert figures["cal_gate_error_mhz"] == pytest.approx(0.65, abs=0.01)
+    assert figures["window_margin_mhz"] == pytest.approx(-4.5, abs=0.05)
 
 
 def test_sweep_window(sweep):
@@ -97,9 +157,16 @@ def test_sweep_window_run_missing_fails(sweep):
     assert "window_margin_mhz" not in figures and "f_low_ghz" not in figures
 
 
+def test_sweep_gate_table_missing_fails(sweep):
+    (sweep / "sweep_gates.txt").unlink()
+    code, figures = run("sweep_post.py", sweep)
+    assert code != 0
+    assert "gate_offset_mv" not in figures and "f_low_ghz" not in figures
+
+
 def test_sweep_dead_run_fails(sweep):
     time = uneven_time(20.3 / 2.51e9, seed=99)
-    write_tank(sweep / "sweep_code2_vt1200.txt", time, 0.01 * np.sin(2 * np.pi * 2.51e9 * time))
+    write_sweep_run(sweep / "sweep_code2_vt1200.txt", time, 0.01 * np.sin(2 * np.pi * 2.51e9 * time), 2.51e9)
     code, figures = run("sweep_post.py", sweep)
     assert code != 0
     assert "f_code2_vt1200_ghz" not in figures and "f_low_ghz" not in figures
@@ -115,22 +182,40 @@ def main(tmp_path):
     core = 0.9 * np.sin(2 * np.pi * f * time)
     divider = 0.5 * np.sin(np.pi * f * time + 0.4)
     power = 4.8e-3 + 3e-3 * np.sin(2 * np.pi * f * time + 0.3) + 1e-3 * np.cos(4 * np.pi * f * time)
-    write_run(tmp_path / "main.txt", time, 0.6 + core / 2, 0.6 - core / 2, 0.6 + divider / 2, 0.6 - divider / 2, power)
+    np.savetxt(tmp_path / "main.txt", np.column_stack((time, 0.6 + core / 2, 0.6 - core / 2, 0.6 + divider / 2,
+                                                        0.6 - divider / 2, power, *gate_columns(time, f))),
+               fmt="%.9e", header="time tankp tankn divp divn power gatep gaten bias leakp leakn", comments="")
     return tmp_path
 
 
 def test_main_figures(main):
-    code, figures = run("main_post.py", main)
+    code, figures = run("main_post.py", main, str(FEED_OHM))
     assert code == 0
     assert figures["f_ghz"] == pytest.approx(2.44, rel=1e-4)
     assert figures["core_amp_v"] == pytest.approx(0.9, rel=2e-3)
     assert figures["div_amp_v"] == pytest.approx(0.5, rel=2e-3)
     assert figures["power_mw"] == pytest.approx(4.8, rel=1e-3)
+    assert figures["gate_offset_mv"] == pytest.approx(1.5, abs=0.02)
+
+
+def test_main_feed_matters(main):
+    # read against a feed of half the resistance, the settled level is 1 mV lower
+    code, figures = run("main_post.py", main, str(FEED_OHM / 2))
+    assert code == 0
+    assert figures["gate_offset_mv"] == pytest.approx(1.5, abs=0.02)
+    code, figures = run("main_post.py", main, str(FEED_OHM * 2))
+    assert figures["gate_offset_mv"] == pytest.approx(3.5, abs=0.02)
 
 
 @pytest.mark.parametrize("spoil", [Path.unlink, garble])
 def test_main_bad_run_fails(main, spoil):
     spoil(main / "main.txt")
+    code, figures = run("main_post.py", main, str(FEED_OHM))
+    assert code != 0
+    assert figures == {}
+
+
+def test_main_without_feed_fails(main):
     code, figures = run("main_post.py", main)
     assert code != 0
     assert figures == {}

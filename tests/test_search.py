@@ -1,6 +1,9 @@
+import math
+
 import pytest
 
-from mystank.search import WINDOW_OFFSET_HZ, count, possible_codes, search, target_count
+from mystank.search import (WINDOW_OFFSET_HZ, count, gate_error_hz, possible_codes, search, target_count,
+                            window_codes)
 
 # frequencies per code at vtune 0.6 V, code 0 first, about 65 MHz apart
 BANDS = [2.678e9, 2.598e9, 2.524e9, 2.456e9, 2.393e9, 2.335e9, 2.281e9, 2.230e9]
@@ -68,3 +71,57 @@ def test_possible_codes_needs_eight_codes():
 def test_window_offset_is_one_and_a_half_counts():
     # one count is 5 MHz at 128 cycles of 40 MHz on the divide-by-16 output
     assert WINDOW_OFFSET_HZ == pytest.approx(7.5e6, rel=1e-9)
+
+
+# varactor gates during a search
+
+def test_every_search_path_ends_on_its_pair():
+    paths = window_codes()
+    assert len(paths) == 8
+    assert [4, 6, 7] in paths
+    assert [4, 2, 1, 0, 1] in paths
+    assert all(len(path) in (3, 5) for path in paths)
+
+
+def test_gate_error_of_one_odd_code():
+    # only code 3 sits 10 mV off, so the worst window is the first on code 3, at 150 MHz/V
+    levels = [0.0] * 8
+    levels[3] = 0.01
+    slopes = [-150e6] * 8
+    assert gate_error_hz(levels, slopes, 1e-3) == pytest.approx(1.5e6, rel=1e-6)
+
+
+def test_gate_error_takes_the_code_of_the_window():
+    # with gates that relax between windows, the change into code 3 is read with code 3's slope
+    # and the change out of it into code 4 with code 4's
+    levels = [0.0] * 8
+    levels[3] = 0.01
+    slopes = [-100e6] * 8
+    slopes[3] = -300e6
+    assert gate_error_hz(levels, slopes, 1e-7) == pytest.approx(3e6, rel=1e-6)
+    slopes[3], slopes[4] = -100e6, -300e6
+    assert gate_error_hz(levels, slopes, 1e-7) == pytest.approx(3e6, rel=1e-6)
+
+
+def test_gate_error_remembers_with_the_time_constant():
+    # gates that relax in each window see the 20 mV from code 2 to code 3; gates that never relax
+    # keep the charge of code 0, the reset code, and sit at most 10 mV off
+    levels = [0.0, 0.0, -0.01, 0.01, 0.0, 0.0, 0.0, 0.0]
+    slopes = [-100e6] * 8
+    assert gate_error_hz(levels, slopes, 1e-7) == pytest.approx(2e6, rel=1e-6)
+    assert gate_error_hz(levels, slopes, 1e-3) == pytest.approx(1e6, rel=1e-2)
+
+
+def test_gate_power_up_residual():
+    # 0.3 V at reset decays for 51.2 us; at 11.4 us about 3.4 mV is left
+    levels = [0.0] * 8
+    slopes = [-200e6] * 8
+    left = 0.3 * math.exp(-51.2e-6 / 11.4e-6)
+    assert gate_error_hz(levels, slopes, 11.4e-6, power_up=0.3) == pytest.approx(200e6 * left, rel=1e-6)
+
+
+def test_gate_error_needs_eight_codes_and_a_time_constant():
+    with pytest.raises(ValueError):
+        gate_error_hz([0.0] * 7, [1e8] * 8, 1e-5)
+    with pytest.raises(ValueError):
+        gate_error_hz([0.0] * 8, [1e8] * 8, 0.0)

@@ -3,6 +3,7 @@ model: band array bits, buffer with its load, tank inductor, and the kit resisto
 .include @HEADER@
 .include @NETLIST@
 .include @VCO@
+.include @WIRE@
 
 vsup vdd 0 {vdd}
 vdiv divsup 0 {vdd}
@@ -91,6 +92,6 @@ setplot const
 noise v(rhigh_node) vreference lin 1 1e3 1e3
 let rhigh_noise = onoise_spectrum
 print rhigh_noise
-echo model_deck_done
+echo deck_done
 .endc
 .end

@@ -3,6 +3,7 @@ model: large-signal admittance of the cross pairs with the band array at code 0,
 .include @HEADER@
 .include @NETLIST@
 .include @VCO@
+.include @WIRE@
 
 * supplies
 vsup sup 0 {vdd}
@@ -75,6 +76,6 @@ while i < length(drives)
   let i = i + 1
 end
 echo model_runs = $&runs
-echo model_deck_done
+echo deck_done
 .endc
 .end

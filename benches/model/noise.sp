@@ -3,6 +3,7 @@ model: noise of the tank and the cross pairs at the carrier, and of the tuning p
 .include @HEADER@
 .include @NETLIST@
 .include @VCO@
+.include @WIRE@
 
 vsup sup 0 {vdd}
 rsup sup vdd 1
@@ -75,6 +76,6 @@ setplot const
 ac lin 1 @OFFSET@ @OFFSET@
 let gate_sum_gain = real(v(fmsum)/v(fmtune))
 print gate_sum_gain
-echo model_deck_done
+echo deck_done
 .endc
 .end

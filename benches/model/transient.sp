@@ -3,6 +3,7 @@ model: whole-circuit transients for the comparison, one per code, loaded by the 
 .include @HEADER@
 .include @NETLIST@
 .include @VCO@
+.include @WIRE@
 
 * supplies
 vsup sup 0 {vdd}
@@ -21,10 +22,14 @@ rband1 band1_src band1 1k
 rband2 band2_src band2 1k
 
 xvco vdd 0 vtune band0 band1 band2 outp outn vco
+xwire xvco.tankp xvco.tankn xvco.src outp outn 0 vco_wire_load
 xdiv outp outn divsup 0 divider_input
 
 * each run starts from its operating point, so a short current pulse starts the tank
 ikick xvco.tankn xvco.tankp pulse(0 5m 0 20p 20p 80p 1)
+
+* charge into the varactor gates, zero in the operating point
+@GATE_SOURCES@
 
 .control
 set num_threads=1
@@ -48,17 +53,21 @@ while k < length(codes)
   alter vband1 dc = supply*(floor(code/2) - 2*floor(code/4))
   alter vband2 dc = supply*floor(code/4)
   alter vtune dc = tune
-  save xvco.tankp xvco.tankn
-  tran 2p @STOP@ @START@ 2p
+@SETTLE@
   let tankp = v(xvco.tankp)
   let tankn = v(xvco.tankn)
-  wrdata transient_code{$&code}.txt tankp tankn
+  let gatep = v(@GATE_P@)
+  let gaten = v(@GATE_N@)
+  let bias = v(@BIAS@)
+  let leakp = @LEAK_P@
+  let leakn = @LEAK_N@
+  wrdata transient_code{$&code}.txt tankp tankn gatep gaten bias leakp leakn
   destroy all
   setplot const
   let runs = runs + 1
   let k = k + 1
 end
 echo model_runs = $&runs
-echo model_deck_done
+echo deck_done
 .endc
 .end

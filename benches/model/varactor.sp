@@ -7,9 +7,9 @@ vsup vdd 0 {vdd}
 vtune tune_source 0 dc 0
 rtune tune_source vtune 1k
 
-* floating differential drive through 5 ohm a side, on the common mode that the core run found,
-* which moves from its operating point and carries a second harmonic
-vcmdc cmdc 0 pwl(0 @CM_OP@ 0.3n @CM_OP@)
+* floating differential drive through 5 ohm a side, on the common mode that the core run found
+* with its second harmonic; its dc level does not reach the gates, which are settled
+vcmdc cmdc 0 @CM_OP@
 vcmac cm cmdc dc 0 sin(0 0 4.88e9)
 vdrivep drivep cm dc 0 sin(0 0.1 2.44e9) ac 0.5
 vdriven cm driven dc 0 sin(0 0.1 2.44e9) ac 0.5
@@ -18,6 +18,9 @@ rsourcen driven tankn 5
 
 xdut tankp tankn vtune vdd 0 vco_varactor
 
+* charge into the varactor gates, zero in the operating point
+@GATE_SOURCES@
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -25,17 +28,13 @@ set wr_vecnames
 
 compose tunes values @TUNES@
 compose amplitudes values @AMPLITUDES@
-compose levels values @CM_DC@
 compose seconds values @CM_SECOND@
 compose phases values @CM_PHASE@
-let baseline = @CM_OP@
 let drive = @FREQUENCY@
-let settle = @SETTLE@
 let cycles = @CYCLES@
 let period = 1/drive
 let upper = drive*1.001
 let step = period/200
-let stop = settle + (cycles + 0.25)*period
 let runs = 0
 let i = 0
 while i < length(tunes)
@@ -53,16 +52,13 @@ while i < length(tunes)
   let j = 0
   while j < length(amplitudes)
     let half = amplitudes[j]/2
-    let level = levels[j]
     let second = seconds[j]
     let phase = phases[j]
     let double = 2*drive
     alter @vdrivep[sin] = [ 0 $&half $&drive ]
     alter @vdriven[sin] = [ 0 $&half $&drive ]
-    alter @vcmdc[pwl] = [ 0 $&baseline 3e-10 $&level ]
     alter @vcmac[sin] = [ 0 $&second $&double 0 0 $&phase ]
-    save tankp tankn vdrivep#branch
-    tran $&step $&stop $&settle $&step
+@SETTLE@
     let vdiff = v(tankp) - v(tankn)
     let idrive = -i(vdrivep)
     wrdata varactor_t{$&i}_a{$&j}.txt vdiff idrive
@@ -74,6 +70,6 @@ while i < length(tunes)
   let i = i + 1
 end
 echo model_runs = $&runs
-echo model_deck_done
+echo deck_done
 .endc
 .end

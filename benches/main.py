@@ -1,0 +1,46 @@
+import resource
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+import main_post
+from mystank import runs
+from mystank.measure import MeasurementError
+
+STRESS = ("pair_n_vgs_v", "pair_n_vgd_v", "pair_p_vsg_v", "switch_a_vgd_v", "switch_b_vgd_v", "varactor_vgw_v",
+          "buffer_vgd_v", "buffer_vgs_v", "stress_max_v")
+PROBES = "outp outn vdd vsup#branch xvco.src vtune xvco.xbuf.gatep xvco.xcore.xarray.xu0_sa xvco.xcore.xarray.xu0_sb"
+
+# 60 ns for the buffer's coupling and the supply to settle, the gates checked from 3.5 ns on
+TIMING = {"first": 3.5e-9, "stop": 80e-9, "step": "2p", "final_cycles": main_post.CYCLES, "min_end": 60e-9}
+
+
+def main():
+    started = time.monotonic()
+    folder, header, netlist = runs.corner_files()
+    runs.write_spiceinit(folder, header)
+    settle = runs.settle_tokens(netlist, "xvco.xvar", "xvco.tankp", "xvco.tankn", save=PROBES, **TIMING)
+    deck = runs.write_deck(folder, runs.BENCHES / "main.sp", "main.sp", {
+        "HEADER": header, "NETLIST": netlist, "VCO": runs.ROOT / "cells" / "vco.spice",
+        "WIRE": runs.BENCHES / "wire_load.spice", **settle})
+    log = runs.run_deck(folder, deck)
+
+    feed = runs.printed(log, "settle_feed_ohm", deck)
+    main_post.main(feed)
+    for name in STRESS:
+        print(f"{name} = {runs.printed(log, name, deck):.6g}")
+    print(f"settle_pulses = {runs.printed(log, 'settle_pulses', deck):.0f}")
+    print(f"main_wall_s = {time.monotonic() - started:.4g}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"main_cpu_s = {usage.ru_utime + usage.ru_stime:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (runs.SimulationError, MeasurementError) as error:
+        print(f"main: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,110 @@
+import re
+import resource
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+import sweep_post
+from mystank import runs
+from mystank.measure import MeasurementError
+
+WORKERS = 4
+CODES = range(8)
+STRESS = ("pair_n_vgs_v", "pair_n_vgd_v", "pair_p_vsg_v", "switch_a_vgd_v", "switch_b_vgd_v", "varactor_vgw_v",
+          "buffer_vgd_v", "buffer_vgs_v")
+PROBES = "xvco.src vdd vtune outp xvco.xbuf.gatep xvco.xcore.xarray.xu0_sa xvco.xcore.xarray.xu0_sb"
+
+# runs start from the operating point with a kick; the gates are checked from 3.5 ns on
+TIMING = {"first": 3.5e-9, "stop": 40e-9, "step": "2p", "final_cycles": 10}
+
+
+def plain_deck(folder, deck, header, netlist, name):
+    """A deck written for signoff, with the models and cells that signoff would add."""
+    lines = Path(deck).read_text().splitlines()
+    body = [re.sub(r"^\.include\s+(\S+)", lambda match: f".include {(Path(deck).parent / match.group(1)).resolve()}",
+                   line) for line in lines[1:]]
+    text = "\n".join([lines[0], f".include {header}", f".include {netlist}", *body]) + "\n"
+    (Path(folder) / name).write_text(text)
+    return name
+
+
+def code_jobs(folder, header, netlist, tunes_mv):
+    settle = runs.settle_tokens(netlist, "xvco.xvar", "xvco.tankp", "xvco.tankn", save=PROBES, **TIMING)
+    jobs = []
+    for code in CODES:
+        run_folder = folder / f"code{code}"
+        runs.write_spiceinit(run_folder, header)
+        deck = runs.write_deck(run_folder, runs.BENCHES / "sweep.sp", f"sweep_code{code}.sp", {
+            "HEADER": header, "NETLIST": netlist, "VCO": runs.ROOT / "cells" / "vco.spice",
+            "WIRE": runs.BENCHES / "wire_load.spice", "CODE": code, "OUT": folder,
+            "BIT0": code & 1, "BIT1": (code >> 1) & 1, "BIT2": (code >> 2) & 1,
+            "TUNES_MV": runs.spice_list(tunes_mv), **settle})
+        jobs.append((run_folder, deck))
+    return jobs
+
+
+def show_stress(logs):
+    stress = {name: max(runs.printed(log, name, f"sweep_code{code}.sp") for code, log in zip(CODES, logs))
+              for name in STRESS}
+    for name, value in stress.items():
+        print(f"{name} = {value:.6g}")
+    print(f"stress_max_v = {max(stress.values()):.6g}")
+
+
+def at_supply():
+    """Device stress of every code with vtune driven to the supply, a run outside CI."""
+    folder, header, netlist = runs.corner_files()
+    supply_mv = round(float(runs.setting("SIGNOFF_VDD")) * 1000)
+    logs = runs.run_all(code_jobs(folder, header, netlist, (supply_mv,)), WORKERS)
+    print(f"vtune_mv = {supply_mv}")
+    show_stress(logs)
+    return 0
+
+
+def main():
+    started = time.monotonic()
+    folder, header, netlist = runs.corner_files()
+    jobs = code_jobs(folder, header, netlist, sweep_post.TUNE_MV)
+    source_folder = folder / "source"
+    runs.write_spiceinit(source_folder, header)
+    source = plain_deck(source_folder, runs.BENCHES / "source_node.sp", header, netlist, "source_node.sp")
+    jobs.append((source_folder, source))
+
+    logs = runs.run_all(jobs, WORKERS)
+    (source_folder / "source_node.txt").replace(folder / "source_node.txt")
+
+    # gate settling of each run, in the order of the tuning voltages
+    rows = []
+    for code, log in zip(CODES, logs):
+        deck = f"sweep_code{code}.sp"
+        values = [runs.printed_all(log, f"settle_{name}", deck)
+                  for name in ("feed_ohm", "gate_cap", "first_p", "first_n", "pulses")]
+        if any(len(column) != len(sweep_post.TUNE_MV) for column in values):
+            raise runs.SimulationError(f"{deck} settled {len(values[0])} of {len(sweep_post.TUNE_MV)} runs")
+        for index, tune in enumerate(sweep_post.TUNE_MV):
+            feed, cap, first_p, first_n, pulses = (column[index] for column in values)
+            rows.append(f"{code} {tune} {feed:.6g} {cap:.6g} {(first_p + first_n) / 2:.6g} {pulses:.0f}")
+    (folder / "sweep_gates.txt").write_text("code tune_mv feed_ohm gate_cap_f first_error_v pulses\n"
+                                            + "\n".join(rows) + "\n")
+
+    status = sweep_post.main()
+
+    # peak device stress over every code
+    show_stress(logs[:-1])
+    for name in ("f_src_ghz", "z_src_ohm"):
+        print(f"{name} = {runs.printed(logs[-1], name, 'source_node.sp'):.6g}")
+
+    print(f"sweep_wall_s = {time.monotonic() - started:.4g}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"sweep_cpu_s = {usage.ru_utime + usage.ru_stime:.4g}")
+    return status
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(at_supply() if "--at-supply" in sys.argv else main())
+    except (runs.SimulationError, MeasurementError) as error:
+        print(f"sweep: {error}", file=sys.stderr)
+        sys.exit(1)

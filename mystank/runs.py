@@ -1,0 +1,150 @@
+import math
+import os
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
+DONE = "deck_done"
+
+# ngspice reports that void a run even when it carries on
+FATAL_LINES = re.compile(r"^error|timestep too small|simulation\(s\) aborted|singular matrix|no such vector|"
+                         r"error on line|unknown subckt|could not find|cannot open", re.IGNORECASE | re.MULTILINE)
+
+
+class SimulationError(Exception):
+    pass
+
+
+def setting(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SimulationError(f"{name} is not set; the bench runs under signoff")
+    return value
+
+
+def corner_files():
+    """Run folder, model header and cell netlist that signoff gives a command bench."""
+    folder = Path(setting("SIGNOFF_DIR")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header, netlist = (Path(setting(name)).resolve() for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    return folder, header, netlist
+
+
+def write_spiceinit(folder, header):
+    """ngspice in the run folder loads the kit's OSDI models, found beside the model libraries."""
+    libraries = re.findall(r"^\.lib\s+(\S+)", Path(header).read_text(), re.MULTILINE)
+    if not libraries:
+        raise SimulationError(f"{header} names no model library")
+    osdi = sorted((Path(libraries[0]).parent.parent / "osdi").glob("*.osdi"))
+    if not osdi:
+        raise SimulationError(f"no OSDI models beside {libraries[0]}")
+    lines = ["set ng_nomodcheck", "set num_threads=1", *(f"osdi {path}" for path in osdi)]
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def fill(text, tokens, source):
+    for key, value in tokens.items():
+        text = text.replace(f"@{key}@", str(value))
+    left = re.findall(r"@[A-Z_]+@", text)
+    if left:
+        raise SimulationError(f"{source} keeps {', '.join(sorted(set(left)))}")
+    return text
+
+
+def write_deck(folder, template, name, tokens):
+    template = Path(template)
+    (Path(folder) / name).write_text(fill(template.read_text(), tokens, template.name))
+    return name
+
+
+def run_deck(folder, deck):
+    log = Path(folder) / (Path(deck).stem + ".log")
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice stopped with {result.returncode} on {deck}, see {log}")
+    fatal = FATAL_LINES.search(text)
+    if fatal:
+        raise SimulationError(f"{deck}: '{fatal.group(0)}', see {log}")
+    if DONE not in text:
+        raise SimulationError(f"{deck} did not finish, see {log}")
+    return text
+
+
+def run_all(jobs, workers):
+    """Runs (folder, deck) pairs, at most workers at once, and returns their logs in order."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(lambda job: run_deck(*job), jobs))
+
+
+def printed(text, name, deck):
+    values = printed_all(text, name, deck)
+    return values[-1]
+
+
+def printed_all(text, name, deck):
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", text, re.MULTILINE)
+    if not found:
+        raise SimulationError(f"{deck} printed no {name}")
+    values = []
+    for item in found:
+        try:
+            value = float(item)
+        except ValueError:
+            raise SimulationError(f"{deck} printed {name} = {item}, not a number") from None
+        if not math.isfinite(value):
+            raise SimulationError(f"{deck} printed {name} = {item}")
+        values.append(value)
+    return values
+
+
+def spice_list(values):
+    return " ".join(f"{value:.6g}" for value in values)
+
+
+# varactor gates
+
+def gate_devices(netlist, cell, gate):
+    """Instances of the kit's PMOS in the cell's subcircuit whose gate terminal is on the named net."""
+    text = Path(netlist).read_text(errors="replace")
+    body = re.search(rf"^\.subckt\s+{re.escape(cell)}\s.*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not body:
+        raise SimulationError(f"{netlist} has no subcircuit {cell}")
+    devices = []
+    for line in body.group(0).splitlines():
+        fields = line.split()
+        if len(fields) > 5 and fields[0].lower().startswith("x") and fields[5].lower() == "sg13_lv_pmos":
+            if fields[2].lower() == gate:
+                devices.append(fields[0].lower())
+    return devices
+
+
+def settle_tokens(netlist, varactor, tankp, tankn, first, stop, step, final_cycles, min_end=0, save="",
+                  gate_cap=5e-12):
+    """Tokens of a deck that settles the varactor gates of the instance at the given path.
+
+    A varactor whose gates have no nets of their own (they sit on the tank) has nothing to settle,
+    and its deck runs one plain transient with the tank nodes standing in for the gates.
+    """
+    devices = {side: gate_devices(netlist, "vco_varactor", f"gate{side}") for side in ("p", "n")}
+    if not devices["p"] or not devices["n"]:
+        end = max(min_end, first + (final_cycles + 2) * 1e-9)
+        return {"SETTLED": False, "GATE_SOURCES": "", "GATE_P": tankp, "GATE_N": tankn, "BIAS": f"{varactor}.bias",
+                "LEAK_P": "0*time", "LEAK_N": "0*time",
+                "SETTLE": f"save {tankp} {tankn} {varactor}.bias {save}\ntran {step} {end} 0 {step}"}
+    currents = {side: " + ".join(f"@n.{varactor}.{device}.nsg13_lv_pmos[{part}]"
+                                 for device in names for part in ("igs", "igd", "igb"))
+                for side, names in devices.items()}
+    tokens = {"VARACTOR": varactor, "TANKP": tankp, "TANKN": tankn, "FIRST": first, "STOP": stop, "STEP": step,
+              "FINAL_CYCLES": final_cycles, "MIN_END": min_end, "PULSES": 8, "SAVE": save, "GATE_CAP": gate_cap,
+              "LEAK_P": currents["p"], "LEAK_N": currents["n"],
+              "LEAK_SAVE": " ".join(currents["p"].split(" + ") + currents["n"].split(" + "))}
+    return {"SETTLED": True, "GATE_P": f"{varactor}.gatep", "GATE_N": f"{varactor}.gaten", "BIAS": f"{varactor}.bias",
+            "LEAK_P": currents["p"], "LEAK_N": currents["n"],
+            "GATE_SOURCES": "\n".join(f"isettle_{side} 0 {varactor}.gate{side} dc 0 pwl(0 0 1 0)" for side in "pn"),
+            "SETTLE": fill((BENCHES / "settle.ctl").read_text(), tokens, "settle.ctl")}
