@@ -67,6 +67,12 @@ def main():
     started = time.monotonic()
     folder, header, netlist = runs.corner_files()
     jobs = code_jobs(folder, header, netlist, sweep_post.TUNE_MV)
+    power_folder = folder / "power_up"
+    runs.write_spiceinit(power_folder, header)
+    jobs.append((power_folder, runs.write_deck(power_folder, runs.BENCHES / "power_up.sp", "power_up.sp", {
+        "HEADER": header, "NETLIST": netlist, "VCO": runs.ROOT / "cells" / "vco.spice",
+        "WIRE": runs.BENCHES / "wire_load.spice", "OUT": folder,
+        **runs.settle_tokens(netlist, "xvco.xvar", "xvco.tankp", "xvco.tankn", **TIMING)})))
     source_folder = folder / "source"
     runs.write_spiceinit(source_folder, header)
     source = plain_deck(source_folder, runs.BENCHES / "source_node.sp", header, netlist, "source_node.sp")
@@ -92,7 +98,7 @@ def main():
     status = sweep_post.main()
 
     # peak device stress over every code
-    show_stress(logs[:-1])
+    show_stress(logs[:len(CODES)])
     for name in ("f_src_ghz", "z_src_ohm"):
         print(f"{name} = {runs.printed(logs[-1], name, 'source_node.sp'):.6g}")
 

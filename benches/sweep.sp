@@ -51,7 +51,12 @@ let runs_done = 0
 compose tune_mv values @TUNES_MV@
 let tune = 0
 while tune < length(tune_mv)
-  let mv = tune_mv[tune]
+  * a single value composes a scalar, which takes no index
+  if length(tune_mv) = 1
+    let mv = tune_mv
+  else
+    let mv = tune_mv[tune]
+  end
   alter vtune dc = mv/1000
 @SETTLE@
   let tankp = v(xvco.tankp)

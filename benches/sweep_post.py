@@ -5,7 +5,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from mystank.measure import (DeadWaveform, MeasurementError, amplitude, calibration_window, frequency, gate_offset,
-                             impedance_at, least_overlap, read_table, run_file)
+                             gate_offsets, impedance_at, least_overlap, read_table, run_file)
 from mystank.search import WINDOW_OFFSET_HZ, gate_error_hz
 
 CODES = range(8)
@@ -37,6 +37,14 @@ def measure(code, tune, feed_ohm):
     differential = tankp - tankn
     offset = gate_offset(time, differential, (gatep, gaten), bias, (leakp, leakn), feed_ohm)
     return frequency(time, differential), amplitude(time, differential), offset
+
+
+def power_up_offset(feed_ohm):
+    """Mean offset in V of the two gates from their settled level once the core runs after power-up."""
+    table = read_table(run_file("power_up.txt"), 8)
+    time, tankp, tankn, gatep, gaten, bias, leakp, leakn = table.T
+    offsets = gate_offsets(time, tankp - tankn, (gatep, gaten), bias, (leakp, leakn), feed_ohm)
+    return sum(offsets) / len(offsets)
 
 
 def source_node(f_low, f_high):
@@ -88,8 +96,10 @@ def main():
                       / ((WINDOW_MV[1] - WINDOW_MV[0]) / 1e3) for code in CODES]
             levels = [-gates[code, SEARCH_MV][2] for code in CODES]
             time_constant = gates[4, SEARCH_MV][0] * gates[4, SEARCH_MV][1]
-            gate_error = gate_error_hz(levels, slopes, time_constant)
+            power_up = power_up_offset(gates[0, SEARCH_MV][0])
+            gate_error = gate_error_hz(levels, slopes, time_constant, power_up)
             print(f"gate_tau_us = {time_constant * 1e6:.4g}")
+            print(f"gate_power_up_mv = {power_up * 1e3:.4g}")
             print(f"cal_gate_error_mhz = {gate_error / 1e6:.4g}")
             offset = WINDOW_OFFSET_HZ + (gate_error if gate_error > GATE_ERROR_FLOOR_HZ else 0.0)
 

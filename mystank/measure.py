@@ -199,8 +199,8 @@ def calibration_window(f_mid, f_low_tune, f_high_tune, offset):
 
 # varactor gates
 
-def gate_offset(time, v, gates, bias, leaks, feed_ohm, cycles=CYCLES):
-    """Largest distance in V of a gate's mean from its settled level, over the last whole cycles.
+def gate_offsets(time, v, gates, bias, leaks, feed_ohm, cycles=CYCLES):
+    """Each gate's mean less its settled level in V, over the last whole cycles.
 
     A gate settles where its feed carries the cycle-mean gate current, at the bias plus the feed
     resistance times that current. gates and leaks hold one waveform for each gate.
@@ -209,9 +209,13 @@ def gate_offset(time, v, gates, bias, leaks, feed_ohm, cycles=CYCLES):
         raise MeasurementError("the gate offset needs a leakage current for each gate")
     if not feed_ohm > 0:
         raise MeasurementError(f"a gate feed of {feed_ohm} ohm")
-    offsets = [cycle_average(time, v, gate, cycles) - cycle_average(time, v, bias, cycles)
-               - feed_ohm * cycle_average(time, v, leak, cycles) for gate, leak in zip(gates, leaks)]
-    return max(abs(offset) for offset in offsets)
+    return [cycle_average(time, v, gate, cycles) - cycle_average(time, v, bias, cycles)
+            - feed_ohm * cycle_average(time, v, leak, cycles) for gate, leak in zip(gates, leaks)]
+
+
+def gate_offset(time, v, gates, bias, leaks, feed_ohm, cycles=CYCLES):
+    """Largest distance in V of a gate's mean from its settled level, over the last whole cycles."""
+    return max(abs(offset) for offset in gate_offsets(time, v, gates, bias, leaks, feed_ohm, cycles))
 
 
 # source node

@@ -135,7 +135,7 @@ def settle_tokens(netlist, varactor, tankp, tankn, first, stop, step, final_cycl
     if not devices["p"] or not devices["n"]:
         end = max(min_end, first + (final_cycles + 2) * 1e-9)
         return {"SETTLED": False, "GATE_SOURCES": "", "GATE_P": tankp, "GATE_N": tankn, "BIAS": f"{varactor}.bias",
-                "LEAK_P": "0*time", "LEAK_N": "0*time",
+                "LEAK_P": "0*time", "LEAK_N": "0*time", "LEAK_SAVE": "",
                 "SETTLE": f"save {tankp} {tankn} {varactor}.bias {save}\ntran {step} {end} 0 {step}"}
     currents = {side: " + ".join(f"@n.{varactor}.{device}.nsg13_lv_pmos[{part}]"
                                  for device in names for part in ("igs", "igd", "igb"))
@@ -145,6 +145,6 @@ def settle_tokens(netlist, varactor, tankp, tankn, first, stop, step, final_cycl
               "LEAK_P": currents["p"], "LEAK_N": currents["n"],
               "LEAK_SAVE": " ".join(currents["p"].split(" + ") + currents["n"].split(" + "))}
     return {"SETTLED": True, "GATE_P": f"{varactor}.gatep", "GATE_N": f"{varactor}.gaten", "BIAS": f"{varactor}.bias",
-            "LEAK_P": currents["p"], "LEAK_N": currents["n"],
+            "LEAK_P": currents["p"], "LEAK_N": currents["n"], "LEAK_SAVE": tokens["LEAK_SAVE"],
             "GATE_SOURCES": "\n".join(f"isettle_{side} 0 {varactor}.gate{side} dc 0 pwl(0 0 1 0)" for side in "pn"),
             "SETTLE": fill((BENCHES / "settle.ctl").read_text(), tokens, "settle.ctl")}

@@ -72,6 +72,17 @@ def write_gates(folder, odd_level):
                                             + "\n".join(rows) + "\n")
 
 
+def write_power_up(folder, offset):
+    f = 2.7e9
+    time = uneven_time(20.3 / f, seed=5)
+    write_sweep_run(folder / "power_up.txt", time, 0.5 * np.sin(2 * np.pi * f * time), f)
+    if offset:
+        table = np.loadtxt(folder / "power_up.txt", skiprows=1)
+        table[:, 3:5] += offset
+        np.savetxt(folder / "power_up.txt", table, fmt="%.9e", header="time tankp tankn gatep gaten bias leakp leakn",
+                   comments="")
+
+
 @pytest.fixture
 def sweep(tmp_path):
     for code, low in zip(range(7, -1, -1), LOW_EDGES):
@@ -82,6 +93,7 @@ def sweep(tmp_path):
             write_sweep_run(tmp_path / f"sweep_code{code}_vt{tune}.txt", time,
                             peak * np.sin(2 * np.pi * f * 1e9 * time), f * 1e9)
     write_gates(tmp_path, 0.005)
+    write_power_up(tmp_path, 0.0)
     # source node peaking at 4.6 GHz, linear on each side
     frequencies = np.linspace(1e9, 20e9, 381)
     magnitudes = 80 * np.clip(1 - np.abs(frequencies - 4.6e9) / 4e9, 0.05, None)
@@ -121,6 +133,23 @@ def test_sweep_gate_memory(sweep):
     assert figures["gate_tau_us"] == pytest.approx(10, rel=1e-4)
     assert figures["cal_gate_error_mhz"] == pytest.approx(1.3, abs=0.01)
     assert figures["window_margin_mhz"] == pytest.approx(-4.5 - 1.3, abs=0.05)
+
+
+def test_sweep_power_up(sweep):
+    # 0.3 V low at power-up leaves 1.79 mV after the wait, which adds to the 5 mV step into an odd
+    # code two windows later: (0.3 exp(-5.12) 0.705^2 + 0.005) 130 MHz/V
+    write_power_up(sweep, -0.3)
+    code, figures = run("sweep_post.py", sweep)
+    assert code == 0
+    assert figures["gate_power_up_mv"] == pytest.approx(-300.5, abs=0.05)
+    assert figures["cal_gate_error_mhz"] == pytest.approx(0.766, abs=0.002)
+
+
+def test_sweep_power_up_missing_fails(sweep):
+    (sweep / "power_up.txt").unlink()
+    code, figures = run("sweep_post.py", sweep)
+    assert code != 0
+    assert "window_margin_mhz" not in figures
 
 
 def test_sweep_small_gate_memory(sweep):
