@@ -4,7 +4,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG = signoff/vco.toml
 CORE_CONFIG = signoff/vco_core.toml
 
-.PHONY: main test signoff sweep startup gm varactor devices source_node crossings plots layout layout_plots sweep_mismatch flow clean
+.PHONY: main test signoff sweep startup gm varactor devices source_node crossings vtune_supply plots layout layout_plots sweep_mismatch flow clean
 
 # whole circuit at the typical corner, with its results table
 main: layout
@@ -41,6 +41,11 @@ crossings: layout
 	  done; \
 	done; \
 	exit $$status
+
+# device stress with vtune driven to the supply at the fast devices, both temperatures, outside CI
+vtune_supply: layout
+	signoff sim benches/vtune_supply.toml vtune_supply --corner fast,fast_mos_slow_passives --at temp=-40,85 \
+	  --samples 0 -j 2 --out build/vtune_supply
 
 benches/devices.sp: benches/make_devices.py
 	$(PYTHON) benches/make_devices.py

@@ -35,6 +35,7 @@ ikick xvco.tankn xvco.tankp pulse(0 5m 0 20p 20p 80p 1)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+@SETTLE_START@
 @SETTLE@
 
 * waveforms for the post script

@@ -2,33 +2,46 @@
 * The gates hang on about 2 Mohm and 5 pF, so they hold their charge for the length of any
 * transient and sit at the plateau that the start leaves. Silicon's gates settle where the feed
 * carries the cycle-mean gate current. The run stops at whole cycles, and a charge pulse into each
-* gate moves its mean to that level, until both are within 0.3 mV.
-alter @isettle_p[pwl] = [ 0 0 1 0 ]
-alter @isettle_n[pwl] = [ 0 0 1 0 ]
+* gate moves its mean to that level, until both are within 0.5 mV.
+alter isettle_p dc = 0
+alter isettle_n dc = 0
 
 * feed resistance from two operating points 10 nA apart
 op
 let settle_drop = v(@VARACTOR@.gatep) - v(@VARACTOR@.bias)
 let settle_leak = @LEAK_P@
+let settle_level_p = v(@VARACTOR@.gatep)
+let settle_level_n = v(@VARACTOR@.gaten)
 set settle_plot_a = $curplot
 alter isettle_p dc = 10n
 op
 let settle_drop = v(@VARACTOR@.gatep) - v(@VARACTOR@.bias)
 let settle_leak = @LEAK_P@
+let settle_level_p = v(@VARACTOR@.gatep)
 set settle_plot_b = $curplot
 alter isettle_p dc = 0
 setplot const
 let settle_feed_ohm = ({$settle_plot_b}.settle_drop - {$settle_plot_a}.settle_drop)/(10e-9 + {$settle_plot_b}.settle_leak - {$settle_plot_a}.settle_leak)
+let settle_node_ohm = ({$settle_plot_b}.settle_level_p - {$settle_plot_a}.settle_level_p)/10e-9
+let settle_op_p = {$settle_plot_a}.settle_level_p
+let settle_op_n = {$settle_plot_a}.settle_level_n
 destroy $settle_plot_a $settle_plot_b
-if settle_feed_ohm < 1e5
-  echo error: the gate feed reads $&settle_feed_ohm ohm
+if settle_feed_ohm < 1e5 or settle_node_ohm < 1e5
+  echo error: the gate feed reads $&settle_feed_ohm ohm and the gate node $&settle_node_ohm ohm
   quit 1
 end
 
-* charge per volt of gate error, first from a guess of the gate node's capacitance, then from
-* each pulse's effect
-let settle_slope_p = -1/@GATE_CAP@
-let settle_slope_n = -1/@GATE_CAP@
+* the gates start off their operating point by the last run's plateau error, held there by a
+* current in the transient's operating point that falls to zero in its first picosecond
+let settle_hold_p = settle_known_shift_p/settle_node_ohm
+let settle_hold_n = settle_known_shift_n/settle_node_ohm
+alter @isettle_p[pwl] = [ 0 $&settle_hold_p 1e-12 0 ]
+alter @isettle_n[pwl] = [ 0 $&settle_hold_n 1e-12 0 ]
+
+* charge per volt of gate error, from the last run or a guess of the gate node's capacitance,
+* then from each pulse's effect
+let settle_slope_p = settle_known_slope_p
+let settle_slope_n = settle_known_slope_n
 let settle_charge_p = 0
 let settle_charge_n = 0
 let settle_error_p = 0
@@ -56,6 +69,9 @@ while settle_done = 0
   meas tran settle_mean_bias avg v(@VARACTOR@.bias) from=$&settle_start to=$&settle_end
   meas tran settle_mean_leak_p avg settle_leak_p from=$&settle_start to=$&settle_end
   meas tran settle_mean_leak_n avg settle_leak_n from=$&settle_start to=$&settle_end
+  let settle_stopped = time[length(time) - 1]
+  let settle_begin_p = v(@VARACTOR@.gatep)[0]
+  let settle_begin_n = v(@VARACTOR@.gaten)[0]
   setplot const
   let settle_checks = settle_checks + 1
   if settle_checks > 40
@@ -69,9 +85,10 @@ while settle_done = 0
   let settle_last_n = settle_error_n
   let settle_error_p = {$settle_wave}.settle_mean_bias + settle_feed_ohm*{$settle_wave}.settle_mean_leak_p - {$settle_wave}.settle_mean_p
   let settle_error_n = {$settle_wave}.settle_mean_bias + settle_feed_ohm*{$settle_wave}.settle_mean_leak_n - {$settle_wave}.settle_mean_n
+  * the plateau error of a start from the operating point
   if settle_checks = 1
-    let settle_first_p = settle_error_p
-    let settle_first_n = settle_error_n
+    let settle_first_p = settle_error_p + {$settle_wave}.settle_begin_p - settle_op_p
+    let settle_first_n = settle_error_n + {$settle_wave}.settle_begin_n - settle_op_n
   end
 
   * secant on the last pulse, kept within a factor of 3 of the guess
@@ -92,12 +109,13 @@ while settle_done = 0
 
   let settle_final = (@FINAL_CYCLES@ + 1.5)*settle_period
   let settle_pulsed = 0
-  if abs(settle_error_p) > 0.3e-3 or abs(settle_error_n) > 0.3e-3
+  if abs(settle_error_p) > 0.5e-3 or abs(settle_error_n) > 0.5e-3
     if settle_pulses < @PULSES@
-      * a pulse over two whole cycles
+      * a pulse over two whole cycles, then a wait for the tank to recover
       let settle_charge_p = -settle_error_p/settle_slope_p
       let settle_charge_n = -settle_error_n/settle_slope_n
-      let settle_t0 = settle_now + 20e-12
+      * the run stopped up to a cycle after the window's last crossing
+      let settle_t0 = {$settle_wave}.settle_stopped + 20e-12
       let settle_t1 = settle_t0 + 20e-12
       let settle_t2 = settle_t0 + 2*settle_period
       let settle_t3 = settle_t2 + 20e-12
@@ -136,6 +154,10 @@ while settle_done = 0
   resume
 end
 delete all
+let settle_known_shift_p = settle_first_p
+let settle_known_shift_n = settle_first_n
+let settle_known_slope_p = settle_slope_p
+let settle_known_slope_n = settle_slope_n
 echo settle_pulses = $&settle_pulses
 echo settle_feed_ohm = $&settle_feed_ohm
 let settle_gate_cap = -2/(settle_slope_p + settle_slope_n)

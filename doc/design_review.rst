@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification and its locked limits before design work. Each finding below has a failing case, a fix, and the test or run that covers it. A second review of the plan added case R1. A review of the landed schematic, with its benches run at eight crossings of the specification's ranges, and of the plan for the drawn core added cases R2 to R7. Case R11 is from the review of the landed drawn core.
+The plan was reviewed against the specification and its locked limits before design work. Each finding below has a failing case, a fix, and the test or run that covers it. A second review of the plan added case R1. A review of the landed schematic, with its benches run at eight crossings of the specification's ranges, and of the plan for the drawn core added cases R2 to R7. Cases R8 to R12 and R18 are from the review of the landed drawn core, model and logic, and R13 to R17 from the review of the plan for the whole macro, the views and the quadrature mode.
 
 .. list-table::
    :header-rows: 1
@@ -97,8 +97,58 @@ The plan was reviewed against the specification and its locked limits before des
      - high
      - The sweep also runs every code at vtune 0.2, 0.6 and 1.0 V, and the project's own row calibration_window holds the least margin at 0 MHz or more at every corner. The step and the varactor were sized from it.
      - calibration_window at five corners, with its goal.
+   * - R8
+     - The varactor gates settle through about 2 Mohm and 5 pF, but every frequency came from a 15 or 60 ns transient, in which the gate node keeps its charge. When the core starts, the gates' mean moves by the tank's common-mode step through the coupling cmim and by what the varactor's nonlinear charge rectifies, so the benches measured a plateau that silicon leaves (+0.66% at slow, code 4, on the main bench). The model copied the plateau by stepping its varactor drive's common mode.
+     - high
+     - The sweep, the main bench and the model's comparison transients stop at whole cycles and move each gate's mean to its settled level with a charge pulse, until it is within 0.5 mV (benches/settle.ctl). The model's varactor drive keeps the common mode's second harmonic but takes no dc step, and its gates are settled the same way. The search's gate error after each code change and after the power-up wait is estimated in the sweep from each code's plateau and Kvco.
+     - gate_offset_mv of sweep, main and model, each held at 2 mV or less by a goal at every corner; model_agreement; calibration_window, which adds the search's gate error (cal_gate_error_mhz) to its 7.5 MHz where that exceeds 1 MHz.
+   * - R9
+     - The specification asks the project to measure LU.b itself. The kit's deck flags only an N+ transistor area that does not touch the 20 um region around a substrate tie at all, so the project's measurement is not a copy of a signoff check.
+     - medium
+     - A klayout.db measurement over every drawn cell and the macro, its largest distance held at 20 um by a row of the project's own.
+     - Not built yet. It comes with the drawn macro and stands in signoff/pending.
+   * - R10
+     - signoff runs no antenna rules on an analog cell, and once the macro is drawn the switch, varactor and buffer gates are reached through long wires from other cells.
+     - medium
+     - The kit's own antenna deck runs on the drawn macro, its violations held at zero by a row of the project's own.
+     - Not built yet. It comes with the drawn macro.
    * - R11
      - Each six-finger switch put both end strips on node b, about 1.6 fF more junction per unit on the tankn side, so the units were not the mirror images that the datasheet describes. At code 0 the array's tankn side read 8.5 to 10 fF above tankp.
      - low
      - The switch has five 6 um fingers at the same 30 um, so a and b each take one end strip and ron stays near 30 ohm. Alternating the units' orientation was not taken, because bit 0 is a single unit and would stay lopsided.
      - array_cap per side, with the project's own row and goal array_side_imbalance (at most 0.8 fF) at every corner. The balanced array gives 0.57 fF, from the trim cap's bottom plate on tankn.
+   * - R12
+     - The source node's resonance near 2 f0, the technique that the design is built on, had a bench but no row, so nothing held it across the corners on the extracted pair.
+     - low
+     - The sweep runs the source node's AC on the extracted pair and reads its impedance at twice the band's lowest and highest frequency against its peak.
+     - The project's own row source_node_2f (z_src_ratio_min at least 0.5) with its goal, at every corner.
+   * - R13
+     - The kit's PSP models carry gate tunnelling current through the 2 Mohm feed, so a gate held to the replica bias reads tens of mV wrong at the fast, hot corner (24 mV at vtune 1.2 V at the operating point, more under the swing).
+     - high
+     - The settled level is the bias plus the feed resistance times the cycle-mean gate current. Each run takes the feed resistance from two operating points 10 nA apart and the gate current from the varactor's own devices.
+     - gate_offset_mv, measured against that level; the known-answer tests of the gate offset.
+   * - R14
+     - The estimated wire loads sat in cells/vco.spice and cells/vco_core.spice, which the drawn top will replace, and the top's LVS refuses ideal elements.
+     - high
+     - The estimates are in benches/wire_load.spice, which only the benches include. The model will take its routing capacitance from the extracted top.
+     - The cells' netlists hold no ideal element. The model's routing from the extracted top is not built yet.
+   * - R15
+     - Once the varactor is drawn, a fault that patches only its schematic no longer reaches the extracted netlist that calibration simulates.
+     - high
+     - The varactor fault patches the layout script and the schematic together.
+     - Not built yet. The varactor is still a schematic, which the fault patches.
+   * - R16
+     - Magic extracts one PSP device per finger, so the varactor's 156 fingers a side would triple the cost of every transient, while the sweep took 11 to 16 minutes a corner on one core.
+     - high
+     - Each bench's wall and CPU time per corner was measured on the landed design and a budget set (README). The sweep runs its eight codes in four run folders side by side. The varactor is to be drawn with few wide fingers.
+     - CI's wall and CPU time in the README, and the sweep's own sweep_wall_s and sweep_cpu_s.
+   * - R17
+     - An integrator-loop behavioural VCO under gear runs slow by about (w h)^2/3, 0.76% at a 10 ps step.
+     - medium
+     - The behavioural view is a phase accumulator, held to the model's table within 0.05%.
+     - Not built yet.
+   * - R18
+     - A charge pump can drive vtune to vdd while a synthesizer acquires lock. At fast and -40 C, vtune at 1.32 V puts 1.68 V across the varactor's gate oxide, above the 1.65 V of the process specification.
+     - medium
+     - vtune has an absolute maximum of 1.2 V in the datasheet's pin table, with the measured stress as its reason. Keeping the oxide at 1.65 V up to vtune = vdd was not tried. It needs the gates' lowest point about 35 mV higher at the cold end, from a higher gate bias, which moves the C-V midpoint and the calibration window, or from a smaller share of the swing on the gates, which narrows the varactor's span.
+     - The recorded run ``make vtune_supply`` (doc/corners.md), and the stress rows up to vtune 1.2 V.

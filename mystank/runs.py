@@ -125,7 +125,7 @@ def gate_devices(netlist, cell, gate):
 
 
 def settle_tokens(netlist, varactor, tankp, tankn, first, stop, step, final_cycles, min_end=0, save="",
-                  gate_cap=5e-12):
+                  gate_cap=6e-12):
     """Tokens of a deck that settles the varactor gates of the instance at the given path.
 
     A varactor whose gates have no nets of their own (they sit on the tank) has nothing to settle,
@@ -133,8 +133,8 @@ def settle_tokens(netlist, varactor, tankp, tankn, first, stop, step, final_cycl
     """
     devices = {side: gate_devices(netlist, "vco_varactor", f"gate{side}") for side in ("p", "n")}
     if not devices["p"] or not devices["n"]:
-        end = max(min_end, first + (final_cycles + 2) * 1e-9)
-        return {"SETTLED": False, "GATE_SOURCES": "", "GATE_P": tankp, "GATE_N": tankn, "BIAS": f"{varactor}.bias",
+        end = max(min_end, first + (final_cycles + 2) * 0.5e-9)
+        return {"SETTLED": False, "GATE_SOURCES": "", "SETTLE_START": "", "GATE_P": tankp, "GATE_N": tankn, "BIAS": f"{varactor}.bias",
                 "LEAK_P": "0*time", "LEAK_N": "0*time", "LEAK_SAVE": "",
                 "SETTLE": f"save {tankp} {tankn} {varactor}.bias {save}\ntran {step} {end} 0 {step}"}
     currents = {side: " + ".join(f"@n.{varactor}.{device}.nsg13_lv_pmos[{part}]"
@@ -147,4 +147,7 @@ def settle_tokens(netlist, varactor, tankp, tankn, first, stop, step, final_cycl
     return {"SETTLED": True, "GATE_P": f"{varactor}.gatep", "GATE_N": f"{varactor}.gaten", "BIAS": f"{varactor}.bias",
             "LEAK_P": currents["p"], "LEAK_N": currents["n"], "LEAK_SAVE": tokens["LEAK_SAVE"],
             "GATE_SOURCES": "\n".join(f"isettle_{side} 0 {varactor}.gate{side} dc 0 pwl(0 0 1 0)" for side in "pn"),
+            "SETTLE_START": "\n".join(["* gate settling carried from run to run"]
+                                      + [f"let settle_known_shift_{side} = 0" for side in "pn"]
+                                      + [f"let settle_known_slope_{side} = {-1 / gate_cap:.6g}" for side in "pn"]),
             "SETTLE": fill((BENCHES / "settle.ctl").read_text(), tokens, "settle.ctl")}

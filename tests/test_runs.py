@@ -57,7 +57,7 @@ def test_gates_on_the_tank_run_a_plain_transient(netlist):
     tokens = settle_tokens(netlist, "xvco.xvar", "xvco.tankp", "xvco.tankn", **TIMING)
     assert not tokens["SETTLED"]
     assert tokens["GATE_P"] == "xvco.tankp" and tokens["GATE_SOURCES"] == ""
-    assert "tran 2p 1.55e-08 0 2p" in tokens["SETTLE"]
+    assert "tran 2p 9.5e-09 0 2p" in tokens["SETTLE"]
 
 
 def test_fill_leaves_no_token():

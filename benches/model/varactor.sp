@@ -25,6 +25,7 @@ xdut tankp tankn vtune vdd 0 vco_varactor
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+@SETTLE_START@
 
 compose tunes values @TUNES@
 compose amplitudes values @AMPLITUDES@

@@ -104,3 +104,15 @@ The array bench also prints each side's capacitance to ground, with that side dr
 | fast_mos_slow_passives | 226.77 / 235.79 | 231.69 / 231.38 | 720.76 / 721.33 | 721.10 / 721.66 |
 
 The largest difference fell from 8.5 to 10.0 fF to 0.57 fF at every corner. What remains is at code 7 on tankn, where the trim cap's bottom plate and its landing add about 0.54 fF to substrate. The row array_side_imbalance holds it to at most 0.8 fF, below the 1.25 to 1.47 fF a unit that the six-finger switches added at code 0, so a single lopsided unit is caught at every corner. The differential figures hardly moved (c0_ff 134.33 to 134.37 fF, c7_ff 546.03 to 546.04 fF and q7 46.2 to 46.7 at tt).
+
+## Varactor gates measured on their plateau
+
+The varactor gates hang on about 2 Mohm and 5 pF, so they keep their charge for the length of any transient. When the core starts, their mean steps by the tank's common-mode step through the coupling cmim and by what the varactor's nonlinear charge rectifies, and every frequency bench measured that plateau. At the slow corner, code 4 and vtune 0.6 V the gates sat 53 mV above their settled level from 2 ns on, and the main bench read 2.4286 GHz against 2.4128 GHz with the gates settled (+0.65%). Silicon's gates settle where their feed carries the cycle-mean gate current, so the settled level is the bias plus the feed resistance times that current. The kit's gate tunnelling current makes that term small at the cold corners (0.3 mV at slow) and tens of mV at the fast, hot ones.
+
+The benches now settle the gates inside one transient (benches/settle.ctl). Each run takes the feed resistance from two operating points 10 nA apart, stops at whole cycles from 3.5 ns on, measures each gate's mean, the bias and the mean gate current of the varactor's own devices (the PSP opvars igs, igd and igb), and puts a charge pulse over two cycles into each gate to move its mean to the settled level. The charge per volt comes from each pulse's effect, starting from the last run's, and each run starts with the gates off their operating point by the last run's plateau error. The run then goes on to its measuring window, and the post scripts print gate_offset_mv, the larger of the two gates' distance from the settled level over that window. A second pass from a start lowered by the first pass's step, which the review tried, left up to 7 mV at slow, because the step itself depends on where the gates start.
+
+- ngspice has no way to run a shared control script without loading it as a new circuit, so the block is substituted into the decks by the command benches, and main and sweep became command benches.
+- The names c, e and i are constants of ngspice's const plot, and `compose` with one value gives a scalar that takes no index.
+- The first pulses were placed at the window's last zero crossing, which lies up to a cycle before the run's stop. Most of each pulse fell in the past, the gates moved by a fifth of what was meant, and at slow_mos_fast_passives some runs used all 8 pulses and ended 6.6 mV off. The pulses now start at the stop time, and 3 pulses or fewer bring every gate within 0.6 mV.
+- The main bench's checks never ended, because a wait of 5 ns was always shorter than its last 20 cycles. The checks now stop once the last window is near.
+- With the varactor fault the gates have no nets of their own, so the block falls back to one plain transient and the model bench says that no gate is settled.
