@@ -69,11 +69,9 @@ layout_plots:
 clean:
 	rm -rf build
 
-# datasheet plots, from fresh runs with the drawn cells extracted
-CORNERS = tt slow fast slow_mos_fast_passives fast_mos_slow_passives
-plots: layout
-	for corner in $(CORNERS); do signoff sim $(CONFIG) sweep model --corner $$corner --samples 0 --out build/plot_$$corner || exit 1; done
-	signoff sim $(CONFIG) startup --corner slow --samples 0 --out build/plot_startup
-	$(PLOT_PYTHON) doc/plots.py bands $(addprefix build/plot_,$(CORNERS))
-	$(PLOT_PYTHON) doc/plots.py tuning $(addprefix build/plot_,$(CORNERS))
-	$(PLOT_PYTHON) doc/plots.py startup build/plot_startup
+# datasheet plots, from the run folder of a whole `signoff run` with the drawn cells extracted
+RUN = build/signoff/vco
+plots:
+	$(PLOT_PYTHON) doc/plots.py bands $(RUN)
+	$(PLOT_PYTHON) doc/plots.py tuning $(RUN)
+	$(PLOT_PYTHON) doc/plots.py startup $(RUN)

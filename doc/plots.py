@@ -1,11 +1,11 @@
-"""Writes the datasheet plots from the waveforms of signoff sim runs.
+"""Writes the datasheet plots from the waveforms of signoff runs.
 
-    python doc/plots.py bands BUILD/sweep_tt BUILD/sweep_slow ...
-    python doc/plots.py startup BUILD/startup
-    python doc/plots.py tuning BUILD/model_tt BUILD/model_slow ...
+    python doc/plots.py bands BUILD/signoff/vco
+    python doc/plots.py startup BUILD/signoff/vco
+    python doc/plots.py tuning BUILD/signoff/vco
 
-Each folder is the --out folder of one `signoff sim` run, with the cross pair and the band array
-extracted.
+Each folder is the output folder of a `signoff run` or of `signoff sim` runs, with the cross pair
+and the band array extracted, and every corner found in it is drawn.
 """
 
 import sys
@@ -24,27 +24,27 @@ from mystank.model import SEARCH_TUNE
 HERE = Path(__file__).resolve().parent
 
 
-def run_folders(out, bench):
-    folders = sorted((Path(out) / "spec" / bench).iterdir())
+def run_folders(outs, bench):
+    """Each corner's run folder, at the corner's own supply and temperature only, with no samples."""
+    folders = [folder for out in outs for folder in sorted((Path(out) / "spec" / bench).iterdir())
+               if "_temp_" not in folder.name and "_sample_" not in folder.name]
     if not folders:
-        raise SystemExit(f"no runs of {bench} in {out}")
+        raise SystemExit(f"no runs of {bench} in {' '.join(outs)}")
     return folders
 
 
 def bands(outs):
     figure, axes = plt.subplots(figsize=(6, 3.4), dpi=100)
-    for shift, out in enumerate(outs):
-        # runs at the corner's own supply and temperature only
-        for folder in [folder for folder in run_folders(out, "sweep") if "_temp_" not in folder.name]:
-            corner = folder.name
-            for code in range(8):
-                edges = []
-                for tune in (0, 1200):
-                    table = read_table(folder / f"sweep_code{code}_vt{tune}.txt", 3)
-                    edges.append(frequency(table[:, 0], table[:, 1] - table[:, 2]) / 1e9)
-                x = code + (shift - (len(outs) - 1) / 2) * 0.8 / len(outs)
-                axes.plot([x, x], edges, linewidth=3, color=f"C{shift}", solid_capstyle="butt",
-                          label=corner if code == 0 else None)
+    folders = run_folders(outs, "sweep")
+    for shift, folder in enumerate(folders):
+        for code in range(8):
+            edges = []
+            for tune in (0, 1200):
+                table = read_table(folder / f"sweep_code{code}_vt{tune}.txt", 8)
+                edges.append(frequency(table[:, 0], table[:, 1] - table[:, 2]) / 1e9)
+            x = code + (shift - (len(folders) - 1) / 2) * 0.8 / len(folders)
+            axes.plot([x, x], edges, linewidth=3, color=f"C{shift}", solid_capstyle="butt",
+                      label=folder.name if code == 0 else None)
     axes.axhspan(2.40, 2.4835, color="0.85", zorder=0, label="ISM band")
     axes.axhline(2.30, color="0.5", linestyle=":", linewidth=1)
     axes.axhline(2.60, color="0.5", linestyle=":", linewidth=1)
@@ -56,10 +56,11 @@ def bands(outs):
     figure.savefig(HERE / "bands.png")
 
 
-def startup(out):
+def startup(outs):
     figure, axes = plt.subplots(figsize=(6, 3.4), dpi=100)
-    # the plain corner folder repeats the run at the corner's own temperature
-    folders = [folder for folder in run_folders(out, "startup") if "_temp_" in folder.name]
+    # the start-up rows run at the slow corner at both temperatures
+    folders = [folder for out in outs for folder in sorted((Path(out) / "spec" / "startup").iterdir())
+               if folder.name.startswith("slow_temp_")]
     for index, folder in enumerate(folders):
         table = read_table(folder / "startup.txt", 3)
         time, differential = table[:, 0] * 1e9, table[:, 1] - table[:, 2]
@@ -74,9 +75,10 @@ def startup(out):
 
 
 def tuning(outs):
-    figure, axes_list = plt.subplots(1, len(outs), figsize=(2.2 * len(outs), 3.6), dpi=100, sharey=True, squeeze=False)
-    for axes, out in zip(axes_list[0], outs):
-        folder = run_folders(out, "model")[0]
+    folders = run_folders(outs, "model")
+    figure, axes_list = plt.subplots(1, len(folders), figsize=(2.2 * len(folders), 3.6), dpi=100, sharey=True,
+                                     squeeze=False)
+    for axes, folder in zip(axes_list[0], folders):
         curves = read_table(folder / "model_curves.txt", 9)
         for code in range(8):
             axes.plot(curves[:, 0], curves[:, code + 1] / 1e9, color=f"C{code}", linewidth=1, label=f"code {code}")
@@ -103,7 +105,7 @@ def tuning(outs):
 
 
 if __name__ == "__main__":
-    commands = {"bands": bands, "startup": lambda outs: startup(outs[0]), "tuning": tuning}
+    commands = {"bands": bands, "startup": startup, "tuning": tuning}
     if len(sys.argv) < 3 or sys.argv[1] not in commands:
         raise SystemExit(__doc__)
     commands[sys.argv[1]](sys.argv[2:])

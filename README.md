@@ -79,15 +79,22 @@ python3 -m pip install numpy && make main
 python3 -m pip install numpy pytest scipy 'cocotb>=2.1,<3' && make test
 ```
 
-The layout is built with the klayout module of `$PYTHON_EXE` (default /opt/eda/bin/python3). `make sweep`, `make startup`, `make gm`, `make varactor`, `make devices` and `make source_node` run one bench at every corner. `make crossings` and `make sweep_mismatch` make the runs recorded in doc/corners.md, outside CI, and `make plots` and `make layout_plots` remake the datasheet plots and layout pictures (the first needs matplotlib).
+The layout is built with the klayout module of `$PYTHON_EXE` (default /opt/eda/bin/python3). `make sweep`, `make startup`, `make gm`, `make varactor`, `make devices` and `make source_node` run one bench at every corner. `make crossings`, `make sweep_mismatch` and `make vtune_supply` make the runs recorded in doc/corners.md, outside CI. `make plots` remakes the datasheet plots from the run folder of the last `make signoff` (it needs matplotlib), and `make layout_plots` the layout pictures.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on these machines. `make test` builds the layout and runs it on `signoff/vco_core.toml` (kind analog: DRC, LVS, extraction and one row on each drawn cell, with the planted missing via) and on `signoff/vco.toml`, which includes the locked limits in `signoff/vco.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. Every row, cell and planted fault that is not met or not built stands in `signoff/pending` with its reason, and that list is empty now.
+The project needs `signoff`, the sign-off command installed on these machines. `make test` builds the layout and runs it on `signoff/vco_core.toml` (kind analog: DRC, LVS, extraction and one row on each drawn cell, with the planted missing via) and on `signoff/vco.toml`, which includes the locked limits in `signoff/vco.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. Every row, cell and planted fault that is not met or not built stands in `signoff/pending` with its reason, and CI prints that list at its end.
 
-The project adds its own rows to the locked ones: the peak |Vgs| and |Vgd| of the devices in each transient bench, held to the 1.65 V of the process specification at fast and fast_mos_slow_passives, at 85 and -40 C; the calibration window, which holds every code's reach from vtune 0.6 V to 0.2 and 1.0 V against half its step plus 7.5 MHz; and the varactor's C-V midpoint, held between 0.5 and 0.7 V at every corner. In signoff/vco_core.toml the band array's side imbalance, the larger difference between tankp's and tankn's capacitance to ground at codes 0 and 7, is held at 0.8 fF or less. A [[goal]] bounds each of them too.
+The project adds its own rows to the locked ones:
+- the peak |Vgs| and |Vgd| of the devices in each transient bench, held to the 1.65 V of the process specification at fast and fast_mos_slow_passives, at 85 and -40 C;
+- the calibration window, which holds every code's reach from vtune 0.6 V to 0.2 and 1.0 V against half its step plus 7.5 MHz, plus the search's gate error where that exceeds 1 MHz;
+- the varactor's C-V midpoint, held between 0.5 and 0.7 V at every corner;
+- the source node's impedance at twice the band's lowest and highest frequency, at least half its peak, on the extracted pair;
+- in signoff/vco_core.toml, the band array's side imbalance, at most 0.8 fF.
 
-The specification also asks for an own measurement of the kit's LU.b and wide-line spacing rules (M1.e, Mn.e, TM2.bR). No such measurement is written, and this check is skipped: signoff's drc check runs the kit's own deck, which holds these rules, and the project writes no check that signoff makes. The layout script draws to them as named constants and stops if a switch lies more than 20 um from its substrate tie.
+A [[goal]] bounds each of them too, and further goals hold the varactor gates' offset from their settled level (gate_offset_mv) to 2 mV on the sweep, main and model benches.
+
+The specification also asks for an own measurement of the kit's LU.b and wide-line spacing rules (M1.e, Mn.e, TM2.bR). No such measurement is written yet, and it stands in signoff/pending. The kit's deck that signoff's drc runs holds these rules, but its LU.b flags only an N+ area that misses the 20 um region around a substrate tie entirely, which is weaker than the rule as the specification states it. The layout script draws to the rules as named constants and stops if a switch lies more than 20 um from its substrate tie.
 
 ## Files
 
@@ -95,8 +102,9 @@ The specification also asks for an own measurement of the kit's LU.b and wide-li
 |---|---|
 | cells/ | one subcircuit a file, the wrapper vco_core.spice and the top cell vco.spice with their estimated wire loads |
 | layout/ | the klayout.db script that draws vco_cross_pair and vco_band_array |
-| benches/ | ngspice decks, with the post scripts that read their waveforms |
-| mystank/measure.py | frequency from crossings, amplitude, start-up time, band overlap and the calibration window |
+| benches/ | ngspice decks, the post scripts that read their waveforms, the command benches that run the sweep, main and model decks, the gate-settling block that they share (settle.ctl) and the estimated wire loads (wire_load.spice) |
+| mystank/measure.py | frequency from crossings, amplitude, start-up time, band overlap, the calibration window, the gates' offset from their settled level and the source node's impedance |
+| mystank/runs.py | writing and running the decks of the command benches, and the tokens of the gate-settling block |
 | mystank/search.py | the band search in Python, the reference of the logic |
 | mystank/model.py | the model, its fit from block runs, calibration and phase-noise estimate |
 | rtl/ | band_select.sv |

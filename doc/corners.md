@@ -8,6 +8,8 @@ signoff sim benches/crossings.toml BENCH --corner CORNER --at vdd=VDD --at temp=
 
 with BENCH one of varactor_cv, source_node, gm, main and sweep. The supply and temperature are given explicitly in every call because the stress rows carry their own temperatures and would otherwise start more runs at -40 or 85 C. The header of each run's deck (run.sp) was checked against the table below, and every call produced exactly one run.
 
+The crossings and the mismatch sweep below were run on the design as it was before the band switch got five fingers and before the frequency benches settled the varactor gates, with main and sweep as plain decks. They were not repeated after those changes. The settled gates move each frequency by under 0.7% (see the design notes), which leaves every margin below in place except that the calibration window now also carries the search's gate error.
+
 ## Crossings
 
 | Crossing | CORNER | Devices | VDD | TEMP | Resistors, capacitors, HBT |
@@ -89,6 +91,19 @@ The sweep runs the eight codes at five tuning voltages. In CI band_low, band_hig
 No figure misses its limit at any crossing, and all 30 runs finished without an ngspice error or a failed measure. The closest figures are the calibration window of 19.7 MHz and the sweep stress of 1.56 V, both at fast_mos_slow_passives at -40 C, and the start-up margin of 3.23 at slow_mos_fast_passives at 85 C.
 
 Note that `signoff sim` reports every row as met "on the schematic" and writes "schematic" in the netlist column of spec/values.csv, although the cells.spice of every run holds the Magic netlists of the cross pair and the band array.
+
+## vtune at the supply
+
+A charge pump can drive vtune to vdd while a synthesizer acquires lock. `make vtune_supply` runs every code with vtune at the supply (1.32 V) at fast and fast_mos_slow_passives, at -40 and 85 C, with the gates settled, and prints the peak |Vgs| and |Vgd| of the pairs, switches, varactor and buffer (`signoff sim benches/vtune_supply.toml vtune_supply --corner fast,fast_mos_slow_passives --at temp=-40,85 --samples 0`, the sweep deck with one tuning voltage).
+
+| Corner | Temperature | varactor gate to well | largest other | Met |
+|---|---|---|---|---|
+| fast | -40 C | 1.682 V | 1.550 V (NMOS pair) | no |
+| fast | 85 C | 1.634 V | 1.532 V (NMOS pair) | yes |
+| fast_mos_slow_passives | -40 C | 1.680 V | 1.541 V (NMOS pair) | no |
+| fast_mos_slow_passives | 85 C | 1.626 V | 1.522 V (NMOS pair) | yes |
+
+The varactor's oxide exceeds the 1.65 V of the process specification by about 30 mV at -40 C. At 85 C the gates' tunnelling current raises their settled level and keeps the oxide below the limit. vtune therefore has an absolute maximum of 1.2 V in the datasheet's pin table, and the stress rows stop at vtune 1.2 V, where the largest figure is 1.56 V.
 
 ## Mismatch
 
