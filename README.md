@@ -13,40 +13,44 @@ Mystank is a 2.4 GHz LC VCO hard macro for IHP SG13G2, built on sg13_lv devices 
        +-- vco_buffer (NMOS followers, 0.85 V gate bias) -- outp/outn -> divider_input
 ```
 
-The cross pair and the band array are drawn by one klayout.db script (layout/vco_layout.py, built with `make layout`), pass the kit's DRC and netgen LVS, and are simulated as Magic's capacitance-only extraction in every transistor bench. The other blocks are simulated as schematics with junction areas, and the routing between blocks is an estimated wire load in cells/vco.spice and cells/vco_core.spice. The band-select search that calibrates the code is synthesisable SystemVerilog (rtl/band_select.sv), checked by a cocotb bench under Icarus against the Python search in mystank/search.py and taken through the kit's stock OpenROAD flow (`make flow`). A Python model (mystank/model.py), fitted at each corner from block runs of the same netlists, gives the frequency per code and vtune, the amplitude, the calibration result and a phase-noise estimate.
+The cross pair and the band array are drawn by one klayout.db script (layout/vco_layout.py, built with `make layout`), pass the kit's DRC and netgen LVS, and are simulated as Magic's capacitance-only extraction in every transistor bench. The other blocks are simulated as schematics with junction areas, and the routing between blocks is an estimated wire load in benches/wire_load.spice, which only the benches include. Every frequency is measured with the varactor gates at their settled level, the bias plus the feed resistance times the cycle-mean gate current, which a short transient would otherwise leave behind (benches/settle.ctl). The band-select search that calibrates the code is synthesisable SystemVerilog (rtl/band_select.sv), checked by a cocotb bench under Icarus against the Python search in mystank/search.py and taken through the kit's stock OpenROAD flow (`make flow`). A Python model (mystank/model.py), fitted at each corner from block runs of the same netlists, gives the frequency per code and vtune, the amplitude, the calibration result and a phase-noise estimate.
 
 ## Results
 
-The figures below come from `signoff run signoff/vco.toml`, with the drawn cross pair and band array extracted and the other blocks as schematics. The last run of .ci/run on a clean clone gave these figures and ended SIGNOFF PASS on both configurations, in 23.3 minutes of wall time and 114 minutes of CPU time on 8 cores. The five corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives), fast (ff, 1.32 V, 85 C, bcs passives), slow_mos_fast_passives (ss, 1.08 V, -40 C, bcs) and fast_mos_slow_passives (ff, 1.32 V, 85 C, wcs). Start-up rows run at slow, at -40 and 85 C. signoff's table calls each row "met on the schematic" because some blocks are schematic, while its notes list the cells that were extracted.
+The figures below come from `signoff run signoff/vco.toml`, with the drawn cross pair and band array extracted and the other blocks as schematics, in the run of .ci/run on a clean clone described under Sign-off. The five corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives), fast (ff, 1.32 V, 85 C, bcs passives), slow_mos_fast_passives (ss, 1.08 V, -40 C, bcs) and fast_mos_slow_passives (ff, 1.32 V, 85 C, wcs). Start-up rows run at slow, at -40 and 85 C. signoff's table calls each row "met on the schematic" because some blocks are schematic, while its notes list the cells that were extracted.
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
 | band_low, lowest frequency of the eight codes | at most 2.30 GHz | 2.228 GHz | slow_mos_fast_passives | sweep |
-| band_high, highest frequency of the eight codes | at least 2.60 GHz | 2.670 GHz | fast_mos_slow_passives | sweep |
-| band_overlap, least overlap of adjacent codes | at least 40% | 66.3% | fast_mos_slow_passives | sweep |
+| band_high, highest frequency of the eight codes | at least 2.60 GHz | 2.669 GHz | fast_mos_slow_passives | sweep |
+| band_overlap, least overlap of adjacent codes | at least 40% | 64.9% | fast_mos_slow_passives | sweep |
 | amplitude, least core amplitude, peak differential | at least 0.6 V | 1.05 V | slow | sweep |
-| startup_margin, code 7 | at least 2 | 2.49 | slow, -40 C | gm |
-| startup_margin_mismatch, 10 samples | at least 2 | 2.47 | slow, -40 C | gm |
-| startup_time to 90% | at most 20 ns | 6.7 ns | slow, -40 C | startup |
-| power | at most 10 mW | 3.80 mW | tt | main |
+| startup_margin, code 7 | at least 2 | 2.48 | slow, -40 C | gm |
+| startup_margin_mismatch, 10 samples | at least 2 | 2.46 | slow, -40 C | gm |
+| startup_time to 90% | at most 20 ns | 6.4 ns | slow, -40 C | startup |
+| power | at most 10 mW | 3.81 mW | tt | main |
 | main_typical, divider input amplitude | at least 0.3 V | 0.60 V | tt | main |
 | main_corners, divider input amplitude | at least 0.3 V | 0.47 V | slow_mos_fast_passives | main |
 | amplitude_mismatch, core amplitude, 10 samples | at least 0.6 V | 1.30 V | tt | main |
-| calibration_window (own row) | at least 0 MHz | 15.9 MHz | fast_mos_slow_passives | sweep |
-| stress_sweep, stress_sweep_cold (own rows) | at most 1.65 V | 1.56 V | fast, -40 C | sweep |
+| calibration_window (own row) | at least 0 MHz | 11.9 MHz | fast_mos_slow_passives | sweep |
+| stress_sweep, stress_sweep_cold (own rows) | at most 1.65 V | 1.57 V | fast, -40 C | sweep |
 | stress_main, stress_main_cold (own rows) | at most 1.65 V | 1.54 V | fast, -40 C | main |
 | stress_startup, stress_startup_cold (own rows) | at most 1.65 V | 1.53 V | fast, -40 C | startup |
+| source_node_2f (own row), impedance at twice the band's ends against the peak | at least 0.5 | 0.80 | slow | sweep |
+| gate_offset_sweep (own row), gates' distance from their settled level | at most 2 mV | 0.90 mV | fast | sweep |
+| gate_offset_main (own row) | at most 2 mV | 0.43 mV | slow_mos_fast_passives | main |
 | varactor_midpoint (own row) | 0.5 to 0.7 V | 0.584 V | slow_mos_fast_passives | varactor_cv |
 
 The model's rows come from the model bench at each corner in the same run, and are model figures:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| phase_noise at 1 MHz from 2.44 GHz, an estimate from .noise and Leeson's relation | at most -108 dBc/Hz | -118.3 dBc/Hz | tt |
-| phase_noise_stretch (gates nothing) | at most -114 dBc/Hz | -118.3 dBc/Hz | tt |
-| calibration_low, lowest vtune that lands a 2.40 to 2.48 GHz target | at least 0.2 V | 0.374 V | fast_mos_slow_passives |
-| calibration_high, highest vtune that lands a target | at most 1.0 V | 0.753 V | fast_mos_slow_passives |
-| model_agreement, frequency error against eight whole-circuit transients | at most 1% | 0.41% | slow |
+| phase_noise at 1 MHz from 2.44 GHz, an estimate from .noise and Leeson's relation | at most -108 dBc/Hz | -118.6 dBc/Hz | tt |
+| phase_noise_stretch (gates nothing) | at most -114 dBc/Hz | -118.6 dBc/Hz | tt |
+| calibration_low, lowest vtune that lands a 2.40 to 2.48 GHz target | at least 0.2 V | 0.401 V | fast_mos_slow_passives |
+| calibration_high, highest vtune that lands a target | at most 1.0 V | 0.775 V | fast_mos_slow_passives |
+| model_agreement, frequency error against eight whole-circuit transients | at most 1% | 0.51% | slow |
+| gate_offset_model (own row), gates in the eight comparison transients | at most 2 mV | 0.60 mV | fast |
 
 The goals band_low at most 2.2655 GHz and band_high at least 2.639 GHz keep 1.5% margin at each end of the band, and both are met. `signoff run signoff/vco_core.toml` judges the two drawn cells alone:
 
@@ -68,7 +72,7 @@ The band-select logic is judged by command benches with no corners in signoff/vc
 | flow_setup_slack, worse of slow and fast with 5% derate | at least 0 ns | 2.44 ns | flow |
 | flow_hold_slack, worse of slow and fast with 5% derate | at least 0 ns | 0.12 ns | flow |
 
-The vco_cross_pair cell covers 1,106 um2 and vco_band_array 8,827 um2. The benches at the crossings beyond the five corners are recorded in [corners.md](doc/corners.md), and the [datasheet](doc/datasheet.md) has the tuning range per code and the start-up curve.
+The vco_cross_pair cell covers 1,106 um2 and vco_band_array 8,827 um2. The benches at the crossings beyond the five corners are recorded in [corners.md](doc/corners.md), and the [datasheet](doc/datasheet.md) has the tuning range per code and the start-up curve. vtune has an absolute maximum of 1.2 V, because at vtune = vdd the varactor's oxide exceeds 1.65 V at the fast corners and -40 C.
 
 ## Setting up and running
 
@@ -84,6 +88,23 @@ The layout is built with the klayout module of `$PYTHON_EXE` (default /opt/eda/b
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on these machines. `make test` builds the layout and runs it on `signoff/vco_core.toml` (kind analog: DRC, LVS, extraction and one row on each drawn cell, with the planted missing via) and on `signoff/vco.toml`, which includes the locked limits in `signoff/vco.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. Every row, cell and planted fault that is not met or not built stands in `signoff/pending` with its reason, and CI prints that list at its end.
+
+The last run of .ci/run on a clean clone, with an empty HOME and CI=true, ended SIGNOFF PASS on both configurations in 20.1 minutes of wall time and 132.5 minutes of CPU time on 8 cores (`/usr/bin/time -v bash .ci/run`).
+
+### Time budget
+
+Each bench's time was measured on the landed design before the gates were settled (one `signoff run signoff/vco.toml -j 3` on a machine shared with other runs) and again in the CI run above. The sweep runs its eight codes as eight decks, four at a time in run folders of their own, beside a power-up run and the source node's AC. The budget keeps CI under 30 minutes of wall time on 8 cores and under 150 minutes of CPU time, so that it also lands in 120 minutes on 2 cores.
+
+| Bench | Runs in CI | Before, a run | Now, a run | Now, in CI | Budget, a run |
+|---|---|---|---|---|---|
+| sweep | 7 (five corners, and fast and fast_mos_slow_passives at -40 C) | 11 to 14 min on one core | 9.6 to 10.5 min CPU, 7.3 to 7.6 min wall | 70 min | 11 min CPU, 8 min wall |
+| main | 17 (five corners, two at -40 C, 10 samples) | 1.0 to 1.6 min | 1.0 to 1.1 min | 17 min | 1.5 min |
+| model | 5 | 2.4 to 3.2 min wall | 3.7 to 3.9 min CPU, 4.5 to 4.9 min wall | 19 min | 5 min CPU, 6 min wall |
+| model under the varactor fault | 5 | 2.2 to 4.4 min wall | 2.7 min CPU | 13.5 min | 4 min |
+| startup | 6 | 0.9 to 1.7 min | 1.0 to 2.7 min wall | 10 min | 3 min |
+| flow | 1 | 4.1 min wall | 5.2 min wall | 5 min | 8 min |
+| gm, varactor_cv, logic and the other two faults | 60 | under 15 s | under 15 s | 2 min | |
+| signoff/vco_core.toml, with extraction and its fault | 1 | | 10 s wall | under 1 min | |
 
 The project adds its own rows to the locked ones:
 - the peak |Vgs| and |Vgd| of the devices in each transient bench, held to the 1.65 V of the process specification at fast and fast_mos_slow_passives, at 85 and -40 C;

@@ -116,3 +116,19 @@ The benches now settle the gates inside one transient (benches/settle.ctl). Each
 - The first pulses were placed at the window's last zero crossing, which lies up to a cycle before the run's stop. Most of each pulse fell in the past, the gates moved by a fifth of what was meant, and at slow_mos_fast_passives some runs used all 8 pulses and ended 6.6 mV off. The pulses now start at the stop time, and 3 pulses or fewer bring every gate within 0.6 mV.
 - The main bench's checks never ended, because a wait of 5 ns was always shorter than its last 20 cycles. The checks now stop once the last window is near.
 - With the varactor fault the gates have no nets of their own, so the block falls back to one plain transient and the model bench says that no gate is settled.
+
+The settled gates moved the figures as below. "Plateau" is one `signoff run signoff/vco.toml -j 3` of the design as it stood before (extracted pair and array, six-finger switches), "settled" the CI run of the README, in which the band switch also has five fingers (its differential capacitance moved by under 0.4 fF). Model agreement is against the eight comparison transients, which settle their gates in the new run.
+
+| Corner | lowest frequency, GHz | highest frequency, GHz | calibration vtune range, V | model agreement, % |
+|---|---|---|---|---|
+| tt | 2.1352 to 2.1348 | 2.8043 to 2.8043 | 0.435-0.722 to 0.466-0.744 | 0.35 to 0.38 |
+| slow | 2.1331 to 2.1324 | 2.9183 to 2.9193 | 0.459-0.719 to 0.466-0.715 | 0.41 to 0.51 |
+| fast | 2.1456 to 2.1478 | 2.7062 to 2.7057 | 0.434-0.735 to 0.455-0.754 | 0.21 to 0.18 |
+| slow_mos_fast_passives | 2.2282 to 2.2276 | 2.9476 to 2.9485 | 0.488-0.708 to 0.493-0.708 | 0.31 to 0.39 |
+| fast_mos_slow_passives | 2.0555 to 2.0587 | 2.6698 to 2.6691 | 0.374-0.753 to 0.401-0.775 | 0.14 to 0.24 |
+
+The band's ends moved by 0.15% at most, because at vtune 0 and 1.2 V the varactor sits on the flat ends of its C-V. At vtune 0.6 V the main bench moved by -0.25% at tt, -0.64% at slow and +0.13% at fast, close to the review's two-pass figures, and the calibration window at fast_mos_slow_passives fell from 15.9 to 11.9 MHz, partly by the gate error below.
+
+## Calibration budget of the gates
+
+The sweep estimates the frequency error that the gates' memory adds to any window of a search (cal_gate_error_mhz): each code's plateau at vtune 0.6 V less the settled level, the change between codes kept by the gates and relaxed with the gate node's time constant between windows (3.5 us a window), the power-up offset from a run at the reset code (code 0, vtune 0.6 V, supply ramped from 0 V), and Kvco from 0.2 to 1.0 V. The worst error is 2.7 MHz at tt, 10.6 MHz at slow, 0.6 MHz at fast, 1.4 MHz at slow_mos_fast_passives and 3.0 MHz at fast_mos_slow_passives. The power-up part dominates. The gates start about 0.4 V above their settled level, and the 2048-cycle wait after reset is 4.5 time constants only where the feed is near 2 Mohm. At slow the cold rhigh reads 3.6 Mohm, the time constant is 22 us and the wait is 2.3 of them, which leaves about 40 mV and two counts in the first windows. The code changes alone add about 1 MHz. Where the error exceeds 1 MHz, the calibration_window row adds it to its 7.5 MHz, and every corner keeps at least 11.9 MHz of margin with it. A wait of 8192 cycles would leave under 0.1 MHz at every corner, but it was not made, because the window row holds without it and the band-select logic, its bench and its flow would all change.
