@@ -131,4 +131,4 @@ The band's ends moved by 0.15% at most, because at vtune 0 and 1.2 V the varacto
 
 ## Calibration budget of the gates
 
-The sweep estimates the frequency error that the gates' memory adds to any window of a search (cal_gate_error_mhz): each code's plateau at vtune 0.6 V less the settled level, the change between codes kept by the gates and relaxed with the gate node's time constant between windows (3.5 us a window), the power-up offset from a run at the reset code (code 0, vtune 0.6 V, supply ramped from 0 V), and Kvco from 0.2 to 1.0 V. The worst error is 2.7 MHz at tt, 10.6 MHz at slow, 0.6 MHz at fast, 1.4 MHz at slow_mos_fast_passives and 3.0 MHz at fast_mos_slow_passives. The power-up part dominates. The gates start about 0.4 V above their settled level, and the 2048-cycle wait after reset is 4.5 time constants only where the feed is near 2 Mohm. At slow the cold rhigh reads 3.6 Mohm, the time constant is 22 us and the wait is 2.3 of them, which leaves about 40 mV and two counts in the first windows. The code changes alone add about 1 MHz. Where the error exceeds 1 MHz, the calibration_window row adds it to its 7.5 MHz, and every corner keeps at least 11.9 MHz of margin with it. A wait of 8192 cycles would leave under 0.1 MHz at every corner, but it was not made, because the window row holds without it and the band-select logic, its bench and its flow would all change.
+The sweep estimates the frequency error that the gates' memory adds to any window of a search (cal_gate_error_mhz): each code's plateau at vtune 0.6 V less the settled level, the change between codes kept by the gates and relaxed with the gate node's time constant between windows (3.5 us a window), the power-up offset from a run at the reset code (code 0, vtune 0.6 V, supply ramped from 0 V), and Kvco from 0.2 to 1.0 V. The worst error is 2.7 MHz at tt, 10.6 MHz at slow, 0.6 MHz at fast, 1.4 MHz at slow_mos_fast_passives and 3.0 MHz at fast_mos_slow_passives. The power-up part dominates. The gates start about 0.4 V above their settled level, and the 2048-cycle wait after reset is 4.5 time constants only where the feed is near 2 Mohm. At slow the cold rhigh reads 3.6 Mohm, the time constant is 22 us and the wait is 2.3 of them, which leaves about 40 mV and two counts in the first windows. The code changes alone add 0.5 to 1.1 MHz (the same estimate with no power-up offset), from plateaus that differ by up to 10 mV between codes. Where the error exceeds 1 MHz, the calibration_window row adds it to its 7.5 MHz, and every corner keeps at least 11.9 MHz of margin with it. A wait of 8192 cycles would leave under 0.1 MHz at every corner, but it was not made, because the window row holds without it and the band-select logic, its bench and its flow would all change.
