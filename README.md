@@ -93,13 +93,13 @@ The last run of .ci/run on a clean clone, with an empty HOME and CI=true, ended 
 
 ### Time budget
 
-Each bench's time was measured on the landed design before the gates were settled (one `signoff run signoff/vco.toml -j 3` on a machine shared with other runs) and again in the CI run above. The sweep runs its eight codes as eight decks, four at a time in run folders of their own, beside a power-up run and the source node's AC. The budget keeps CI under 30 minutes of wall time on 8 cores and under 150 minutes of CPU time, so that it also lands in 120 minutes on 2 cores.
+Each bench's time was measured on the landed design before the gates were settled (one `signoff run signoff/vco.toml -j 3` on a machine shared with other runs) and again in the last CI run. The sweep runs its eight codes as eight decks, four at a time in run folders of their own, beside a power-up run and the source node's AC. The budget keeps CI under 30 minutes of wall time on 8 cores and under 150 minutes of CPU time, so that it also lands in 120 minutes on 2 cores.
 
 | Bench | Runs in CI | Before, a run | Now, a run | Now, in CI | Budget, a run |
 |---|---|---|---|---|---|
-| sweep | 7 (five corners, and fast and fast_mos_slow_passives at -40 C) | 11 to 14 min on one core | 9.6 to 10.5 min CPU, 7.3 to 7.6 min wall | 70 min | 11 min CPU, 8 min wall |
-| main | 17 (five corners, two at -40 C, 10 samples) | 1.0 to 1.6 min | 1.0 to 1.1 min | 17 min | 1.5 min |
-| model | 5 | 2.4 to 3.2 min wall | 3.7 to 3.9 min CPU, 4.5 to 4.9 min wall | 19 min | 5 min CPU, 6 min wall |
+| sweep | 7 (five corners, and fast and fast_mos_slow_passives at -40 C) | 11 to 14 min on one core | 9.2 to 10.2 min CPU, 5.0 to 7.2 min wall | 68 min | 11 min CPU, 8 min wall |
+| main | 17 (five corners, two at -40 C, 10 samples) | 1.0 to 1.6 min | 0.9 to 1.0 min | 17 min | 1.5 min |
+| model | 5 | 2.4 to 3.2 min wall | 3.8 to 3.9 min CPU, 4.5 to 4.8 min wall | 19 min | 5 min CPU, 6 min wall |
 | model under the varactor fault | 5 | 2.2 to 4.4 min wall | 2.7 min CPU | 13.5 min | 4 min |
 | startup | 6 | 0.9 to 1.7 min | 1.0 to 2.7 min wall | 10 min | 3 min |
 | flow | 1 | 4.1 min wall | 5.2 min wall | 5 min | 8 min |
