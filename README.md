@@ -100,9 +100,9 @@ Each bench's time was measured on the landed design before the gates were settle
 | sweep | 7 (five corners, and fast and fast_mos_slow_passives at -40 C) | 11 to 14 min on one core | 9.2 to 10.2 min CPU, 5.0 to 7.2 min wall | 68 min | 11 min CPU, 8 min wall |
 | main | 17 (five corners, two at -40 C, 10 samples) | 1.0 to 1.6 min | 0.9 to 1.0 min | 17 min | 1.5 min |
 | model | 5 | 2.4 to 3.2 min wall | 3.8 to 3.9 min CPU, 4.5 to 4.8 min wall | 19 min | 5 min CPU, 6 min wall |
-| model under the varactor fault | 5 | 2.2 to 4.4 min wall | 2.7 min CPU | 13.5 min | 4 min |
-| startup | 6 | 0.9 to 1.7 min | 1.0 to 2.7 min wall | 10 min | 3 min |
-| flow | 1 | 4.1 min wall | 5.2 min wall | 5 min | 8 min |
+| model under the varactor fault | 5 | 2.2 to 4.4 min wall | 2.6 to 2.8 min CPU | 14 min | 4 min |
+| startup | 6 | 0.9 to 1.7 min | 0.9 to 2.7 min wall | 10 min | 3 min |
+| flow | 1 | 4.1 min wall | 5.1 min wall | 5 min | 8 min |
 | gm, varactor_cv, logic and the other two faults | 60 | under 15 s | under 15 s | 2 min | |
 | signoff/vco_core.toml, with extraction and its fault | 1 | | 10 s wall | under 1 min | |
 
