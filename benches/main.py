@@ -1,4 +1,3 @@
-import resource
 import sys
 import time
 from pathlib import Path
@@ -23,8 +22,7 @@ def main():
     runs.write_spiceinit(folder, header)
     settle = runs.settle_tokens(netlist, "xvco.xvar", "xvco.tankp", "xvco.tankn", save=PROBES, **TIMING)
     deck = runs.write_deck(folder, runs.BENCHES / "main.sp", "main.sp", {
-        "HEADER": header, "NETLIST": netlist, "VCO": runs.ROOT / "cells" / "vco.spice",
-        "WIRE": runs.BENCHES / "wire_load.spice", **settle})
+        **runs.deck_files(header, netlist), **settle})
     log = runs.run_deck(folder, deck)
 
     feed = runs.printed(log, "settle_feed_ohm", deck)
@@ -32,9 +30,9 @@ def main():
     for name in STRESS:
         print(f"{name} = {runs.printed(log, name, deck):.6g}")
     print(f"settle_pulses = {runs.printed(log, 'settle_pulses', deck):.0f}")
-    print(f"main_wall_s = {time.monotonic() - started:.4g}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"main_cpu_s = {usage.ru_utime + usage.ru_stime:.4g}")
+    wall, cpu = runs.elapsed(started)
+    print(f"main_wall_s = {wall:.4g}")
+    print(f"main_cpu_s = {cpu:.4g}")
     return 0
 
 

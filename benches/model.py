@@ -4,7 +4,6 @@ of the tuning path added through df/dvtune."""
 
 import math
 import re
-import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -126,8 +125,7 @@ def main():
     folder, header, netlist = runs.corner_files()
     temperature = float(setting("SIGNOFF_TEMP")) + CELSIUS_ZERO
     write_spiceinit(folder, header)
-    common = {"HEADER": header, "NETLIST": netlist, "VCO": ROOT / "cells" / "vco.spice",
-              "WIRE": ROOT / "benches" / "wire_load.spice"}
+    common = runs.deck_files(header, netlist)
 
     # decks
     core_deck = write_deck(folder, "core.sp", "core.sp", {
@@ -227,9 +225,9 @@ def main():
 
     phase_noise(model, logs, temperature, noise_code, noise_tune, landed)
 
-    show("model_wall_s", time.monotonic() - started, 4)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    show("model_ngspice_cpu_s", usage.ru_utime + usage.ru_stime, 4)
+    wall, cpu = runs.elapsed(started)
+    show("model_wall_s", wall, 4)
+    show("model_ngspice_cpu_s", cpu, 4)
     return 0
 
 

@@ -1,5 +1,4 @@
 import re
-import resource
 import sys
 import time
 from pathlib import Path
@@ -30,15 +29,17 @@ def plain_deck(folder, deck, header, netlist, name):
     return name
 
 
-def code_jobs(folder, header, netlist, tunes_mv):
-    settle = runs.settle_tokens(netlist, "xvco.xvar", "xvco.tankp", "xvco.tankn", save=PROBES, **TIMING)
+def gate_tokens(netlist):
+    return runs.settle_tokens(netlist, "xvco.xvar", "xvco.tankp", "xvco.tankn", save=PROBES, **TIMING)
+
+
+def code_jobs(folder, header, netlist, tunes_mv, settle):
     jobs = []
     for code in CODES:
         run_folder = folder / f"code{code}"
         runs.write_spiceinit(run_folder, header)
         deck = runs.write_deck(run_folder, runs.BENCHES / "sweep.sp", f"sweep_code{code}.sp", {
-            "HEADER": header, "NETLIST": netlist, "VCO": runs.ROOT / "cells" / "vco.spice",
-            "WIRE": runs.BENCHES / "wire_load.spice", "CODE": code, "OUT": folder,
+            **runs.deck_files(header, netlist), "CODE": code, "OUT": folder,
             "BIT0": code & 1, "BIT1": (code >> 1) & 1, "BIT2": (code >> 2) & 1,
             "TUNES_MV": runs.spice_list(tunes_mv), **settle})
         jobs.append((run_folder, deck))
@@ -57,7 +58,7 @@ def at_supply():
     """Device stress of every code with vtune driven to the supply, a run outside CI."""
     folder, header, netlist = runs.corner_files()
     supply_mv = round(float(runs.setting("SIGNOFF_VDD")) * 1000)
-    logs = runs.run_all(code_jobs(folder, header, netlist, (supply_mv,)), WORKERS)
+    logs = runs.run_all(code_jobs(folder, header, netlist, (supply_mv,), gate_tokens(netlist)), WORKERS)
     print(f"vtune_mv = {supply_mv}")
     show_stress(logs)
     return 0
@@ -66,13 +67,12 @@ def at_supply():
 def main():
     started = time.monotonic()
     folder, header, netlist = runs.corner_files()
-    jobs = code_jobs(folder, header, netlist, sweep_post.TUNE_MV)
+    settle = gate_tokens(netlist)
+    jobs = code_jobs(folder, header, netlist, sweep_post.TUNE_MV, settle)
     power_folder = folder / "power_up"
     runs.write_spiceinit(power_folder, header)
     jobs.append((power_folder, runs.write_deck(power_folder, runs.BENCHES / "power_up.sp", "power_up.sp", {
-        "HEADER": header, "NETLIST": netlist, "VCO": runs.ROOT / "cells" / "vco.spice",
-        "WIRE": runs.BENCHES / "wire_load.spice", "OUT": folder,
-        **runs.settle_tokens(netlist, "xvco.xvar", "xvco.tankp", "xvco.tankn", **TIMING)})))
+        **runs.deck_files(header, netlist), "OUT": folder, **settle})))
     source_folder = folder / "source"
     runs.write_spiceinit(source_folder, header)
     source = plain_deck(source_folder, runs.BENCHES / "source_node.sp", header, netlist, "source_node.sp")
@@ -102,9 +102,9 @@ def main():
     for name in ("f_src_ghz", "z_src_ohm"):
         print(f"{name} = {runs.printed(logs[-1], name, 'source_node.sp'):.6g}")
 
-    print(f"sweep_wall_s = {time.monotonic() - started:.4g}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"sweep_cpu_s = {usage.ru_utime + usage.ru_stime:.4g}")
+    wall, cpu = runs.elapsed(started)
+    print(f"sweep_wall_s = {wall:.4g}")
+    print(f"sweep_cpu_s = {cpu:.4g}")
     return status
 
 

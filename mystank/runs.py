@@ -1,7 +1,9 @@
 import math
 import os
 import re
+import resource
 import subprocess
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -31,6 +33,18 @@ def corner_files():
     folder.mkdir(parents=True, exist_ok=True)
     header, netlist = (Path(setting(name)).resolve() for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
     return folder, header, netlist
+
+
+def deck_files(header, netlist):
+    """Tokens of the files that every whole-circuit or block deck includes."""
+    return {"HEADER": header, "NETLIST": netlist, "VCO": ROOT / "cells" / "vco.spice",
+            "WIRE": BENCHES / "wire_load.spice"}
+
+
+def elapsed(started):
+    """Wall time since started, from time.monotonic(), and the CPU time of every finished ngspice."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return time.monotonic() - started, usage.ru_utime + usage.ru_stime
 
 
 def write_spiceinit(folder, header):
