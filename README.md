@@ -89,11 +89,11 @@ The layout is built with the klayout module of `$PYTHON_EXE` (default /opt/eda/b
 
 The project needs `signoff`, the sign-off command installed on these machines. `make test` builds the layout and runs it on `signoff/vco_core.toml` (kind analog: DRC, LVS, extraction and one row on each drawn cell, with the planted missing via) and on `signoff/vco.toml`, which includes the locked limits in `signoff/vco.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. Every row, cell and planted fault that is not met or not built stands in `signoff/pending` with its reason, and CI prints that list at its end.
 
-The last run of .ci/run on a clean clone, with an empty HOME and CI=true, ended SIGNOFF PASS on both configurations in 19.9 minutes of wall time and 129.9 minutes of CPU time on 8 cores (`/usr/bin/time -v bash .ci/run`).
+The last run of .ci/run on a clean clone, with an empty HOME and CI=true, ended SIGNOFF PASS on both configurations in 23.0 minutes of wall time and 154.3 minutes of CPU time on 8 cores (`/usr/bin/time -v bash .ci/run`). The run before it, of the same benches with the same figures, took 19.9 and 129.9 minutes. Every ngspice run of the last one took about 20% more CPU time for the same work (the sweep 11 to 12.2 minutes a corner against 9.2 to 10.2), so the host was slower, and the CPU time stands just over the 150 minutes that a 2-core machine allows in 120 minutes. The bench times in the table below are from the faster run.
 
 ### Time budget
 
-Each bench's time was measured on the landed design before the gates were settled (one `signoff run signoff/vco.toml -j 3` on a machine shared with other runs) and again in the last CI run. The sweep runs its eight codes as eight decks, four at a time in run folders of their own, beside a power-up run and the source node's AC. The budget keeps CI under 30 minutes of wall time on 8 cores and under 150 minutes of CPU time, so that it also lands in 120 minutes on 2 cores.
+Each bench's time was measured on the landed design before the gates were settled (one `signoff run signoff/vco.toml -j 3` on a machine shared with other runs) and again in the CI run before the last. The sweep runs its eight codes as eight decks, four at a time in run folders of their own, beside a power-up run and the source node's AC. The budget keeps CI under 30 minutes of wall time on 8 cores and under 150 minutes of CPU time, so that it also lands in 120 minutes on 2 cores.
 
 | Bench | Runs in CI | Before, a run | Now, a run | Now, in CI | Budget, a run |
 |---|---|---|---|---|---|
