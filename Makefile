@@ -50,9 +50,10 @@ vtune_supply: layout
 benches/devices.sp: benches/make_devices.py
 	$(PYTHON) benches/make_devices.py
 
-# drawn cross pair and band array, GDS in build/gds
+# drawn leaf cells, one script a cell, GDS in build/gds
+LAYOUT_SCRIPTS = $(filter-out layout/rules.py,$(wildcard layout/*.py))
 layout:
-	$(PYTHON_EXE) layout/vco_layout.py
+	for script in $(LAYOUT_SCRIPTS); do $(PYTHON_EXE) $$script || exit 1; done
 
 # band sweep with five fixed-seed mismatch samples at tt, outside CI
 sweep_mismatch: layout
@@ -64,7 +65,7 @@ flow:
 
 # layout pictures for the documents
 layout_plots:
-	$(PYTHON_EXE) layout/vco_layout.py --png
+	for script in $(LAYOUT_SCRIPTS); do $(PYTHON_EXE) $$script --png || exit 1; done
 
 clean:
 	rm -rf build
