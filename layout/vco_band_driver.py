@@ -1,6 +1,6 @@
 import sys
 
-from rules import Drawing, Mos, render, write, CONT, VIA, VIA_ENCLOSURE
+from rules import Drawing, Mos, render, write, CONT, LATCHUP_TIE_DISTANCE, VIA, VIA_ENCLOSURE
 
 # inverter sizes, one finger each
 FIRST_PMOS_WIDTH = 4.0
@@ -69,8 +69,8 @@ def draw_band_driver(layout):
 
         # bn on to the second gate
         d.box("Metal1", first_drain, GATE_Y - 0.2, second_pad, GATE_Y + 0.2)
-        taps["bn%d" % bit] = output_tap(d, first_drain, "bn%d" % bit)
-        taps["b%d" % bit] = output_tap(d, second_drain, "b%d" % bit)
+        taps[f"bn{bit}"] = output_tap(d, first_drain, f"bn{bit}")
+        taps[f"b{bit}"] = output_tap(d, second_drain, f"b{bit}")
 
         # band input up from the bottom edge
         d.box("Via1", first_pad - VIA / 2, GATE_Y - VIA / 2, first_pad + VIA / 2, GATE_Y + VIA / 2)
@@ -93,13 +93,15 @@ def draw_band_driver(layout):
     d.pcell("ptap1", {"w": f"{right - left - 0.2:.2f}u", "l": f"{TIE_LENGTH}u"}, left + 0.1, tie_y)
     tie_y = sum(vdd_rail) / 2 - TIE_LENGTH / 2
     d.pcell("ntap1", {"w": f"{right - left - 0.5:.2f}u", "l": f"{TIE_LENGTH}u"}, left + 0.25, tie_y)
+    if tie_y + TIE_LENGTH - vss_rail[1] > LATCHUP_TIE_DISTANCE:
+        raise ValueError("the ntap lies farther than LU.b from the ptap strip")
 
     # outputs on Metal3 to the side facing the array
     for net, (start, y) in taps.items():
         d.box("Metal3", start, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
         d.label("Metal3", net, right - 0.15, y)
     for bit, x in enumerate(inputs):
-        d.label("Metal2", "band%d" % bit, x, vss_rail[0] + 0.15)
+        d.label("Metal2", f"band{bit}", x, vss_rail[0] + 0.15)
     d.label("Metal1", "vdd", left + 0.15, sum(vdd_rail) / 2)
     d.label("Metal1", "vss", left + 0.15, sum(vss_rail) / 2)
     return d.cell
