@@ -66,6 +66,15 @@ let c_min_ff = vecmin(c_ff)
 let q_min = vecmin(qdiff)
 print c_vt0_ff c_vt12_ff c_span_ff c_min_ff q_min
 
+* calibration window and search point, vtune 0.2, 0.6 and 1.0 V
+let c_vt02_ff = c_ff[4]
+let c_vt06_ff = c_ff[12]
+let c_vt10_ff = c_ff[20]
+let c_window_span_ff = c_vt10_ff - c_vt02_ff
+let q_vt02 = qdiff[4]
+let q_vt10 = qdiff[20]
+print c_vt02_ff c_vt06_ff c_vt10_ff c_window_span_ff q_vt02 q_vt10
+
 * midpoint, first crossing of the half-way capacitance
 let c_half = (c_vt0_ff + c_vt12_ff)/2
 let found = 0

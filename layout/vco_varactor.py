@@ -1,0 +1,290 @@
+import sys
+
+import klayout.db as db
+
+from rules import (
+    Drawing, Mos, render, snap, write, LATCHUP_TIE_DISTANCE, MIM_M5_ENCLOSURE, NTAP_WIDTH, VIA, VIA_ENCLOSURE,
+)
+
+# varactor sizes
+VARACTOR_WIDTH = 312.0
+VARACTOR_FINGERS = 20
+VARACTOR_LENGTH = 0.25
+REPLICA_WIDTH = 8.0
+REPLICA_FINGERS = 4
+COUPLING_CAP_SIDE = 57.0
+DEVICE_GAP = 0.6
+
+# resistors, one straight body each, the gate feeds in five bodies of 152 um
+RESISTOR_WIDTH = 0.5
+FEED_BODIES = 5
+FEED_BODY_LENGTH = 152.0
+TOP_LENGTH = 97.0
+BOTTOM_LENGTH = 146.0
+REPLICA_LOAD_LENGTH = 97.0
+FEED_PITCH = 0.86  # the feed bodies' implants and blocks abut and merge
+DIVIDER_PITCH = 1.4  # clears the salicide block of a longer neighbour
+
+TANK_BUS_WIDTH = 6.0
+LINE_WIDTH = 0.3
+CAP_GAP = 11.5  # from the axis to each MIM, room for the gate stacks above and below the row
+
+
+def probe_width(d, kind, width, fingers):
+    params = {"w": f"{snap(width)}u", "l": f"{VARACTOR_LENGTH}u", "ng": str(fingers)}
+    probe = d.layout.create_cell(kind, "SG13_dev", params)
+    return db.DBox(probe.bbox_per_layer(d.layer("Activ"))).width() * d.layout.dbu
+
+
+def via1(d, x, y):
+    d.cuts("Via1", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+
+
+def via2(d, x, y):
+    d.cuts("Via2", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+
+
+def line(d, layer, x1, y1, x2, y2, width=LINE_WIDTH):
+    # a straight wire of the given width between two points on one axis
+    half = width / 2
+    d.box(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+
+def varactor_row(d):
+    # tie, dummy, A B B A, dummy, tie in one n-well; A is the tankp side, B the tankn side
+    finger = VARACTOR_WIDTH / VARACTOR_FINGERS
+    half = VARACTOR_FINGERS // 2
+    group_width = probe_width(d, "pmos", finger * half, half)
+    dummy_width = probe_width(d, "pmos", finger, 1)
+    total = 2 * NTAP_WIDTH + 2 * dummy_width + 4 * group_width + 7 * DEVICE_GAP
+    y0 = -finger / 2
+
+    x = -total / 2
+    ties, dummies, groups = [], [], []
+    for role in ["tie", "dummy", "A", "B", "B", "A", "dummy", "tie"]:
+        if role == "tie":
+            d.pcell("ntap1", {"w": f"{NTAP_WIDTH}u", "l": f"{snap(finger)}u"}, x, y0)
+            ties.append(db.DBox(x, y0, x + NTAP_WIDTH, y0 + finger))
+            x += NTAP_WIDTH + DEVICE_GAP
+        elif role == "dummy":
+            dummies.append(Mos(d, "pmos", x, y0, finger, VARACTOR_LENGTH, 1))
+            x += dummy_width + DEVICE_GAP
+        else:
+            groups.append((role, Mos(d, "pmos", x, y0, finger * half, VARACTOR_LENGTH, half)))
+            x += group_width + DEVICE_GAP
+
+    d.box("NWell", -total / 2 - 0.5, y0 - 0.5, total / 2 + 0.5, y0 + finger + 0.5)
+    d.box("pSD", dummies[0].activ.left - 0.18, y0 - 0.3, dummies[1].activ.right + 0.18, y0 + finger + 0.3)
+
+    # dummies shorted on Metal1 to their ties
+    for mos, tie in zip(dummies, ties):
+        bar = mos.gate_bar(top=True)
+        d.box("Metal1", min(mos.activ.left, tie.right - 0.1), mos.activ.top - 0.4, max(mos.activ.right, tie.left + 0.1), bar.top)
+
+    # vtune on three Metal2 bands across every strip and both ties
+    bands = [(-6.6, -5.0), (-0.8, 0.8), (5.0, 6.6)]
+    for low, high in bands:
+        d.box("Metal2", ties[0].left, low, ties[1].right, high)
+        for mos in dummies + [mos for _, mos in groups]:
+            for index in range(len(mos.strips)):
+                mos.strip_via(index, low + 0.15, high - 0.15)
+        for tie in ties:
+            d.cuts("Via1", tie.left + 0.2, low + 0.1, tie.right - 0.2, high - 0.1)
+
+    # every gate contacted at both ends, the two bars of a group joined by a Metal3 strap
+    pad = 0.9
+    for role, mos in groups:
+        for top in (True, False):
+            bar = mos.gate_bar(top=top)
+            outer = bar.top + pad - 0.3 if top else bar.bottom - pad + 0.3
+            d.box("Metal2", bar.left, min(bar.bottom, outer), bar.right, max(bar.top, outer))
+            for gate in mos.gates:
+                via1(d, gate.center().x, bar.center().y)
+            via_y = outer - 0.3 if top else outer + 0.3
+            for left, right in zip(mos.gates[:-1], mos.gates[1:]):
+                x = (left.right + right.left) / 2
+                if abs(x - mos.activ.center().x) < 0.6:
+                    via2(d, x, via_y)
+
+    return {"groups": groups, "ties": ties, "left": -total / 2, "right": total / 2,
+            "top": y0 + finger, "bottom": y0, "bands": bands}
+
+
+def gate_straps(d, row, reach):
+    # A straps run up to the tankp cap, the joined B strap down to the tankn cap
+    straps = {"A": [], "B": []}
+    for role, mos in row["groups"]:
+        xc = mos.activ.center().x
+        straps[role].append((xc - 0.8, xc + 0.8))
+    inner = (min(s[0] for s in straps["B"]), max(s[1] for s in straps["B"]))
+    edge = row["top"] + 1.1
+    stack_low = row["top"] + 1.5
+    for left, right in straps["A"]:
+        d.box("Metal3", left, -edge, right, stack_low)
+        d.stack("Metal3", "Metal5", left, stack_low, right, reach)
+    for left, right in straps["B"]:
+        d.box("Metal3", left, -stack_low, right, edge)
+    d.stack("Metal3", "Metal5", inner[0], -reach, inner[1], -stack_low)
+
+
+def coupling_caps(d):
+    # mirrored about the axis, top plates to the tank busses on TopMetal1
+    side = COUPLING_CAP_SIDE
+    for sign in (1, -1):
+        d.pcell("cmim", {"w": f"{side}u", "l": f"{side}u"}, -side / 2, sign * CAP_GAP, mirror=(sign < 0))
+    plate = side / 2 - 0.15
+    outer = CAP_GAP + side - 0.15
+    return plate, outer
+
+
+def resistor(d, kind, column, y, length, down=False):
+    # one straight vertical body from y, its heads returned low first
+    params = {"w": f"{RESISTOR_WIDTH}u", "l": f"{length}u", "b": "0"}
+    start = y - length if down else y
+    child, trans = d.pcell(kind, params, column, start)
+    low, high = sorted(d.shapes_of(child, trans, "Metal1"), key=lambda head: head.center().y)
+    return low, high
+
+
+def head_via(d, head):
+    via1(d, head.center().x, head.center().y)
+    d.box("Metal2", head.left, head.bottom, head.right, head.top)
+
+
+def join_heads(d, first, second):
+    d.box("Metal1", min(first.left, second.left), first.bottom, max(first.right, second.right), first.top)
+
+
+def draw_varactor(layout):
+    d = Drawing(layout, "vco_varactor")
+    row = varactor_row(d)
+    plate, plate_outer = coupling_caps(d)
+    mim_edge = CAP_GAP - MIM_M5_ENCLOSURE
+    gate_straps(d, row, mim_edge + 0.2)
+    half_height = FEED_BODY_LENGTH / 2
+
+    # tank busses at the top and bottom edges
+    edge = half_height + 0.6
+    for sign, net in ((1, "tankp"), (-1, "tankn")):
+        d.box("TopMetal1", -plate, sign * (plate_outer - 2.0), plate, sign * edge)
+        d.label("TopMetal1", net, 0, sign * (edge - TANK_BUS_WIDTH / 2))
+
+    # substrate ties beside the varactor's ties and between it and the replica
+    tie_height = 4.0
+    ptaps = []
+    for x in (row["left"] - 2.4, row["right"] + 1.4):
+        d.pcell("ptap1", {"w": f"{NTAP_WIDTH}u", "l": f"{tie_height}u"}, x, -tie_height / 2)
+        ptaps.append(db.DBox(x, -tie_height / 2, x + NTAP_WIDTH, tie_height / 2))
+
+    # replica beside the row in its own n-well at tap
+    replica_x = row["right"] + 5.0
+    replica_finger = REPLICA_WIDTH / REPLICA_FINGERS
+    replica = Mos(d, "pmos", replica_x, -replica_finger / 2, REPLICA_WIDTH, VARACTOR_LENGTH, REPLICA_FINGERS)
+    tie_x = replica.activ.right + DEVICE_GAP
+    d.pcell("ntap1", {"w": f"{NTAP_WIDTH}u", "l": f"{snap(replica_finger)}u"}, tie_x, -replica_finger / 2)
+    d.box("NWell", replica.activ.left - 0.31, -replica_finger / 2 - 0.31, tie_x + NTAP_WIDTH + 0.24, replica_finger / 2 + 0.31)
+    gate = replica.gate_bar(top=True)
+    source_bar = (replica.activ.bottom - 0.55, replica.activ.bottom - 0.25)
+    for index, strip in enumerate(replica.strips):
+        if index % 2:
+            d.box("Metal1", strip.left, strip.top - 0.1, strip.right, gate.top)
+        else:
+            d.box("Metal1", strip.left, source_bar[0], strip.right, strip.bottom + 0.1)
+    d.box("Metal1", replica.strips[0].left, source_bar[0], tie_x + NTAP_WIDTH - 0.08, source_bar[1])
+    d.box("Metal1", tie_x + 0.08, source_bar[0], tie_x + NTAP_WIDTH - 0.08, -replica_finger / 2 + 0.2)
+    replica_tie = db.DBox(tie_x, -replica_finger / 2, tie_x + NTAP_WIDTH, replica_finger / 2)
+    for ntap in row["ties"] + [replica_tie]:
+        corners = [db.DPoint(x, y) for x in (ntap.left, ntap.right) for y in (ntap.bottom, ntap.top)]
+        if min(max(tie.center().distance(corner) for corner in corners) for tie in ptaps) > LATCHUP_TIE_DISTANCE:
+            raise ValueError("an ntap lies farther than LU.b from a substrate tie")
+
+    # resistor columns right of the caps: rrep, rbot, rtop, gatep feed, gaten feed
+    first = COUPLING_CAP_SIDE / 2 + MIM_M5_ENCLOSURE + 1.9
+    column = [first + i * DIVIDER_PITCH for i in range(3)]
+    column += [column[-1] + DIVIDER_PITCH + i * FEED_PITCH for i in range(2 * FEED_BODIES)]
+    rep_low, rep_high = resistor(d, "rppd", column[0], -half_height, REPLICA_LOAD_LENGTH)
+    bot_low, bot_high = resistor(d, "rppd", column[1], -half_height, BOTTOM_LENGTH)
+    top_low, top_high = resistor(d, "rppd", column[2], half_height, TOP_LENGTH, down=True)
+    join_heads(d, rep_low, bot_low)
+
+    # gate feeds, bias at the inner ends; p columns run outwards from the caps, n columns on from them
+    feed_p = [resistor(d, "rhigh", column[3 + FEED_BODIES - 1 - k], -half_height, FEED_BODY_LENGTH) for k in range(FEED_BODIES)]
+    feed_n = [resistor(d, "rhigh", column[3 + FEED_BODIES + k], -half_height, FEED_BODY_LENGTH) for k in range(FEED_BODIES)]
+    for chain, start in ((feed_p, 1), (feed_n, 0)):
+        for k in range(FEED_BODIES - 1):
+            end = (k + start) % 2
+            join_heads(d, chain[k][end], chain[k + 1][end])
+    bias_p, gate_p = feed_p[0][0], feed_p[-1][1]
+    bias_n, gate_n = feed_n[0][1], feed_n[-1][0]
+
+    # feed ends to the caps' bottom plates on Metal5
+    for head, sign in ((gate_p, 1), (gate_n, -1)):
+        head_via(d, head)
+        xc = head.center().x
+        stack_near = head.center().y - sign * 0.6
+        stack_far = stack_near - sign * 1.4
+        d.box("Metal2", xc - 0.25, min(head.center().y, stack_far), xc + 0.25, max(head.center().y, stack_far))
+        d.stack("Metal2", "Metal5", xc - 0.35, stack_near, xc + 0.35, stack_far)
+        run = sign * (plate_outer - 3.0)
+        d.box("Metal5", xc - 0.35, stack_near, xc + 0.35, run)
+        d.box("Metal5", COUPLING_CAP_SIDE / 2, run, xc + 0.35, run - sign * 2.5)
+
+    # bias from the replica: Metal3 across, Metal2 up and down the columns
+    bias_x = (column[3 + FEED_BODIES - 1] + column[3 + FEED_BODIES]) / 2 + RESISTOR_WIDTH / 2
+    bias_y = 2.6
+    gate_x = replica.gates[1].center().x
+    via1(d, gate_x, gate.center().y)
+    line(d, "Metal2", gate_x, gate.center().y, gate_x, bias_y)
+    via2(d, gate_x, bias_y)
+    line(d, "Metal3", gate_x, bias_y, bias_x, bias_y)
+    via2(d, bias_x, bias_y)
+    for head in (bias_p, bias_n):
+        head_via(d, head)
+        line(d, "Metal2", head.center().x, head.center().y, bias_x, head.center().y)
+    line(d, "Metal2", bias_x, bias_p.center().y, bias_x, bias_n.center().y)
+    rep_x = rep_high.center().x
+    head_via(d, rep_high)
+    line(d, "Metal2", rep_x, rep_high.center().y, rep_x, bias_y)
+    via2(d, rep_x, bias_y)
+
+    # tap between the divider's bodies and the replica's source and well
+    tap_x = (column[1] + column[2]) / 2 + RESISTOR_WIDTH / 2
+    tap_y = -2.6
+    for head in (bot_high, top_low):
+        head_via(d, head)
+        line(d, "Metal2", head.center().x, head.center().y, tap_x, head.center().y)
+    line(d, "Metal2", tap_x, top_low.center().y, tap_x, bot_high.center().y)
+    source_x = replica.strips[2].center().x
+    via1(d, source_x, sum(source_bar) / 2)
+    line(d, "Metal2", source_x, sum(source_bar) / 2, source_x, tap_y)
+    line(d, "Metal2", source_x, tap_y, tap_x, tap_y)
+
+    # vss along Metal2 under the row, to the substrate ties and the divider's foot
+    vss_y = -row["top"] - 2.0
+    vss_x = column[0] - 0.6
+    left_edge = -COUPLING_CAP_SIDE / 2 - MIM_M5_ENCLOSURE
+    line(d, "Metal2", left_edge, vss_y, vss_x, vss_y, 0.5)
+    for tie in ptaps:
+        xc = tie.center().x
+        d.box("Metal1", xc - 0.4, vss_y - 0.25, xc + 0.4, tie.bottom + 0.2)
+        via1(d, xc, vss_y)
+    head_via(d, rep_low)
+    line(d, "Metal2", vss_x, vss_y, vss_x, rep_low.center().y)
+    line(d, "Metal2", vss_x, rep_low.center().y, rep_low.center().x, rep_low.center().y)
+
+    # vtune out to the left edge on its middle band
+    middle = row["bands"][1]
+    d.box("Metal2", left_edge, middle[0], row["left"], middle[1])
+
+    head_via(d, top_high)
+    d.box("Metal2", top_high.left, top_high.top - 0.6, top_high.right, top_high.top)
+    d.label("Metal2", "vdd", top_high.center().x, top_high.center().y)
+    d.label("Metal2", "vtune", left_edge + 0.5, sum(middle) / 2)
+    d.label("Metal2", "vss", left_edge + 0.5, vss_y)
+    return d.cell
+
+
+if __name__ == "__main__":
+    write(draw_varactor, "build/gds/vco_varactor.gds")
+    if "--png" in sys.argv:
+        render("build/gds/vco_varactor.gds", "doc/layout_varactor.png", 600, 1100)
