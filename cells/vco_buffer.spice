@@ -5,12 +5,21 @@
 xcinp tankp gatep cap_cmim w=8u l=8u
 xcinn tankn gaten cap_cmim w=8u l=8u
 
-* gate bias 0.85 v, 25 ua divider
+* gate bias 0.85 v, 25 ua divider, rbot as two straight bodies beside rtop
 xrtop vdd tap vss rppd w=0.5u l=27u
-xrbot tap vss vss rppd w=0.5u l=65u
-* 52k gate feeds put the coupling high-pass near 50 mhz
-xrgp tap gatep vss rppd w=0.5u l=100u
-xrgn tap gaten vss rppd w=0.5u l=100u
+xrbota tap mid vss rppd w=0.5u l=32.5u
+xrbotb mid vss vss rppd w=0.5u l=32.5u
+* 52k gate feeds put the coupling high-pass near 50 mhz, each in five straight 20u bodies
+xrgp1 tap feedp1 vss rppd w=0.5u l=20u
+xrgp2 feedp1 feedp2 vss rppd w=0.5u l=20u
+xrgp3 feedp2 feedp3 vss rppd w=0.5u l=20u
+xrgp4 feedp3 feedp4 vss rppd w=0.5u l=20u
+xrgp5 feedp4 gatep vss rppd w=0.5u l=20u
+xrgn1 tap feedn1 vss rppd w=0.5u l=20u
+xrgn2 feedn1 feedn2 vss rppd w=0.5u l=20u
+xrgn3 feedn2 feedn3 vss rppd w=0.5u l=20u
+xrgn4 feedn3 feedn4 vss rppd w=0.5u l=20u
+xrgn5 feedn4 gaten vss rppd w=0.5u l=20u
 
 * followers, 0.3u for about 0.12 v lower vth than minimum length, which keeps the output off the rail at slow
 xfp vdd gatep outp vss sg13_lv_nmos w=20u l=0.3u ng=4

@@ -281,3 +281,43 @@ def test_startup_bad_run_fails(tmp_path, spoil):
     code, figures = run("startup_post.py", tmp_path)
     assert code != 0
     assert "t90_ns" not in figures
+
+
+# buffer
+
+def write_buffer(folder, end):
+    # the output starts at twice its settled 0.4 V and decays by 3 ns, behind a 1.0 V drive
+    f = 2.44e9
+    time = uneven_time(end, seed=6)
+    drive = 1.0 * np.sin(2 * np.pi * f * time)
+    output = 0.4 * (1 + np.exp(-time / 3e-9)) * np.sin(2 * np.pi * f * time - 0.3)
+    supply = 0.8e-3 + 0.3e-3 * np.sin(4 * np.pi * f * time + 0.2)
+    np.savetxt(folder / "buffer.txt", np.column_stack((time, 0.6 + drive / 2, 0.6 - drive / 2, 0.33 + output / 2,
+                                                        0.33 - output / 2, supply)),
+               fmt="%.9e", header="time tankp tankn divp divn supply", comments="")
+
+
+def test_buffer_figures(tmp_path):
+    write_buffer(tmp_path, 40e-9)
+    code, figures = run("buffer_post.py", tmp_path)
+    assert code == 0
+    assert figures["out_v"] == pytest.approx(0.4, rel=2e-3)
+    assert figures["drive_v"] == pytest.approx(1.0, rel=2e-3)
+    assert figures["i_supply_ma"] == pytest.approx(0.8, rel=1e-3)
+
+
+def test_buffer_short_run_fails(tmp_path):
+    # the last 20 cycles of a 25 ns run start before the coupling has settled
+    write_buffer(tmp_path, 25e-9)
+    code, figures = run("buffer_post.py", tmp_path)
+    assert code != 0
+    assert figures == {}
+
+
+@pytest.mark.parametrize("spoil", [Path.unlink, garble])
+def test_buffer_bad_run_fails(tmp_path, spoil):
+    write_buffer(tmp_path, 40e-9)
+    spoil(tmp_path / "buffer.txt")
+    code, figures = run("buffer_post.py", tmp_path)
+    assert code != 0
+    assert figures == {}
