@@ -9,17 +9,13 @@ xcinn tankn gaten cap_cmim w=8u l=8u
 xrtop vdd tap vss rppd w=0.5u l=27u
 xrbota tap mid vss rppd w=0.5u l=32.5u
 xrbotb mid vss vss rppd w=0.5u l=32.5u
-* 52k gate feeds put the coupling high-pass near 50 mhz, each in five straight 20u bodies
-xrgp1 tap feedp1 vss rppd w=0.5u l=20u
-xrgp2 feedp1 feedp2 vss rppd w=0.5u l=20u
-xrgp3 feedp2 feedp3 vss rppd w=0.5u l=20u
-xrgp4 feedp3 feedp4 vss rppd w=0.5u l=20u
-xrgp5 feedp4 gatep vss rppd w=0.5u l=20u
-xrgn1 tap feedn1 vss rppd w=0.5u l=20u
-xrgn2 feedn1 feedn2 vss rppd w=0.5u l=20u
-xrgn3 feedn2 feedn3 vss rppd w=0.5u l=20u
-xrgn4 feedn3 feedn4 vss rppd w=0.5u l=20u
-xrgn5 feedn4 gaten vss rppd w=0.5u l=20u
+* 52k gate feeds put the coupling high-pass near 50 mhz, each in three straight bodies
+xrgp1 tap feedp1 vss rppd w=0.5u l=33.335u
+xrgp2 feedp1 feedp2 vss rppd w=0.5u l=33.335u
+xrgp3 feedp2 gatep vss rppd w=0.5u l=33.335u
+xrgn1 tap feedn1 vss rppd w=0.5u l=33.335u
+xrgn2 feedn1 feedn2 vss rppd w=0.5u l=33.335u
+xrgn3 feedn2 gaten vss rppd w=0.5u l=33.335u
 
 * followers, 0.3u for about 0.12 v lower vth than minimum length, which keeps the output off the rail at slow
 xfp vdd gatep outp vss sg13_lv_nmos w=20u l=0.3u ng=4

@@ -14,8 +14,8 @@ COUPLING_CAP_SIDE = 8.0
 RPPD_WIDTH = 0.5
 TOP_LENGTH = 27.0
 BOTTOM_PIECE = 32.5
-FEED_PIECE = 20.0
-FEED_PIECES = 5  # odd, so that a feed runs from the tap below to the gate above
+FEED_PIECE = 33.335
+FEED_PIECES = 3  # odd, so that a feed runs from the tap below to the gate above
 LOAD_WIDTH = 2.0
 LOAD_LENGTH = 6.2
 RPPD_PITCH = 0.8
@@ -60,44 +60,35 @@ def draw_side(d, sign, edge):
     # the n side for sign 1, the p side its mirror image
     net = "n" if sign > 0 else "p"
 
-    # gate feed, five bodies joined at alternate ends
+    # gate feed, three bodies joined at alternate ends
     heads = [resistor(d, sign * (2 * SPLIT_PITCH + k * RPPD_PITCH), RESISTOR_BOTTOM, RPPD_WIDTH, FEED_PIECE) for k in range(FEED_PIECES)]
     for k in range(FEED_PIECES - 1):
         end = 1 if k % 2 == 0 else 0
         jumper(d, heads[k][end], heads[k + 1][end])
     tap_head, feed_end = heads[0][0], heads[-1][1]
 
-    # row from the resistors outwards: tie, dummy, follower, dummy, tie
+    # row from the resistors outwards: tie, follower, tie
     follower_width = device_width(d, FOLLOWER_FINGERS)
-    dummy_width = device_width(d, 1)
     x = ROW_START
     row = []
-    for role, width in (("tie", NTAP_WIDTH), ("dummy", dummy_width), ("follower", follower_width), ("dummy", dummy_width), ("tie", NTAP_WIDTH)):
+    for role, width in (("tie", NTAP_WIDTH), ("follower", follower_width), ("tie", NTAP_WIDTH)):
         left = x if sign > 0 else -x - width
         if role == "tie":
             d.pcell("ptap1", {"w": f"{NTAP_WIDTH}u", "l": f"{FINGER}u"}, left, ROW_BOTTOM)
             row.append((left, left + width))
-        elif role == "dummy":
-            row.append(Mos(d, "nmos", left, ROW_BOTTOM, FINGER, FOLLOWER_LENGTH, 1))
         else:
             row.append(Mos(d, "nmos", left, ROW_BOTTOM, FOLLOWER_WIDTH, FOLLOWER_LENGTH, FOLLOWER_FINGERS))
         x += width + DEVICE_GAP
-    ties = (row[0], row[4])
-    follower = row[2]
+    ties = (row[0], row[2])
+    follower = row[1]
     top = ROW_BOTTOM + FINGER
     left, right = ties[0]
-    for mos in row[1:4]:
-        if max(abs(mos.activ.left - right), abs(mos.activ.right - left)) > LATCHUP_TIE_DISTANCE:
-            raise ValueError("an NMOS lies farther than LU.b from its substrate tie")
+    if max(abs(follower.activ.left - right), abs(follower.activ.right - left)) > LATCHUP_TIE_DISTANCE:
+        raise ValueError("a follower lies farther than LU.b from its substrate tie")
 
-    # ties down to the vss rail, dummies shorted to their ties
+    # ties down to the vss rail
     for left, right in ties:
         d.box("Metal1", left + 0.08, VSS_RAIL[0], right - 0.08, top - 0.2)
-    for mos, (left, right) in ((row[1], ties[0]), (row[3], ties[1])):
-        bar = mos.gate_bar(top=True)
-        d.box("Metal1", min(mos.activ.left, right - 0.1), mos.activ.top - 0.4, max(mos.activ.right, left + 0.1), bar.top)
-        for strip in mos.strips:
-            d.box("Metal1", strip.left, strip.bottom, strip.right, bar.top)
 
     # sources on the lower track out to the cell's edge, drains on the vdd track above
     source = SOURCE_TRACK

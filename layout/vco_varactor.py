@@ -8,10 +8,10 @@ from rules import (
 
 # varactor sizes
 VARACTOR_WIDTH = 312.0
-VARACTOR_FINGERS = 20
+VARACTOR_FINGERS = 16
 VARACTOR_LENGTH = 0.25
 REPLICA_WIDTH = 8.0
-REPLICA_FINGERS = 4
+REPLICA_FINGERS = 1
 COUPLING_CAP_SIDE = 57.0
 DEVICE_GAP = 0.6
 
@@ -27,7 +27,7 @@ DIVIDER_PITCH = 1.4  # clears the salicide block of a longer neighbour
 
 TANK_BUS_WIDTH = 6.0
 LINE_WIDTH = 0.3
-CAP_GAP = 11.5  # from the axis to each MIM, room for the gate stacks above and below the row
+CAP_GAP = 13.5  # from the axis to each MIM, room for the gate stacks above and below the row
 
 
 def probe_width(d, kind, width, fingers):
@@ -183,7 +183,7 @@ def draw_varactor(layout):
     tie_x = replica.activ.right + DEVICE_GAP
     d.pcell("ntap1", {"w": f"{NTAP_WIDTH}u", "l": f"{snap(replica_finger)}u"}, tie_x, -replica_finger / 2)
     d.box("NWell", replica.activ.left - 0.31, -replica_finger / 2 - 0.31, tie_x + NTAP_WIDTH + 0.24, replica_finger / 2 + 0.31)
-    gate = replica.gate_bar(top=True)
+    gate = replica.gate_bar(top=True, extend_right=0.6)
     source_bar = (replica.activ.bottom - 0.55, replica.activ.bottom - 0.25)
     for index, strip in enumerate(replica.strips):
         if index % 2:
@@ -232,7 +232,7 @@ def draw_varactor(layout):
     # bias from the replica: Metal3 across, Metal2 up and down the columns
     bias_x = (column[3 + FEED_BODIES - 1] + column[3 + FEED_BODIES]) / 2 + RESISTOR_WIDTH / 2
     bias_y = 2.6
-    gate_x = replica.gates[1].center().x
+    gate_x = replica.gates[-1].center().x
     via1(d, gate_x, gate.center().y)
     line(d, "Metal2", gate_x, gate.center().y, gate_x, bias_y)
     via2(d, gate_x, bias_y)
@@ -254,7 +254,7 @@ def draw_varactor(layout):
         head_via(d, head)
         line(d, "Metal2", head.center().x, head.center().y, tap_x, head.center().y)
     line(d, "Metal2", tap_x, top_low.center().y, tap_x, bot_high.center().y)
-    source_x = replica.strips[2].center().x
+    source_x = replica.gates[0].center().x
     via1(d, source_x, sum(source_bar) / 2)
     line(d, "Metal2", source_x, sum(source_bar) / 2, source_x, tap_y)
     line(d, "Metal2", source_x, tap_y, tap_x, tap_y)
