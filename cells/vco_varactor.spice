@@ -2,11 +2,12 @@
 .subckt vco_varactor tankp tankn vtune vdd vss
 
 * varactors, 312 um for about 210 fF of span through the coupling caps
-* Sixteen 19.5 um fingers a side, since every extracted finger is one PSP device in each transient.
-* The salicided poly (7 ohm/sq) contacted at both ends gives about 2.8 ohm a side, which alone
-* limits the varactor's Q at 2.44 GHz to about 26 at vtune 1.0 V and 50 at 0.2 V. The models leave it out.
-xvarp vtune gatep vtune vtune sg13_lv_pmos w=312u l=0.25u ng=16
-xvarn vtune gaten vtune vtune sg13_lv_pmos w=312u l=0.25u ng=16
+* Twenty 15.6 um fingers a side, since every extracted finger is one PSP device in each transient.
+* The salicided poly (7 ohm/sq) contacted at both ends gives about 1.8 ohm a side, which alone
+* limits the varactor's Q at 2.44 GHz to about 40 at vtune 1.0 V and 80 at 0.2 V. The models leave it out.
+* Wider fingers move the model's C-V to higher vtune, by 35 mV at 19.5 um.
+xvarp vtune gatep vtune vtune sg13_lv_pmos w=312u l=0.25u ng=20
+xvarn vtune gaten vtune vtune sg13_lv_pmos w=312u l=0.25u ng=20
 
 * coupling, about 4.9 pF, near 5 times the varactor's largest capacitance
 xcoupp tankp gatep cap_cmim w=57u l=57u

@@ -8,7 +8,7 @@ from rules import (
 
 # varactor sizes
 VARACTOR_WIDTH = 312.0
-VARACTOR_FINGERS = 16
+VARACTOR_FINGERS = 20
 VARACTOR_LENGTH = 0.25
 REPLICA_WIDTH = 8.0
 REPLICA_FINGERS = 1
@@ -27,7 +27,7 @@ DIVIDER_PITCH = 1.4  # clears the salicide block of a longer neighbour
 
 TANK_BUS_WIDTH = 6.0
 LINE_WIDTH = 0.3
-CAP_GAP = 13.5  # from the axis to each MIM, room for the gate stacks above and below the row
+CAP_GAP = 11.5  # from the axis to each MIM, room for the gate stacks above and below the row
 
 
 def probe_width(d, kind, width, fingers):
