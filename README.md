@@ -13,7 +13,7 @@ Mystank is a 2.4 GHz LC VCO hard macro for IHP SG13G2, built on sg13_lv devices 
        +-- vco_buffer (NMOS followers, 0.85 V gate bias) -- outp/outn -> divider_input
 ```
 
-The cross pair and the band array are drawn by one klayout.db script (layout/vco_layout.py, built with `make layout`), pass the kit's DRC and netgen LVS, and are simulated as Magic's capacitance-only extraction in every transistor bench. The other blocks are simulated as schematics with junction areas, and the routing between blocks is an estimated wire load in benches/wire_load.spice, which only the benches include. Every frequency is measured with the varactor gates at their settled level, the bias plus the feed resistance times the cycle-mean gate current, which a short transient would otherwise leave behind (benches/settle.ctl). The band-select search that calibrates the code is synthesisable SystemVerilog (rtl/band_select.sv), checked by a cocotb bench under Icarus against the Python search in mystank/search.py and taken through the kit's stock OpenROAD flow (`make flow`). A Python model (mystank/model.py), fitted at each corner from block runs of the same netlists, gives the frequency per code and vtune, the amplitude, the calibration result and a phase-noise estimate.
+Every leaf cell of the core is drawn: the cross pair, the band array, the varactor, the buffer and the band driver, each by its own klayout.db script under layout/ with the kit's rules and drawing helpers in layout/rules.py (`make layout`). They pass the kit's DRC and netgen LVS and are simulated as Magic's capacitance-only extraction in every transistor bench. The prescaler's input stage that the buffer drives and the two inductors are simulated as schematics, and the routing between the cells' pins is an estimated wire load in benches/wire_load.spice, which only the benches include. The drawn cells hold their own wiring up to their pins, so the estimate kept its values. Every frequency is measured with the varactor gates at their settled level, the bias plus the feed resistance times the cycle-mean gate current, which a short transient would otherwise leave behind (benches/settle.ctl). The band-select search that calibrates the code is synthesisable SystemVerilog (rtl/band_select.sv), checked by a cocotb bench under Icarus against the Python search in mystank/search.py and taken through the kit's stock OpenROAD flow (`make flow`). A Python model (mystank/model.py), fitted at each corner from block runs of the same netlists, gives the frequency per code and vtune, the amplitude, the calibration result and a phase-noise estimate.
 
 ## Results
 
@@ -115,14 +115,14 @@ The project adds its own rows to the locked ones:
 
 A [[goal]] bounds each of them too, and further goals hold the varactor gates' offset from their settled level (gate_offset_mv) to 2 mV on the sweep, main and model benches.
 
-The specification also asks for an own measurement of the kit's LU.b and wide-line spacing rules (M1.e, Mn.e, TM2.bR). No such measurement is written yet, and it stands in signoff/pending. The kit's deck that signoff's drc runs holds these rules, but its LU.b flags only an N+ area that misses the 20 um region around a substrate tie entirely, which is weaker than the rule as the specification states it. The layout script draws to the rules as named constants and stops if a switch lies more than 20 um from its substrate tie.
+The specification also asks for an own measurement of the kit's LU.b and wide-line spacing rules (M1.e, Mn.e, TM2.bR). No such measurement is written yet, and it stands in signoff/pending. The kit's deck that signoff's drc runs holds these rules, but its LU.b flags only an N+ area that misses the 20 um region around a substrate tie entirely, which is weaker than the rule as the specification states it. The layout scripts draw to the rules as named constants of layout/rules.py, and each stops if a transistor or an n-well tie of its cell lies more than 20 um from a substrate tie.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | cells/ | one subcircuit a file, the wrapper vco_core.spice and the top cell vco.spice with their estimated wire loads |
-| layout/ | the klayout.db script that draws vco_cross_pair and vco_band_array |
+| layout/ | one klayout.db script a drawn cell, and rules.py with the kit's rules and the drawing helpers they share |
 | benches/ | ngspice decks, the post scripts that read their waveforms, the command benches that run the sweep, main and model decks, the gate-settling block that they share (settle.ctl) and the estimated wire loads (wire_load.spice) |
 | mystank/measure.py | frequency from crossings, amplitude, start-up time, band overlap, the calibration window, the gates' offset from their settled level and the source node's impedance |
 | mystank/runs.py | writing and running the decks of the command benches, and the tokens of the gate-settling block |

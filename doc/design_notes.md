@@ -132,3 +132,36 @@ The band's ends moved by 0.15% at most, because at vtune 0 and 1.2 V the varacto
 ## Calibration budget of the gates
 
 The sweep estimates the frequency error that the gates' memory adds to any window of a search (cal_gate_error_mhz): each code's plateau at vtune 0.6 V less the settled level, the change between codes kept by the gates and relaxed with the gate node's time constant between windows (3.5 us a window), the power-up offset from a run at the reset code (code 0, vtune 0.6 V, supply ramped from 0 V), and Kvco from 0.2 to 1.0 V. The worst error is 2.7 MHz at tt, 10.6 MHz at slow, 0.6 MHz at fast, 1.4 MHz at slow_mos_fast_passives and 3.0 MHz at fast_mos_slow_passives. The power-up part dominates. The gates start about 0.4 V above their settled level, and the 2048-cycle wait after reset is 4.5 time constants only where the feed is near 2 Mohm. At slow the cold rhigh reads 3.6 Mohm, the time constant is 22 us and the wait is 2.3 of them, which leaves about 40 mV and two counts in the first windows. The code changes alone add 0.5 to 1.1 MHz (the same estimate with no power-up offset), from plateaus that differ by up to 10 mV between codes. Where the error exceeds 1 MHz, the calibration_window row adds it to its 7.5 MHz, and every corner keeps at least 11.9 MHz of margin with it. A wait of 8192 cycles would leave under 0.1 MHz at every corner, but it was not made, because the window row holds without it and the band-select logic, its bench and its flow would all change.
+
+## Drawn varactor, buffer and band driver
+
+The varactor, buffer and band driver are drawn as leaf cells, each by its own script under layout/ with the kit's rules and drawing helpers in layout/rules.py. DRC found the following on the way.
+
+- The band driver's first ntap ties were three pieces of 1 by 0.5 um, 1.4 um apart, which failed NBL.a (1.0 um width of nBuLay) and NBL.b (1.5 um space). One 1 um ntap strip runs along the whole vdd rail instead, and the rails grew to 1.3 um to make room for it.
+- The varactor's resistor columns at 1.2 um pitch failed EXTB.b (0.31 um) and Sal.b (0.42 um), because the blocks and implants of neighbouring bodies stood apart by less than the rule. The feed bodies now abut at 0.86 um, where those layers merge. Bodies of different lengths failed Sal.d (0.20 um from a head to the next body's SalBlock) at that pitch and stand 1.4 um apart. The buffer's rppd bodies met the same rules and use 0.8 um for equal bodies and 1.35 um for unequal ones.
+- Full-width (6.2 um) Metal3 gate straps put 30 fF between each varactor gate and vtune. Straps of 1.6 um give 23.6 fF, for about 0.1 ohm more gate resistance.
+- The varactor fault's first stand-in for the missing cmim, full 58 um plates of Metal5 and TopMetal1, failed the slot rule Slt.c (30 um). The patch draws a 2 um Metal5 strip and a 2 um column up to TopMetal1 instead.
+
+## Cost of the drawn cells
+
+Magic extracts every finger as one PSP device and every resistor body as a net of its own with its coupling capacitors, so each drawn cell slows every whole-circuit transient. The main bench at tt was run in copies of the project side by side, with different cells extracted (`signoff sim signoff/vco.toml main --corner tt --samples 0 -j 2`, CPU time of the command, which runs 27 and -40 C).
+
+| Extracted besides the pair and the array | CPU time |
+|---|---|
+| nothing else | 167 s |
+| varactor, 20 fingers a side, four-finger replica | 226 s |
+| buffer, five feed bodies a side, four dummies | 183 s |
+| varactor, buffer and band driver as first drawn | 304 s |
+| the same with 16 varactor fingers, a one-finger replica, three feed bodies and no dummies in the buffer | 254 s |
+
+One sweep deck at a fixed 1 ps step, run with its extracted varactor edited, showed where the varactor's cost lies. Against the schematic varactor, its 152 coupling capacitors doubled the matrix factor time (4.9 against 2.6 s) and its 40 fingers added most of the load time. The buffer's capacitors, most of them on the resistor bodies' nets, gave about three quarters of its cost. The buffer now has three feed bodies a side instead of five and no dummies, and the replica one finger instead of four. The varactor kept its 20 fingers a side, for the reason in the next note.
+
+## Varactor finger width
+
+Cutting the varactor to 16 fingers of 19.5 um moved its C-V midpoint from 0.601 to 0.635 V at tt, and its capacitance at vtune 0.6 V from 286 to 258 fF, below the 260 fF of varactor_c_mid (`signoff run signoff/vco_core.toml`). The PSP model moves the C-V with the finger's width. Schematic runs of the varactor_cv bench with pre_layout=0 gave midpoints of 0.596, 0.601, 0.614, 0.624 and 0.636 V for fingers of 13, 15.6, 17.3, 18.4 and 19.5 um at the same total width. The varactor keeps 20 fingers of 15.6 um. The replica went from four 2 um fingers to one 8 um finger, which moved the gate bias by 1 mV at tt.
+
+The salicided gate poly (7 ohm per square) contacted at both ends gives about 1.8 ohm a side with 20 fingers, which alone would limit the varactor's Q at 2.44 GHz to about 40 at vtune 1.0 V and 80 at 0.2 V. The models carry neither the poly's resistance nor a channel resistance, so the extracted varactor shows a Q of 1,080 to 1,190 at tt, and the schematic's Q of 134 came only from the kit's model of one 760 um rhigh body.
+
+## Tuning span of the extracted varactor
+
+The extracted varactor gives 182 fF of differential capacitance from vtune 0.2 to 1.0 V at tt, against 215 fF for its schematic (varactor_cv bench). The extracted netlist sets pre_layout=0 on every transistor, which shortens the model's overlap and charge lengths and leaves the layout's share to the extraction. A schematic run with pre_layout=0 on the varactors gives 189 fF of span and 146 fF at vtune 0.2 V, so the span is lost to the model's post-layout setting, while the extracted wiring (23.6 fF from each gate to vtune and about 37 fF to vss) brings the fixed capacitance back to 193 fF. With every cell extracted, the calibration window at fast_mos_slow_passives fell from 11.9 to 4.8 MHz at code 7, and the band's top end there from 2.669 to 2.665 GHz (`signoff sim signoff/vco.toml sweep --corner fast_mos_slow_passives --at temp=85`).
