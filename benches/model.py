@@ -21,7 +21,9 @@ from mystank.model import (BOLTZMANN, CELSIUS_ZERO, SEARCH_TUNE, TUNE_RANGE, Adm
                            calibration_targets, fm_noise, fundamental, land, leeson, power_sum_db)
 
 TEMPLATES = ROOT / "benches" / "model"
-PARALLEL = 4
+PARALLEL = 6
+# two codes a deck, so that a deck still carries its gates' settling from one run to the next
+TRANSIENT_CODES = ((0, 1), (2, 3), (4, 5), (6, 7))
 
 # drive tables
 CORE_FREQUENCIES = (2.05e9, 2.45e9, 2.85e9)
@@ -32,6 +34,8 @@ VARACTOR_FREQUENCY = 2.44e9
 VARACTOR_TUNES = tuple(round(0.1 * step, 2) for step in range(13))
 VARACTOR_AMPLITUDES = (0.4, 0.8, 1.2, 1.6, 2.0, 2.6)
 VARACTOR_CYCLES = 4
+# tuning rows of each varactor deck, at least two, since a single value composes a scalar
+VARACTOR_ROWS = (range(0, 4), range(4, 7), range(7, 10), range(10, 13))
 AC_POINTS, AC_FIRST, AC_LAST = 21, 1.9e9, 3.1e9
 
 # comparison runs, one per code, vtune 0.2, 0.6 and 1.0 V in turn
@@ -136,23 +140,29 @@ def main():
     comparison = {code: COMPARISON_TUNES[code % len(COMPARISON_TUNES)] for code in range(8)}
     transient_gates = runs.settle_tokens(netlist, "xvco.xvar", "xvco.tankp", "xvco.tankn", **TRANSIENT_TIMING)
     transient_decks = []
-    for half, codes in (("a", (0, 1, 2, 3)), ("b", (4, 5, 6, 7))):
-        transient_decks.append(write_deck(folder, "transient.sp", f"transient_{half}.sp", {
+    for part, codes in enumerate(TRANSIENT_CODES):
+        transient_decks.append(write_deck(folder, "transient.sp", f"transient_{part}.sp", {
             **common, "CODES": spice_list(codes), "TUNES": spice_list(comparison[code] for code in codes),
             **transient_gates}))
 
-    # Four ngspice at most: the blocks and the two transient decks beside the core, the varactor
-    # and the noise, and the varactor run waits for the common mode that the core run finds.
+    # Six ngspice at most: the blocks and the four transient decks beside the core, then the four
+    # varactor decks, which wait for the common mode that the core run finds, and the noise.
     logs = {}
     with ThreadPoolExecutor(max_workers=PARALLEL - 1) as pool:
         others = [pool.submit(run_deck, folder, deck) for deck in (blocks_deck, *transient_decks)]
         logs["core"] = run_deck(folder, core_deck)
-        varactor_deck = write_deck(folder, "varactor.sp", "varactor.sp", {
-            **common, "TUNES": spice_list(VARACTOR_TUNES), "AMPLITUDES": spice_list(VARACTOR_AMPLITUDES),
-            "FREQUENCY": VARACTOR_FREQUENCY, "CYCLES": VARACTOR_CYCLES, **common_mode(folder, logs["core"]),
-            **runs.settle_tokens(netlist, "xdut", "tankp", "tankn", save="vdrivep#branch", **VARACTOR_TIMING)})
-        logs["varactor"] = run_deck(folder, varactor_deck)
+        varactor_tokens = {
+            **common, "AMPLITUDES": spice_list(VARACTOR_AMPLITUDES), "FREQUENCY": VARACTOR_FREQUENCY,
+            "CYCLES": VARACTOR_CYCLES, **common_mode(folder, logs["core"]),
+            **runs.settle_tokens(netlist, "xdut", "tankp", "tankn", save="vdrivep#branch", **VARACTOR_TIMING)}
+        varactor_runs = []
+        for part, rows in enumerate(VARACTOR_ROWS):
+            deck = write_deck(folder, "varactor.sp", f"varactor_{part}.sp", {
+                **varactor_tokens, "TUNES": spice_list(VARACTOR_TUNES[row] for row in rows), "ROW": rows[0]})
+            varactor_runs.append(pool.submit(run_deck, folder, deck))
         try:
+            for run in varactor_runs:
+                run.result()
             logs["blocks"] = others[0].result()
             model, cv_mid = fit(folder, logs)
             show("cv_mid_v", cv_mid, 4)

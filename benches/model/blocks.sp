@@ -52,6 +52,9 @@ cnrhigh rhigh_node 0 1p
 vreference reference 0 dc 0 ac 1
 rreference reference 0 1k
 
+* .noise refuses the klu solver that the sign-off's options choose
+.options sparse
+
 .control
 set num_threads=1
 set wr_singlescale

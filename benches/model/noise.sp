@@ -39,6 +39,9 @@ efm fmsum 0 poly(3) xfm.gatep 0 xfm.gaten 0 fmtune 0 0 1 1 -2
 rfmp xfm.gatep 0 1g
 rfmn xfm.gaten 0 1g
 
+* .noise refuses the klu solver that the sign-off's options choose
+.options sparse
+
 .control
 set num_threads=1
 

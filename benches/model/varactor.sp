@@ -40,13 +40,14 @@ let runs = 0
 let i = 0
 while i < length(tunes)
   let tune = tunes[i]
+  let row = i + @ROW@
   alter vtune dc = tune
 
   * small-signal c-v through the coupling caps
   ac lin 3 $&drive $&upper
   let yre = real(-i(vdrivep)/(v(tankp) - v(tankn)))
   let yim = imag(-i(vdrivep)/(v(tankp) - v(tankn)))
-  wrdata varactor_ac_t{$&i}.txt yre yim
+  wrdata varactor_ac_t{$&row}.txt yre yim
   destroy all
   setplot const
 
@@ -62,7 +63,7 @@ while i < length(tunes)
 @SETTLE@
     let vdiff = v(tankp) - v(tankn)
     let idrive = -i(vdrivep)
-    wrdata varactor_t{$&i}_a{$&j}.txt vdiff idrive
+    wrdata varactor_t{$&row}_a{$&j}.txt vdiff idrive
     destroy all
     setplot const
     let runs = runs + 1
