@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification and its locked limits before design work. Each finding below has a failing case, a fix, and the test or run that covers it. A second review of the plan added case R1. A review of the landed schematic, with its benches run at eight crossings of the specification's ranges, and of the plan for the drawn core added cases R2 to R7. Cases R8 to R12 and R18 are from the review of the landed drawn core, model and logic, and R13 to R17 from the review of the plan for the whole macro, the views and the quadrature mode.
+The plan was reviewed against the specification and its locked limits before design work. Each finding below has a failing case, a fix, and the test or run that covers it. A second review of the plan added case R1. A review of the landed schematic, with its benches run at eight crossings of the specification's ranges, and of the plan for the drawn core added cases R2 to R7. Cases R8 to R12 and R18 are from the review of the landed drawn core, model and logic, R13 to R17 from the review of the plan for the whole macro, the views and the quadrature mode, and R19 from the sweep with the drawn varactor.
 
 .. list-table::
    :header-rows: 1
@@ -135,13 +135,13 @@ The plan was reviewed against the specification and its locked limits before des
    * - R15
      - Once the varactor is drawn, a fault that patches only its schematic no longer reaches the extracted netlist that calibration simulates.
      - high
-     - The varactor fault patches the layout script and the schematic together.
-     - Not built yet. The varactor is still a schematic, which the fault patches.
+     - The varactor is drawn (layout/vco_varactor.py), and the fault patches its layout script and its schematic together, with build = "make layout". The patched cell still passes DRC and LVS, so the fault reaches the extracted netlist.
+     - The fault varactor_coupling, caught by calibration_low on the extracted varactor, which falls to 0 V at all five corners against at least 0.2 V.
    * - R16
      - Magic extracts one PSP device per finger, so the varactor's 156 fingers a side would triple the cost of every transient, while the sweep took 11 to 16 minutes a corner on one core.
      - high
-     - Each bench's wall and CPU time per corner was measured on the landed design and a budget set (README). The sweep runs its eight codes in four run folders side by side. The varactor is to be drawn with few wide fingers.
-     - CI's wall and CPU time in the README, and the sweep's own sweep_wall_s and sweep_cpu_s.
+     - Each bench's wall and CPU time per corner was measured on the landed design and a budget set (README). The sweep runs its eight codes in four run folders side by side. The varactor is drawn with 20 fingers of 15.6 um a side and a one-finger replica, and the buffer with three feed bodies a side and no dummies, which took the main bench's CPU time from 1.82 to @R16_MAIN@ times that with only the pair and array extracted. Fewer, wider varactor fingers were tried and move the model's C-V to higher vtune (doc/design_notes.md).
+     - CI's wall and CPU time in the README, and the sweep's own sweep_wall_s and sweep_cpu_s. @R16@
    * - R17
      - An integrator-loop behavioural VCO under gear runs slow by about (w h)^2/3, 0.76% at a 10 ps step.
      - medium
@@ -152,3 +152,8 @@ The plan was reviewed against the specification and its locked limits before des
      - medium
      - vtune has an absolute maximum of 1.2 V in the datasheet's pin table, with the measured stress as its reason. Keeping the oxide at 1.65 V up to vtune = vdd was not tried. It needs the gates' lowest point about 35 mV higher at the cold end, from a higher gate bias, which moves the C-V midpoint and the calibration window, or from a smaller share of the swing on the gates, which narrows the varactor's span.
      - The recorded run ``make vtune_supply`` (doc/corners.md), and the stress rows up to vtune 1.2 V.
+   * - R19
+     - The stress rows of the sweep and main benches held only the fast corners, on the grounds that the supply and swing are highest there. With the drawn varactor the gate-to-well voltage peaks at the slow corners instead (1.59 V at slow, vtune 1.2 V), because the replica puts the gates near 0.1 V there, so the largest stress of the sweep stood in no row.
+     - medium
+     - stress_sweep and stress_main hold every corner. Both benches already run at all five, so no run was added.
+     - stress_sweep and stress_main at every corner, 1.59 V at worst (slow).

@@ -17,42 +17,42 @@ Every leaf cell of the core is drawn: the cross pair, the band array, the varact
 
 ## Results
 
-The figures below come from `signoff run signoff/vco.toml`, with the drawn cross pair and band array extracted and the other blocks as schematics, in the run of .ci/run on a clean clone described under Sign-off. The five corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives), fast (ff, 1.32 V, 85 C, bcs passives), slow_mos_fast_passives (ss, 1.08 V, -40 C, bcs) and fast_mos_slow_passives (ff, 1.32 V, 85 C, wcs). Start-up rows run at slow, at -40 and 85 C. signoff's table calls each row "met on the schematic" because some blocks are schematic, while its notes list the cells that were extracted.
+The figures below come from `signoff run signoff/vco.toml`, with the five drawn cells extracted and the prescaler's input stage and the inductors as schematics, in the run of .ci/run on a clean clone described under Sign-off. The five corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives), fast (ff, 1.32 V, 85 C, bcs passives), slow_mos_fast_passives (ss, 1.08 V, -40 C, bcs) and fast_mos_slow_passives (ff, 1.32 V, 85 C, wcs). Start-up rows run at slow, at -40 and 85 C. signoff's table calls each row "met on the schematic" because some blocks are schematic, while its notes list the cells that were not extracted.
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
-| band_low, lowest frequency of the eight codes | at most 2.30 GHz | 2.228 GHz | slow_mos_fast_passives | sweep |
-| band_high, highest frequency of the eight codes | at least 2.60 GHz | 2.669 GHz | fast_mos_slow_passives | sweep |
-| band_overlap, least overlap of adjacent codes | at least 40% | 64.9% | fast_mos_slow_passives | sweep |
-| amplitude, least core amplitude, peak differential | at least 0.6 V | 1.05 V | slow | sweep |
-| startup_margin, code 7 | at least 2 | 2.48 | slow, -40 C | gm |
-| startup_margin_mismatch, 10 samples | at least 2 | 2.46 | slow, -40 C | gm |
-| startup_time to 90% | at most 20 ns | 6.4 ns | slow, -40 C | startup |
-| power | at most 10 mW | 3.81 mW | tt | main |
-| main_typical, divider input amplitude | at least 0.3 V | 0.60 V | tt | main |
-| main_corners, divider input amplitude | at least 0.3 V | 0.47 V | slow_mos_fast_passives | main |
+| band_low, lowest frequency of the eight codes | at most 2.30 GHz | 2.248 GHz | slow_mos_fast_passives | sweep |
+| band_high, highest frequency of the eight codes | at least 2.60 GHz | 2.665 GHz | fast_mos_slow_passives | sweep |
+| band_overlap, least overlap of adjacent codes | at least 40% | 57.4% | fast_mos_slow_passives | sweep |
+| amplitude, least core amplitude, peak differential | at least 0.6 V | 1.06 V | slow | sweep |
+| startup_margin, code 7 | at least 2 | 2.53 | slow, -40 C | gm |
+| startup_margin_mismatch, 10 samples | at least 2 | 2.51 | slow, -40 C | gm |
+| startup_time to 90% | at most 20 ns | 6.3 ns | slow, -40 C | startup |
+| power | at most 10 mW | 3.79 mW | tt | main |
+| main_typical, divider input amplitude | at least 0.3 V | 0.58 V | tt | main |
+| main_corners, divider input amplitude | at least 0.3 V | 0.46 V | slow_mos_fast_passives | main |
 | amplitude_mismatch, core amplitude, 10 samples | at least 0.6 V | 1.30 V | tt | main |
-| calibration_window (own row) | at least 0 MHz | 11.9 MHz | fast_mos_slow_passives | sweep |
-| stress_sweep, stress_sweep_cold (own rows) | at most 1.65 V | 1.57 V | fast, -40 C | sweep |
+| calibration_window (own row) | at least 0 MHz | 4.8 MHz | fast_mos_slow_passives | sweep |
+| stress_sweep, stress_sweep_cold (own rows) | at most 1.65 V | 1.59 V | slow | sweep |
 | stress_main, stress_main_cold (own rows) | at most 1.65 V | 1.54 V | fast, -40 C | main |
 | stress_startup, stress_startup_cold (own rows) | at most 1.65 V | 1.53 V | fast, -40 C | startup |
 | source_node_2f (own row), impedance at twice the band's ends against the peak | at least 0.5 | 0.80 | slow | sweep |
-| gate_offset_sweep (own row), gates' distance from their settled level | at most 2 mV | 0.90 mV | fast | sweep |
-| gate_offset_main (own row) | at most 2 mV | 0.43 mV | slow_mos_fast_passives | main |
-| varactor_midpoint (own row) | 0.5 to 0.7 V | 0.584 V | slow_mos_fast_passives | varactor_cv |
+| gate_offset_sweep (own row), gates' distance from their settled level | at most 2 mV | 1.14 mV | fast | sweep |
+| gate_offset_main (own row) | at most 2 mV | 0.42 mV | slow_mos_fast_passives | main |
+| varactor_midpoint (own row) | 0.5 to 0.7 V | 0.589 and 0.616 V | slow_mos_fast_passives, fast_mos_slow_passives | varactor_cv |
 
 The model's rows come from the model bench at each corner in the same run, and are model figures:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| phase_noise at 1 MHz from 2.44 GHz, an estimate from .noise and Leeson's relation | at most -108 dBc/Hz | -118.6 dBc/Hz | tt |
-| phase_noise_stretch (gates nothing) | at most -114 dBc/Hz | -118.6 dBc/Hz | tt |
-| calibration_low, lowest vtune that lands a 2.40 to 2.48 GHz target | at least 0.2 V | 0.401 V | fast_mos_slow_passives |
-| calibration_high, highest vtune that lands a target | at most 1.0 V | 0.775 V | fast_mos_slow_passives |
-| model_agreement, frequency error against eight whole-circuit transients | at most 1% | 0.51% | slow |
-| gate_offset_model (own row), gates in the eight comparison transients | at most 2 mV | 0.60 mV | fast |
+| phase_noise at 1 MHz from 2.44 GHz, an estimate from .noise and Leeson's relation | at most -108 dBc/Hz | -119.1 dBc/Hz | tt |
+| phase_noise_stretch (gates nothing) | at most -114 dBc/Hz | -119.1 dBc/Hz | tt |
+| calibration_low, lowest vtune that lands a 2.40 to 2.48 GHz target | at least 0.2 V | 0.353 V | fast_mos_slow_passives |
+| calibration_high, highest vtune that lands a target | at most 1.0 V | 0.813 V | fast_mos_slow_passives |
+| model_agreement, frequency error against eight whole-circuit transients | at most 1% | 0.54% | slow |
+| gate_offset_model (own row), gates in the eight comparison transients | at most 2 mV | 0.62 mV | fast |
 
-The goals band_low at most 2.2655 GHz and band_high at least 2.639 GHz keep 1.5% margin at each end of the band, and both are met. `signoff run signoff/vco_core.toml` judges the two drawn cells alone:
+The goals band_low at most 2.2655 GHz and band_high at least 2.639 GHz keep 1.5% margin at each end of the band, and both are met. `signoff run signoff/vco_core.toml` judges the five drawn cells alone:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -60,7 +60,12 @@ The goals band_low at most 2.2655 GHz and band_high at least 2.639 GHz keep 1.5%
 | array_code0, differential capacitance at code 0 | 115 to 170 fF | 129.6 and 139.0 fF | fast, slow |
 | array_code7, differential capacitance at code 7 | 475 to 670 fF | 494.0 and 598.0 fF | slow_mos_fast_passives, fast_mos_slow_passives |
 | array_side_imbalance, tankp against tankn to ground at codes 0 and 7 | at most 0.8 fF | 0.57 fF | fast |
-| drc, lvs, pex | zero DRC errors, LVS match | met on both cells | |
+| varactor_window_span, differential capacitance gained from vtune 0.2 to 1.0 V | at least 165 fF | 175.8 fF | fast |
+| varactor_c_mid, differential capacitance at vtune 0.6 V | 260 to 315 fF | 284.3 and 294.4 fF | fast, slow |
+| driver_level_drop, largest distance of b or bn from its rail into the array | at most 100 mV | 59.2 mV | slow_mos_fast_passives |
+| driver_edge, slowest 10 to 90% edge of b or bn into the array | at most 5 ns | 1.72 ns | slow_mos_fast_passives |
+| buffer_output, divider-input amplitude at 1.0 V peak differential drive | at least 0.3 V | 0.425 V | slow_mos_fast_passives |
+| drc, lvs, pex | zero DRC errors, LVS match | met on all five cells | |
 
 The band-select logic is judged by command benches with no corners in signoff/vco.toml. The figures below are from the same run:
 
@@ -72,7 +77,7 @@ The band-select logic is judged by command benches with no corners in signoff/vc
 | flow_setup_slack, worse of slow and fast with 5% derate | at least 0 ns | 2.44 ns | flow |
 | flow_hold_slack, worse of slow and fast with 5% derate | at least 0 ns | 0.12 ns | flow |
 
-The vco_cross_pair cell covers 1,106 um2 and vco_band_array 8,827 um2. The benches at the crossings beyond the five corners are recorded in [corners.md](doc/corners.md), and the [datasheet](doc/datasheet.md) has the tuning range per code and the start-up curve. vtune has an absolute maximum of 1.2 V, because at vtune = vdd the varactor's oxide exceeds 1.65 V at the fast corners and -40 C.
+The drawn cells cover 1,106 um2 (vco_cross_pair), 8,827 um2 (vco_band_array), 11,184 um2 (vco_varactor), 1,199 um2 (vco_buffer) and 76 um2 (vco_band_driver). The datasheet gives their device counts and pictures. The benches at the crossings beyond the five corners are recorded in [corners.md](doc/corners.md), and the [datasheet](doc/datasheet.md) has the tuning range per code and the start-up curve. vtune has an absolute maximum of 1.2 V, because at vtune = vdd the varactor's oxide exceeds 1.65 V at the fast corners and -40 C.
 
 ## Setting up and running
 
@@ -89,29 +94,22 @@ The layout is built with the klayout module of `$PYTHON_EXE` (default /opt/eda/b
 
 The project needs `signoff`, the sign-off command installed on these machines. `make test` builds the layout and runs it on `signoff/vco_core.toml` (kind analog: DRC, LVS, extraction and one row on each drawn cell, with the planted missing via) and on `signoff/vco.toml`, which includes the locked limits in `signoff/vco.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. Every row, cell and planted fault that is not met or not built stands in `signoff/pending` with its reason, and CI prints that list at its end.
 
-The last run of .ci/run on a clean clone, with an empty HOME and CI=true, ended SIGNOFF PASS on both configurations in 23.0 minutes of wall time and 154.3 minutes of CPU time on 8 cores (`/usr/bin/time -v bash .ci/run`). The run before it, of the same benches with the same figures, took 19.9 and 129.9 minutes. Every ngspice run of the last one took about 20% more CPU time for the same work (the sweep 11 to 12.2 minutes a corner against 9.2 to 10.2), so the host was slower, and the CPU time stands just over the 150 minutes that a 2-core machine allows in 120 minutes. The bench times in the table below are from the faster run.
+The last run of .ci/run on a clean clone, with an empty HOME and CI=true, ended SIGNOFF PASS on both configurations in @WALL@ minutes of wall time and @CPU@ minutes of CPU time on 8 cores (`/usr/bin/time -v bash .ci/run`). That misses the 30 minutes that CI aims at by @MISS@ minutes. The drawn varactor, buffer and band driver made every whole-circuit transient about 1.5 times as costly as with only the cross pair and band array extracted, even after the drawing was lightened (doc/design_notes.md), and the model now fits its varactor from 78 driven runs of the extracted varactor instead of its two-device schematic. ngspice's KLU solver, which the configurations now choose, took about 30% off every transient, and splitting the model's runs over six ngspice halved its wall time. The spec check took @SPEC@ minutes and the faults @FAULTS@ minutes, in which signoff gives the varactor fault's five model runs 2 of the 8 cores. Not tried: a lighter bench for the cold stress rows (two of the seven sweeps), fewer tuning points in the model's varactor table, and a longer time step.
 
 ### Time budget
 
-Each bench's time was measured on the landed design before the gates were settled (one `signoff run signoff/vco.toml -j 3` on a machine shared with other runs) and again in the CI run before the last. The sweep runs its eight codes as eight decks, four at a time in run folders of their own, beside a power-up run and the source node's AC. The budget keeps CI under 30 minutes of wall time on 8 cores and under 150 minutes of CPU time, so that it also lands in 120 minutes on 2 cores.
+Each bench's time was measured in the CI run before the varactor, buffer and band driver were drawn ("before") and in the last one ("now"), both on 8 cores with every bench sharing them. The sweep runs its eight codes as eight decks, four at a time in run folders of their own, beside a power-up run and the source node's AC, and the model runs up to six ngspice at once. CPU times are those of ngspice.
 
 | Bench | Runs in CI | Before, a run | Now, a run | Now, in CI | Budget, a run |
 |---|---|---|---|---|---|
-| sweep | 7 (five corners, and fast and fast_mos_slow_passives at -40 C) | 11 to 14 min on one core | 9.2 to 10.2 min CPU, 5.0 to 7.2 min wall | 68 min | 11 min CPU, 8 min wall |
-| main | 17 (five corners, two at -40 C, 10 samples) | 1.0 to 1.6 min | 0.9 to 1.0 min | 17 min | 1.5 min |
-| model | 5 | 2.4 to 3.2 min wall | 3.8 to 3.9 min CPU, 4.5 to 4.8 min wall | 19 min | 5 min CPU, 6 min wall |
-| model under the varactor fault | 5 | 2.2 to 4.4 min wall | 2.6 to 2.8 min CPU | 14 min | 4 min |
-| startup | 6 | 0.9 to 1.7 min | 0.9 to 2.7 min wall | 10 min | 3 min |
-| flow | 1 | 4.1 min wall | 5.1 min wall | 5 min | 8 min |
-| gm, varactor_cv, logic and the other two faults | 60 | under 15 s | under 15 s | 2 min | |
-| signoff/vco_core.toml, with extraction and its fault | 1 | | 10 s wall | under 1 min | |
+@TABLE@
 
 The project adds its own rows to the locked ones:
-- the peak |Vgs| and |Vgd| of the devices in each transient bench, held to the 1.65 V of the process specification at fast and fast_mos_slow_passives, at 85 and -40 C;
+- the peak |Vgs| and |Vgd| of the devices in each transient bench, held to the 1.65 V of the process specification at every corner in the sweep and main benches, and at fast and fast_mos_slow_passives in the start-up bench, each also at -40 C;
 - the calibration window, which holds every code's reach from vtune 0.6 V to 0.2 and 1.0 V against half its step plus 7.5 MHz, plus the search's gate error where that exceeds 1 MHz;
 - the varactor's C-V midpoint, held between 0.5 and 0.7 V at every corner;
 - the source node's impedance at twice the band's lowest and highest frequency, at least half its peak, on the extracted pair;
-- in signoff/vco_core.toml, the band array's side imbalance, at most 0.8 fF.
+- in signoff/vco_core.toml, the band array's side imbalance, at most 0.8 fF, and one or two rows on each of the varactor, buffer and band driver alone (their limits and reasons are in the rows' about).
 
 A [[goal]] bounds each of them too, and further goals hold the varactor gates' offset from their settled level (gate_offset_mv) to 2 mV on the sweep, main and model benches.
 

@@ -8,7 +8,7 @@ signoff sim benches/crossings.toml BENCH --corner CORNER --at vdd=VDD --at temp=
 
 with BENCH one of varactor_cv, source_node, gm, main and sweep. The supply and temperature are given explicitly in every call because the stress rows carry their own temperatures and would otherwise start more runs at -40 or 85 C. The header of each run's deck (run.sp) was checked against the table below, and every call produced exactly one run.
 
-The crossings and the mismatch sweep below were run on the design as it was before the band switch got five fingers and before the frequency benches settled the varactor gates, with main and sweep as plain decks. They were not repeated after those changes. The settled gates move each frequency by under 0.7% (see the design notes), which leaves every margin below in place except that the calibration window now also carries the search's gate error.
+The crossings and the mismatch sweep below were run on the design as it was before the band switch got five fingers, before the frequency benches settled the varactor gates, with main and sweep as plain decks, and before the varactor, buffer and band driver were drawn. They were not repeated after those changes. The settled gates move each frequency by under 0.7% (see the design notes), which leaves every margin below in place except that the calibration window now also carries the search's gate error. The extracted varactor has about 15% less tuning span than its schematic, which took the calibration window at fast_mos_slow_passives from 11.9 to 4.8 MHz, so the window margins on this page are no longer current.
 
 ## Crossings
 

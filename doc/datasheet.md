@@ -1,6 +1,6 @@
 # Mystank datasheet
 
-Mystank is a differential LC VCO for the 2.4 GHz ISM band on IHP SG13G2 sg13_lv devices. A 3-bit band code selects one of eight overlapping tuning curves, and vtune moves the frequency within the curve. The frequency falls as the code or vtune rises. Unless a section says otherwise, every figure on this page comes from the `signoff run signoff/vco.toml` of the last CI run (see the README), in ngspice, with the cross pair and the band array simulated as extracted layout (capacitance only) and the other blocks as schematics with junction areas and estimated wire loads. Every frequency is measured with the varactor gates at their settled level (see Varactor gates below). Figures from the Python model (mystank/model.py) say so, and come from its bench in the same run, which fits the model from block runs at each corner. The plots are written by doc/plots.py (`make plots`) from the waveforms of that run.
+Mystank is a differential LC VCO for the 2.4 GHz ISM band on IHP SG13G2 sg13_lv devices. A 3-bit band code selects one of eight overlapping tuning curves, and vtune moves the frequency within the curve. The frequency falls as the code or vtune rises. Unless a section says otherwise, every figure on this page comes from the `signoff run signoff/vco.toml` of the last CI run (see the README), in ngspice, with every drawn cell (cross pair, band array, varactor, buffer and band driver) simulated as extracted layout (capacitance only), the prescaler's input stage and the inductors as schematics, and an estimated wire load between the cells' pins. Every frequency is measured with the varactor gates at their settled level (see Varactor gates below). Figures from the Python model (mystank/model.py) say so, and come from its bench in the same run, which fits the model from block runs at each corner. The plots are written by doc/plots.py (`make plots`) from the waveforms of that run.
 
 ## Pins
 
@@ -12,7 +12,7 @@ Mystank is a differential LC VCO for the 2.4 GHz ISM band on IHP SG13G2 sg13_lv 
 | band0, band1, band2 | digital input | band code, band2 is the MSB, CMOS levels at vdd |
 | outp, outn | analog output | source-follower outputs, common mode near 0.4 V, for the prescaler's PMOS input pair |
 
-vtune must not exceed 1.2 V, even at a 1.32 V supply. With vtune at 1.32 V the varactor's gate oxide sees 1.682 V at fast and -40 C and 1.680 V at fast_mos_slow_passives and -40 C, above the 1.65 V of the process specification (`make vtune_supply`, schematic varactor, doc/corners.md). A charge pump that can reach the supply while the synthesizer acquires lock must be clamped to 1.2 V.
+vtune must not exceed 1.2 V, even at a 1.32 V supply. With vtune at 1.32 V the varactor's gate oxide sees 1.682 V at fast and -40 C and 1.680 V at fast_mos_slow_passives and -40 C, above the 1.65 V of the process specification (`make vtune_supply`, schematic varactor and buffer, doc/corners.md). A charge pump that can reach the supply while the synthesizer acquires lock must be clamped to 1.2 V.
 
 ## Operating conditions
 
@@ -32,36 +32,36 @@ Each code was run from its operating point with a differential kick, its gates w
 
 | Code | tt | slow | fast | slow_mos_fast_passives | fast_mos_slow_passives |
 |---|---|---|---|---|---|
-| 0 | 2.522 to 2.804 | 2.580 to 2.919 | 2.484 to 2.706 | 2.614 to 2.949 | 2.450 to 2.669 |
-| 1 | 2.454 to 2.712 | 2.499 to 2.804 | 2.426 to 2.632 | 2.547 to 2.853 | 2.381 to 2.581 |
-| 2 | 2.391 to 2.628 | 2.425 to 2.702 | 2.373 to 2.564 | 2.484 to 2.767 | 2.317 to 2.500 |
-| 3 | 2.333 to 2.552 | 2.358 to 2.610 | 2.322 to 2.501 | 2.426 to 2.688 | 2.258 to 2.427 |
-| 4 | 2.278 to 2.481 | 2.295 to 2.526 | 2.275 to 2.443 | 2.372 to 2.615 | 2.203 to 2.360 |
-| 5 | 2.227 to 2.417 | 2.237 to 2.450 | 2.230 to 2.388 | 2.321 to 2.548 | 2.152 to 2.298 |
-| 6 | 2.180 to 2.357 | 2.183 to 2.381 | 2.188 to 2.337 | 2.273 to 2.486 | 2.104 to 2.241 |
-| 7 | 2.135 to 2.301 | 2.132 to 2.316 | 2.148 to 2.290 | 2.228 to 2.427 | 2.059 to 2.188 |
+| 0 | 2.553 to 2.794 | 2.614 to 2.904 | 2.511 to 2.701 | 2.647 to 2.933 | 2.479 to 2.665 |
+| 1 | 2.482 to 2.703 | 2.530 to 2.791 | 2.452 to 2.628 | 2.577 to 2.839 | 2.407 to 2.577 |
+| 2 | 2.417 to 2.620 | 2.454 to 2.689 | 2.397 to 2.560 | 2.513 to 2.754 | 2.341 to 2.497 |
+| 3 | 2.357 to 2.544 | 2.384 to 2.598 | 2.345 to 2.498 | 2.453 to 2.676 | 2.280 to 2.424 |
+| 4 | 2.301 to 2.474 | 2.320 to 2.516 | 2.296 to 2.439 | 2.397 to 2.604 | 2.224 to 2.357 |
+| 5 | 2.249 to 2.410 | 2.260 to 2.441 | 2.250 to 2.385 | 2.344 to 2.538 | 2.171 to 2.295 |
+| 6 | 2.200 to 2.351 | 2.204 to 2.372 | 2.207 to 2.334 | 2.295 to 2.476 | 2.122 to 2.238 |
+| 7 | 2.154 to 2.295 | 2.152 to 2.309 | 2.166 to 2.286 | 2.248 to 2.419 | 2.076 to 2.185 |
 
 ![Tuning range per code at the five corners](bands.png)
 
-The least overlap of adjacent codes is 64.9% of the narrower span (fast_mos_slow_passives), against the 40% that the specification asks for. The band reaches from 2.228 GHz or lower to 2.669 GHz or higher at every corner, 3.1% and 2.7% beyond the 2.30 to 2.60 GHz that the specification asks for.
+The least overlap of adjacent codes is 57.4% of the narrower span (fast_mos_slow_passives), against the 40% that the specification asks for. The band reaches from 2.248 GHz or lower to 2.665 GHz or higher at every corner, 2.3% and 2.5% beyond the 2.30 to 2.60 GHz that the specification asks for.
 
 ## Tuning curves and Kvco
 
-The model gives f(code, vtune) at each corner from block runs alone. Eight whole-circuit transients per corner (one per code, at vtune 0.2, 0.6 and 1.0 V in turn), none of them used in the fit, agree with it within 0.38% at tt, 0.51% at slow, 0.18% at fast, 0.39% at slow_mos_fast_passives and 0.24% at fast_mos_slow_passives. The transients and the model's varactor drive both settle the gates.
+The model gives f(code, vtune) at each corner from block runs alone. Eight whole-circuit transients per corner (one per code, at vtune 0.2, 0.6 and 1.0 V in turn), none of them used in the fit, agree with it within 0.44% at tt, 0.54% at slow, 0.21% at fast, 0.44% at slow_mos_fast_passives and 0.30% at fast_mos_slow_passives. The transients and the model's varactor drive both settle the gates.
 
 ![Model per code and whole-circuit transients at the five corners](tuning.png)
 
 | Kvco at vtune 0.6 V, MHz/V (model) | code 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt | -329 | -303 | -280 | -257 | -237 | -222 | -209 | -198 |
-| slow | -429 | -390 | -356 | -328 | -300 | -280 | -262 | -247 |
-| fast | -253 | -236 | -221 | -201 | -190 | -180 | -171 | -162 |
-| slow_mos_fast_passives | -430 | -397 | -368 | -343 | -321 | -298 | -281 | -266 |
-| fast_mos_slow_passives | -251 | -230 | -205 | -191 | -178 | -167 | -157 | -148 |
+| tt | -281 | -258 | -238 | -221 | -201 | -189 | -177 | -167 |
+| slow | -367 | -332 | -304 | -279 | -255 | -238 | -223 | -209 |
+| fast | -216 | -201 | -187 | -171 | -161 | -152 | -144 | -137 |
+| slow_mos_fast_passives | -367 | -339 | -314 | -293 | -274 | -255 | -240 | -227 |
+| fast_mos_slow_passives | -213 | -195 | -174 | -161 | -151 | -141 | -133 | -125 |
 
 ## Supply pushing and temperature drift
 
-At code 4 and vtune 0.6 V the main bench at tt gives 2.3935, 2.3873 and 2.3814 GHz at 1.14, 1.2 and 1.26 V (`signoff sim signoff/vco.toml main --corner tt --at vdd=1.14,1.2,1.26 --at temp=27`), a pushing of -101 MHz/V. The tail-less core's swing and its capacitance follow the supply, so the pushing is of the size of Kvco itself. To keep the pushing's contribution 6 dB under the phase-noise estimate below (-124.6 dBc/Hz at 1 MHz), the supply noise density at 1 MHz must stay under 8.3 nV/sqrt(Hz), from L = (K_push v_n)^2 / (2 f_m^2). The same bench gives 2.3892, 2.3873 and 2.3828 GHz at -40, 27 and 85 C (`--at temp=-40,27,85 --at vdd=1.2`), a drift of -51 kHz/C (-21 ppm/C). Both runs settle the gates at each point, so the drift includes the gates' settled level moving with the tunnelling current.
+At code 4 and vtune 0.6 V the main bench at tt gives 2.4034, 2.3960 and 2.3889 GHz at 1.14, 1.2 and 1.26 V (`signoff sim signoff/vco.toml main --corner tt --at vdd=1.14,1.2,1.26 --at temp=27`), a pushing of -121 MHz/V. The tail-less core's swing and its capacitance follow the supply, so the pushing is of the size of Kvco itself. To keep the pushing's contribution 6 dB under the phase-noise estimate below (-125.1 dBc/Hz at 1 MHz), the supply noise density at 1 MHz must stay under 6.5 nV/sqrt(Hz), from L = (K_push v_n)^2 / (2 f_m^2). The same bench gives 2.3979, 2.3960 and 2.3914 GHz at -40, 27 and 85 C (`--at temp=-40,27,85 --at vdd=1.2`), a drift of -52 kHz/C (-22 ppm/C). Both runs settle the gates at each point, so the drift includes the gates' settled level moving with the tunnelling current.
 
 ## Calibration
 
@@ -69,11 +69,11 @@ The model runs the band search of mystank/search.py (the same algorithm as band_
 
 | Corner | lowest vtune | highest vtune | targets not landed |
 |---|---|---|---|
-| tt | 0.466 V | 0.744 V | 0 of 168 |
-| slow | 0.466 V | 0.715 V | 0 of 168 |
-| fast | 0.455 V | 0.754 V | 0 of 168 |
-| slow_mos_fast_passives | 0.493 V | 0.708 V | 0 of 168 |
-| fast_mos_slow_passives | 0.401 V | 0.775 V | 0 of 168 |
+| tt | 0.437 V | 0.769 V | 0 of 168 |
+| slow | 0.442 V | 0.740 V | 0 of 168 |
+| fast | 0.415 V | 0.781 V | 0 of 168 |
+| slow_mos_fast_passives | 0.469 V | 0.728 V | 0 of 168 |
+| fast_mos_slow_passives | 0.353 V | 0.813 V | 0 of 168 |
 
 The specification asks for 0.2 to 1.0 V. These are model figures.
 
@@ -83,37 +83,37 @@ Phase noise is an estimate. ngspice has no periodic noise analysis and its devic
 
 | Term at 1 MHz from 2.44 GHz (model) | tt | slow | fast | slow_mos_fast_passives | fast_mos_slow_passives |
 |---|---|---|---|---|---|
-| code, vtune | 3, 0.65 V | 4, 0.52 V | 3, 0.54 V | 5, 0.59 V | 2, 0.54 V |
-| loaded Q | 9.5 | 9.2 | 9.7 | 9.5 | 9.5 |
-| noise factor F | 9.8 | 4.8 | 13.7 | 5.1 | 13.5 |
-| signal power in the tank | 1.50 mW | 1.11 mW | 1.91 mW | 1.08 mW | 1.92 mW |
-| Leeson term | -120.5 dBc/Hz | -123.1 dBc/Hz | -119.5 dBc/Hz | -123.0 dBc/Hz | -119.5 dBc/Hz |
-| FM of the vtune source | -123.9 dBc/Hz | -123.1 dBc/Hz | -125.1 dBc/Hz | -123.6 dBc/Hz | -124.7 dBc/Hz |
-| FM of the gate bias resistors | -130.7 dBc/Hz | -132.3 dBc/Hz | -129.1 dBc/Hz | -128.9 dBc/Hz | -132.6 dBc/Hz |
-| total | -118.6 dBc/Hz | -119.8 dBc/Hz | -118.1 dBc/Hz | -119.7 dBc/Hz | -118.2 dBc/Hz |
+| code, vtune | 3, 0.71 V | 4, 0.55 V | 3, 0.59 V | 5, 0.63 V | 2, 0.59 V |
+| loaded Q | 9.6 | 9.3 | 9.8 | 9.6 | 9.6 |
+| noise factor F | 9.8 | 4.9 | 13.8 | 5.1 | 13.6 |
+| signal power in the tank | 1.48 mW | 1.10 mW | 1.90 mW | 1.07 mW | 1.91 mW |
+| Leeson term | -120.6 dBc/Hz | -123.1 dBc/Hz | -119.5 dBc/Hz | -123.1 dBc/Hz | -119.5 dBc/Hz |
+| FM of the vtune source | -125.5 dBc/Hz | -124.5 dBc/Hz | -126.5 dBc/Hz | -125.0 dBc/Hz | -126.2 dBc/Hz |
+| FM of the gate bias resistors | -132.2 dBc/Hz | -133.5 dBc/Hz | -130.5 dBc/Hz | -130.3 dBc/Hz | -134.0 dBc/Hz |
+| total | -119.1 dBc/Hz | -120.5 dBc/Hz | -118.4 dBc/Hz | -120.5 dBc/Hz | -118.5 dBc/Hz |
 
-The specification asks for -108 dBc/Hz at tt, with -114 dBc/Hz as a stretch. At tt and 3.81 mW the figure of merit is FOM = L - 20 log(f0/fm) + 10 log(P/1 mW) = -180.5 dBc/Hz, and with the 27.1% tuning range FOMT = FOM - 20 log(FTR/10%) = -189.2 dBc/Hz.
+The specification asks for -108 dBc/Hz at tt, with -114 dBc/Hz as a stretch. At tt and 3.79 mW the figure of merit is FOM = L - 20 log(f0/fm) + 10 log(P/1 mW) = -181.1 dBc/Hz, and with the 25.9% tuning range FOMT = FOM - 20 log(FTR/10%) = -189.3 dBc/Hz.
 
 ## Calibration window
 
-The band search settles at vtune 0.6 V and keeps the nearer of two codes, so a code must reach half its step to the next code plus 7.5 MHz (one count and the target's rounding) above and below its frequency at 0.6 V, within 0.2 to 1.0 V. The varactor gates' memory adds an error to each window of the search (see Varactor gates), and where that exceeds 1 MHz it is added to the 7.5 MHz. The sweep measures every code at 0.2, 0.6 and 1.0 V. The least margin over the codes, with the gate error taken off, is 30.5 MHz at tt, 33.2 MHz at slow, 22.9 MHz at fast, 53.1 MHz at slow_mos_fast_passives and 11.9 MHz at fast_mos_slow_passives, in each case at code 7, where the large swing flattens the varactor's C-V and the step is smallest in MHz but the reach is smaller still.
+The band search settles at vtune 0.6 V and keeps the nearer of two codes, so a code must reach half its step to the next code plus 7.5 MHz (one count and the target's rounding) above and below its frequency at 0.6 V, within 0.2 to 1.0 V. The varactor gates' memory adds an error to each window of the search (see Varactor gates), and where that exceeds 1 MHz it is added to the 7.5 MHz. The sweep measures every code at 0.2, 0.6 and 1.0 V. The least margin over the codes, with the gate error taken off, is 20.0 MHz at tt, 20.3 MHz at slow, 14.2 MHz at fast, 38.7 MHz at slow_mos_fast_passives and 4.8 MHz at fast_mos_slow_passives, in each case at code 7, where the large swing flattens the varactor's C-V and the step is smallest in MHz but the reach is smaller still. The extracted varactor has about 15% less tuning span than its schematic (see the design notes), which took the margin at fast_mos_slow_passives from 11.9 to 4.8 MHz.
 
 | Code | f at vtune 0.6 V, GHz: tt | slow | fast | slow_mos_fast_passives | fast_mos_slow_passives |
 |---|---|---|---|---|---|
-| 0 | 2.671 | 2.749 | 2.612 | 2.778 | 2.578 |
-| 1 | 2.591 | 2.652 | 2.545 | 2.698 | 2.498 |
-| 2 | 2.518 | 2.565 | 2.484 | 2.625 | 2.425 |
-| 3 | 2.450 | 2.485 | 2.426 | 2.556 | 2.358 |
-| 4 | 2.387 | 2.413 | 2.373 | 2.494 | 2.296 |
-| 5 | 2.329 | 2.346 | 2.323 | 2.435 | 2.238 |
-| 6 | 2.275 | 2.284 | 2.275 | 2.380 | 2.185 |
-| 7 | 2.225 | 2.227 | 2.231 | 2.328 | 2.136 |
+| 0 | 2.684 | 2.763 | 2.623 | 2.791 | 2.589 |
+| 1 | 2.602 | 2.665 | 2.556 | 2.710 | 2.508 |
+| 2 | 2.528 | 2.576 | 2.493 | 2.636 | 2.434 |
+| 3 | 2.459 | 2.496 | 2.435 | 2.567 | 2.366 |
+| 4 | 2.396 | 2.422 | 2.381 | 2.503 | 2.303 |
+| 5 | 2.337 | 2.355 | 2.330 | 2.444 | 2.246 |
+| 6 | 2.283 | 2.292 | 2.283 | 2.388 | 2.192 |
+| 7 | 2.232 | 2.235 | 2.237 | 2.336 | 2.142 |
 
 ## Varactor gates
 
-The varactor gates are coupled to the tank through 4.9 pF and fed from the replica bias through about 2 Mohm of rhigh. In silicon they settle where the feed carries the cycle-mean gate tunnelling current, at the bias plus the feed resistance times that current. A transient from the operating point leaves them instead on a plateau set by the tank's common-mode step and by what the varactor's nonlinear charge rectifies, 40 to 53 mV above the settled level at the slow corners. The sweep, the main bench and the model's comparison transients therefore stop at whole cycles and move each gate to its settled level with a charge pulse (benches/settle.ctl), and the model's varactor drive settles its gates the same way. Over the measuring windows every gate sat within 0.90 mV of its settled level in the sweep (fast), 0.43 mV in the main bench (slow_mos_fast_passives) and 0.60 mV in the model's transients (fast).
+The varactor gates are coupled to the tank through 4.9 pF and fed from the replica bias through about 2 Mohm of rhigh. In silicon they settle where the feed carries the cycle-mean gate tunnelling current, at the bias plus the feed resistance times that current. A transient from the operating point leaves them instead on a plateau set by the tank's common-mode step and by what the varactor's nonlinear charge rectifies, 40 to 53 mV above the settled level at the slow corners. The sweep, the main bench and the model's comparison transients therefore stop at whole cycles and move each gate to its settled level with a charge pulse (benches/settle.ctl), and the model's varactor drive settles its gates the same way. Over the measuring windows every gate sat within 1.14 mV of its settled level in the sweep (fast), 0.42 mV in the main bench (slow_mos_fast_passives) and 0.62 mV in the model's transients (fast).
 
-The table compares the landed benches, whose gates stayed on the plateau (one `signoff run signoff/vco.toml` of the design before the change), with the settled ones of the CI run. The band's ends barely move, because at vtune 0 and 1.2 V the varactor sits on the flat ends of its C-V, while mid-band frequencies move by up to 0.67%.
+The table compares the landed benches, whose gates stayed on the plateau (one `signoff run signoff/vco.toml` of the design before the change), with the settled ones of the CI run before the varactor, buffer and band driver were drawn. The band's ends barely move, because at vtune 0 and 1.2 V the varactor sits on the flat ends of its C-V, while mid-band frequencies move by up to 0.67%.
 
 | Figure (schematic varactor, extracted core) | tt | slow | fast | slow_mos_fast_passives | fast_mos_slow_passives |
 |---|---|---|---|---|---|
@@ -129,11 +129,11 @@ During calibration the gates remember where they were. After each code change th
 
 | Gates during a search (sweep) | tt | slow | fast | slow_mos_fast_passives | fast_mos_slow_passives |
 |---|---|---|---|---|---|
-| gate time constant, feed resistance times the charge per volt | 15.4 us | 22.2 us | 9.1 us | 12.4 us | 17.7 us |
-| offset after power-up, before the wait | 406 mV | 421 mV | 390 mV | 422 mV | 389 mV |
-| worst frequency error in a window | 2.7 MHz | 10.6 MHz | 0.6 MHz | 1.4 MHz | 3.0 MHz |
+| gate time constant, feed resistance times the charge per volt | 15.1 us | 23.2 us | 8.7 us | 12.6 us | 17.1 us |
+| offset after power-up, before the wait | 410 mV | 424 mV | 393 mV | 423 mV | 396 mV |
+| worst frequency error in a window | 2.1 MHz | 10.1 MHz | 0.6 MHz | 1.3 MHz | 2.3 MHz |
 
-Where the error exceeds 1 MHz the calibration window row adds it to its 7.5 MHz, and the margins above are taken with it. At slow the power-up residual dominates, because the cold rhigh feed has about 3.6 Mohm and the wait is only 2.3 time constants long. It amounts to about two counts in the first windows and is covered by the 33.2 MHz margin.
+Where the error exceeds 1 MHz the calibration window row adds it to its 7.5 MHz, and the margins above are taken with it. At slow the power-up residual dominates, because the cold rhigh feed has about 3.6 Mohm and the wait is only 2.2 time constants long. It amounts to about two counts in the first windows and is covered by the 20.3 MHz margin.
 
 ## Source node
 
@@ -143,30 +143,30 @@ The source inductor resonates with the capacitance at src near twice the carrier
 |---|---|---|---|---|---|
 | peak frequency | 4.55 GHz | 4.22 GHz | 4.90 GHz | 4.50 GHz | 4.60 GHz |
 | peak impedance | 51.8 ohm | 81.4 ohm | 41.5 ohm | 84.8 ohm | 40.7 ohm |
-| at twice the lowest frequency, against the peak | 0.995 (4.27 GHz) | 1.000 (4.26 GHz) | 0.988 (4.30 GHz) | 1.000 (4.46 GHz) | 0.990 (4.12 GHz) |
-| at twice the highest frequency, against the peak | 0.951 (5.61 GHz) | 0.796 (5.84 GHz) | 0.992 (5.41 GHz) | 0.849 (5.90 GHz) | 0.982 (5.34 GHz) |
+| at twice the lowest frequency, against the peak | 0.997 (4.31 GHz) | 0.999 (4.30 GHz) | 0.989 (4.33 GHz) | 1.000 (4.50 GHz) | 0.992 (4.15 GHz) |
+| at twice the highest frequency, against the peak | 0.952 (5.59 GHz) | 0.801 (5.81 GHz) | 0.992 (5.40 GHz) | 0.854 (5.87 GHz) | 0.982 (5.33 GHz) |
 
 The project's own row source_node_2f holds the smaller ratio at 0.5 or more at every corner. The bench now carries the tank's estimated wire load on the pair's drains, which puts the peak at 4.55 GHz at tt, below the 4.88 GHz for which the source inductor and the src cmim were sized with src alone.
 
 ## Start-up
 
-The start-up bench ramps vdd and the band pins in 100 ps at code 7 and vtune 1.2 V, from a 10 mV differential initial condition. At the slow corner and 1.08 V the envelope reaches 90% of its final amplitude in 6.4 ns at -40 C and 4.7 ns at 85 C (startup bench). The start-up bench starts every node from 0 V, so its gates do not start settled, as silicon's do not at power-up.
+The start-up bench ramps vdd and the band pins in 100 ps at code 7 and vtune 1.2 V, from a 10 mV differential initial condition. At the slow corner and 1.08 V the envelope reaches 90% of its final amplitude in 6.3 ns at -40 C and 4.6 ns at 85 C (startup bench). The start-up bench starts every node from 0 V, so its gates do not start settled, as silicon's do not at power-up.
 
 ![Start-up envelope at the slow corner](startup.png)
 
-The small-signal margin at the same point is 2.48 at -40 C and 2.89 at 85 C, and 2.46 at worst over 10 mismatch samples (gm bench, on the extracted cross pair and band array). The device table and the start-up budget are in [devices.md](devices.md).
+The small-signal margin at the same point is 2.53 at -40 C and 2.95 at 85 C, and 2.51 at worst over 10 mismatch samples (gm bench, on the extracted cells). The device table and the start-up budget are in [devices.md](devices.md).
 
 ## Power, amplitude and stress
 
 | Figure, main bench (code 4, vtune 0.6 V, last 20 cycles of 60 ns) | tt | slow | fast | slow_mos_fast_passives | fast_mos_slow_passives |
 |---|---|---|---|---|---|
-| frequency | 2.387 GHz | 2.413 GHz | 2.373 GHz | 2.494 GHz | 2.296 GHz |
-| core amplitude, peak differential | 1.30 V | 1.10 V | 1.49 V | 1.12 V | 1.47 V |
-| divider input amplitude, peak differential | 0.60 V | 0.50 V | 0.67 V | 0.47 V | 0.70 V |
-| macro power | 3.81 mW | 2.44 mW | 5.45 mW | 2.48 mW | 5.35 mW |
+| frequency | 2.396 GHz | 2.422 GHz | 2.381 GHz | 2.503 GHz | 2.303 GHz |
+| core amplitude, peak differential | 1.30 V | 1.11 V | 1.49 V | 1.12 V | 1.46 V |
+| divider input amplitude, peak differential | 0.58 V | 0.48 V | 0.64 V | 0.46 V | 0.68 V |
+| macro power | 3.79 mW | 2.43 mW | 5.43 mW | 2.47 mW | 5.33 mW |
 | peak device stress | 1.33 V | 1.18 V | 1.52 V | 1.16 V | 1.50 V |
 
-The divider input is supplied separately and its current is not part of the macro power. Peak stress is the largest |Vgs| or |Vgd| of the cross pairs, an off switch, the varactor and the buffer followers. Over the whole sweep it is 1.54 V at fast and 1.57 V at fast and -40 C, below the 1.65 V of the process specification, with vtune at most 1.2 V. The swing is limited by the supply rather than by the core current, so a smaller pair lowers the current but hardly the stress.
+The divider input is supplied separately and its current is not part of the macro power. Peak stress is the largest |Vgs| or |Vgd| of the cross pairs, an off switch, the varactor and the buffer followers. Over the whole sweep it is 1.54 V at fast, 1.56 V at fast and -40 C and 1.59 V at slow, below the 1.65 V of the process specification, with vtune at most 1.2 V. At the slow corners the varactor's gate-to-well voltage sets the peak at vtune 1.2 V, because the replica puts the gates lowest there (near 0.1 V). The swing is limited by the supply rather than by the core current, so a smaller pair lowers the current but hardly the stress.
 
 ## Bias
 
@@ -192,16 +192,29 @@ The count runs in the div16 domain and crosses into the reference domain through
 
 ## Layout
 
-The cross pair and the band array are drawn by layout/vco_layout.py and pass the kit's DRC and netgen LVS (`signoff run signoff/vco_core.toml`). Each pair is split into four devices placed ABBA with a shorted dummy at each end, and tankp and tankn run mirror-symmetric over the rows. The array places its units u2 u1 u2 u0 u2 u1 u2 about its axis, each unit mirrored between two 6 um TopMetal1 tank busses. The inductors are lumped models outside the drawn cells, and vco_core, which joins the two cells, is a schematic wrapper with an estimated link load.
+Every leaf cell of the core is drawn by its own script under layout/ and passes the kit's DRC and netgen LVS (`signoff run signoff/vco_core.toml`). The cells share the kit's rules and the drawing helpers in layout/rules.py. Each pair of the cross pair is split into four devices placed ABBA with a shorted dummy at each end, and tankp and tankn run mirror-symmetric over the rows. The array places its units u2 u1 u2 u0 u2 u1 u2 about its axis, each unit mirrored between two 6 um TopMetal1 tank busses.
 
-| Cell | Area | Devices in the extraction |
-|---|---|---|
-| vco_cross_pair | 1,106 um2 | 60 transistor fingers, 4 dummies, 1 cmim |
-| vco_band_array | 8,827 um2 | 35 switch fingers, 28 rhigh, 15 cmim |
+The varactor places its two devices ABBA in one n-well at vtune, with a shorted dummy and an ntap at each end, and its two 57 um coupling cmim mirrored above and below the row, their top plates on the tank pins at the cell's top and bottom edges. Each gate is contacted at both ends of its fingers. The replica sits beside the row in its own n-well at the tap, at the varactors' length, and each 2 Mohm gate feed is five straight rhigh bodies of 152 um. The buffer is mirrored about its axis, with the bias divider and the two gate feeds on the axis, each follower between two substrate ties and its coupling cmim above it. The band driver's six inverters stand in one row between a vss rail over a ptap strip and a vdd rail over an ntap strip, and b0 to b2 and bn0 to bn2 leave its right edge at the band array's bias-line pitch.
+
+| Cell | Size | Area | Devices in the extraction |
+|---|---|---|---|
+| vco_cross_pair | 30.7 x 36.1 um | 1,106 um2 | 60 transistor fingers, 4 dummies, 1 cmim |
+| vco_band_array | 131.3 x 67.2 um | 8,827 um2 | 35 switch fingers, 28 rhigh, 15 cmim |
+| vco_varactor | 73.0 x 153.2 um | 11,184 um2 | 40 varactor fingers, 2 dummies, 1 replica finger, 10 rhigh, 3 rppd, 2 cmim |
+| vco_buffer | 33.4 x 36.0 um | 1,199 um2 | 8 follower fingers, 11 rppd, 2 cmim |
+| vco_band_driver | 7.4 x 10.3 um | 76 um2 | 12 transistors |
+
+The varactor has 20 fingers of 15.6 um a side, few enough to keep the transient benches within their time (every extracted finger is one device in each run) and enough to keep the poly gate's resistance near 1.8 ohm a side. That resistance alone would limit the varactor's Q at 2.44 GHz to about 40 at vtune 1.0 V and 80 at 0.2 V, a hand estimate from the kit's 7 ohm per square of salicided poly. The kit's models carry neither the gate's nor the channel's resistance, so the extracted varactor's simulated Q is 1,087 to 1,191 (varactor_cv bench at tt). The inductors are lumped models outside the drawn cells, and vco_core and vco, which join the cells, are schematic wrappers with an estimated wire load between the cells' pins.
 
 ![Cross pair](layout_cross_pair.png)
 
 ![Band array](layout_band_array.png)
+
+![Varactor](layout_varactor.png)
+
+![Buffer](layout_buffer.png)
+
+![Band driver](layout_band_driver.png)
 
 ## Changes from the reference design
 

@@ -165,3 +165,17 @@ The salicided gate poly (7 ohm per square) contacted at both ends gives about 1.
 ## Tuning span of the extracted varactor
 
 The extracted varactor gives 182 fF of differential capacitance from vtune 0.2 to 1.0 V at tt, against 215 fF for its schematic (varactor_cv bench). The extracted netlist sets pre_layout=0 on every transistor, which shortens the model's overlap and charge lengths and leaves the layout's share to the extraction. A schematic run with pre_layout=0 on the varactors gives 189 fF of span and 146 fF at vtune 0.2 V, so the span is lost to the model's post-layout setting, while the extracted wiring (23.6 fF from each gate to vtune and about 37 fF to vss) brings the fixed capacitance back to 193 fF. With every cell extracted, the calibration window at fast_mos_slow_passives fell from 11.9 to 4.8 MHz at code 7, and the band's top end there from 2.669 to 2.665 GHz (`signoff sim signoff/vco.toml sweep --corner fast_mos_slow_passives --at temp=85`).
+
+## Time of the first CI run with every cell drawn
+
+The first CI run with all five cells extracted passed but took 56.2 minutes of wall time and 343 minutes of CPU time, against 23.0 and 154 before. The spec check alone took 38 minutes, and the varactor fault took 17 minutes more, because signoff runs each fault with 2 of the 8 cores and the model's slowest deck, the 78 driven runs of the now extracted varactor, ran alone after the core run (5.2 minutes of a 7.5-minute model run at tt, `signoff sim signoff/vco.toml model --corner tt`). Three changes followed.
+
+- The configurations choose ngspice's KLU solver (`klu` in the options). The extracted cells' coupling capacitors make the matrix denser, and KLU cut the factor time of a sweep deck from 4.3 to 1.0 s of 24 s and the main bench at tt from 288 to 203 CPU-seconds, run side by side, with the same figures to five digits. ngspice refuses .noise under KLU, so the model's two noise decks set the sparse solver for themselves.
+- The model runs its varactor table as four decks of three or four tuning points each and its eight comparison transients as four decks of two codes, up to six ngspice at once. A run at tt went from 449 to 222 s of wall time with the same figures.
+- The stress rows of the sweep and main benches now hold every corner (see the next note).
+
+The second run took 36.4 minutes of wall time and 250 minutes of CPU time.
+
+## Device stress at the slow corners
+
+With the drawn varactor the sweep's largest device stress moved to the slow corners: the varactor's gate-to-well voltage reaches 1.59 V at slow and 1.58 V at slow_mos_fast_passives with vtune at 1.2 V, against 1.54 V at fast. The replica puts the gates near 0.1 V at the slow corners and near 0.29 V at the fast ones. The stress rows of the sweep and main benches held only the fast corners, so this figure stood in no row. They now hold every corner, at no extra run.
