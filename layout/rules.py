@@ -1,8 +1,16 @@
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 
 KIT = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/klayout/python"
 sys.path += [KIT, KIT + "/pycell4klayout-api/source/python"]
+
+# The kit's PCell library writes and removes a file of fixed name in the temporary folder, so two
+# builds at once (the planted faults' copies) race on it. Each build gets a folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="layout_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 import klayout.db as db
 import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev

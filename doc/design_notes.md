@@ -179,3 +179,7 @@ The second run took 36.4 minutes of wall time and 250 minutes of CPU time.
 ## Device stress at the slow corners
 
 With the drawn varactor the sweep's largest device stress moved to the slow corners: the varactor's gate-to-well voltage reaches 1.59 V at slow and 1.58 V at slow_mos_fast_passives with vtune at 1.2 V, against 1.54 V at fast. The replica puts the gates near 0.1 V at the slow corners and near 0.29 V at the fast ones. The stress rows of the sweep and main benches held only the fast corners, so this figure stood in no row. They now hold every corner, at no extra run.
+
+## Two layout builds at once
+
+One CI run failed in its faults: the varactor fault's `make layout` stopped with "No such file or directory: '/tmp/via_stack_code_pre.py'". signoff builds the planted faults' copies side by side, and two of them run `make layout`. The kit's PCell library writes a preprocessed module of fixed name into the temporary folder, imports it and removes it, so the two builds raced on that file. layout/rules.py now gives each build a temporary folder of its own before it loads the library. Earlier runs had passed by chance.
