@@ -140,8 +140,8 @@ The plan was reviewed against the specification and its locked limits before des
    * - R16
      - Magic extracts one PSP device per finger, so the varactor's 156 fingers a side would triple the cost of every transient, while the sweep took 11 to 16 minutes a corner on one core.
      - high
-     - Each bench's wall and CPU time per corner was measured on the landed design and a budget set (README). The sweep runs its eight codes in four run folders side by side. The varactor is drawn with 20 fingers of 15.6 um a side and a one-finger replica, and the buffer with three feed bodies a side and no dummies, which took the main bench's CPU time from 1.82 to @R16_MAIN@ times that with only the pair and array extracted. Fewer, wider varactor fingers were tried and move the model's C-V to higher vtune (doc/design_notes.md).
-     - CI's wall and CPU time in the README, and the sweep's own sweep_wall_s and sweep_cpu_s. @R16@
+     - Each bench's wall and CPU time per corner was measured on the landed design and a budget set (README). The sweep runs its eight codes in four run folders side by side. The varactor is drawn with 20 fingers of 15.6 um a side and a one-finger replica, and the buffer with three feed bodies a side and no dummies, which took the main bench's CPU time from 1.82 to 1.71 times that with only the pair and array extracted, and ngspice's KLU solver brought it to 1.26 (main bench at tt, runs side by side). Fewer, wider varactor fingers were tried and move the model's C-V to higher vtune (doc/design_notes.md).
+     - CI's wall and CPU time in the README, and the sweep's own sweep_wall_s and sweep_cpu_s. The last CI run took 34.6 minutes, 4.6 over the 30 that CI aims at, and the README says why.
    * - R17
      - An integrator-loop behavioural VCO under gear runs slow by about (w h)^2/3, 0.76% at a 10 ps step.
      - medium

@@ -4,8 +4,8 @@
     python doc/plots.py startup BUILD/signoff/vco
     python doc/plots.py tuning BUILD/signoff/vco
 
-Each folder is the output folder of a `signoff run` or of `signoff sim` runs, with the cross pair
-and the band array extracted, and every corner found in it is drawn.
+Each folder is the output folder of a `signoff run` or of `signoff sim` runs, with the drawn cells
+extracted, and every corner found in it is drawn.
 """
 
 import sys

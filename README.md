@@ -94,7 +94,7 @@ The layout is built with the klayout module of `$PYTHON_EXE` (default /opt/eda/b
 
 The project needs `signoff`, the sign-off command installed on these machines. `make test` builds the layout and runs it on `signoff/vco_core.toml` (kind analog: DRC, LVS, extraction and one row on each drawn cell, with the planted missing via) and on `signoff/vco.toml`, which includes the locked limits in `signoff/vco.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. Every row, cell and planted fault that is not met or not built stands in `signoff/pending` with its reason, and CI prints that list at its end.
 
-The last run of .ci/run on a clean clone, with an empty HOME and CI=true, ended SIGNOFF PASS on both configurations in @WALL@ minutes of wall time and @CPU@ minutes of CPU time on 8 cores (`/usr/bin/time -v bash .ci/run`). That misses the 30 minutes that CI aims at by @MISS@ minutes. The drawn varactor, buffer and band driver made every whole-circuit transient about 1.5 times as costly as with only the cross pair and band array extracted, even after the drawing was lightened (doc/design_notes.md), and the model now fits its varactor from 78 driven runs of the extracted varactor instead of its two-device schematic. ngspice's KLU solver, which the configurations now choose, took about 30% off every transient, and splitting the model's runs over six ngspice halved its wall time. The spec check took @SPEC@ minutes and the faults @FAULTS@ minutes, in which signoff gives the varactor fault's five model runs 2 of the 8 cores. Not tried: a lighter bench for the cold stress rows (two of the seven sweeps), fewer tuning points in the model's varactor table, and a longer time step.
+The last run of .ci/run on a clean clone, with an empty HOME and CI=true, ended SIGNOFF PASS on both configurations in 34.6 minutes of wall time and 236 minutes of CPU time on 8 cores (`/usr/bin/time -v bash .ci/run`). That misses the 30 minutes that CI aims at by 4.6 minutes, and the 150 minutes of CPU time that would let it land in 120 minutes on 2 cores by 86. The drawn varactor, buffer and band driver made every whole-circuit transient about 1.7 times as costly as with only the cross pair and band array extracted, even after the drawing was lightened (main bench at tt, run side by side, doc/design_notes.md), and the model now fits its varactor from 78 driven runs of the extracted varactor instead of its two-device schematic. ngspice's KLU solver, which the configurations now choose, took a quarter to 30% off every transient, and splitting the model's runs over six ngspice halved its wall time. The spec check took 26.1 minutes and the faults 8.0 minutes, in which signoff gives the varactor fault's five model runs 2 of the 8 cores. Not tried: a lighter bench for the cold stress rows (two of the seven sweeps), fewer tuning points in the model's varactor table, and a longer time step.
 
 ### Time budget
 
@@ -102,7 +102,14 @@ Each bench's time was measured in the CI run before the varactor, buffer and ban
 
 | Bench | Runs in CI | Before, a run | Now, a run | Now, in CI | Budget, a run |
 |---|---|---|---|---|---|
-@TABLE@
+| sweep | 7 (five corners, and fast and fast_mos_slow_passives at -40 C) | 9.2 to 10.2 min CPU, 5.0 to 7.2 min wall | 14.3 to 15.6 min CPU, 9.7 to 11.2 min wall | 105 min | 17 min CPU, 12 min wall |
+| main | 17 (five corners, two at -40 C, 10 samples) | 0.9 to 1.0 min | 1.4 to 1.6 min CPU | 26 min | 2 min |
+| model | 5 | 3.8 to 3.9 min CPU, 4.5 to 4.8 min wall | 10.6 to 12.4 min CPU, 11.0 to 12.2 min wall | 57 min | 14 min CPU, 13 min wall |
+| model under the varactor fault | 5 | 2.6 to 2.8 min CPU | 5.6 to 6.2 min CPU, 2.5 to 3.0 min wall | 30 min | 7 min CPU, 3.5 min wall |
+| startup | 6 | 0.9 to 2.7 min wall | about 2 min (four runs alone, `signoff sim ... startup --corner slow,fast -j 1`, 8.2 min) | about 12 min | 2.5 min |
+| flow | 1 | 5.1 min wall | not timed | | 8 min |
+| gm, varactor_cv, logic and the other two faults | 60 | under 15 s | under 15 s | 2 min | |
+| signoff/vco_core.toml, with extraction, its five benches and its fault | 1 | 10 s wall | about 20 s wall | under 1 min | |
 
 The project adds its own rows to the locked ones:
 - the peak |Vgs| and |Vgd| of the devices in each transient bench, held to the 1.65 V of the process specification at every corner in the sweep and main benches, and at fast and fast_mos_slow_passives in the start-up bench, each also at -40 C;

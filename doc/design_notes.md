@@ -154,7 +154,7 @@ Magic extracts every finger as one PSP device and every resistor body as a net o
 | varactor, buffer and band driver as first drawn | 304 s |
 | the same with 16 varactor fingers, a one-finger replica, three feed bodies and no dummies in the buffer | 254 s |
 
-One sweep deck at a fixed 1 ps step, run with its extracted varactor edited, showed where the varactor's cost lies. Against the schematic varactor, its 152 coupling capacitors doubled the matrix factor time (4.9 against 2.6 s) and its 40 fingers added most of the load time. The buffer's capacitors, most of them on the resistor bodies' nets, gave about three quarters of its cost. The buffer now has three feed bodies a side instead of five and no dummies, and the replica one finger instead of four. The varactor kept its 20 fingers a side, for the reason in the next note.
+One sweep deck at a fixed 1 ps step, run with its extracted varactor edited, showed where the varactor's cost lies. Against the schematic varactor, its 152 coupling capacitors doubled the matrix factor time (4.9 against 2.6 s) and its 40 fingers added most of the load time. The buffer's capacitors, most of them on the resistor bodies' nets, gave about three quarters of its cost. The buffer now has three feed bodies a side instead of five and no dummies, and the replica one finger instead of four. The varactor kept its 20 fingers a side, for the reason in the next note. In a second run of three copies side by side, the cells as drawn now took 218 CPU-seconds against 128 s with only the pair and array extracted, and 161 s with the KLU solver (see below).
 
 ## Varactor finger width
 
