@@ -126,7 +126,7 @@ The specification also asks for an own measurement of the kit's LU.b and wide-li
 
 | Path | Contents |
 |---|---|
-| cells/ | one subcircuit a file, the wrapper vco_core.spice and the top cell vco.spice with their estimated wire loads |
+| cells/ | one subcircuit a file, and the wrappers vco_core.spice and vco.spice that join the cells and the inductors for the benches |
 | layout/ | one klayout.db script a drawn cell, and rules.py with the kit's rules and the drawing helpers they share |
 | benches/ | ngspice decks, the post scripts that read their waveforms, the command benches that run the sweep, main and model decks, the gate-settling block that they share (settle.ctl) and the estimated wire loads (wire_load.spice) |
 | mystank/measure.py | frequency from crossings, amplitude, start-up time, band overlap, the calibration window, the gates' offset from their settled level and the source node's impedance |
