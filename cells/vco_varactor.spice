@@ -6,8 +6,11 @@
 * The salicided poly (7 ohm/sq) contacted at both ends gives about 1.8 ohm a side, which alone
 * limits the varactor's Q at 2.44 GHz to about 40 at vtune 1.0 V and 80 at 0.2 V. The models leave it out.
 * Wider fingers move the model's C-V to higher vtune, by 35 mV at 19.5 um.
-xvarp vtune gatep vtune vtune sg13_lv_pmos w=312u l=0.25u ng=20
-xvarn vtune gaten vtune vtune sg13_lv_pmos w=312u l=0.25u ng=20
+* rfmode=1 runs the kit's RF model (gate and channel resistance, non-quasi-static), which sets
+* the varactor's loss. Extraction carries it onto every finger; on this one ng=20 line the
+* schematic alone reads lossier than the drawn fingers.
+xvarp vtune gatep vtune vtune sg13_lv_pmos w=312u l=0.25u ng=20 rfmode=1
+xvarn vtune gaten vtune vtune sg13_lv_pmos w=312u l=0.25u ng=20 rfmode=1
 
 * coupling, about 4.9 pF, near 5 times the varactor's largest capacitance
 xcoupp tankp gatep cap_cmim w=57u l=57u
