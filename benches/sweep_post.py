@@ -100,6 +100,8 @@ def main():
             gate_error = gate_error_hz(levels, slopes, time_constant, power_up)
             print(f"gate_tau_us = {time_constant * 1e6:.4g}")
             print(f"gate_power_up_mv = {power_up * 1e3:.4g}")
+            print(f"cal_gate_error_power_up_mhz = {gate_error_hz([0.0] * len(CODES), slopes, time_constant, power_up) / 1e6:.4g}")
+            print(f"cal_gate_error_code_change_mhz = {gate_error_hz(levels, slopes, time_constant) / 1e6:.4g}")
             print(f"cal_gate_error_mhz = {gate_error / 1e6:.4g}")
             offset = WINDOW_OFFSET_HZ + (gate_error if gate_error > GATE_ERROR_FLOOR_HZ else 0.0)
 

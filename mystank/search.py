@@ -60,7 +60,7 @@ def possible_codes(frequencies_hz, target):
 
 # varactor gates during a search
 
-REFERENCE_WAIT_CYCLES = 2048
+REFERENCE_WAIT_CYCLES = 8192
 SETTLE_CYCLES = 8
 HANDSHAKE_CYCLES = 4
 RESET_CODE = 0

@@ -10,7 +10,7 @@ module band_select (
     output logic       error
 );
 
-    localparam int BIAS_CYCLES = 2048;
+    localparam int BIAS_CYCLES = 8192;
     localparam int SETTLE_CYCLES = 8;
     localparam int WINDOW_CYCLES = 128;
     localparam int TIMEOUT_CYCLES = 32;
@@ -72,7 +72,7 @@ module band_select (
 
     // search
     state_t      state;
-    logic [10:0] timer;
+    logic [12:0] timer;
     logic [2:0]  step;
     logic [2:0]  code;
     logic [9:0]  measured;
@@ -94,7 +94,7 @@ module band_select (
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
             state <= BIAS;
-            timer <= 11'(BIAS_CYCLES - 1);
+            timer <= 13'(BIAS_CYCLES - 1);
             step <= '0;
             code <= '0;
             band <= '0;
@@ -108,7 +108,7 @@ module band_select (
             error <= 1'b0;
         end else begin
             start_last <= start;
-            if (timer != '0) timer <= timer - 11'd1;
+            if (timer != '0) timer <= timer - 13'd1;
             if (state != WINDOW && state != READ) toggle_seen <= toggle_sync;
 
             // a start is taken only while not busy, and one during the bias wait runs when the wait ends
@@ -127,14 +127,14 @@ module band_select (
                 SETTLE:
                     if (timer == '0) begin
                         state <= WINDOW;
-                        timer <= 11'(WINDOW_CYCLES - 1);
+                        timer <= 13'(WINDOW_CYCLES - 1);
                         window_enable <= 1'b1;
                     end
 
                 WINDOW:
                     if (timer == '0) begin
                         state <= READ;
-                        timer <= 11'(TIMEOUT_CYCLES - 1);
+                        timer <= 13'(TIMEOUT_CYCLES - 1);
                         window_enable <= 1'b0;
                     end
 
@@ -154,7 +154,7 @@ module band_select (
 
                 DECIDE: begin
                     state <= SETTLE;
-                    timer <= 11'(SETTLE_CYCLES - 1);
+                    timer <= 13'(SETTLE_CYCLES - 1);
                     step <= step + 3'd1;
                     case (step)
                         3'd0, 3'd1: begin
@@ -190,7 +190,7 @@ module band_select (
 
             if (launch) begin
                 state <= SETTLE;
-                timer <= 11'(SETTLE_CYCLES - 1);
+                timer <= 13'(SETTLE_CYCLES - 1);
                 step <= '0;
                 code <= '0;
                 band <= 3'b100;

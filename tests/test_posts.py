@@ -1,3 +1,4 @@
+import math
 import os
 import subprocess
 import sys
@@ -65,9 +66,9 @@ def garble(path):
 
 # sweep
 
-def write_gates(folder, odd_level):
+def write_gates(folder, odd_level, gate_cap=5e-12):
     # odd codes sit odd_level above their settled level and even codes on it
-    rows = [f"{code} {tune} {FEED_OHM} 5e-12 {-odd_level * (code % 2)} 3" for code in range(8) for tune in TUNE_SHARE]
+    rows = [f"{code} {tune} {FEED_OHM} {gate_cap} {-odd_level * (code % 2)} 3" for code in range(8) for tune in TUNE_SHARE]
     (folder / "sweep_gates.txt").write_text("code tune_mv feed_ohm gate_cap_f first_error_v pulses\n"
                                             + "\n".join(rows) + "\n")
 
@@ -136,13 +137,28 @@ def test_sweep_gate_memory(sweep):
 
 
 def test_sweep_power_up(sweep):
-    # 0.3 V low at power-up leaves 1.79 mV after the wait, which adds to the 5 mV step into an odd
-    # code two windows later: (0.3 exp(-5.12) 0.705^2 + 0.005) 130 MHz/V
+    # at a 10 us gate time constant nothing of 0.3 V at power-up is left after the 204.8 us wait
     write_power_up(sweep, -0.3)
     code, figures = run("sweep_post.py", sweep)
     assert code == 0
     assert figures["gate_power_up_mv"] == pytest.approx(-300.5, abs=0.05)
-    assert figures["cal_gate_error_mhz"] == pytest.approx(0.766, abs=0.002)
+    assert figures["cal_gate_error_power_up_mhz"] == pytest.approx(0, abs=1e-4)
+    assert figures["cal_gate_error_code_change_mhz"] == pytest.approx(0.65, abs=0.01)
+    assert figures["cal_gate_error_mhz"] == pytest.approx(0.65, abs=0.01)
+
+
+def test_sweep_power_up_slow_feed(sweep):
+    # at 50 us, 5.0 mV is left for the first window, and it adds to the 5 mV step into an odd code
+    # two windows later: (0.3 exp(-4.096) 0.9324^2 + 0.005) 130 MHz/V
+    write_gates(sweep, 0.005, gate_cap=25e-12)
+    write_power_up(sweep, -0.3)
+    code, figures = run("sweep_post.py", sweep)
+    assert code == 0
+    assert figures["gate_tau_us"] == pytest.approx(50, rel=1e-4)
+    left = 0.3005 * math.exp(-204.8 / 50)
+    assert figures["cal_gate_error_power_up_mhz"] == pytest.approx(left * 130, rel=2e-3)
+    assert figures["cal_gate_error_code_change_mhz"] == pytest.approx(0.65, abs=0.01)
+    assert figures["cal_gate_error_mhz"] == pytest.approx((left * math.exp(-7 / 50) + 0.005) * 130, rel=2e-3)
 
 
 def test_sweep_power_up_missing_fails(sweep):

@@ -113,11 +113,12 @@ def test_gate_error_remembers_with_the_time_constant():
 
 
 def test_gate_power_up_residual():
-    # 0.3 V at reset decays for 51.2 us; at 11.4 us about 3.4 mV is left
+    # 0.3 V at reset decays for 204.8 us; at 23 us, the slow and cold feed, about 41 uV is left
     levels = [0.0] * 8
     slopes = [-200e6] * 8
-    left = 0.3 * math.exp(-51.2e-6 / 11.4e-6)
-    assert gate_error_hz(levels, slopes, 11.4e-6, power_up=0.3) == pytest.approx(200e6 * left, rel=1e-6)
+    left = 0.3 * math.exp(-204.8e-6 / 23e-6)
+    assert left == pytest.approx(41e-6, rel=0.02)
+    assert gate_error_hz(levels, slopes, 23e-6, power_up=0.3) == pytest.approx(200e6 * left, rel=1e-6)
 
 
 def test_gate_error_needs_eight_codes_and_a_time_constant():

@@ -8,10 +8,10 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer, ValueChange
 from cocotb.utils import get_sim_time
 
-from mystank.search import PRESCALE, WINDOW_S, search, target_count
+from mystank.search import PRESCALE, REFERENCE_WAIT_CYCLES, WINDOW_S, search, target_count
 
 REFERENCE_PS = 25_000
-BIAS_CYCLES = 2048
+BIAS_CYCLES = REFERENCE_WAIT_CYCLES
 SETTLE_CYCLES = 8
 WINDOW_CYCLES = 128
 TIMEOUT_CYCLES = 32

@@ -43,7 +43,7 @@ module reset_tb;
         #3.7 rst_n = 1'b1;
         sample(8);
         pulse_start;
-        sample(2048 + 600);
+        sample(8192 + 600);
 
         // reset in mid-search
         #9.4 rst_n = 1'b0;
@@ -53,7 +53,7 @@ module reset_tb;
 
         // search with a dead VCO, which ends in error
         vco_running = 1'b0;
-        sample(2048);
+        sample(8192);
         pulse_start;
         sample(400);
 
