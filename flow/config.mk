@@ -19,9 +19,10 @@ export PLACE_DENSITY    = 0.60
 export MAKE_TRACKS   = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
-# clock tree within the fanout limit of 8
+# Clock tree within the fanout limit of 8. With 58 sinks on clk the H-tree splits into 16 leaves,
+# so buffers every 36 um keep the root from driving all of them.
 export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+export CTS_BUF_DISTANCE = 36
 
 # timing repair
 export HOLD_SLACK_MARGIN = 0.1
