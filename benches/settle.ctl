@@ -61,7 +61,7 @@ while settle_done = 0
   let settle_leak_p = @LEAK_P@
   let settle_leak_n = @LEAK_N@
   meas tran settle_end when settle_vd=0 rise=last
-  let settle_from = settle_end - 1.6e-9
+  let settle_from = settle_end - @CHECK@
   meas tran settle_start when settle_vd=0 rise=1 td=$&settle_from
   meas tran settle_next when settle_vd=0 rise=2 td=$&settle_from
   meas tran settle_mean_p avg v(@VARACTOR@.gatep) from=$&settle_start to=$&settle_end
@@ -69,6 +69,7 @@ while settle_done = 0
   meas tran settle_mean_bias avg v(@VARACTOR@.bias) from=$&settle_start to=$&settle_end
   meas tran settle_mean_leak_p avg settle_leak_p from=$&settle_start to=$&settle_end
   meas tran settle_mean_leak_n avg settle_leak_n from=$&settle_start to=$&settle_end
+@TUNE_MEAS@
   let settle_stopped = time[length(time) - 1]
   let settle_begin_p = v(@VARACTOR@.gatep)[0]
   let settle_begin_n = v(@VARACTOR@.gaten)[0]
@@ -109,6 +110,7 @@ while settle_done = 0
 
   let settle_final = (@FINAL_CYCLES@ + 1.5)*settle_period
   let settle_pulsed = 0
+  let settle_tune_error = {$settle_wave}.settle_mean_tune - {$settle_wave}.settle_mean_source
   if abs(settle_error_p) > 0.5e-3 or abs(settle_error_n) > 0.5e-3
     if settle_pulses < @PULSES@
       * a pulse over two whole cycles, then a wait for the tank to recover
@@ -125,17 +127,30 @@ while settle_done = 0
       alter @isettle_n[pwl] = [ 0 0 $&settle_t0 0 $&settle_t1 $&settle_drive_n $&settle_t2 $&settle_drive_n $&settle_t3 0 ]
       let settle_pulses = settle_pulses + 1
       let settle_pulsed = 1
-      let settle_at = settle_t3 + 1.8e-9
+      let settle_at = settle_t3 + @CHECK@ + 0.2e-9
     else
       let settle_done = 1
     end
   else
-    let settle_done = 1
+    * The start and each pulse pull the varactor's well, which recovers through the vtune
+    * source's resistance in about a nanosecond, so a bench that checks vtune waits for it.
+    if abs(settle_tune_error) > @TUNE_TOL@ and @TUNE_TOL@ > 0
+      let settle_at = {$settle_wave}.settle_stopped + @CHECK@
+    else
+      let settle_done = 1
+    end
   end
 
-  * once settled, run on to the last window, checking again every 5 ns while that is far off
+  * once settled, run on to the last window, checking again every 5 ns while that is far off; a
+  * bench that overlaps counts the measuring window from the start of the check that passed
   if settle_done = 1
     let settle_at = settle_now + settle_final
+    if @OVERLAP@ = 1
+      let settle_at = {$settle_wave}.settle_start + settle_final
+      if settle_at < {$settle_wave}.settle_stopped + 20e-12
+        let settle_at = {$settle_wave}.settle_stopped + 20e-12
+      end
+    end
     if settle_at < @MIN_END@
       if @MIN_END@ - settle_at > 5e-9
         let settle_at = settle_now + 5e-9

@@ -1,4 +1,4 @@
-band sweep of code @CODE@ at five tuning voltages, loaded by the divider input
+band sweep of the eight codes at vtune @TUNE_MV@ mv, loaded by the divider input
 
 .include @HEADER@
 .include @NETLIST@
@@ -12,11 +12,11 @@ cdec vdd 0 100p
 vdiv divsup 0 {vdd}
 
 * pins through 1 kohm
-vtune tune_src 0 0
+vtune tune_src 0 {@TUNE_MV@/1000}
 rtune tune_src vtune 1k
-vband0 band0_src 0 {@BIT0@*vdd}
-vband1 band1_src 0 {@BIT1@*vdd}
-vband2 band2_src 0 {@BIT2@*vdd}
+vband0 band0_src 0 0
+vband1 band1_src 0 0
+vband2 band2_src 0 0
 rband0 band0_src band0 1k
 rband1 band1_src band1 1k
 rband2 band2_src band2 1k
@@ -41,24 +41,24 @@ op
 let supply = v(sup)
 setplot const
 let supply = op1.supply
-let bit_a = @BIT0@*supply
 destroy op1
 
 * peak stress over every run, -1 until a run sets it
 let stress = -1*unitvec(8)
 let runs_done = 0
+let first_last_p = 0
+let first_last_n = 0
 
-* band edges at 0 and 1200 mv, the search point and window at 600, 200 and 1000 mv
-compose tune_mv values @TUNES_MV@
-let tune = 0
-while tune < length(tune_mv)
-  * a single value composes a scalar, which takes no index
-  if length(tune_mv) = 1
-    let mv = tune_mv
-  else
-    let mv = tune_mv[tune]
-  end
-  alter vtune dc = mv/1000
+* codes in rising order, so that each run's plateau is predicted from the two before it
+let code = 0
+while code < 8
+  let bit0 = code - 2*floor(code/2)
+  let bit1 = floor(code/2) - 2*floor(code/4)
+  let bit2 = floor(code/4)
+  let bit_a = bit0*supply
+  alter vband0 dc = bit0*supply
+  alter vband1 dc = bit1*supply
+  alter vband2 dc = bit2*supply
 @SETTLE@
   let tankp = v(xvco.tankp)
   let tankn = v(xvco.tankn)
@@ -67,7 +67,7 @@ while tune < length(tune_mv)
   let bias = v(@BIAS@)
   let leakp = @LEAK_P@
   let leakn = @LEAK_N@
-  wrdata @OUT@/sweep_code@CODE@_vt{$&mv}.txt tankp tankn gatep gaten bias leakp leakn
+  wrdata @OUT@/sweep_code{$&const.code}_vt@TUNE_MV@.txt tankp tankn gatep gaten bias leakp leakn
 
   let run = vector(8)
   let run[0] = vecmax(abs(v(xvco.tankp) - v(xvco.src)))
@@ -90,11 +90,20 @@ while tune < length(tune_mv)
   let const.runs_done = const.runs_done + 1
   destroy all
   setplot const
-  let tune = tune + 1
+
+  * the plateau moves by about 1 mV a code, smoothly, so a straight line through the last two
+  * runs starts the next one within a fraction of a millivolt
+  if code > 0
+    let settle_known_shift_p = 2*settle_first_p - first_last_p
+    let settle_known_shift_n = 2*settle_first_n - first_last_n
+  end
+  let first_last_p = settle_first_p
+  let first_last_n = settle_first_n
+  let code = code + 1
 end
 
-if runs_done <> length(tune_mv)
-  echo error: only $&runs_done sweep runs of code @CODE@ finished
+if runs_done <> 8
+  echo error: only $&runs_done sweep runs at @TUNE_MV@ mv finished
   quit 1
 end
 let pair_n_vgs_v = stress[0]

@@ -139,7 +139,7 @@ def gate_devices(netlist, cell, gate):
 
 
 def settle_tokens(netlist, varactor, tankp, tankn, first, stop, step, final_cycles, min_end=0, save="",
-                  gate_cap=6e-12):
+                  gate_cap=6e-12, check=1.6e-9, overlap=False, tune_tolerance=0.0):
     """Tokens of a deck that settles the varactor gates of the instance at the given path.
 
     A varactor whose gates have no nets of their own (they sit on the tank) has nothing to settle,
@@ -156,6 +156,10 @@ def settle_tokens(netlist, varactor, tankp, tankn, first, stop, step, final_cycl
                 for side, names in devices.items()}
     tokens = {"VARACTOR": varactor, "TANKP": tankp, "TANKN": tankn, "FIRST": first, "STOP": stop, "STEP": step,
               "FINAL_CYCLES": final_cycles, "MIN_END": min_end, "PULSES": 8, "SAVE": save, "GATE_CAP": gate_cap,
+              "CHECK": check, "OVERLAP": int(overlap), "TUNE_TOL": tune_tolerance,
+              "TUNE_MEAS": "\n".join(f"  meas tran settle_mean_{name} avg v({node}) from=$&settle_start to=$&settle_end"
+                                     for name, node in (("tune", "vtune"), ("source", "tune_src")))
+              if tune_tolerance else "  let settle_mean_tune = 0\n  let settle_mean_source = 0",
               "LEAK_P": currents["p"], "LEAK_N": currents["n"],
               "LEAK_SAVE": " ".join(currents["p"].split(" + ") + currents["n"].split(" + "))}
     return {"SETTLED": True, "GATE_P": f"{varactor}.gatep", "GATE_N": f"{varactor}.gaten", "BIAS": f"{varactor}.bias",
