@@ -33,7 +33,7 @@ The figures below come from `signoff run signoff/vco.toml`, with the five drawn 
 | main_corners, divider input amplitude | at least 0.3 V | 0.46 V | slow_mos_fast_passives | main |
 | amplitude_mismatch, core amplitude, 10 samples | at least 0.6 V | 1.30 V | tt | main |
 | calibration_window (own row) | at least 0 MHz | 4.8 MHz | fast_mos_slow_passives | sweep |
-| stress_sweep, stress_sweep_cold (own rows) | at most 1.65 V | 1.59 V | slow | sweep |
+| stress_sweep, stress_sweep_cold (own rows) | at most 1.65 V | 1.59 V | slow | sweep (stress_sweep_cold: stress) |
 | stress_main, stress_main_cold (own rows) | at most 1.65 V | 1.54 V | fast, -40 C | main |
 | stress_startup, stress_startup_cold (own rows) | at most 1.65 V | 1.53 V | fast, -40 C | startup |
 | source_node_2f (own row), impedance at twice the band's ends against the peak | at least 0.5 | 0.80 | slow | sweep |
@@ -94,7 +94,7 @@ The layout is built with the klayout module of `$PYTHON_EXE` (default /opt/eda/b
 
 The project needs `signoff`, the sign-off command installed on these machines. `make test` builds the layout and runs it on `signoff/vco_core.toml` (kind analog: DRC, LVS, extraction and one row on each drawn cell, with the planted missing via) and on `signoff/vco.toml`, which includes the locked limits in `signoff/vco.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. Every row, cell and planted fault that is not met or not built stands in `signoff/pending` with its reason, and CI prints that list at its end.
 
-The last run of .ci/run on a clean clone, with an empty HOME and CI=true, ended SIGNOFF PASS on both configurations in 34.6 minutes of wall time and 236 minutes of CPU time on 8 cores (`/usr/bin/time -v bash .ci/run`). That misses the 30 minutes that CI aims at by 4.6 minutes, and the 150 minutes of CPU time that would let it land in 120 minutes on 2 cores by 86. The drawn varactor, buffer and band driver made every whole-circuit transient about 1.7 times as costly as with only the cross pair and band array extracted, even after the drawing was lightened (main bench at tt, run side by side, doc/design_notes.md), and the model now fits its varactor from 78 driven runs of the extracted varactor instead of its two-device schematic. ngspice's KLU solver, which the configurations now choose, took a quarter to 30% off every transient, and splitting the model's runs over six ngspice halved its wall time. The spec check took 26.1 minutes and the faults 8.0 minutes, in which signoff gives the varactor fault's five model runs 2 of the 8 cores. Not tried: a lighter bench for the cold stress rows (two of the seven sweeps), fewer tuning points in the model's varactor table, and a longer time step.
+The last run of .ci/run on a clean clone, with an empty HOME and CI=true, ended SIGNOFF PASS on both configurations in 34.6 minutes of wall time and 236 minutes of CPU time on 8 cores (`/usr/bin/time -v bash .ci/run`). That misses the 30 minutes that CI aims at by 4.6 minutes, and the 150 minutes of CPU time that would let it land in 120 minutes on 2 cores by 86. The drawn varactor, buffer and band driver made every whole-circuit transient about 1.7 times as costly as with only the cross pair and band array extracted, even after the drawing was lightened (main bench at tt, run side by side, doc/design_notes.md), and the model now fits its varactor from 78 driven runs of the extracted varactor instead of its two-device schematic. ngspice's KLU solver, which the configurations now choose, took a quarter to 30% off every transient, and splitting the model's runs over six ngspice halved its wall time. The spec check took 26.1 minutes and the faults 8.0 minutes, in which signoff gives the varactor fault's five model runs 2 of the 8 cores. Since that run, the cold stress rows take their figure from the stress bench, four of the sweep's runs, in place of two of the seven sweeps (design notes, "Short bench for the cold stress rows"). It has not yet been timed in a CI run. Not tried: fewer tuning points in the model's varactor table, and a longer time step.
 
 ### Time budget
 
@@ -103,6 +103,7 @@ Each bench's time was measured in the CI run before the varactor, buffer and ban
 | Bench | Runs in CI | Before, a run | Now, a run | Now, in CI | Budget, a run |
 |---|---|---|---|---|---|
 | sweep | 7 (five corners, and fast and fast_mos_slow_passives at -40 C) | 9.2 to 10.2 min CPU, 5.0 to 7.2 min wall | 14.3 to 15.6 min CPU, 9.7 to 11.2 min wall | 105 min | 17 min CPU, 12 min wall |
+| stress | 2 (fast and fast_mos_slow_passives at -40 C), in place of two sweeps | | 3.9 min CPU, 2.8 min wall at fast and -40 C, outside CI | | |
 | main | 17 (five corners, two at -40 C, 10 samples) | 0.9 to 1.0 min | 1.4 to 1.6 min CPU | 26 min | 2 min |
 | model | 5 | 3.8 to 3.9 min CPU, 4.5 to 4.8 min wall | 10.6 to 12.4 min CPU, 11.0 to 12.2 min wall | 57 min | 14 min CPU, 13 min wall |
 | model under the varactor fault | 5 | 2.6 to 2.8 min CPU | 5.6 to 6.2 min CPU, 2.5 to 3.0 min wall | 30 min | 7 min CPU, 3.5 min wall |
@@ -128,7 +129,7 @@ The specification also asks for an own measurement of the kit's LU.b and wide-li
 |---|---|
 | cells/ | one subcircuit a file, and the wrappers vco_core.spice and vco.spice that join the cells and the inductors for the benches |
 | layout/ | one klayout.db script a drawn cell, and rules.py with the kit's rules and the drawing helpers they share |
-| benches/ | ngspice decks, the post scripts that read their waveforms, the command benches that run the sweep, main and model decks, the gate-settling block that they share (settle.ctl) and the estimated wire loads (wire_load.spice) |
+| benches/ | ngspice decks, the post scripts that read their waveforms, the command benches that run the sweep, stress, main and model decks, the gate-settling block that they share (settle.ctl) and the estimated wire loads (wire_load.spice) |
 | mystank/measure.py | frequency from crossings, amplitude, start-up time, band overlap, the calibration window, the gates' offset from their settled level and the source node's impedance |
 | mystank/runs.py | writing and running the decks of the command benches, and the tokens of the gate-settling block |
 | mystank/search.py | the band search in Python, the reference of the logic |

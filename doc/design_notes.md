@@ -183,3 +183,35 @@ With the drawn varactor the sweep's largest device stress moved to the slow corn
 ## Two layout builds at once
 
 One CI run failed in its faults: the varactor fault's `make layout` stopped with "No such file or directory: '/tmp/via_stack_code_pre.py'". signoff builds the planted faults' copies side by side, and two of them run `make layout`. The kit's PCell library writes a preprocessed module of fixed name into the temporary folder, imports it and removes it, so the two builds raced on that file. layout/rules.py now gives each build a temporary folder of its own before it loads the library. Earlier runs had passed by chance.
+
+## Short bench for the cold stress rows
+
+The rows stress_sweep_cold hold the peak device stress at fast and fast_mos_slow_passives at -40 C. They took their figure from two whole band sweeps of 40 settled transients each, which no other row reads at those temperatures. The bench stress runs four of the sweep's runs instead: code 0 at vtune 0, 1.0 and 1.2 V, and code 1 at 0 V. Its deck (benches/stress.sp) has the sweep's circuit, kick, probes and gate-settling block, and the runs of a code follow each other in one deck, in the sweep's order. Each of the eight stress figures is the largest over the four runs, and stress_max_v the largest of the eight. The bench also prints each run's amplitude and the gates' offset from their settled level. stress_sweep keeps the sweep at the five corners.
+
+The points come from a sweep at fast and -40 C whose runs printed their own eight stress values. The amplitude falls with the code and with vtune, from 1.498 V at code 0 and 0 V to 1.454 V, and the stress of the pairs and the buffer follows it. All five of those figures peak at code 0 and 0 V, and code 1 at 0 V is within 1.1 mV of each. The varactor's gate-to-well voltage peaks at vtune 1.2 V in every code, highest at code 0 (1.5222 V) and 0.9 mV lower at code 1. Only the switch of unit xu0 is probed, because the extracted array names only xu0's inner nets. It is on in odd codes, where its gate sits at the supply, and off in even ones. At this corner the on state gives the higher figures (1.442 V against 1.399 V at code 0), and the odd codes at 0 V lie within 0.3 mV of each other, so code 1 stands for them. Code 0 keeps the off state in the bench.
+
+The varactor's peak falls early in its run, before the settling pulses have moved the gates to their settled level, so it depends on where the gates start. In the sweep the run at 1.2 V starts with the gates shifted by the plateau error of the run at 1.0 V before it (12.7 mV). Run right after the one at 0 V, it started from that run's 16.2 mV and read 4.3 mV low. The bench therefore runs 1.0 V before 1.2 V in code 0, which costs one run.
+
+The figures below are from extracted-layout simulation at fast and -40 C (`signoff sim signoff/vco.toml sweep --corner fast --at temp=-40 --samples 0`, two decks at a time, and the same with `stress`), in V, and the differences in mV. The third column is the bench with code 0 at 0 and 1.2 V only.
+
+| Figure | Sweep, 40 runs | Stress bench, 4 runs | Difference | Without the 1.0 V run | Difference |
+|---|---|---|---|---|---|
+| pair_n_vgs_v | 1.5196 | 1.5196 | 0.0 | 1.5196 | 0.0 |
+| pair_n_vgd_v | 1.4997 | 1.4997 | 0.0 | 1.4997 | 0.0 |
+| pair_p_vsg_v | 1.5032 | 1.5032 | 0.0 | 1.5032 | 0.0 |
+| switch_a_vgd_v | 1.4421 | 1.4419 | -0.2 | 1.4419 | -0.2 |
+| switch_b_vgd_v | 1.4429 | 1.4429 | 0.0 | 1.4429 | 0.0 |
+| varactor_vgw_v | 1.5222 | 1.5236 | +1.4 | 1.5179 | -4.3 |
+| buffer_vgd_v | 1.0275 | 1.0275 | 0.0 | 1.0275 | 0.0 |
+| buffer_vgs_v | 0.6880 | 0.6880 | 0.0 | 0.6880 | 0.0 |
+| stress_max_v | 1.5222 | 1.5236 | +1.4 | 1.5196 | -2.6 |
+
+switch_a_vgd_v peaks at code 3 in the sweep, 0.2 mV above code 1. The bench's runs at code 0 and 0 V and at code 1 and 0 V repeat the sweep's first run of those codes to every printed digit, because they start alike.
+
+| Run | Transients | ngspice CPU time | Wall time |
+|---|---|---|---|
+| sweep, with its power-up run and source node | 40 | 2,188 s | 1,165 s |
+| stress | 4 | 233 s | 168 s |
+| stress without the 1.0 V run | 3 | 169 s | 104 s |
+
+Both ran two ngspice at a time on a machine that other runs kept busy, so the times are larger than on an idle machine. The two cold sweeps cost about 73 CPU-minutes at this rate, and the stress bench about 8.
