@@ -15,9 +15,9 @@ STRESS = ("pair_n_vgs_v", "pair_n_vgd_v", "pair_p_vsg_v", "switch_a_vgd_v", "swi
 PROBES = "xvco.src vdd vtune outp xvco.xbuf.gatep xvco.xcore.xarray.xu0_sa xvco.xcore.xarray.xu0_sb"
 TIMING = {"first": 3.5e-9, "stop": 40e-9, "step": "2p", "final_cycles": 10}
 
-# tuning voltages in mV by code, in the sweep's order. At fast and -40 C the pairs and the buffer peak
-# at code 0 and 0 mV, the switch of xu0 at 0 mV in an odd code (on) or an even one (off), and the
-# varactor at 1200 mV. The varactor peaks before its gates are settled, so the 1000 mV run goes first
+# tuning voltages in mV by code, in the sweep's order. At fast and fast_mos_slow_passives, -40 C, the
+# pairs and the buffer peak at code 0 and 0 mV, the switch of xu0 at 0 mV in an odd code (on) or an
+# even one (off), and the varactor at 1200 mV. The varactor peaks before its gates are settled, so the 1000 mV run goes first
 # to start them where the sweep does.
 POINTS = {0: (0, 1000, 1200), 1: (0,)}
 

@@ -103,7 +103,7 @@ Each bench's time was measured in the CI run before the varactor, buffer and ban
 | Bench | Runs in CI | Before, a run | Now, a run | Now, in CI | Budget, a run |
 |---|---|---|---|---|---|
 | sweep | 7 (five corners, and fast and fast_mos_slow_passives at -40 C) | 9.2 to 10.2 min CPU, 5.0 to 7.2 min wall | 14.3 to 15.6 min CPU, 9.7 to 11.2 min wall | 105 min | 17 min CPU, 12 min wall |
-| stress | 2 (fast and fast_mos_slow_passives at -40 C), in place of two sweeps | | 3.9 min CPU, 2.8 min wall at fast and -40 C, outside CI | | |
+| stress | 2 (fast and fast_mos_slow_passives at -40 C), in place of two sweeps | | 3.8 to 3.9 min CPU, 2.5 to 2.8 min wall at fast and fast_mos_slow_passives, -40 C, outside CI | | |
 | main | 17 (five corners, two at -40 C, 10 samples) | 0.9 to 1.0 min | 1.4 to 1.6 min CPU | 26 min | 2 min |
 | model | 5 | 3.8 to 3.9 min CPU, 4.5 to 4.8 min wall | 10.6 to 12.4 min CPU, 11.0 to 12.2 min wall | 57 min | 14 min CPU, 13 min wall |
 | model under the varactor fault | 5 | 2.6 to 2.8 min CPU | 5.6 to 6.2 min CPU, 2.5 to 3.0 min wall | 30 min | 7 min CPU, 3.5 min wall |

@@ -188,30 +188,31 @@ One CI run failed in its faults: the varactor fault's `make layout` stopped with
 
 The rows stress_sweep_cold hold the peak device stress at fast and fast_mos_slow_passives at -40 C. They took their figure from two whole band sweeps of 40 settled transients each, which no other row reads at those temperatures. The bench stress runs four of the sweep's runs instead: code 0 at vtune 0, 1.0 and 1.2 V, and code 1 at 0 V. Its deck (benches/stress.sp) has the sweep's circuit, kick, probes and gate-settling block, and the runs of a code follow each other in one deck, in the sweep's order. Each of the eight stress figures is the largest over the four runs, and stress_max_v the largest of the eight. The bench also prints each run's amplitude and the gates' offset from their settled level. stress_sweep keeps the sweep at the five corners.
 
-The points come from a sweep at fast and -40 C whose runs printed their own eight stress values. The amplitude falls with the code and with vtune, from 1.498 V at code 0 and 0 V to 1.454 V, and the stress of the pairs and the buffer follows it. All five of those figures peak at code 0 and 0 V, and code 1 at 0 V is within 1.1 mV of each. The varactor's gate-to-well voltage peaks at vtune 1.2 V in every code, highest at code 0 (1.5222 V) and 0.9 mV lower at code 1. Only the switch of unit xu0 is probed, because the extracted array names only xu0's inner nets. It is on in odd codes, where its gate sits at the supply, and off in even ones. At this corner the on state gives the higher figures (1.442 V against 1.399 V at code 0), and the odd codes at 0 V lie within 0.3 mV of each other, so code 1 stands for them. Code 0 keeps the off state in the bench.
+The points were chosen from a sweep at fast and -40 C whose runs printed their own eight stress values. A second such sweep at fast_mos_slow_passives and -40 C put every peak at one of the same points. The amplitude falls with the code and with vtune, from 1.498 V at code 0 and 0 V to 1.454 V at fast, and from 1.488 to 1.433 V at fast_mos_slow_passives, and the stress of the pairs and the buffer follows it. All five of those figures peak at code 0 and 0 V, and the runner-up of each (code 1 at 0 V or code 0 at 0.2 V) lies 0.04 to 1.4 mV below. The varactor's gate-to-well voltage peaks at vtune 1.2 V in every code, highest at code 0 and 0.9 to 1.5 mV lower at code 1. Only the switch of unit xu0 is probed, because the extracted array names only xu0's inner nets. It is on in odd codes, where its gate sits at the supply, and off in even ones. At both corners the on state gives the higher figures (1.442 V against 1.399 and 1.421 V at code 0), and they fall by up to 3 mV from code 1 to code 7. Code 1 at 0 V holds the peak of both switch figures, except switch_a_vgd_v at fast, which peaks 0.2 mV higher at code 3. Code 0 keeps the off state in the bench.
 
-The varactor's peak falls early in its run, before the settling pulses have moved the gates to their settled level, so it depends on where the gates start. In the sweep the run at 1.2 V starts with the gates shifted by the plateau error of the run at 1.0 V before it (12.7 mV). Run right after the one at 0 V, it started from that run's 16.2 mV and read 4.3 mV low. The bench therefore runs 1.0 V before 1.2 V in code 0, which costs one run.
+The varactor's figure depends on where its gates start, so its peak falls before the settling pulses have moved the gates to their settled level. In the sweep each run starts with the gates shifted by the plateau error of the run before it. In the bench at fast, the run at 1.0 V starts from 16.2 mV after the run at 0 V, where the sweep starts it from -2.7 mV after 0.6 V, and it read 9.3 mV lower than in the sweep. A run at 1.2 V right after 0 V started from 16.2 mV, against 12.7 mV in the sweep, and read 4.3 mV low. The bench therefore runs 1.0 V before 1.2 V in code 0, which costs one run and starts the gates of the run at 1.2 V within 1.5 mV of the sweep's start.
 
-The figures below are from extracted-layout simulation at fast and -40 C (`signoff sim signoff/vco.toml sweep --corner fast --at temp=-40 --samples 0`, two decks at a time, and the same with `stress`), in V, and the differences in mV. The third column is the bench with code 0 at 0 and 1.2 V only.
+The figures below are from extracted-layout simulation at -40 C (`signoff sim signoff/vco.toml sweep --corner CORNER --at temp=-40 --samples 0`, and the same with `stress`), in V, with the differences in mV.
 
-| Figure | Sweep, 40 runs | Stress bench, 4 runs | Difference | Without the 1.0 V run | Difference |
-|---|---|---|---|---|---|
-| pair_n_vgs_v | 1.5196 | 1.5196 | 0.0 | 1.5196 | 0.0 |
-| pair_n_vgd_v | 1.4997 | 1.4997 | 0.0 | 1.4997 | 0.0 |
-| pair_p_vsg_v | 1.5032 | 1.5032 | 0.0 | 1.5032 | 0.0 |
-| switch_a_vgd_v | 1.4421 | 1.4419 | -0.2 | 1.4419 | -0.2 |
-| switch_b_vgd_v | 1.4429 | 1.4429 | 0.0 | 1.4429 | 0.0 |
-| varactor_vgw_v | 1.5222 | 1.5236 | +1.4 | 1.5179 | -4.3 |
-| buffer_vgd_v | 1.0275 | 1.0275 | 0.0 | 1.0275 | 0.0 |
-| buffer_vgs_v | 0.6880 | 0.6880 | 0.0 | 0.6880 | 0.0 |
-| stress_max_v | 1.5222 | 1.5236 | +1.4 | 1.5196 | -2.6 |
+| Figure | fast, sweep | fast, stress | Difference | fast_mos_slow_passives, sweep | fast_mos_slow_passives, stress | Difference |
+|---|---|---|---|---|---|---|
+| pair_n_vgs_v | 1.5196 | 1.5196 | 0.0 | 1.5077 | 1.5077 | 0.0 |
+| pair_n_vgd_v | 1.4997 | 1.4997 | 0.0 | 1.4885 | 1.4885 | 0.0 |
+| pair_p_vsg_v | 1.5032 | 1.5032 | 0.0 | 1.4910 | 1.4910 | 0.0 |
+| switch_a_vgd_v | 1.4421 | 1.4419 | -0.2 | 1.4414 | 1.4414 | 0.0 |
+| switch_b_vgd_v | 1.4429 | 1.4429 | 0.0 | 1.4422 | 1.4422 | 0.0 |
+| varactor_vgw_v | 1.5222 | 1.5236 | +1.4 | 1.5112 | 1.5129 | +1.7 |
+| buffer_vgd_v | 1.0275 | 1.0275 | 0.0 | 1.0565 | 1.0565 | 0.0 |
+| buffer_vgs_v | 0.6880 | 0.6880 | 0.0 | 0.6805 | 0.6805 | 0.0 |
+| stress_max_v | 1.5222 | 1.5236 | +1.4 | 1.5112 | 1.5129 | +1.7 |
 
-switch_a_vgd_v peaks at code 3 in the sweep, 0.2 mV above code 1. The bench's runs at code 0 and 0 V and at code 1 and 0 V repeat the sweep's first run of those codes to every printed digit, because they start alike.
+The bench's runs at code 0 and 0 V and at code 1 and 0 V start as the sweep's first run of those codes does and repeat it to every printed digit. A bench with code 0 at 0 and 1.2 V only gave 1.5179 V for varactor_vgw_v (-4.3 mV) and 1.5196 V for stress_max_v (-2.6 mV) at fast, in 169 s of CPU time and 104 s of wall time, and was not taken because of its small margin.
 
 | Run | Transients | ngspice CPU time | Wall time |
 |---|---|---|---|
-| sweep, with its power-up run and source node | 40 | 2,188 s | 1,165 s |
-| stress | 4 | 233 s | 168 s |
-| stress without the 1.0 V run | 3 | 169 s | 104 s |
+| sweep at fast, with its power-up run and source node | 40 | 2,188 s | 1,165 s |
+| stress at fast | 4 | 233 s | 168 s |
+| sweep at fast_mos_slow_passives | 40 | 1,992 s | 1,080 s |
+| stress at fast_mos_slow_passives | 4 | 227 s | 147 s |
 
-Both ran two ngspice at a time on a machine that other runs kept busy, so the times are larger than on an idle machine. The two cold sweeps cost about 73 CPU-minutes at this rate, and the stress bench about 8.
+Every run had two ngspice at a time on a machine that other runs kept busy, so the times are larger than on an idle machine. The two cold sweeps took 70 CPU-minutes, and the stress bench takes 8 at the same two corners.
