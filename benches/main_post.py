@@ -8,9 +8,12 @@ from mystank.measure import (MeasurementError, cycle_average, frequency, gate_of
                              run_file, window_amplitude)
 
 CYCLES = 20
+# the figures that rows read from a mismatch sample
+SAMPLE_FIGURES = ("core_amp_v",)
 
 
-def main(feed_ohm):
+def main(feed_ohm, names=None):
+    """Prints the figures of the last CYCLES cycles, or only those named."""
     table = read_table(run_file("main.txt"), 11)
     time, tankp, tankn, divp, divn, power, gatep, gaten, bias, leakp, leakn = table.T
     core = tankp - tankn
@@ -24,7 +27,8 @@ def main(feed_ohm):
         "gate_offset_mv": gate_offset(time, core, (gatep, gaten), bias, (leakp, leakn), feed_ohm, CYCLES) * 1e3,
     }
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        if names is None or name in names:
+            print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":

@@ -28,7 +28,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save xvco.tankp xvco.tankn xvco.src vdd outp xvco.xvar.gatep xvco.xbuf.gatep vtune
-tran 2p 60n 0 2p uic
+* 30 ns: at slow and -40 C, t90 and the final amplitude from 20 to 30 ns are within 0.005 ns and 0.1%
+* of a 60 ns run's (doc/design_notes.md)
+tran 2p 30n 0 2p uic
 
 let tankp = v(xvco.tankp)
 let tankn = v(xvco.tankn)

@@ -6,8 +6,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from mystank.measure import MeasurementError, final_amplitude, read_table, run_file, t90
 
-START = 50e-9
-END = 60e-9
+# the last 10 ns of the 30 ns run
+START = 20e-9
+END = 30e-9
 
 
 def main():

@@ -244,6 +244,17 @@ def test_main_bad_run_fails(main, spoil):
     assert figures == {}
 
 
+def test_main_sample_prints_only_its_figures(main, monkeypatch, capsys):
+    # a mismatch sample stops before the divider amplitude, power and gates have settled
+    monkeypatch.syspath_prepend(str(BENCHES))
+    monkeypatch.setenv("SIGNOFF_DIR", str(main))
+    import main_post
+    main_post.main(FEED_OHM, main_post.SAMPLE_FIGURES)
+    lines = capsys.readouterr().out.splitlines()
+    assert [line.partition(" = ")[0] for line in lines] == ["core_amp_v"]
+    assert float(lines[0].partition(" = ")[2]) == pytest.approx(0.9, rel=2e-3)
+
+
 def test_main_without_feed_fails(main):
     code, figures = run("main_post.py", main)
     assert code != 0
@@ -254,13 +265,14 @@ def test_main_without_feed_fails(main):
 
 def write_startup(folder, end):
     time = uneven_time(end, seed=4)
-    overshoot = 1 + 0.2 * np.exp(-((time - 30e-9) / 3e-9) ** 2)
+    # an overshoot after the rise and before the final window, which neither may count
+    overshoot = 1 + 0.2 * np.exp(-((time - 16e-9) / 1e-9) ** 2)
     envelope = 0.7 * overshoot / (1 + np.exp(-(time - 10e-9) / 1e-9))
     write_tank(folder / "startup.txt", time, envelope * np.sin(2 * np.pi * 2.44e9 * time))
 
 
 def test_startup_figures(tmp_path):
-    write_startup(tmp_path, 60e-9)
+    write_startup(tmp_path, 30e-9)
     code, figures = run("startup_post.py", tmp_path)
     assert code == 0
     assert figures["t90_ns"] == pytest.approx(10 + np.log(9), abs=0.02)
@@ -268,7 +280,7 @@ def test_startup_figures(tmp_path):
 
 
 def test_startup_short_run_fails(tmp_path):
-    write_startup(tmp_path, 55e-9)
+    write_startup(tmp_path, 25e-9)
     code, figures = run("startup_post.py", tmp_path)
     assert code != 0
     assert "t90_ns" not in figures
@@ -276,7 +288,7 @@ def test_startup_short_run_fails(tmp_path):
 
 @pytest.mark.parametrize("spoil", [Path.unlink, garble])
 def test_startup_bad_run_fails(tmp_path, spoil):
-    write_startup(tmp_path, 60e-9)
+    write_startup(tmp_path, 30e-9)
     spoil(tmp_path / "startup.txt")
     code, figures = run("startup_post.py", tmp_path)
     assert code != 0

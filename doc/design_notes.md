@@ -183,3 +183,53 @@ With the drawn varactor the sweep's largest device stress moved to the slow corn
 ## Two layout builds at once
 
 One CI run failed in its faults: the varactor fault's `make layout` stopped with "No such file or directory: '/tmp/via_stack_code_pre.py'". signoff builds the planted faults' copies side by side, and two of them run `make layout`. The kit's PCell library writes a preprocessed module of fixed name into the temporary folder, imports it and removes it, so the two builds raced on that file. layout/rules.py now gives each build a temporary folder of its own before it loads the library. Earlier runs had passed by chance.
+
+## Shorter main and start-up runs
+
+The main bench settles the varactor gates, then runs to min_end and measures the last 20 cycles. With min_end at 60 ns every run ended at 60.0 ns; the 80 ns stop only bounds the gates' settling. To see how long a run needs, each of the seven nominal runs of CI was made once with min_end at 80 ns, and the figures were taken over the 20 cycles ending at each time from 12 ns on, against those ending at 80 ns. The table gives the time from which each figure stays within 0.02% (frequency), 1% (amplitudes, power), 0.3 mV (gate offset) or 5 mV (stress); 12 means it already did at 12 ns.
+
+| Run | f_ghz | core_amp_v | div_amp_v | power_mw | gate_offset_mv | stress_max_v | pulses |
+|---|---|---|---|---|---|---|---|
+| tt | 13.5 | 12 | 12 | 12 | 13.5 | 12 | 3 |
+| slow | 15.5 | 13 | 26 | 13 | 17.5 | 12 | 2 |
+| fast | 12 | 12 | 12 | 12 | 15 | 12 | 2 |
+| slow_mos_fast_passives | 13 | 12.5 | 20 | 12.5 | 15.5 | 12 | 3 |
+| fast_mos_slow_passives | 12 | 12 | 12 | 12 | 14.5 | 12 | 2 |
+| fast, -40 C | 12.5 | 12 | 12 | 12 | 12.5 | 12 | 2 |
+| fast_mos_slow_passives, -40 C | 12.5 | 12 | 12 | 12 | 14 | 12 | 2 |
+
+At tt every figure has settled by 13.5 ns, but the divider amplitude at the cold slow corners takes longer, because the buffer's coupling settles with a time constant of about 11 ns there. At 35 ns the slow corner's divider amplitude is 0.42% above its value at 80 ns and its power 0.13%, and every other figure at every corner is within 0.15%, 0.08 mV or 0 mV of it. The main bench's min_end is now 35 ns.
+
+A mismatch sample is told by SIGNOFF_SEED, which signoff sets to 1 to 10 for the samples and leaves empty for the nominal run. Only amplitude_mismatch reads a sample, and it reads core_amp_v. That figure is within 0.15% of its final value 1 ns after the kick, except that the first gate pulse lifts it by 0.7% from 3.5 to 5 ns. Samples now end 21.5 cycles after the check that finds the gates settled (min_end 0), at 20.39 ns at tt. They print core_amp_v, settle_pulses and the times, but not the divider amplitude, power or gate offset, which have not settled by then, nor the stress figures, which no row reads from a sample. A sample with no gate settling at all would have needed only about 12 ns, but on samples 1 to 3 it read the core amplitude 0.10% high, because the gates stay on their plateau.
+
+The start-up bench ran 60 ns and took the final amplitude from 50 to 60 ns. Cut at 30 ns with the final window from 20 to 30 ns, the 60 ns waveforms give t90 0.005 ns shorter, the final amplitude 0.10% lower and the stress 0.4 mV lower at slow and -40 C, and changes of at most 0.0003 ns, 0.007% and 0 mV at fast and -40 C. At 25 ns the slow corner would read 0.23% low. The bench now runs 30 ns.
+
+Both benches were then run old and new side by side at every condition that CI runs (`signoff sim signoff/vco.toml main -j 3` and `... startup -j 1`, each pair at once). Each cell gives old / new. Main's times are main_cpu_s and main_wall_s, and start-up's are those of its ngspice. Other simulations shared the 8 cores (load 10 to 19), so wall times show mostly the load, and CPU times read about a tenth high (the tt run alone took 190 s against 212 s here).
+
+| Main run | f_ghz | core_amp_v | div_amp_v | power_mw | gate_offset_mv | stress_max_v | CPU s | wall s |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.3713 / 2.3713 | 1.2647 / 1.2647 | 0.56595 / 0.56626 | 4.0746 / 4.0756 | 0.419 / 0.408 | 1.298 / 1.298 | 212 / 125 | 684 / 430 |
+| slow | 2.4063 / 2.4063 | 1.0691 / 1.0691 | 0.47114 / 0.47295 | 2.6067 / 2.6099 | 0.089 / 0.058 | 1.173 / 1.173 | 239 / 144 | 731 / 487 |
+| fast | 2.3490 / 2.3490 | 1.4423 / 1.4423 | 0.63102 / 0.63093 | 5.8342 / 5.8332 | 0.331 / 0.372 | 1.4841 / 1.4841 | 191 / 113 | 632 / 393 |
+| slow_mos_fast_passives | 2.4859 / 2.4859 | 1.0826 / 1.0826 | 0.44772 / 0.44833 | 2.6595 / 2.6607 | 0.320 / 0.273 | 1.1491 / 1.1491 | 246 / 143 | 448 / 378 |
+| fast_mos_slow_passives | 2.2742 / 2.2742 | 1.4247 / 1.4247 | 0.66726 / 0.66695 | 5.7133 / 5.7108 | 0.072 / 0.015 | 1.4666 / 1.4666 | 187 / 107 | 350 / 294 |
+| fast, -40 C | 2.3536 / 2.3536 | 1.4803 / 1.4803 | 0.68070 / 0.68067 | 5.6397 / 5.6394 | 0.221 / 0.241 | 1.5056 / 1.5056 | 222 / 130 | 222 / 155 |
+| fast_mos_slow_passives, -40 C | 2.2774 / 2.2774 | 1.4646 / 1.4646 | 0.70995 / 0.70984 | 5.5382 / 5.5376 | 0.185 / 0.221 | 1.4897 / 1.4897 | 213 / 129 | 213 / 159 |
+
+| Sample at tt | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| core_amp_v, old | 1.26482 | 1.26443 | 1.26520 | 1.26519 | 1.26481 | 1.26543 | 1.26442 | 1.26534 | 1.26448 | 1.26490 |
+| core_amp_v, new | 1.26482 | 1.26443 | 1.26519 | 1.26518 | 1.26481 | 1.26543 | 1.26442 | 1.26534 | 1.26450 | 1.26490 |
+| CPU s, old / new | 211 / 75 | 197 / 72 | 193 / 74 | 194 / 77 | 191 / 77 | 187 / 75 | 185 / 69 | 182 / 68 | 186 / 68 | 184 / 67 |
+| wall s, old / new | 371 / 214 | 236 / 130 | 222 / 150 | 225 / 166 | 191 / 164 | 188 / 142 | 185 / 105 | 182 / 86 | 187 / 80 | 184 / 72 |
+
+| Start-up run | t90_ns | final_amp_v | stress_max_v | CPU s | wall s |
+|---|---|---|---|---|---|
+| slow, -40 C | 7.3321 / 7.3275 | 1.0288 / 1.0278 | 1.0528 / 1.0524 | 210 / 102 | 416 / 352 |
+| slow, 85 C | 5.1476 / 5.1464 | 1.0005 / 1.0003 | 1.0433 / 1.0432 | 151 / 72 | 499 / 221 |
+| fast | 1.6587 / 1.6588 | 1.4277 / 1.4278 | 1.4717 / 1.4717 | 147 / 84 | 170 / 158 |
+| fast, -40 C | 1.4452 / 1.4453 | 1.4657 / 1.4658 | 1.4917 / 1.4917 | 199 / 116 | 199 / 207 |
+| fast_mos_slow_passives | 1.8482 / 1.8483 | 1.4017 / 1.4017 | 1.4478 / 1.4478 | 151 / 74 | 164 / 78 |
+| fast_mos_slow_passives, -40 C | 1.6227 / 1.6225 | 1.4429 / 1.4428 | 1.4700 / 1.4700 | 194 / 101 | 194 / 132 |
+
+The largest changes are the slow corner's divider amplitude (+0.38%) and power (+0.12%), and gate offsets that moved by up to 0.06 mV. Frequency, core amplitude and stress are unchanged to five digits at every corner, and every sample's core amplitude is within 0.002%. The 17 main runs took 1,614 CPU-seconds against 3,419 (the samples 722 against 1,909), and the six start-up runs 549 against 1,051.
