@@ -48,6 +48,7 @@ let settle_error_p = 0
 let settle_error_n = 0
 let settle_pulses = 0
 let settle_pulsed = 0
+let settle_known = 0
 let settle_checks = 0
 let settle_done = 0
 let settle_at = @FIRST@
@@ -82,60 +83,70 @@ while settle_done = 0
   let settle_now = {$settle_wave}.settle_end
   let settle_period = {$settle_wave}.settle_next - {$settle_wave}.settle_start
   let settle_period = (settle_now - {$settle_wave}.settle_start)/floor((settle_now - {$settle_wave}.settle_start)/settle_period + 0.5)
-  let settle_last_p = settle_error_p
-  let settle_last_n = settle_error_n
   let settle_error_p = {$settle_wave}.settle_mean_bias + settle_feed_ohm*{$settle_wave}.settle_mean_leak_p - {$settle_wave}.settle_mean_p
   let settle_error_n = {$settle_wave}.settle_mean_bias + settle_feed_ohm*{$settle_wave}.settle_mean_leak_n - {$settle_wave}.settle_mean_n
-  * the plateau error of a start from the operating point
-  if settle_checks = 1
-    let settle_first_p = settle_error_p + {$settle_wave}.settle_begin_p - settle_op_p
-    let settle_first_n = settle_error_n + {$settle_wave}.settle_begin_n - settle_op_n
-  end
-
-  * secant on the last pulse, kept within a factor of 3 of the guess
-  if settle_pulsed = 1
-    if abs(settle_error_p - settle_last_p) > 2e-3
-      let settle_step = (settle_error_p - settle_last_p)/settle_charge_p
-      if settle_step < -1/(3*@GATE_CAP@) and settle_step > -3/@GATE_CAP@
-        let settle_slope_p = settle_step
-      end
-    end
-    if abs(settle_error_n - settle_last_n) > 2e-3
-      let settle_step = (settle_error_n - settle_last_n)/settle_charge_n
-      if settle_step < -1/(3*@GATE_CAP@) and settle_step > -3/@GATE_CAP@
-        let settle_slope_n = settle_step
-      end
-    end
-  end
-
   let settle_final = (@FINAL_CYCLES@ + 1.5)*settle_period
-  let settle_pulsed = 0
+
+  * The start and each pulse pull the varactor's well, which recovers through the vtune source's
+  * resistance in about a nanosecond and drags the gates with it. A bench that checks vtune waits
+  * for it before it judges the gates.
   let settle_tune_error = {$settle_wave}.settle_mean_tune - {$settle_wave}.settle_mean_source
-  if abs(settle_error_p) > 0.5e-3 or abs(settle_error_n) > 0.5e-3
-    if settle_pulses < @PULSES@
-      * a pulse over two whole cycles, then a wait for the tank to recover
-      let settle_charge_p = -settle_error_p/settle_slope_p
-      let settle_charge_n = -settle_error_n/settle_slope_n
-      * the run stopped up to a cycle after the window's last crossing
-      let settle_t0 = {$settle_wave}.settle_stopped + 20e-12
-      let settle_t1 = settle_t0 + 20e-12
-      let settle_t2 = settle_t0 + 2*settle_period
-      let settle_t3 = settle_t2 + 20e-12
-      let settle_drive_p = settle_charge_p/(settle_t2 - settle_t0)
-      let settle_drive_n = settle_charge_n/(settle_t2 - settle_t0)
-      alter @isettle_p[pwl] = [ 0 0 $&settle_t0 0 $&settle_t1 $&settle_drive_p $&settle_t2 $&settle_drive_p $&settle_t3 0 ]
-      alter @isettle_n[pwl] = [ 0 0 $&settle_t0 0 $&settle_t1 $&settle_drive_n $&settle_t2 $&settle_drive_n $&settle_t3 0 ]
-      let settle_pulses = settle_pulses + 1
-      let settle_pulsed = 1
-      let settle_at = settle_t3 + @CHECK@ + 0.2e-9
-    else
-      let settle_done = 1
+  let settle_waiting = 0
+  if @TUNE_TOL@ > 0
+    if abs(settle_tune_error) > @TUNE_TOL@
+      let settle_waiting = 1
     end
+  end
+
+  if settle_waiting = 1
+    let settle_at = {$settle_wave}.settle_stopped + @CHECK@
   else
-    * The start and each pulse pull the varactor's well, which recovers through the vtune
-    * source's resistance in about a nanosecond, so a bench that checks vtune waits for it.
-    if abs(settle_tune_error) > @TUNE_TOL@ and @TUNE_TOL@ > 0
-      let settle_at = {$settle_wave}.settle_stopped + @CHECK@
+    * the plateau error of a start from the operating point, before any pulse
+    if settle_known = 0
+      let settle_first_p = settle_error_p + {$settle_wave}.settle_begin_p - settle_op_p
+      let settle_first_n = settle_error_n + {$settle_wave}.settle_begin_n - settle_op_n
+      let settle_known = 1
+    end
+
+    * secant on the last pulse, kept within a factor of 3 of the guess
+    if settle_pulsed = 1
+      if abs(settle_error_p - settle_last_p) > 2e-3
+        let settle_step = (settle_error_p - settle_last_p)/settle_charge_p
+        if settle_step < -1/(3*@GATE_CAP@) and settle_step > -3/@GATE_CAP@
+          let settle_slope_p = settle_step
+        end
+      end
+      if abs(settle_error_n - settle_last_n) > 2e-3
+        let settle_step = (settle_error_n - settle_last_n)/settle_charge_n
+        if settle_step < -1/(3*@GATE_CAP@) and settle_step > -3/@GATE_CAP@
+          let settle_slope_n = settle_step
+        end
+      end
+    end
+
+    let settle_pulsed = 0
+    if abs(settle_error_p) > 0.5e-3 or abs(settle_error_n) > 0.5e-3
+      if settle_pulses < @PULSES@
+        * a pulse over two whole cycles, then a wait for the tank to recover
+        let settle_last_p = settle_error_p
+        let settle_last_n = settle_error_n
+        let settle_charge_p = -settle_error_p/settle_slope_p
+        let settle_charge_n = -settle_error_n/settle_slope_n
+        * the run stopped up to a cycle after the window's last crossing
+        let settle_t0 = {$settle_wave}.settle_stopped + 20e-12
+        let settle_t1 = settle_t0 + 20e-12
+        let settle_t2 = settle_t0 + 2*settle_period
+        let settle_t3 = settle_t2 + 20e-12
+        let settle_drive_p = settle_charge_p/(settle_t2 - settle_t0)
+        let settle_drive_n = settle_charge_n/(settle_t2 - settle_t0)
+        alter @isettle_p[pwl] = [ 0 0 $&settle_t0 0 $&settle_t1 $&settle_drive_p $&settle_t2 $&settle_drive_p $&settle_t3 0 ]
+        alter @isettle_n[pwl] = [ 0 0 $&settle_t0 0 $&settle_t1 $&settle_drive_n $&settle_t2 $&settle_drive_n $&settle_t3 0 ]
+        let settle_pulses = settle_pulses + 1
+        let settle_pulsed = 1
+        let settle_at = settle_t3 + @CHECK@ + 0.2e-9
+      else
+        let settle_done = 1
+      end
     else
       let settle_done = 1
     end

@@ -5,21 +5,15 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from mystank import runs
+from sweep import PROBES, STRESS, TIMING
 from mystank.measure import MeasurementError, amplitude, gate_offset, read_table
 
 WORKERS = 2
-STRESS = ("pair_n_vgs_v", "pair_n_vgd_v", "pair_p_vsg_v", "switch_a_vgd_v", "switch_b_vgd_v", "varactor_vgw_v",
-          "buffer_vgd_v", "buffer_vgs_v")
-
-# the sweep's probes and settling, so that each run here repeats a run of the sweep
-PROBES = "xvco.src vdd vtune outp xvco.xbuf.gatep xvco.xcore.xarray.xu0_sa xvco.xcore.xarray.xu0_sb"
-TIMING = {"first": 3.5e-9, "stop": 40e-9, "step": "2p", "final_cycles": 10}
 
 # tuning voltages in mV by code, in the sweep's order. At fast and fast_mos_slow_passives, -40 C, the
 # pairs and the buffer peak at code 0 and 0 mV, the switch of xu0 at 0 mV in an odd code (on) or an
-# even one (off), and the varactor at 1200 mV. The varactor peaks before its gates are settled, so the 1000 mV run goes first
-# to start them where the sweep does.
-POINTS = {0: (0, 1000, 1200), 1: (0,)}
+# even one (off), and the varactor at 1200 mV.
+POINTS = {0: (0, 1200), 1: (0,)}
 
 
 def point_jobs(folder, header, netlist, settle):

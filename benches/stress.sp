@@ -68,14 +68,16 @@ while tune < length(tune_mv)
 
   * the sweep's probes; xu0 stands for every unit of the flat array and is off in every even code
   echo stress_tune_mv = $&mv
-  let pair_n_vgs_v = vecmax(abs(v(xvco.tankp) - v(xvco.src)))
-  let pair_n_vgd_v = vecmax(abs(v(xvco.tankp) - v(xvco.tankn)))
-  let pair_p_vsg_v = vecmax(abs(v(vdd) - v(xvco.tankp)))
-  let switch_a_vgd_v = vecmax(abs(v(xvco.xcore.xarray.xu0_sa) - const.bit_a))
-  let switch_b_vgd_v = vecmax(abs(v(xvco.xcore.xarray.xu0_sb) - const.bit_a))
-  let varactor_vgw_v = vecmax(abs(v(vtune) - v(@GATE_P@)))
-  let buffer_vgd_v = vecmax(abs(v(vdd) - v(xvco.xbuf.gatep)))
-  let buffer_vgs_v = vecmax(abs(v(xvco.xbuf.gatep) - v(outp)))
+  * the sweep's measuring window
+  let window = time ge @WINDOW_START@
+  let pair_n_vgs_v = vecmax(window*abs(v(xvco.tankp) - v(xvco.src)))
+  let pair_n_vgd_v = vecmax(window*abs(v(xvco.tankp) - v(xvco.tankn)))
+  let pair_p_vsg_v = vecmax(window*abs(v(vdd) - v(xvco.tankp)))
+  let switch_a_vgd_v = vecmax(window*abs(v(xvco.xcore.xarray.xu0_sa) - const.bit_a))
+  let switch_b_vgd_v = vecmax(window*abs(v(xvco.xcore.xarray.xu0_sb) - const.bit_a))
+  let varactor_vgw_v = vecmax(window*abs(v(vtune) - v(@GATE_P@)))
+  let buffer_vgd_v = vecmax(window*abs(v(vdd) - v(xvco.xbuf.gatep)))
+  let buffer_vgs_v = vecmax(window*abs(v(xvco.xbuf.gatep) - v(outp)))
   print pair_n_vgs_v pair_n_vgd_v pair_p_vsg_v switch_a_vgd_v switch_b_vgd_v varactor_vgw_v buffer_vgd_v buffer_vgs_v
   let const.runs_done = const.runs_done + 1
   destroy all

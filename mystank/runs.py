@@ -149,6 +149,7 @@ def settle_tokens(netlist, varactor, tankp, tankn, first, stop, step, final_cycl
     if not devices["p"] or not devices["n"]:
         end = max(min_end, first + (final_cycles + 2) * 0.5e-9)
         return {"SETTLED": False, "GATE_SOURCES": "", "SETTLE_START": "", "GATE_P": tankp, "GATE_N": tankn, "BIAS": f"{varactor}.bias",
+                "WINDOW_START": "0",
                 "LEAK_P": "0*time", "LEAK_N": "0*time", "LEAK_SAVE": "",
                 "SETTLE": f"save {tankp} {tankn} {varactor}.bias {save}\ntran {step} {end} 0 {step}"}
     currents = {side: " + ".join(f"@n.{varactor}.{device}.nsg13_lv_pmos[{part}]"
@@ -163,6 +164,7 @@ def settle_tokens(netlist, varactor, tankp, tankn, first, stop, step, final_cycl
               "LEAK_P": currents["p"], "LEAK_N": currents["n"],
               "LEAK_SAVE": " ".join(currents["p"].split(" + ") + currents["n"].split(" + "))}
     return {"SETTLED": True, "GATE_P": f"{varactor}.gatep", "GATE_N": f"{varactor}.gaten", "BIAS": f"{varactor}.bias",
+            "WINDOW_START": f"(time[length(time) - 1] - {final_cycles + 0.5:g}*const.settle_period)",
             "LEAK_P": currents["p"], "LEAK_N": currents["n"], "LEAK_SAVE": tokens["LEAK_SAVE"],
             "GATE_SOURCES": "\n".join(f"isettle_{side} 0 {varactor}.gate{side} dc 0 pwl(0 0 1 0)" for side in "pn"),
             "SETTLE_START": "\n".join(["* gate settling carried from run to run"]
