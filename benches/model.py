@@ -27,29 +27,36 @@ TRANSIENT_CODES = ((0, 1), (2, 3), (4, 5), (6, 7))
 
 # drive tables
 CORE_FREQUENCIES = (2.05e9, 2.45e9, 2.85e9)
-CORE_AMPLITUDES = (0.2, 0.5, 0.8, 1.1, 1.4, 1.7, 2.0, 2.4)
-CORE_SETTLE, CORE_CYCLES = 1.5e-9, 5
+CORE_AMPLITUDES = (0.2, 0.5, 0.8, 1.1, 1.4, 1.7, 2.0)
+CORE_SETTLE, CORE_CYCLES = 1.5e-9, 3
 HARMONICS = (3, 5)
 VARACTOR_FREQUENCY = 2.44e9
-VARACTOR_TUNES = tuple(round(0.1 * step, 2) for step in range(13))
-VARACTOR_AMPLITUDES = (0.4, 0.8, 1.2, 1.6, 2.0, 2.6)
-VARACTOR_CYCLES = 4
-# tuning rows of each varactor deck, at least two, since a single value composes a scalar
-VARACTOR_ROWS = (range(0, 4), range(4, 7), range(7, 10), range(10, 13))
+# Each point where the window and df/dvtune are read (0.2, 0.6 and 1.0 V) keeps both neighbours
+# 0.1 V away, because PCHIP takes a node's slope from its two secants. Between them 0.2 V will do.
+VARACTOR_TUNES = (0.0, 0.1, 0.2, 0.3, 0.5, 0.6, 0.7, 0.9, 1.0, 1.1, 1.2)
+VARACTOR_AMPLITUDES = (0.8, 1.2, 1.6, 2.0)
+VARACTOR_CYCLES = 2
+# small-signal c-v for the midpoint, an ac run a point
+CV_TUNES = tuple(round(0.1 * step, 2) for step in range(13))
+# c-v rows of each varactor deck, one deck an amplitude, at least two rows, since a single value
+# composes a scalar
+CV_ROWS = (range(0, 4), range(4, 7), range(7, 10), range(10, 13))
 AC_POINTS, AC_FIRST, AC_LAST = 21, 1.9e9, 3.1e9
 
 # comparison runs, one per code, vtune 0.2, 0.6 and 1.0 V in turn
 COMPARISON_TUNES = (0.2, 0.6, 1.0)
+COMPARISON_CYCLES = 5
 
 # calibration and noise
 WINDOW_TUNES = (0.2, 1.0)
+SLOPE_TUNES = (0.2, 0.6, 1.0)
 CARRIER_HZ = 2.44e9
 OFFSET_HZ = 1e6
 NOISE_RATIO_LIMITS = (0.8, 1.25)
 GATE_BIAS_FLOOR_V = 1e-3
 
 # gate settling of the comparison runs and the varactor drive
-TRANSIENT_TIMING = {"first": 3.5e-9, "stop": 40e-9, "step": "2p", "final_cycles": measure.CYCLES}
+TRANSIENT_TIMING = {"first": 3.5e-9, "stop": 40e-9, "step": "2p", "final_cycles": COMPARISON_CYCLES}
 VARACTOR_TIMING = {"first": 2e-9, "stop": 40e-9, "step": "$&step", "final_cycles": VARACTOR_CYCLES}
 
 
@@ -75,10 +82,14 @@ def driven_table(folder, pattern, rows, columns, frequency_of_row, cycles, file_
     return np.array(amplitudes), np.array(values), {order: np.array(rows) for order, rows in harmonics.items()}
 
 
+def nearest_core_row():
+    return int(np.argmin(np.abs(np.array(CORE_FREQUENCIES) - VARACTOR_FREQUENCY)))
+
+
 def common_mode(folder, core_log):
     """Tank common mode of the core run nearest the carrier: its operating point, and per varactor
-    amplitude its second harmonic, the phase as ngspice's SIN takes it beside a sine drive."""
-    row = int(np.argmin(np.abs(np.array(CORE_FREQUENCIES) - VARACTOR_FREQUENCY)))
+    amplitude its second harmonic and the phase as ngspice's SIN takes it beside a sine drive."""
+    row = nearest_core_row()
     frequency = CORE_FREQUENCIES[row]
     amplitudes, seconds = [], []
     for column in range(len(CORE_AMPLITUDES)):
@@ -94,8 +105,7 @@ def common_mode(folder, core_log):
                        for a in VARACTOR_AMPLITUDES])
     # the drive is sin(w t), a cosine at -90 degrees, so its second harmonic sits at -180 degrees
     phases = np.degrees(np.angle(second)) - 90
-    return {"CM_OP": f"{printed(core_log, 'core_cm_op_v', 'core.sp'):.6g}",
-            "CM_SECOND": spice_list(np.abs(second)), "CM_PHASE": spice_list(phases)}
+    return printed(core_log, "core_cm_op_v", f"core_{row}.sp"), np.abs(second), phases
 
 
 def read_columns(path, columns):
@@ -132,9 +142,10 @@ def main():
     common = runs.deck_files(header, netlist)
 
     # decks
-    core_deck = write_deck(folder, "core.sp", "core.sp", {
-        **common, "FREQUENCIES": spice_list(CORE_FREQUENCIES), "AMPLITUDES": spice_list(CORE_AMPLITUDES),
-        "SETTLE": CORE_SETTLE, "CYCLES": CORE_CYCLES})
+    core_decks = [write_deck(folder, "core.sp", f"core_{row}.sp", {
+        **common, "FREQUENCY": frequency, "ROW": row, "AMPLITUDES": spice_list(CORE_AMPLITUDES),
+        "SETTLE": CORE_SETTLE, "CYCLES": CORE_CYCLES}) for row, frequency in enumerate(CORE_FREQUENCIES)]
+    carrier_row = nearest_core_row()
     blocks_deck = write_deck(folder, "blocks.sp", "blocks.sp", {
         **common, "POINTS": AC_POINTS, "FIRST": AC_FIRST, "LAST": AC_LAST})
     comparison = {code: COMPARISON_TUNES[code % len(COMPARISON_TUNES)] for code in range(8)}
@@ -145,25 +156,30 @@ def main():
             **common, "CODES": spice_list(codes), "TUNES": spice_list(comparison[code] for code in codes),
             **transient_gates}))
 
-    # Six ngspice at most: the blocks and the four transient decks beside the core, then the four
-    # varactor decks, which wait for the common mode that the core run finds, and the noise.
+    # The varactor decks wait for the common mode of the core deck nearest the carrier, so that deck
+    # goes first. The others fill the free slots, and the noise deck waits for the fit.
     logs = {}
-    with ThreadPoolExecutor(max_workers=PARALLEL - 1) as pool:
-        others = [pool.submit(run_deck, folder, deck) for deck in (blocks_deck, *transient_decks)]
-        logs["core"] = run_deck(folder, core_deck)
+    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        carrier_run = pool.submit(run_deck, folder, core_decks[carrier_row])
+        core_runs = [pool.submit(run_deck, folder, deck) for row, deck in enumerate(core_decks) if row != carrier_row]
+        blocks_run = pool.submit(run_deck, folder, blocks_deck)
+        transient_runs = [pool.submit(run_deck, folder, deck) for deck in transient_decks]
+        level, seconds, phases = common_mode(folder, carrier_run.result())
         varactor_tokens = {
-            **common, "AMPLITUDES": spice_list(VARACTOR_AMPLITUDES), "FREQUENCY": VARACTOR_FREQUENCY,
-            "CYCLES": VARACTOR_CYCLES, **common_mode(folder, logs["core"]),
+            **common, "FREQUENCY": VARACTOR_FREQUENCY, "CM_OP": f"{level:.6g}", "TUNES": spice_list(VARACTOR_TUNES),
             **runs.settle_tokens(netlist, "xdut", "tankp", "tankn", save="vdrivep#branch", **VARACTOR_TIMING)}
+        # largest swing first, since its deck takes longest
         varactor_runs = []
-        for part, rows in enumerate(VARACTOR_ROWS):
-            deck = write_deck(folder, "varactor.sp", f"varactor_{part}.sp", {
-                **varactor_tokens, "TUNES": spice_list(VARACTOR_TUNES[row] for row in rows), "ROW": rows[0]})
+        for column, (amplitude, rows) in reversed(list(enumerate(zip(VARACTOR_AMPLITUDES, CV_ROWS, strict=True)))):
+            deck = write_deck(folder, "varactor.sp", f"varactor_{column}.sp", {
+                **varactor_tokens, "AMPLITUDE": amplitude, "COLUMN": column, "CM_SECOND": f"{seconds[column]:.6g}",
+                "CM_PHASE": f"{phases[column]:.6g}", "AC_TUNES": spice_list(CV_TUNES[row] for row in rows),
+                "AC_ROW": rows[0]})
             varactor_runs.append(pool.submit(run_deck, folder, deck))
         try:
-            for run in varactor_runs:
+            for run in (*core_runs, *varactor_runs):
                 run.result()
-            logs["blocks"] = others[0].result()
+            logs["blocks"] = blocks_run.result()
             model, cv_mid = fit(folder, logs)
             show("cv_mid_v", cv_mid, 4)
 
@@ -184,7 +200,7 @@ def main():
                 "TUNE": f"{noise_tune:.6g}", "CARRIER": CARRIER_HZ, "OFFSET": OFFSET_HZ})
             logs["noise"] = run_deck(folder, noise_deck)
         finally:
-            transient_logs = [other.result() for other in others[1:]]
+            transient_logs = [run.result() for run in transient_runs]
 
     # agreement with the whole circuit
     errors, offsets = [], []
@@ -200,11 +216,11 @@ def main():
         table = read_columns(folder / f"transient_code{code}.txt", 8)
         time_s, tankp, tankn, gatep, gaten, bias, leakp, leakn = table.T
         try:
-            f_circuit = measure.frequency(time_s, tankp - tankn)
-            amplitude_circuit = measure.amplitude(time_s, tankp - tankn)
+            f_circuit = measure.frequency(time_s, tankp - tankn, COMPARISON_CYCLES)
+            amplitude_circuit = measure.amplitude(time_s, tankp - tankn, COMPARISON_CYCLES)
             if transient_gates["SETTLED"]:
                 offsets.append(measure.gate_offset(time_s, tankp - tankn, (gatep, gaten), bias, (leakp, leakn),
-                                                   feeds[code]))
+                                                   feeds[code], COMPARISON_CYCLES))
         except measure.MeasurementError as error:
             raise SimulationError(f"transient of code {code} at vtune {tune} V: {error}") from None
         f_model, amplitude_model, _ = model.operating_point(code, tune)
@@ -232,6 +248,11 @@ def main():
         show(f"f_search_code{code}_model_ghz", f_search[code] / 1e9)
         show(f"window_code{code}_mhz", margins[code] / 1e6, 4)
     show("window_margin_mhz", margins.min() / 1e6, 4)
+
+    # tuning slope at the window's ends and the search point
+    for code in range(8):
+        for tune in SLOPE_TUNES:
+            show(f"slope_code{code}_vt{round(tune * 1000)}_mhz_per_v", model.tuning_slope(code, tune) / 1e6, 5)
 
     phase_noise(model, logs, temperature, noise_code, noise_tune, landed)
 
@@ -265,7 +286,7 @@ def fit(folder, logs):
     # small-signal c-v, for the midpoint
     omega = 2 * math.pi * VARACTOR_FREQUENCY
     small_signal = np.array([read_columns(folder / f"varactor_ac_t{row}.txt", 3)[0, 2] / omega
-                             for row in range(len(VARACTOR_TUNES))])
+                             for row in range(len(CV_TUNES))])
 
     # fitted quantities at the search point of code 4
     frequency, amplitude, capacitance = model.operating_point(4, SEARCH_TUNE)
@@ -278,11 +299,11 @@ def fit(folder, logs):
     for bit in range(3):
         show(f"dc_bit{bit}_ff", model.bit_capacitance(bit, frequency) * 1e15, 5)
     show("c_var_eff_ff", model.varactor_capacitance(SEARCH_TUNE, amplitude) * 1e15, 5)
-    show("c_var_small_ff", np.interp(SEARCH_TUNE, VARACTOR_TUNES, small_signal) * 1e15, 5)
+    show("c_var_small_ff", np.interp(SEARCH_TUNE, CV_TUNES, small_signal) * 1e15, 5)
     show("c_tank_ff", capacitance * 1e15, 5)
     show("harmonic_shift_pct", model.harmonic_shift(frequency, amplitude, capacitance) * 100, 4)
     show("amp_code4_vt600_model_v", amplitude, 4)
-    return model, cv_midpoint(np.array(VARACTOR_TUNES), small_signal)
+    return model, cv_midpoint(np.array(CV_TUNES), small_signal)
 
 
 def phase_noise(model, logs, temperature, code, tune, landed):

@@ -172,6 +172,16 @@ def test_model_frequency_falls_with_code_and_vtune():
         model.frequency(8, 0.6)
 
 
+def test_tuning_slope_known_answer():
+    # with C linear in vtune, df/dv = -f dC/dv / 2C
+    for slope in (100e-15, 200e-15):
+        model = linear_model(slope=slope)
+        frequency, _, capacitance = model.operating_point(3, 0.6)
+        assert model.tuning_slope(3, 0.6) == pytest.approx(-frequency * slope / (2 * capacitance), rel=1e-3)
+    # at the range's end the difference is one-sided and stays inside
+    assert model.tuning_slope(3, 1.2) == pytest.approx(model.tuning_slope(3, 1.19), rel=1e-2)
+
+
 def test_model_rejects_a_wrong_number_of_bits():
     model = linear_model()
     with pytest.raises(ModelError):
@@ -294,15 +304,13 @@ def test_common_mode_for_the_varactor_drive(tmp_path):
     for column, amplitude in enumerate(bench.CORE_AMPLITUDES):
         write_core_run(tmp_path / f"core_f{row}_a{column}.txt", bench.CORE_FREQUENCIES[row], amplitude,
                        0.7 - 0.05 * amplitude, 0.06 * amplitude, math.radians(40))
-    values = bench.common_mode(tmp_path, "core_cm_op_v = 0.74\n")
-    seconds = np.array(values["CM_SECOND"].split(), dtype=float)
-    phases = np.array(values["CM_PHASE"].split(), dtype=float)
+    level, seconds, phases = bench.common_mode(tmp_path, "core_cm_op_v = 0.74\n")
     inside = (np.array(bench.VARACTOR_AMPLITUDES) >= min(bench.CORE_AMPLITUDES)) & \
         (np.array(bench.VARACTOR_AMPLITUDES) <= max(bench.CORE_AMPLITUDES))
     expected = np.array(bench.VARACTOR_AMPLITUDES)[inside]
-    # the settled gates take no dc step from the tank, so the drive has none
-    assert values["CM_OP"] == "0.74"
-    assert "CM_DC" not in values
+    # the settled gates take no dc step from the tank, so the drive carries the operating point only
+    assert level == 0.74
+    assert len(seconds) == len(phases) == len(bench.VARACTOR_AMPLITUDES)
     assert seconds[inside] == pytest.approx(0.06 * expected, rel=1e-2)
     assert phases == pytest.approx(-50.0, abs=0.5)
 
@@ -311,3 +319,19 @@ def test_common_mode_needs_every_core_run(tmp_path):
     bench = load_bench()
     with pytest.raises(bench.SimulationError):
         bench.common_mode(tmp_path, "core_cm_op_v = 0.74\n")
+
+
+def test_varactor_table_keeps_the_slope_points_and_the_c_v():
+    bench = load_bench()
+    tunes = np.array(bench.VARACTOR_TUNES)
+    assert np.all(np.diff(tunes) > 0)
+    assert tunes[0] == pytest.approx(0.0) and tunes[-1] == pytest.approx(1.2)
+    # a node's pchip slope comes from its two secants, so each slope point keeps neighbours 0.1 V away
+    for tune in (*bench.SLOPE_TUNES, *bench.WINDOW_TUNES, bench.SEARCH_TUNE):
+        for neighbour in (tune - 0.1, tune, tune + 0.1):
+            assert np.any(np.isclose(tunes, neighbour)), neighbour
+    # every c-v point in exactly one deck, at least two a deck, one deck an amplitude
+    rows = [row for part in bench.CV_ROWS for row in part]
+    assert sorted(rows) == list(range(len(bench.CV_TUNES)))
+    assert all(len(part) >= 2 for part in bench.CV_ROWS)
+    assert len(bench.CV_ROWS) == len(bench.VARACTOR_AMPLITUDES)

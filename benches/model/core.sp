@@ -45,35 +45,31 @@ print core_cm_op_v
 destroy all
 setplot const
 
-compose drives values @FREQUENCIES@
 compose amplitudes values @AMPLITUDES@
+let drive = @FREQUENCY@
+let row = @ROW@
 let settle = @SETTLE@
 let cycles = @CYCLES@
+let period = 1/drive
+let step = period/200
+let stop = settle + (cycles + 0.25)*period
 let runs = 0
-let i = 0
-while i < length(drives)
-  let j = 0
-  while j < length(amplitudes)
-    let drive = drives[i]
-    let half = amplitudes[j]/2
-    let period = 1/drive
-    let step = period/200
-    let stop = settle + (cycles + 0.25)*period
-    alter @vdrivep[sin] = [ 0 $&half $&drive ]
-    alter @vdriven[sin] = [ 0 $&half $&drive ]
-    save tankp tankn vdrivep#branch vsensevp#branch vsensebp#branch
-    tran $&step $&stop $&settle $&step
-    let vdiff = v(tankp) - v(tankn)
-    let vcm = (v(tankp) + v(tankn))/2
-    * current into the core at tankp
-    let icore = -i(vdrivep) - i(vsensevp) - i(vsensebp)
-    wrdata core_f{$&i}_a{$&j}.txt vdiff icore vcm
-    destroy all
-    setplot const
-    let runs = runs + 1
-    let j = j + 1
-  end
-  let i = i + 1
+let j = 0
+while j < length(amplitudes)
+  let half = amplitudes[j]/2
+  alter @vdrivep[sin] = [ 0 $&half $&drive ]
+  alter @vdriven[sin] = [ 0 $&half $&drive ]
+  save tankp tankn vdrivep#branch vsensevp#branch vsensebp#branch
+  tran $&step $&stop $&settle $&step
+  let vdiff = v(tankp) - v(tankn)
+  let vcm = (v(tankp) + v(tankn))/2
+  * current into the core at tankp
+  let icore = -i(vdrivep) - i(vsensevp) - i(vsensebp)
+  wrdata core_f{$&row}_a{$&j}.txt vdiff icore vcm
+  destroy all
+  setplot const
+  let runs = runs + 1
+  let j = j + 1
 end
 echo model_runs = $&runs
 echo deck_done

@@ -27,20 +27,19 @@ set wr_singlescale
 set wr_vecnames
 @SETTLE_START@
 
-compose tunes values @TUNES@
-compose amplitudes values @AMPLITUDES@
-compose seconds values @CM_SECOND@
-compose phases values @CM_PHASE@
 let drive = @FREQUENCY@
-let cycles = @CYCLES@
-let period = 1/drive
 let upper = drive*1.001
+let period = 1/drive
 let step = period/200
-let runs = 0
+let double = 2*drive
+let half = @AMPLITUDE@/2
+let column = @COLUMN@
+
+compose tunes values @AC_TUNES@
 let i = 0
 while i < length(tunes)
   let tune = tunes[i]
-  let row = i + @ROW@
+  let row = i + @AC_ROW@
   alter vtune dc = tune
 
   * small-signal c-v through the coupling caps
@@ -50,25 +49,27 @@ while i < length(tunes)
   wrdata varactor_ac_t{$&row}.txt yre yim
   destroy all
   setplot const
+  let i = i + 1
+end
 
-  let j = 0
-  while j < length(amplitudes)
-    let half = amplitudes[j]/2
-    let second = seconds[j]
-    let phase = phases[j]
-    let double = 2*drive
-    alter @vdrivep[sin] = [ 0 $&half $&drive ]
-    alter @vdriven[sin] = [ 0 $&half $&drive ]
-    alter @vcmac[sin] = [ 0 $&second $&double 0 0 $&phase ]
+* one drive amplitude, vtune rising, so that each run's gates start near where the last one settled
+alter @vdrivep[sin] = [ 0 $&half $&drive ]
+alter @vdriven[sin] = [ 0 $&half $&drive ]
+alter @vcmac[sin] = [ 0 @CM_SECOND@ $&double 0 0 @CM_PHASE@ ]
+compose tunes values @TUNES@
+let runs = 0
+let i = 0
+while i < length(tunes)
+  let tune = tunes[i]
+  let row = i
+  alter vtune dc = tune
 @SETTLE@
-    let vdiff = v(tankp) - v(tankn)
-    let idrive = -i(vdrivep)
-    wrdata varactor_t{$&row}_a{$&j}.txt vdiff idrive
-    destroy all
-    setplot const
-    let runs = runs + 1
-    let j = j + 1
-  end
+  let vdiff = v(tankp) - v(tankn)
+  let idrive = -i(vdrivep)
+  wrdata varactor_t{$&row}_a{$&column}.txt vdiff idrive
+  destroy all
+  setplot const
+  let runs = runs + 1
   let i = i + 1
 end
 echo model_runs = $&runs
