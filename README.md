@@ -94,7 +94,7 @@ The layout is built with the klayout module of `$PYTHON_EXE` (default /opt/eda/b
 
 The project needs `signoff`, the sign-off command installed on these machines. `make test` builds the layout and runs it on `signoff/vco_core.toml` (kind analog: DRC, LVS, extraction and one row on each drawn cell, with the planted missing via) and on `signoff/vco.toml`, which includes the locked limits in `signoff/vco.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. Every row, cell and planted fault that is not met or not built stands in `signoff/pending` with its reason, and CI prints that list at its end.
 
-The last run of .ci/run on a clean clone, with an empty HOME and CI=true, ended SIGNOFF PASS on both configurations in 34.6 minutes of wall time and 236 minutes of CPU time on 8 cores (`/usr/bin/time -v bash .ci/run`). That misses the 30 minutes that CI aims at by 4.6 minutes, and the 150 minutes of CPU time that would let it land in 120 minutes on 2 cores by 86. The drawn varactor, buffer and band driver made every whole-circuit transient about 1.7 times as costly as with only the cross pair and band array extracted, even after the drawing was lightened (main bench at tt, run side by side, doc/design_notes.md), and the model now fits its varactor from 78 driven runs of the extracted varactor instead of its two-device schematic. ngspice's KLU solver, which the configurations now choose, took a quarter to 30% off every transient, and splitting the model's runs over six ngspice halved its wall time. The spec check took 26.1 minutes and the faults 8.0 minutes, in which signoff gives the varactor fault's five model runs 2 of the 8 cores. Not tried: a lighter bench for the cold stress rows (two of the seven sweeps), fewer tuning points in the model's varactor table, and a longer time step.
+The last run of .ci/run on a clean clone, with an empty HOME and CI=true, ended SIGNOFF PASS on both configurations in 34.6 minutes of wall time and 236 minutes of CPU time on 8 cores (`/usr/bin/time -v bash .ci/run`). That misses the 30 minutes that CI aims at by 4.6 minutes, and the 150 minutes of CPU time that would let it land in 120 minutes on 2 cores by 86. The drawn varactor, buffer and band driver made every whole-circuit transient about 1.7 times as costly as with only the cross pair and band array extracted, even after the drawing was lightened (main bench at tt, run side by side, doc/design_notes.md), and the model now fits its varactor from 78 driven runs of the extracted varactor instead of its two-device schematic. ngspice's KLU solver, which the configurations now choose, took a quarter to 30% off every transient, and splitting the model's runs over six ngspice halved its wall time. The spec check took 26.1 minutes and the faults 8.0 minutes, in which signoff gives the varactor fault's five model runs 2 of the 8 cores. Not tried: a lighter bench for the cold stress rows (two of the seven sweeps) and a longer time step. The model bench has since been made cheaper (44 driven varactor runs instead of 78, a shorter core table, see "Cheaper model bench" in the design notes), and no CI run has timed it yet.
 
 ### Time budget
 

@@ -183,3 +183,66 @@ With the drawn varactor the sweep's largest device stress moved to the slow corn
 ## Two layout builds at once
 
 One CI run failed in its faults: the varactor fault's `make layout` stopped with "No such file or directory: '/tmp/via_stack_code_pre.py'". signoff builds the planted faults' copies side by side, and two of them run `make layout`. The kit's PCell library writes a preprocessed module of fixed name into the temporary folder, imports it and removes it, so the two builds raced on that file. layout/rules.py now gives each build a temporary folder of its own before it loads the library. Earlier runs had passed by chance.
+
+## Cheaper model bench
+
+With the varactor and the cross pairs in the kit's RF mode, one run of the model bench at tt took 1,393 s of ngspice CPU time and 691 s of wall time with three ngspice at once (`signoff sim signoff/vco.toml model --corner tt --samples 0`, run "old"). A second run of the same code gave the same figures in 1,394 s and 677 s. In the second run the 78 driven runs of the extracted varactor took 767 s, and they could only start when the single core deck had finished its 24 runs (271 s). The eight comparison transients took 347 s beside them, and the blocks' AC and the noise runs about 2 s.
+
+The bench now takes less of each part.
+
+- The varactor table holds 11 tuning voltages (0 to 1.2 V without 0.4 and 0.8 V) and 4 amplitudes (0.8 to 2.0 V), 44 runs instead of 78, and each run measures 2 cycles instead of 4. PCHIP takes the slope at a node from the two secants beside it, so the three points where df/dvtune and the window are read keep their neighbours 0.1 V away. The small-signal C-V keeps all 13 points, because an AC run costs next to nothing, so the midpoint does not move.
+- Each varactor deck now drives one amplitude with vtune rising, so that every run starts near the gate level where the last one settled. The settling block needed 2.2 charge pulses a run on average instead of 3.2, and a run took 8.9 ns of simulated time instead of 12.5 ns.
+- The core table drops its 2.4 V amplitude and measures 3 cycles instead of 5. Its three drive frequencies run as three decks, and the varactor decks start, largest amplitude first, as soon as the deck at 2.45 GHz, whose common mode they need, is done.
+- The comparison transients measure frequency, amplitude and the gates' offset over their last 5 cycles instead of 10. Their codes, tuning voltages and gate settling are unchanged.
+
+The figures below are from extracted-layout simulation at tt: the old run against the new one (run "new", the same command). Both ran while other simulations loaded the machine, the old one at a load average of 2 to 5 and the new one at 10 to 17 on 8 cores, so the new CPU times are if anything high.
+
+| Figure | Old | New | Difference | Allowed |
+|---|---|---|---|---|
+| model_agreement (f_error_pct), % | 0.4516 | 0.4577 | +0.0061 | 0.02 |
+| cal_vtune_min_v, V | 0.4406 | 0.4402 | -0.4 mV | 5 mV |
+| cal_vtune_max_v, V | 0.7487 | 0.7503 | +1.6 mV | 5 mV |
+| window_margin_mhz, MHz | 25.31 | 25.23 | -0.08 | 0.2 |
+| pn_1mhz_dbc, dBc/Hz | -118.535 | -118.522 | +0.013 | 0.1 |
+| cv_mid_v, V | 0.6048 | 0.6048 | 0 | 5 mV |
+| gate_offset_mv, mV | 0.4096 | 0.4104 | +0.0008 | 0.3 |
+| circuit frequency, largest change of the eight | | | 0.0009% | 0.02% |
+| circuit amplitude, largest change of the eight | | | 0.08% | 1% |
+| df/dvtune, largest change of the 24 | | | 0.28% | 2% |
+| ngspice CPU time, core decks | 271 s | 159 s | -41% | |
+| ngspice CPU time, varactor decks | 767 s | 300 s | -61% | |
+| ngspice CPU time, comparison transients | 347 s | 286 s | -18% | |
+| ngspice CPU time, bench (model_ngspice_cpu_s) | 1,393 s | 761 s | -45% | |
+| wall time, three ngspice at once | 691 s | 290 s | -58% | |
+
+The phase noise is recomputed from each run's logs to three decimals, since the bench prints four digits. The bench now prints df/dvtune per code at 0.2, 0.6 and 1.0 V (slope_code*_vt*_mhz_per_v).
+
+| Code | vtune of the transient, V | error, %, old / new | window, MHz, old / new | df/dvtune at 0.2 V, MHz/V, old / new | at 0.6 V | at 1.0 V |
+|---|---|---|---|---|---|---|
+| 0 | 0.2 | 0.4516 / 0.4577 | 51.17 / 51.02 | -147.9 / -147.6 | -293.2 / -293.1 | -215.0 / -215.6 |
+| 1 | 0.6 | 0.2012 / 0.2111 | 42.79 / 42.66 | -134.5 / -134.2 | -269.6 / -269.5 | -197.7 / -198.2 |
+| 2 | 1.0 | 0.2577 / 0.2656 | 38.90 / 38.78 | -122.9 / -122.7 | -249.2 / -249.0 | -179.0 / -179.4 |
+| 3 | 0.2 | 0.3078 / 0.3118 | 35.36 / 35.25 | -112.9 / -112.7 | -226.3 / -226.1 | -166.3 / -166.7 |
+| 4 | 0.6 | 0.1722 / 0.1796 | 31.81 / 31.71 | -101.6 / -101.5 | -211.9 / -211.7 | -155.0 / -155.3 |
+| 5 | 1.0 | 0.2615 / 0.2682 | 29.35 / 29.25 | -94.4 / -94.4 | -199.0 / -198.9 | -144.8 / -145.0 |
+| 6 | 0.2 | 0.2496 / 0.2528 | 27.22 / 27.14 | -88.0 / -88.0 | -187.5 / -187.4 | -135.5 / -135.7 |
+| 7 | 0.6 | 0.1603 / 0.1656 | 25.31 / 25.23 | -82.2 / -82.2 | -177.2 / -177.0 | -127.1 / -127.3 |
+
+The largest change of a code's error is 0.0099 and of a code's window 0.15 MHz. Most of what remains comes from the gates' settling and not from the smaller table: the varactor's gates stop anywhere within 0.5 mV of their settled level, and refitting the old run's own waveforms with the new varactor and core tables moved every window by 0.004 MHz at most.
+
+The candidates were first tried by refitting the old run's waveforms with part of its table, or with the end of each waveform cut off, before the new bench was run. The ones below missed or were not taken.
+
+| Candidate | Result at tt | Taken |
+|---|---|---|
+| tuning voltages every 0.2 V (7 points) | df/dvtune off by up to 25% | no |
+| 9 tuning voltages | df/dvtune within 1.6% | no, too near 2% for the other corners |
+| amplitudes 0.8, 1.2 and 1.6 V | df/dvtune 1.9%, window 0.20 MHz | no |
+| a cubic spline over vtune through all 13 points | df/dvtune 3 to 5% steeper than the PCHIP at 0.2 and 1.0 V | no |
+| 1 varactor cycle instead of 4 | windows within 0.013 MHz | no, 2 taken |
+| core settling of 1.0 ns instead of 1.5 ns, 3 cycles | errors within 0.008, windows within 0.06 MHz | no, 1.5 ns kept |
+
+The spline result means that df/dvtune at 0.2 and 1.0 V is uncertain by a few percent in the old table too, since it depends on how the 0.1 V grid is interpolated. The new table keeps the old interpolation at those points, so it agrees with the old slope. Which of the two interpolations is nearer the varactor's own slope was not measured.
+
+The planted varactor fault was checked with the new table in a copy of the project with tests/faults/varactor_coupling.patch applied and the layout rebuilt: at tt the model gave cal_vtune_min_v = 0 V against the 0.2 V of calibration_low, with all 168 targets out of reach on some possible code and the C-V midpoint at 1.028 V, so the row still fails. That run took 549 s of CPU time and 221 s of wall time with three ngspice. The old bench was not run under the fault.
+
+Only tt was compared. The other four corners and the fault at the other corners were not run with the new table. At six ngspice the critical path is the 2.45 GHz core deck (about 52 s) and the slowest varactor deck (about 97 s), so the bench should take under 4 minutes of wall time where six cores are free. That is an estimate from the decks' CPU times, not a measurement.
