@@ -52,6 +52,7 @@ let settle_known = 0
 let settle_checks = 0
 let settle_done = 0
 let settle_at = @FIRST@
+@TUNE_INJECT@
 save @TANKP@ @TANKN@ @VARACTOR@.gatep @VARACTOR@.gaten @VARACTOR@.bias @LEAK_SAVE@ @SAVE@
 stop when time > $&settle_at
 tran @STEP@ @STOP@ 0 @STEP@
@@ -180,6 +181,7 @@ while settle_done = 0
   resume
 end
 delete all
+@TUNE_CARRY@
 let settle_known_shift_p = settle_first_p
 let settle_known_shift_n = settle_first_n
 let settle_known_slope_p = settle_slope_p

@@ -138,6 +138,21 @@ def gate_devices(netlist, cell, gate):
     return devices
 
 
+# The growing swing pulls charge out of the varactor's well, and vtune would recover through its
+# source resistance for several nanoseconds. The charge that the last run's well took is put back
+# while the swing grows.
+TUNE_INJECT = """let settle_tune_q = settle_known_tune_q
+let settle_tune_drive = settle_tune_q/0.7e-9
+alter @isettle_tune[pwl] = [ 0 0 0.3e-9 0 0.32e-9 $&settle_tune_drive 1.0e-9 $&settle_tune_drive 1.02e-9 0 ]"""
+TUNE_CARRY = """setplot $settle_wave
+let settle_tune_current = (v(tune_src) - v(vtune))/1e3
+let settle_tune_last = time[length(time) - 1]
+meas tran settle_tune_fed integ settle_tune_current from=0 to=$&settle_tune_last
+setplot const
+let settle_known_tune_q = settle_tune_q + {$settle_wave}.settle_tune_fed
+echo settle_tune_q = $&settle_known_tune_q"""
+
+
 def settle_tokens(netlist, varactor, tankp, tankn, first, stop, step, final_cycles, min_end=0, save="",
                   gate_cap=6e-12, check=1.6e-9, overlap=False, tune_tolerance=0.0):
     """Tokens of a deck that settles the varactor gates of the instance at the given path.
@@ -161,13 +176,16 @@ def settle_tokens(netlist, varactor, tankp, tankn, first, stop, step, final_cycl
               "TUNE_MEAS": "\n".join(f"  meas tran settle_mean_{name} avg v({node}) from=$&settle_start to=$&settle_end"
                                      for name, node in (("tune", "vtune"), ("source", "tune_src")))
               if tune_tolerance else "  let settle_mean_tune = 0\n  let settle_mean_source = 0",
+              "TUNE_INJECT": TUNE_INJECT if tune_tolerance else "", "TUNE_CARRY": TUNE_CARRY if tune_tolerance else "",
               "LEAK_P": currents["p"], "LEAK_N": currents["n"],
               "LEAK_SAVE": " ".join(currents["p"].split(" + ") + currents["n"].split(" + "))}
     return {"SETTLED": True, "GATE_P": f"{varactor}.gatep", "GATE_N": f"{varactor}.gaten", "BIAS": f"{varactor}.bias",
             "WINDOW_START": f"(time[length(time) - 1] - {final_cycles + 0.5:g}*const.settle_period)",
             "LEAK_P": currents["p"], "LEAK_N": currents["n"], "LEAK_SAVE": tokens["LEAK_SAVE"],
-            "GATE_SOURCES": "\n".join(f"isettle_{side} 0 {varactor}.gate{side} dc 0 pwl(0 0 1 0)" for side in "pn"),
+            "GATE_SOURCES": "\n".join([f"isettle_{side} 0 {varactor}.gate{side} dc 0 pwl(0 0 1 0)" for side in "pn"]
+                                      + (["isettle_tune 0 vtune dc 0 pwl(0 0 1 0)"] if tune_tolerance else [])),
             "SETTLE_START": "\n".join(["* gate settling carried from run to run"]
                                       + [f"let settle_known_shift_{side} = 0" for side in "pn"]
-                                      + [f"let settle_known_slope_{side} = {-1 / gate_cap:.6g}" for side in "pn"]),
+                                      + [f"let settle_known_slope_{side} = {-1 / gate_cap:.6g}" for side in "pn"]
+                                      + ["let settle_known_tune_q = 0"]),
             "SETTLE": fill((BENCHES / "settle.ctl").read_text(), tokens, "settle.ctl")}
