@@ -10,10 +10,10 @@ from mystank.measure import MeasurementError, amplitude, gate_offset, read_table
 
 WORKERS = 2
 
-# tuning voltages in mV by code, in the sweep's order. At fast and fast_mos_slow_passives, -40 C, the
-# pairs and the buffer peak at code 0 and 0 mV, the switch of xu0 at 0 mV in an odd code (on) or an
-# even one (off), and the varactor at 1200 mV.
-POINTS = {0: (0, 1200), 1: (0,)}
+# tuning voltages in mV by code, in the sweep's order. At fast and -40 C the pairs and the buffer peak
+# at code 0 and 0 mV, the varactor at 1200 mV, and the switch of xu0 in an odd code at 0 mV, where it
+# is on; code 3 reads highest of the odd codes run alone.
+POINTS = {0: (0, 1200), 3: (0,)}
 
 
 def point_jobs(folder, header, netlist, settle):

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification and its locked limits before design work. Each finding below has a failing case, a fix, and the test or run that covers it. A second review of the plan added case R1. A review of the landed schematic, with its benches run at eight crossings of the specification's ranges, and of the plan for the drawn core added cases R2 to R7. Cases R8 to R12 and R18 are from the review of the landed drawn core, model and logic, R13 to R17 from the review of the plan for the whole macro, the views and the quadrature mode, and R19 from the sweep with the drawn varactor.
+The plan was reviewed against the specification and its locked limits before design work. Each finding below has a failing case, a fix, and the test or run that covers it. A second review of the plan added case R1. A review of the landed schematic, with its benches run at eight crossings of the specification's ranges, and of the plan for the drawn core added cases R2 to R7. Cases R8 to R12 and R18 are from the review of the landed drawn core, model and logic, R13 to R17 from the review of the plan for the whole macro, the views and the quadrature mode, R19 from the sweep with the drawn varactor, and R20 to R24 from the review of the drawn leaf cells, the settled benches and the time budget.
 
 .. list-table::
    :header-rows: 1
@@ -157,3 +157,28 @@ The plan was reviewed against the specification and its locked limits before des
      - medium
      - stress_sweep and stress_main hold every corner. Both benches already run at all five, so no run was added.
      - stress_sweep and stress_main at every corner, 1.59 V at worst (slow).
+   * - R20
+     - CI took 236 CPU-minutes on 8 cores with every leaf cell extracted, and a machine with 2 cores would need about two hours, past the 120 minutes in which CI must finish. The sweep alone took 105 CPU-minutes in seven runs, two of them only for the cold stress rows.
+     - high
+     - The bench economy: the cold stress rows run four points of the sweep (bench stress), the sweep runs one deck a tuning voltage with each code started from the plateau that the codes before it predict, the main bench's samples end once the core amplitude is settled and its nominal runs at 35 ns, the start-up bench runs 30 ns, and the model's varactor table has 44 driven runs instead of 78. Each cheaper method was run beside the one it replaced at one corner first (doc/design_notes.md). The kit's RF mode roughly doubled the cost of every whole-circuit transient at the same time (R23).
+     - CI's wall and CPU time and each bench's share in the README, and the side-by-side comparisons in doc/design_notes.md. The budget of 150 CPU-minutes and 25 minutes of wall time is not met, and the README gives the figures and why.
+   * - R21
+     - If the sweep's tuning points follow each other in one transient, the gates start each point from the last one's level, and the calibration budget's code-change term stops being the plateau error of a start from the operating point.
+     - high
+     - Every run of the sweep still starts from its own operating point, one code after another at a fixed vtune, so each run's plateau error is that of a start from the operating point. The comparison also holds the calibration gate error, the gate time constant and the window margin.
+     - The sweep's comparison at fast and -40 C in doc/design_notes.md, and calibration_window at every corner.
+   * - R22
+     - The search waited 2048 reference cycles after reset, 2.2 time constants of the gate node at slow and -40 C, which left about 10 MHz of gate error in the first windows.
+     - medium
+     - The search waits 8192 cycles (204.8 us). band_select.sv, the Python search, the cocotb bench, the reset test and the flow follow, and the sweep prints the power-up and code-change parts of the gate error apart.
+     - cal_gate_error_power_up_mhz and cal_gate_error_code_change_mhz at every corner, logic_bench, logic_reset and the flow rows.
+   * - R23
+     - The kit's PSP models leave out gate and channel resistance in their standard mode, so the extracted varactor showed a Q near 1,100 and the start-up margin, amplitude and phase noise were quoted for a lossless varactor.
+     - high
+     - The varactor's devices and the cross pairs carry rfmode=1 in their schematics, so every bench and the model simulate the kit's RF model on every extracted finger. The pairs' RF mode moved the frequency by -0.6% and the start-up margin by -1.2% at slow and -40 C, more than either figure's noise, so it was kept.
+     - startup_margin, startup_margin_mismatch, amplitude and phase_noise, with the figures before and after in doc/design_notes.md.
+   * - R24
+     - The crossings and mismatch records predated the drawn varactor, buffer and band driver and the settled gates.
+     - low
+     - The runs of ``make crossings`` and ``make sweep_mismatch`` were made again on the five extracted cells with the RF mode.
+     - doc/corners.md.

@@ -42,7 +42,7 @@ def logs(**changes):
 
 
 def test_peak_takes_each_figure_from_its_own_run():
-    peaks = stress.peak_stress(logs(values={(0, 1200, 5): 1.52, (1, 0, 3): 1.44, (0, 0, 0): 1.51}))
+    peaks = stress.peak_stress(logs(values={(0, 1200, 5): 1.52, (3, 0, 3): 1.44, (0, 0, 0): 1.51}))
     assert peaks["varactor_vgw_v"] == pytest.approx(1.52)
     assert peaks["switch_a_vgd_v"] == pytest.approx(1.44)
     assert peaks["pair_n_vgs_v"] == pytest.approx(1.51)
@@ -65,22 +65,22 @@ def test_missing_run_fails():
 
 def test_garbled_value_fails():
     broken = logs()
-    broken[1] = broken[1].replace("switch_a_vgd_v = 1.380000e+00", "switch_a_vgd_v = nan")
+    broken[3] = broken[3].replace("switch_a_vgd_v = 1.380000e+00", "switch_a_vgd_v = nan")
     with pytest.raises(SimulationError):
         stress.peak_stress(broken)
 
 
 def test_swapped_tuning_order_fails():
     broken = logs()
-    broken[0] = broken[0].replace("stress_tune_mv = 1000", "stress_tune_mv = 1200x").replace(
-        "stress_tune_mv = 1200\n", "stress_tune_mv = 1000\n").replace("1200x", "1200")
+    broken[0] = broken[0].replace("stress_tune_mv = 0\n", "stress_tune_mv = 1200x\n").replace(
+        "stress_tune_mv = 1200\n", "stress_tune_mv = 0\n").replace("1200x", "1200")
     with pytest.raises(SimulationError):
         stress.peak_stress(broken)
 
 
 def test_missing_deck_fails():
     broken = logs()
-    del broken[1]
+    del broken[3]
     with pytest.raises(SimulationError):
         stress.peak_stress(broken)
 

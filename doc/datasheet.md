@@ -125,7 +125,7 @@ The table compares the landed benches, whose gates stayed on the plateau (one `s
 | calibration vtune range, V, settled | 0.466 to 0.744 | 0.466 to 0.715 | 0.455 to 0.754 | 0.493 to 0.708 | 0.401 to 0.775 |
 | model agreement, %, plateau / settled | 0.35 / 0.38 | 0.41 / 0.51 | 0.21 / 0.18 | 0.31 / 0.39 | 0.14 / 0.24 |
 
-During calibration the gates remember where they were. After each code change the tank's common mode and the rectified charge differ, so gates settled for one code sit off the next code's settled level by the difference of the two plateaus, and the 200 ns settling time and the 3.2 us window are short against the gates' time constant. After power-up the gates sit about 0.4 V above their settled level, and the 2048-cycle wait after reset (51.2 us) removes only part of that. The sweep estimates the worst frequency error that both add to any window of a search, from each code's plateau at vtune 0.6 V, Kvco from 0.2 to 1.0 V, the gate node's time constant and a power-up run at the reset code (cal_gate_error_mhz, a transistor estimate from the sweep's runs, not a run of the search).
+During calibration the gates remember where they were. After each code change the tank's common mode and the rectified charge differ, so gates settled for one code sit off the next code's settled level by the difference of the two plateaus, and the 200 ns settling time and the 3.2 us window are short against the gates' time constant. After power-up the gates sit about 0.4 V above their settled level, and the 8192-cycle wait after reset (204.8 us) is at least 8.9 of the gate node's time constants, which leaves under 0.1 MHz at every corner. The sweep estimates the worst frequency error that both add to any window of a search, from each code's plateau at vtune 0.6 V, Kvco from 0.2 to 1.0 V, the gate node's time constant and a power-up run at the reset code (cal_gate_error_mhz, a transistor estimate from the sweep's runs, not a run of the search).
 
 | Gates during a search (sweep) | tt | slow | fast | slow_mos_fast_passives | fast_mos_slow_passives |
 |---|---|---|---|---|---|
@@ -174,7 +174,7 @@ No block is self-biased. The varactor's gate bias, the buffer's gate bias and th
 
 ## Band-select logic
 
-band_select.sv runs on the 40 MHz reference and calibrates the band code at vtune 0.6 V. After reset it waits 2048 reference cycles for the varactor bias to settle. On start it binary-searches the code from the MSB, counting rising edges of the prescaler's divide-by-16 output over 128 reference cycles (3.2 us, 488 counts at 2.44 GHz, one count per 5 MHz) for each trial, keeps each bit while the count is above the target, and ends with one window on the code found and one on the next code, keeping the nearer. A search takes five windows, about 17.5 us after the bias wait.
+band_select.sv runs on the 40 MHz reference and calibrates the band code at vtune 0.6 V. After reset it waits 8192 reference cycles (204.8 us) for the varactor bias to settle, which is 8.9 time constants of the gate node where its feed is slowest (slow, -40 C). On start it binary-searches the code from the MSB, counting rising edges of the prescaler's divide-by-16 output over 128 reference cycles (3.2 us, 488 counts at 2.44 GHz, one count per 5 MHz) for each trial, keeps each bit while the count is above the target, and ends with one window on the code found and one on the next code, keeping the nearer. A search takes five windows of 140 reference cycles each (a settling wait, the window and its handshake), about 17.5 us after the bias wait, so a calibration started at reset is done about 222 us (8892 reference cycles) after reset is released. A search that ends on code 7 takes three windows.
 
 | Port | Direction | Description |
 |---|---|---|

@@ -65,7 +65,7 @@ With both cells extracted, the wire-load estimate cut from 120 to 90 fF a tank n
 
 ## Band-select logic
 
-band_select.sv waits 2048 reference cycles after reset, then sets each trial code, waits 8 reference cycles (200 ns) for the band drivers, the switch bias and the tank, and opens a 128-cycle window. The window's close is the handshake request: the div16 domain flips its edge toggle once after its last count and holds it until the next window, and the reference domain copies the count only when the synchronised toggle arrives. If it has not arrived 32 reference cycles (800 ns) after the window closes, the search ends with done and error set. A start during the bias wait is held and the search begins when the wait ends, a start while busy is ignored, and target must be held while busy.
+band_select.sv waits 8192 reference cycles after reset (2048 in its first version), then sets each trial code, waits 8 reference cycles (200 ns) for the band drivers, the switch bias and the tank, and opens a 128-cycle window. The window's close is the handshake request: the div16 domain flips its edge toggle once after its last count and holds it until the next window, and the reference domain copies the count only when the synchronised toggle arrives. If it has not arrived 32 reference cycles (800 ns) after the window closes, the search ends with done and error set. A start during the bias wait is held and the search begins when the wait ends, a start while busy is ignored, and target must be held while busy.
 
 - The first search after every reset never started in the first bench. The bench pulsed start on the first clock edge after rst_n rose, while the reference reset synchroniser still held the logic in reset. The behaviour is now defined (a start pulse on the first two edges after release is not seen, a start held through release counts), and a case checks it.
 - A target midway between codes 3 and 4 never gave equal counts, so a reversed tie rule went unseen. A jitter-free chip on a 5 MHz grid now gives exact counts, and two targets tie exactly on it.
@@ -131,7 +131,7 @@ The band's ends moved by 0.15% at most, because at vtune 0 and 1.2 V the varacto
 
 ## Calibration budget of the gates
 
-The sweep estimates the frequency error that the gates' memory adds to any window of a search (cal_gate_error_mhz): each code's plateau at vtune 0.6 V less the settled level, the change between codes kept by the gates and relaxed with the gate node's time constant between windows (3.5 us a window), the power-up offset from a run at the reset code (code 0, vtune 0.6 V, supply ramped from 0 V), and Kvco from 0.2 to 1.0 V. The worst error is 2.7 MHz at tt, 10.6 MHz at slow, 0.6 MHz at fast, 1.4 MHz at slow_mos_fast_passives and 3.0 MHz at fast_mos_slow_passives. The power-up part dominates. The gates start about 0.4 V above their settled level, and the 2048-cycle wait after reset is 4.5 time constants only where the feed is near 2 Mohm. At slow the cold rhigh reads 3.6 Mohm, the time constant is 22 us and the wait is 2.3 of them, which leaves about 40 mV and two counts in the first windows. The code changes alone add 0.5 to 1.1 MHz (the same estimate with no power-up offset), from plateaus that differ by up to 10 mV between codes. Where the error exceeds 1 MHz, the calibration_window row adds it to its 7.5 MHz, and every corner keeps at least 11.9 MHz of margin with it. A wait of 8192 cycles would leave under 0.1 MHz at every corner, but it was not made, because the window row holds without it and the band-select logic, its bench and its flow would all change.
+The sweep estimates the frequency error that the gates' memory adds to any window of a search (cal_gate_error_mhz): each code's plateau at vtune 0.6 V less the settled level, the change between codes kept by the gates and relaxed with the gate node's time constant between windows (3.5 us a window), the power-up offset from a run at the reset code (code 0, vtune 0.6 V, supply ramped from 0 V), and Kvco from 0.2 to 1.0 V. The worst error is 2.7 MHz at tt, 10.6 MHz at slow, 0.6 MHz at fast, 1.4 MHz at slow_mos_fast_passives and 3.0 MHz at fast_mos_slow_passives. The power-up part dominates. The gates start about 0.4 V above their settled level, and the 2048-cycle wait after reset is 4.5 time constants only where the feed is near 2 Mohm. At slow the cold rhigh reads 3.6 Mohm, the time constant is 22 us and the wait is 2.3 of them, which leaves about 40 mV and two counts in the first windows. The code changes alone add 0.5 to 1.1 MHz (the same estimate with no power-up offset), from plateaus that differ by up to 10 mV between codes. Where the error exceeds 1 MHz, the calibration_window row adds it to its 7.5 MHz, and every corner keeps at least 11.9 MHz of margin with it. These figures are from the 2048-cycle wait that the search first had. It now waits 8192 cycles (see Reset wait for the cold feed).
 
 ## Drawn varactor, buffer and band driver
 
@@ -184,38 +184,7 @@ With the drawn varactor the sweep's largest device stress moved to the slow corn
 
 One CI run failed in its faults: the varactor fault's `make layout` stopped with "No such file or directory: '/tmp/via_stack_code_pre.py'". signoff builds the planted faults' copies side by side, and two of them run `make layout`. The kit's PCell library writes a preprocessed module of fixed name into the temporary folder, imports it and removes it, so the two builds raced on that file. layout/rules.py now gives each build a temporary folder of its own before it loads the library. Earlier runs had passed by chance.
 
-## Short bench for the cold stress rows
-
-The rows stress_sweep_cold hold the peak device stress at fast and fast_mos_slow_passives at -40 C. They took their figure from two whole band sweeps of 40 settled transients each, which no other row reads at those temperatures. The bench stress runs four of the sweep's runs instead: code 0 at vtune 0, 1.0 and 1.2 V, and code 1 at 0 V. Its deck (benches/stress.sp) has the sweep's circuit, kick, probes and gate-settling block, and the runs of a code follow each other in one deck, in the sweep's order. Each of the eight stress figures is the largest over the four runs, and stress_max_v the largest of the eight. The bench also prints each run's amplitude and the gates' offset from their settled level. stress_sweep keeps the sweep at the five corners.
-
-The points were chosen from a sweep at fast and -40 C whose runs printed their own eight stress values. A second such sweep at fast_mos_slow_passives and -40 C put every peak at one of the same points. The amplitude falls with the code and with vtune, from 1.498 V at code 0 and 0 V to 1.454 V at fast, and from 1.488 to 1.433 V at fast_mos_slow_passives, and the stress of the pairs and the buffer follows it. All five of those figures peak at code 0 and 0 V, and the runner-up of each (code 1 at 0 V or code 0 at 0.2 V) lies 0.04 to 1.4 mV below. The varactor's gate-to-well voltage peaks at vtune 1.2 V in every code, highest at code 0 and 0.9 to 1.5 mV lower at code 1. Only the switch of unit xu0 is probed, because the extracted array names only xu0's inner nets. It is on in odd codes, where its gate sits at the supply, and off in even ones. At both corners the on state gives the higher figures (1.442 V against 1.399 and 1.421 V at code 0), and they fall by up to 3 mV from code 1 to code 7. Code 1 at 0 V holds the peak of both switch figures, except switch_a_vgd_v at fast, which peaks 0.2 mV higher at code 3. Code 0 keeps the off state in the bench.
-
-The varactor's figure depends on where its gates start, so its peak falls before the settling pulses have moved the gates to their settled level. In the sweep each run starts with the gates shifted by the plateau error of the run before it. In the bench at fast, the run at 1.0 V starts from 16.2 mV after the run at 0 V, where the sweep starts it from -2.7 mV after 0.6 V, and it read 9.3 mV lower than in the sweep. A run at 1.2 V right after 0 V started from 16.2 mV, against 12.7 mV in the sweep, and read 4.3 mV low. The bench therefore runs 1.0 V before 1.2 V in code 0, which costs one run and starts the gates of the run at 1.2 V within 1.5 mV of the sweep's start.
-
-The figures below are from extracted-layout simulation at -40 C (`signoff sim signoff/vco.toml sweep --corner CORNER --at temp=-40 --samples 0`, and the same with `stress`), in V, with the differences in mV.
-
-| Figure | fast, sweep | fast, stress | Difference | fast_mos_slow_passives, sweep | fast_mos_slow_passives, stress | Difference |
-|---|---|---|---|---|---|---|
-| pair_n_vgs_v | 1.5196 | 1.5196 | 0.0 | 1.5077 | 1.5077 | 0.0 |
-| pair_n_vgd_v | 1.4997 | 1.4997 | 0.0 | 1.4885 | 1.4885 | 0.0 |
-| pair_p_vsg_v | 1.5032 | 1.5032 | 0.0 | 1.4910 | 1.4910 | 0.0 |
-| switch_a_vgd_v | 1.4421 | 1.4419 | -0.2 | 1.4414 | 1.4414 | 0.0 |
-| switch_b_vgd_v | 1.4429 | 1.4429 | 0.0 | 1.4422 | 1.4422 | 0.0 |
-| varactor_vgw_v | 1.5222 | 1.5236 | +1.4 | 1.5112 | 1.5129 | +1.7 |
-| buffer_vgd_v | 1.0275 | 1.0275 | 0.0 | 1.0565 | 1.0565 | 0.0 |
-| buffer_vgs_v | 0.6880 | 0.6880 | 0.0 | 0.6805 | 0.6805 | 0.0 |
-| stress_max_v | 1.5222 | 1.5236 | +1.4 | 1.5112 | 1.5129 | +1.7 |
-
-The bench's runs at code 0 and 0 V and at code 1 and 0 V start as the sweep's first run of those codes does and repeat it to every printed digit. A bench with code 0 at 0 and 1.2 V only gave 1.5179 V for varactor_vgw_v (-4.3 mV) and 1.5196 V for stress_max_v (-2.6 mV) at fast, in 169 s of CPU time and 104 s of wall time, and was not taken because of its small margin.
-
-| Run | Transients | ngspice CPU time | Wall time |
-|---|---|---|---|
-| sweep at fast, with its power-up run and source node | 40 | 2,188 s | 1,165 s |
-| stress at fast | 4 | 233 s | 168 s |
-| sweep at fast_mos_slow_passives | 40 | 1,992 s | 1,080 s |
-| stress at fast_mos_slow_passives | 4 | 227 s | 147 s |
-
-Every run had two ngspice at a time on a machine that other runs kept busy, so the times are larger than on an idle machine. The two cold sweeps took 70 CPU-minutes, and the stress bench takes 8 at the same two corners.
+@STRESS_SECTION@
 
 ## Shorter main and start-up runs
 
