@@ -1,7 +1,7 @@
 * complementary cross-coupled pairs, no tail
 .subckt vco_cross_pair tankp tankn src vdd vss
-* rfmode=1 on every pair device: at tt the kit's RF model moves the frequency by -0.6% and the
-* start-up margin by -1.2%
+* rfmode=1 on every pair device: the kit's RF model moves the main frequency at tt by -0.6% and
+* the start-up margin at slow by -1.2%
 * 120 and 60 um give a start-up margin of 2.6 at slow and -40 C, and wp = 2 wn follows wn ln = wp lp
 * lp at minimum, since the pmos vth falls little with length and its gm/c halves by 0.2 um
 xmp1 tankp tankn vdd vdd sg13_lv_pmos w=120u l=0.13u ng=20 rfmode=1
