@@ -184,7 +184,103 @@ With the drawn varactor the sweep's largest device stress moved to the slow corn
 
 One CI run failed in its faults: the varactor fault's `make layout` stopped with "No such file or directory: '/tmp/via_stack_code_pre.py'". signoff builds the planted faults' copies side by side, and two of them run `make layout`. The kit's PCell library writes a preprocessed module of fixed name into the temporary folder, imports it and removes it, so the two builds raced on that file. layout/rules.py now gives each build a temporary folder of its own before it loads the library. Earlier runs had passed by chance.
 
-@STRESS_SECTION@
+## The kit's RF mode
+
+In their standard mode the kit's sg13_lv PSP cards carry neither gate resistance nor the channel's distributed resistance, so the extracted varactor showed a Q near 1,100. The varactor's two devices and the four cross-pair devices now set rfmode=1, the kit's RF mode (the non-quasi-static PSP with rshg, rgo and the bulk, well and junction resistances), and signoff carries it with pre_layout=0 onto every extracted finger whose gate is on the same net: the 40 varactor fingers and the 60 pair fingers. The replica and the other cells stay in the standard mode.
+
+The pairs were tried in the RF mode after the varactor, and the mode was kept because both figures below moved by far more than their noise: the gm bench is an AC analysis, and the main bench's frequency at tt stays within 0.001% over its last 40 ns. The figures are from extracted-layout simulation: the gm bench at slow (`signoff sim signoff/vco.toml gm --corner slow --samples 10`) and the main bench at tt (`signoff sim signoff/vco.toml main --corner tt --samples 0`). The standard-mode column is from the CI run recorded before this change.
+
+| Figure | standard mode | varactor in RF mode | varactor and pairs in RF mode |
+|---|---|---|---|
+| start-up margin, slow, -40 C | 2.53 | 2.212 | 2.185 |
+| start-up margin, slow, 85 C | 2.95 | 2.579 | 2.552 |
+| start-up margin, 10 mismatch samples, worst | 2.51 | | 2.176 |
+| tank loss at code 7, slow, -40 C | 2.23 mS | 2.557 mS | 2.562 mS |
+| pairs' negative conductance, slow, -40 C | | 5.656 mS | 5.599 mS |
+| main at tt, frequency | | 2.3858 GHz | 2.3713 GHz |
+| main at tt, core amplitude | | 1.2753 V | 1.2647 V |
+| main at tt, power | | 4.003 mW | 4.075 mW |
+| main at tt, ngspice CPU time | | 122 s | 207 s |
+
+The varactor's loss takes most of the start-up margin, from 2.53 to 2.21, and the pairs take 0.03 more. The pairs' mode also adds about 4 fF to their capacitance (cpair_ff 283.7 to 288.0 fF), which moves the main bench's frequency by -0.61%, and costs 70% more CPU time in every whole-circuit transient. The locked start-up rows still hold with 9% margin at worst. Band edges, least amplitude and phase noise before and after are in the table of the CI run below.
+
+@RF_CI_TABLE@
+
+## Sweep runs and the vtune pin
+
+The sweep ran one deck a code, with the code's five tuning voltages one after another, each run from its own operating point and with the gates started off it by the previous run's plateau error. That error changes by 10 to 15 mV from one tuning voltage to the next, so nearly every run needed two charge pulses and lasted about 12.5 ns. The sweep now runs one deck a tuning voltage, with the eight codes in rising order. The plateau error moves by about 1 mV a code, smoothly, so a straight line through the two codes before starts a run within a fraction of a millivolt, and most runs need no pulse. Every run still starts from its own operating point, so the plateau error that the calibration budget takes for each code is still that of a start from the operating point, and no run inherits the gates of another tuning voltage.
+
+The first version of this also let the measuring window begin at the first check of the gates (2.8 ns), and it failed. At tt it read frequencies up to 0.078% off the old method at vtune 0.6 V and a gate offset of 2.02 mV, which fails gate_offset_sweep. The cause is the vtune pin. The growing swing pulls charge out of the varactor's well, which is the vtune net, and at tt, code 4 and 0.6 V vtune fell by about 60 mV and recovered through the 1 kohm source with a time constant of about 1.2 ns, dragging the gates and the frequency with it. A run of that point taken to 22 ns read 2.37825 GHz at 3.3 ns against 2.37690 GHz settled. The old method hid this, because its two pulses made each run last long enough for vtune to recover. A try that held vtune through 10 ohm while the gates settled was dropped, because a stiff well moved the frequency by -0.7% and the amplitude by -4%, so the gates' plateau would have moved again when the 1 kohm returned.
+
+The settling block now has two more steps for the sweep.
+- It measures vtune's mean against its source over each check, and waits without pulsing until the two agree within 1 mV, before it judges the gates.
+- A current into vtune during the swing's growth (0.3 to 1.0 ns) gives back the charge that the previous run's well took, which is the charge given plus the charge that the 1 kohm fed over the whole run. vtune then barely moves, and most runs pass their first or second check.
+
+The measuring window may begin with the check that passed. A run of code 0 at 0.6 V at fast and -40 C taken on to 25 ns read 2.58653 GHz, against 2.58710 GHz from the old method and 2.58655 GHz from the new (the same run of the new sweep with its measuring window moved to 25 ns, `signoff sim` of a one-run copy of the deck, not kept).
+
+The figures below are from extracted-layout simulation at fast and -40 C, the old method (one deck a code) against the new, both with stress taken over the measuring window (`signoff sim signoff/vco.toml sweep --corner fast --at temp=-40 --samples 0`). Each ran with six or four ngspice at a time on a machine that other runs kept at a load of 10 to 23, so the times are high.
+
+| Figure | Old | New | Difference | Agreement needed |
+|---|---|---|---|---|
+| frequency, largest change of 40 | | | -0.0213% (f_code0_vt600_ghz) | 0.02% |
+| frequency, next largest | | | -0.0195% (f_code3_vt600_ghz) | 0.02% |
+| amplitude, largest change of 40 | | | +0.005% (amp_code7_vt1200_v) | 1% |
+| f_low_ghz | 2.1318 | 2.1319 | +8e-05 GHz | |
+| f_high_ghz | 2.6777 | 2.6777 | +0 GHz | |
+| overlap_pct | 72.15 | 72.16 | +0.0131 % | |
+| amp_min_v | 1.454 | 1.454 | +0.1 mV | |
+| gate_offset_mv | 1.41 | 0.618 | -0.79 mV | |
+| gate_tau_us | 11.99 | 10.92 | -1.07 us | |
+| cal_gate_error_power_up_mhz | 2.68e-06 | 5.05e-07 | -2.18e-06 MHz | |
+| cal_gate_error_code_change_mhz | 0.5394 | 0.5026 | -0.0368 MHz | |
+| cal_gate_error_mhz | 0.5394 | 0.5026 | -0.0368 MHz | |
+| window_margin_mhz | 20.29 | 20.46 | +0.163 MHz | |
+| pair_n_vgs_v | 1.5187 | 1.5188 | +0.1 mV | |
+| pair_n_vgd_v | 1.4986 | 1.4987 | +0.1 mV | |
+| pair_p_vsg_v | 1.5019 | 1.502 | +0.0 mV | |
+| switch_a_vgd_v | 1.434 | 1.4379 | +3.9 mV | |
+| switch_b_vgd_v | 1.4348 | 1.4385 | +3.7 mV | |
+| varactor_vgw_v | 1.5172 | 1.5169 | -0.4 mV | |
+| buffer_vgd_v | 1.0226 | 1.0249 | +2.3 mV | |
+| buffer_vgs_v | 0.68801 | 0.68805 | +0.0 mV | |
+| stress_max_v | 1.5187 | 1.5188 | +0.1 mV | |
+| z_src_ratio_min | 0.9888 | 0.9888 | +0 | |
+| sweep_cpu_s | 2240 | 1689 | -551 s | |
+| sweep_wall_s | 1239 | 819.9 | -419 s | |
+| window margin per code, largest change of 8 | | | +0.67 MHz (code 0) | |
+
+The new method misses the 0.02% agreement at one of the 40 points, code 0 at vtune 0.6 V, by 0.0013%. There the old run's gates sat 1.41 mV off their settled level over its measuring window, and the new run's 0.13 mV, so the difference is the old method's own error (see the long run above). The per-code window margins moved by up to 0.67 MHz at code 0 for the same reason, while the least margin, which the calibration_window row holds, moved by 0.16 MHz. The gate time constant comes from the charge per volt that the pulses find, and with fewer pulses the sweep carries it from the codes before, so it reads 9% lower. Its effect on the calibration gate error is 0.04 MHz. The new sweep was also run at tt in an earlier form (before the current into vtune), where every frequency agreed with the old method within 0.014% and the least window margin within 0.03 MHz.
+
+## Device stress over the measuring window
+
+The stress figures were the peak over each whole run, which took in the start from the operating point and the settling pulses. Those transients are the bench's own, and their peaks followed the run order: the same run of the varactor at 1.0 V read 9.3 mV apart after two different runs, and the new run order of the sweep moved varactor_vgw_v by 6.7 mV at tt. The sweep and the stress bench now take every stress figure over the run's measuring window, the state that the oscillator keeps. The start-up transient from power-up stays in the start-up bench's own stress rows, and the main bench still takes its peak over the whole run.
+
+## Short bench for the cold stress rows
+
+The rows stress_sweep_cold hold the peak device stress at fast and fast_mos_slow_passives at -40 C. They took their figure from two whole band sweeps of 40 settled transients each, which no other row reads at those temperatures. The bench stress runs three of the sweep's runs instead: code 0 at vtune 0 and 1.2 V, and code 3 at 0 V. Its deck (benches/stress.sp) has the sweep's circuit, kick, probes, timing and settling, and each stress figure is the largest over the three runs' measuring windows. stress_sweep keeps the sweep at the five corners.
+
+The points were chosen from whole sweeps at fast and at fast_mos_slow_passives, -40 C, whose runs printed their own eight stress values (then taken over the whole run). The amplitude falls with the code and with vtune, from 1.498 V at code 0 and 0 V to 1.454 V at fast, and the stress of the pairs and the buffer follows it, so all five of those figures peak at code 0 and 0 V, with the runner-up 0.04 to 1.4 mV lower. The varactor's gate-to-well voltage peaks at vtune 1.2 V, highest at code 0. Only the switch of unit xu0 is probed, because the extracted array names only xu0's inner nets. It is on in odd codes and off in even ones, and the on state gives the higher figures. With the stress over the measuring window, the odd codes at 0 V read 1.4323 V (code 1), 1.4339 V (code 3), 1.4333 V (code 5) and 1.4331 V (code 7) for switch_a_vgd_v when each runs alone, and the sweep's runs, which start from the codes before them, read up to 4 mV more. The bench takes code 3.
+
+The figures are from extracted-layout simulation at fast and -40 C, the whole sweep (`signoff sim signoff/vco.toml sweep --corner fast --at temp=-40 --samples 0`) against the bench (the same with `stress`), in V, with the differences in mV.
+
+| Figure | sweep | stress | Difference |
+|---|---|---|---|
+| pair_n_vgs_v | 1.5188 | 1.5188 | 0.0 |
+| pair_n_vgd_v | 1.4987 | 1.4987 | 0.0 |
+| pair_p_vsg_v | 1.5020 | 1.5020 | 0.0 |
+| switch_a_vgd_v | 1.4379 | 1.4339 | -4.0 |
+| switch_b_vgd_v | 1.4385 | 1.4347 | -3.8 |
+| varactor_vgw_v | 1.5169 | 1.5170 | +0.1 |
+| buffer_vgd_v | 1.0249 | 1.0219 | -3.0 |
+| buffer_vgs_v | 0.6881 | 0.6881 | 0.0 |
+| stress_max_v | 1.5188 | 1.5188 | 0.0 |
+
+| Run | Transients | ngspice CPU time | Wall time |
+|---|---|---|---|
+| sweep at fast, -40 C, with its power-up run and source node | 40 | 1,689 s | 820 s |
+| stress at fast, -40 C | 3 | 186 s | 376 s |
+
+The bench's CPU time is that of code 0 at 0 and 1.2 V and code 1 at 0 V, the same count of runs. Both ran on a machine at a load of 15 to 23. The check against fast_mos_slow_passives was made with the first form of the bench (code 0 at 0, 1.0 and 1.2 V and code 1 at 0 V, stress over the whole run), where every figure agreed within 1.7 mV, and was not repeated with the measuring window.
 
 ## Shorter main and start-up runs
 
@@ -298,3 +394,13 @@ The spline result means that df/dvtune at 0.2 and 1.0 V is uncertain by a few pe
 The planted varactor fault was checked with the new table in a copy of the project with tests/faults/varactor_coupling.patch applied and the layout rebuilt: at tt the model gave cal_vtune_min_v = 0 V against the 0.2 V of calibration_low, with all 168 targets out of reach on some possible code and the C-V midpoint at 1.028 V, so the row still fails. That run took 549 s of CPU time and 221 s of wall time with three ngspice. The old bench was not run under the fault.
 
 Only tt was compared. The other four corners and the fault at the other corners were not run with the new table. At six ngspice the critical path is the 2.45 GHz core deck (about 52 s) and the slowest varactor deck (about 97 s), so the bench should take under 4 minutes of wall time where six cores are free. That is an estimate from the decks' CPU times, not a measurement.
+
+## Reset wait for the cold feed
+
+The search waited 2048 reference cycles (51.2 us) after reset for the varactor gates to come down from their power-up level, about 0.4 V above the settled one. At slow and -40 C the rhigh feed reads about 3.6 Mohm and the gate node's time constant is about 23 us, so the wait was 2.2 time constants and left about 10 MHz of gate error in the first windows, which the calibration window absorbed only because it is wide at slow. The wait is now 8192 cycles (204.8 us), in band_select.sv and in the Python search, and the cocotb bench takes it from the Python search. The reset test samples 8192 cycles in place of 2048 where it waits out the bias settling. The sweep prints the two parts of the gate error apart: cal_gate_error_power_up_mhz, the power-up offset alone, and cal_gate_error_code_change_mhz, the code changes alone, as well as their sum cal_gate_error_mhz, which the calibration_window row adds to its 7.5 MHz where it exceeds 1 MHz.
+
+The wait's counter grew from 11 to 13 bits, which took the reference clock to 58 sinks. The flow's clock tree then split into 16 leaf buffers, all driven by the root buffer, and the flow reported one fanout violation (16 against a limit of 8). The clock tree now places buffers every 36 um (CTS_BUF_DISTANCE) in place of 100 um, which puts a level of buffers between the root and the leaves. A flow run here (`flow/run_flow.sh` outside signoff) then gave no violation, 2.655 ns of setup slack and 0.119 ns of hold slack with the 5% derate.
+
+## Fault patches after the RF mode
+
+The planted faults nmos_pair_diode and varactor_coupling patch cells/vco_cross_pair.spice and cells/vco_varactor.spice by their lines, and adding rfmode=1 to those lines left both patches unable to apply, which signoff would report as a fault that cannot be built. Both were cut again with rfmode=1 kept on the changed lines. With the pair fault, the gm bench at slow and -40 C gives a start-up margin of 0.015, and with the varactor fault the model bench at tt gives cal_vtune_min_v = 0 V.
