@@ -4,7 +4,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG = signoff/vco.toml
 CORE_CONFIG = signoff/vco_core.toml
 
-.PHONY: main test signoff sweep startup gm varactor devices source_node crossings vtune_supply plots layout layout_plots sweep_mismatch flow clean
+.PHONY: main test signoff sweep stress startup gm varactor devices source_node crossings vtune_supply plots layout layout_plots sweep_mismatch flow clean
 
 # whole circuit at the typical corner, with its results table
 main: layout
@@ -20,7 +20,7 @@ signoff: layout
 	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 
-sweep startup gm devices source_node: layout
+sweep stress startup gm devices source_node: layout
 	signoff sim $(CONFIG) $@ --out build/$@
 
 varactor: layout

@@ -88,7 +88,7 @@ python3 -m pip install numpy && make main
 python3 -m pip install numpy pytest scipy 'cocotb>=2.1,<3' && make test
 ```
 
-The layout is built with the klayout module of `$PYTHON_EXE` (default /opt/eda/bin/python3). `make sweep`, `make startup`, `make gm`, `make varactor`, `make devices` and `make source_node` run one bench at every corner. `make crossings`, `make sweep_mismatch` and `make vtune_supply` make the runs recorded in doc/corners.md, outside CI. `make plots` remakes the datasheet plots from the run folder of the last `make signoff` (it needs matplotlib), and `make layout_plots` the layout pictures.
+The layout is built with the klayout module of `$PYTHON_EXE` (default /opt/eda/bin/python3). `make sweep`, `make stress`, `make startup`, `make gm`, `make varactor`, `make devices` and `make source_node` run one bench at every corner. `make crossings`, `make sweep_mismatch` and `make vtune_supply` make the runs recorded in doc/corners.md, outside CI. `make plots` remakes the datasheet plots from the run folder of the last `make signoff` (it needs matplotlib), and `make layout_plots` the layout pictures.
 
 ## Sign-off
 

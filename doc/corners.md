@@ -1,6 +1,6 @@
 # Mystank at the crossings beyond the sign-off corners
 
-Mystank is a 2.4 GHz LC VCO hard macro on IHP SG13G2 sg13_lv devices at 1.2 V. Sign-off holds it at five corners, while the specification allows 1.08 to 1.32 V and -40 to 85 C, so this page gives the figures of each block's shortest bench at the crossings of those ranges that the five corners leave out. The cross pair (vco_cross_pair) and the band array (vco_band_array) are simulated as layout extracted by Magic with capacitance only, and every other block is simulated as schematic. The runs were made in ngspice under `signoff sim` with `benches/crossings.toml`, outside CI and without mismatch samples. `make crossings` repeats them, one run a call, each call of the form
+Mystank is a 2.4 GHz LC VCO hard macro on IHP SG13G2 sg13_lv devices at 1.2 V. Sign-off holds it at five corners, while the specification allows 1.08 to 1.32 V and -40 to 85 C, so this page gives the figures of each block's shortest bench at the crossings of those ranges that the five corners leave out. The five drawn cells (cross pair, band array, varactor, buffer and band driver) are simulated as layout extracted by Magic with capacitance only, with the varactor and the cross pairs in the kit's RF mode, and the inductors and the divider input as schematics. The runs were made in ngspice under `signoff sim` with `benches/crossings.toml`, outside CI and without mismatch samples. `make crossings` repeats them, one run a call, each call of the form
 
 ```
 signoff sim benches/crossings.toml BENCH --corner CORNER --at vdd=VDD --at temp=TEMP --samples 0 -j 1 --out build/crossings/BENCH_CROSSING
@@ -8,7 +8,7 @@ signoff sim benches/crossings.toml BENCH --corner CORNER --at vdd=VDD --at temp=
 
 with BENCH one of varactor_cv, source_node, gm, main and sweep. The supply and temperature are given explicitly in every call because the stress rows carry their own temperatures and would otherwise start more runs at -40 or 85 C. The header of each run's deck (run.sp) was checked against the table below, and every call produced exactly one run.
 
-The crossings and the mismatch sweep below were run on the design as it was before the band switch got five fingers, before the frequency benches settled the varactor gates, with main and sweep as plain decks, and before the varactor, buffer and band driver were drawn. They were not repeated after those changes. The settled gates move each frequency by under 0.7% (see the design notes), which leaves every margin below in place except that the calibration window now also carries the search's gate error. The extracted varactor has about 15% less tuning span than its schematic, which took the calibration window at fast_mos_slow_passives from 11.9 to 4.8 MHz, so the window margins on this page are no longer current.
+The runs on this page were made with every leaf cell drawn and extracted, the varactor gates settled and the RF mode in place. The 30 calls of `make crossings` were run two at a time, and each sweep settled vtune before its gates but did not yet give the well its charge back (see the design notes); the mismatch sweep did.
 
 ## Crossings
 
@@ -27,12 +27,12 @@ The varactor_midpoint row holds cv_mid_v between 0.5 and 0.7 V at every corner i
 
 | Crossing | cv_mid_v | Met |
 |---|---|---|
-| fast_low_supply | 0.523 V | yes |
-| fast_mos_slow_passives_1v08 | 0.530 V | yes |
-| slow_mos_fast_passives_85c | 0.563 V | yes |
-| fast_mos_slow_passives_m40c | 0.630 V | yes |
-| sf | 0.586 V | yes |
-| fs | 0.605 V | yes |
+| fast_low_supply | 0.532 V | yes |
+| fast_mos_slow_passives_1v08 | 0.539 V | yes |
+| slow_mos_fast_passives_85c | 0.573 V | yes |
+| fast_mos_slow_passives_m40c | 0.638 V | yes |
+| sf | 0.594 V | yes |
+| fs | 0.615 V | yes |
 
 ## Source node resonance
 
@@ -40,12 +40,12 @@ No row holds f_src_ghz in CI. The source inductor is sized to resonate near twic
 
 | Crossing | f_src_ghz | Met |
 |---|---|---|
-| fast_low_supply | 4.961 GHz | no limit |
-| fast_mos_slow_passives_1v08 | 4.656 GHz | no limit |
-| slow_mos_fast_passives_85c | 4.737 GHz | no limit |
-| fast_mos_slow_passives_m40c | 4.904 GHz | no limit |
-| sf | 4.820 GHz | no limit |
-| fs | 4.792 GHz | no limit |
+| fast_low_supply | 4.656 GHz | no limit |
+| fast_mos_slow_passives_1v08 | 4.396 GHz | no limit |
+| slow_mos_fast_passives_85c | 4.472 GHz | no limit |
+| fast_mos_slow_passives_m40c | 4.603 GHz | no limit |
+| sf | 4.524 GHz | no limit |
+| fs | 4.498 GHz | no limit |
 
 ## Start-up margin
 
@@ -53,44 +53,44 @@ The startup_margin row holds the ratio of negative conductance to tank loss at c
 
 | Crossing | ratio | Met |
 |---|---|---|
-| fast_low_supply | 5.41 | yes |
-| fast_mos_slow_passives_1v08 | 4.87 | yes |
-| slow_mos_fast_passives_85c | 3.23 | yes |
-| fast_mos_slow_passives_m40c | 8.10 | yes |
-| sf | 5.45 | yes |
-| fs | 5.33 | yes |
+| fast_low_supply | 4.67 | yes |
+| fast_mos_slow_passives_1v08 | 4.27 | yes |
+| slow_mos_fast_passives_85c | 2.80 | yes |
+| fast_mos_slow_passives_m40c | 7.07 | yes |
+| sf | 4.74 | yes |
+| fs | 4.64 | yes |
 
 ## Main bench
 
-The main bench runs the whole macro at code 4 and vtune 0.6 V. In CI the divider input amplitude must be at least 0.3 V at every corner, the core amplitude at least 0.6 V over 10 mismatch samples, the power at most 10 mW at tt only, and the peak device stress at most 1.65 V at fast and fast_mos_slow_passives. The crossings are compared with the same numbers, and the core amplitude here is the nominal run alone.
+The main bench runs the whole macro at code 4 and vtune 0.6 V. In CI the divider input amplitude must be at least 0.3 V at every corner, the core amplitude at least 0.6 V over 10 mismatch samples, the power at most 10 mW at tt only, and the peak device stress at most 1.65 V at every corner. The crossings are compared with the same numbers, and the core amplitude here is the nominal run alone.
 
 | Crossing | div_amp_v (at least 0.3 V) | core_amp_v (at least 0.6 V) | power_mw (at most 10 mW) | stress_max_v (at most 1.65 V) | Met |
 |---|---|---|---|---|---|
-| fast_low_supply | 0.496 V | 1.17 V | 3.30 mW | 1.20 V | yes |
-| fast_mos_slow_passives_1v08 | 0.524 V | 1.15 V | 3.25 mW | 1.18 V | yes |
-| slow_mos_fast_passives_85c | 0.448 V | 1.10 V | 2.64 mW | 1.14 V | yes |
-| fast_mos_slow_passives_m40c | 0.740 V | 1.50 V | 5.18 mW | 1.52 V | yes |
-| sf | 0.578 V | 1.30 V | 3.80 mW | 1.33 V | yes |
-| fs | 0.611 V | 1.30 V | 3.79 mW | 1.32 V | yes |
+| fast_low_supply | 0.466 V | 1.13 V | 3.56 mW | 1.17 V | yes |
+| fast_mos_slow_passives_1v08 | 0.495 V | 1.11 V | 3.48 mW | 1.15 V | yes |
+| slow_mos_fast_passives_85c | 0.419 V | 1.06 V | 2.84 mW | 1.12 V | yes |
+| fast_mos_slow_passives_m40c | 0.710 V | 1.46 V | 5.54 mW | 1.49 V | yes |
+| sf | 0.550 V | 1.26 V | 4.08 mW | 1.30 V | yes |
+| fs | 0.581 V | 1.26 V | 4.06 mW | 1.30 V | yes |
 
 ## Band sweep
 
-The sweep runs the eight codes at five tuning voltages. In CI band_low, band_high, band_overlap, amplitude and calibration_window hold at every corner, and the peak device stress is held at fast and fast_mos_slow_passives at -40 and 85 C.
+The sweep runs the eight codes at five tuning voltages. In CI band_low, band_high, band_overlap, amplitude, calibration_window and the peak device stress hold at every corner. The stress is taken over each run's measuring window.
 
 | Crossing | f_low_ghz (at most 2.30 GHz) | f_high_ghz (at least 2.60 GHz) | overlap_pct (at least 40%) | window_margin_mhz (at least 0 MHz) | amp_min_v (at least 0.6 V) | stress_max_v (at most 1.65 V) | Met |
 |---|---|---|---|---|---|---|---|
-| fast_low_supply | 2.164 | 2.784 | 75.7 | 42.2 | 1.14 | 1.45 | yes |
-| fast_mos_slow_passives_1v08 | 2.073 | 2.752 | 70.6 | 35.1 | 1.11 | 1.44 | yes |
-| slow_mos_fast_passives_85c | 2.226 | 2.925 | 75.4 | 42.8 | 1.06 | 1.48 | yes |
-| fast_mos_slow_passives_m40c | 2.055 | 2.686 | 69.7 | 19.7 | 1.47 | 1.56 | yes |
-| sf | 2.129 | 2.792 | 73.4 | 32.2 | 1.27 | 1.52 | yes |
-| fs | 2.142 | 2.815 | 72.5 | 26.1 | 1.27 | 1.53 | yes |
+| fast_low_supply | 2.154 | 2.741 | 72.9 | 36.1 | 1.10 | 1.42 | yes |
+| fast_mos_slow_passives_1v08 | 2.064 | 2.711 | 67.1 | 28.2 | 1.08 | 1.40 | yes |
+| slow_mos_fast_passives_85c | 2.221 | 2.888 | 72.5 | 38.8 | 1.02 | 1.48 | yes |
+| fast_mos_slow_passives_m40c | 2.045 | 2.641 | 65.4 | 13.1 | 1.43 | 1.51 | yes |
+| sf | 2.121 | 2.751 | 70.0 | 24.7 | 1.23 | 1.48 | yes |
+| fs | 2.131 | 2.772 | 69.6 | 22.9 | 1.23 | 1.53 | yes |
 
 ## Misses and failed runs
 
-No figure misses its limit at any crossing, and all 30 runs finished without an ngspice error or a failed measure. The closest figures are the calibration window of 19.7 MHz and the sweep stress of 1.56 V, both at fast_mos_slow_passives at -40 C, and the start-up margin of 3.23 at slow_mos_fast_passives at 85 C.
+No figure misses its limit at any crossing. The first call of the main bench at fast_low_supply failed, because its gate offset (0.017 mV) looked to signoff like a figure without its unit's prefix. The main, sweep and model benches now declare gate_offset_mv as printed, and the call was repeated and passed. The closest figures are the calibration window of 13.1 MHz and the sweep stress of 1.51 V, both at fast_mos_slow_passives at -40 C, and the start-up margin of 2.80 at slow_mos_fast_passives at 85 C.
 
-Note that `signoff sim` reports every row as met "on the schematic" and writes "schematic" in the netlist column of spec/values.csv, although the cells.spice of every run holds the Magic netlists of the cross pair and the band array.
+Note that `signoff sim` reports every row as met "on the schematic" and writes "schematic" in the netlist column of spec/values.csv, although the cells.spice of every run holds the Magic netlists of the five drawn cells.
 
 ## vtune at the supply
 
@@ -103,7 +103,7 @@ A charge pump can drive vtune to vdd while a synthesizer acquires lock. `make vt
 | fast_mos_slow_passives | -40 C | 1.680 V | 1.541 V (NMOS pair) | no |
 | fast_mos_slow_passives | 85 C | 1.626 V | 1.522 V (NMOS pair) | yes |
 
-The varactor's oxide exceeds the 1.65 V of the process specification by about 30 mV at -40 C. At 85 C the gates' tunnelling current raises their settled level and keeps the oxide below the limit. vtune therefore has an absolute maximum of 1.2 V in the datasheet's pin table, and the stress rows stop at vtune 1.2 V, where the largest figure is 1.56 V.
+This run was made before the RF mode and before the stress was taken over the measuring window, and it was not repeated. The varactor's oxide exceeds the 1.65 V of the process specification by about 30 mV at -40 C. At 85 C the gates' tunnelling current raises their settled level and keeps the oxide below the limit. vtune therefore has an absolute maximum of 1.2 V in the datasheet's pin table, and the stress rows stop at vtune 1.2 V, where the largest figure is 1.56 V.
 
 ## Mismatch
 
