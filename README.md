@@ -13,7 +13,7 @@ Mystank is a 2.4 GHz LC VCO hard macro for IHP SG13G2, built on sg13_lv devices 
        +-- vco_buffer (NMOS followers, 0.85 V gate bias) -- outp/outn -> divider_input
 ```
 
-Every leaf cell of the core is drawn: the cross pair, the band array, the varactor, the buffer and the band driver, each by its own klayout.db script under layout/ with the kit's rules and drawing helpers in layout/rules.py (`make layout`). They pass the kit's DRC and netgen LVS and are simulated as Magic's capacitance-only extraction in every transistor bench. The prescaler's input stage that the buffer drives and the two inductors are simulated as schematics, and the routing between the cells' pins is an estimated wire load in benches/wire_load.spice, which only the benches include. The drawn cells hold their own wiring up to their pins, so the estimate kept its values. Every frequency is measured with the varactor gates at their settled level, the bias plus the feed resistance times the cycle-mean gate current, which a short transient would otherwise leave behind (benches/settle.ctl). The band-select search that calibrates the code is synthesisable SystemVerilog (rtl/band_select.sv), checked by a cocotb bench under Icarus against the Python search in mystank/search.py and taken through the kit's stock OpenROAD flow (`make flow`). A Python model (mystank/model.py), fitted at each corner from block runs of the same netlists, gives the frequency per code and vtune, the amplitude, the calibration result and a phase-noise estimate.
+Every leaf cell of the core is drawn: the cross pair, the band array, the varactor, the buffer and the band driver, each by its own klayout.db script under layout/ with the kit's rules and drawing helpers in layout/rules.py (`make layout`). They pass the kit's DRC and netgen LVS and are simulated as Magic's capacitance-only extraction in every transistor bench, with the varactor and the cross pairs in the kit's RF mode (rfmode=1), whose gate and channel resistance set the varactor's loss. The prescaler's input stage that the buffer drives and the two inductors are simulated as schematics, and the routing between the cells' pins is an estimated wire load in benches/wire_load.spice, which only the benches include. The drawn cells hold their own wiring up to their pins, so the estimate kept its values. Every frequency is measured with the varactor gates at their settled level, the bias plus the feed resistance times the cycle-mean gate current, which a short transient would otherwise leave behind (benches/settle.ctl), and the band sweep also waits for the vtune pin to recover from the start. The band-select search that calibrates the code is synthesisable SystemVerilog (rtl/band_select.sv), checked by a cocotb bench under Icarus against the Python search in mystank/search.py and taken through the kit's stock OpenROAD flow (`make flow`). A Python model (mystank/model.py), fitted at each corner from block runs of the same netlists, gives the frequency per code and vtune, the amplitude, the calibration result and a phase-noise estimate.
 
 ## Results
 
