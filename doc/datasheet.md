@@ -204,7 +204,7 @@ The varactor places its two devices ABBA in one n-well at vtune, with a shorted 
 | vco_buffer | 33.4 x 36.0 um | 1,199 um2 | 8 follower fingers, 11 rppd, 2 cmim |
 | vco_band_driver | 7.4 x 10.3 um | 76 um2 | 12 transistors |
 
-The varactor has 20 fingers of 15.6 um a side, few enough to keep the transient benches within their time (every extracted finger is one device in each run) and enough to keep the poly gate's resistance near 1.8 ohm a side. That resistance alone would limit the varactor's Q at 2.44 GHz to about 40 at vtune 1.0 V and 80 at 0.2 V, a hand estimate from the kit's 7 ohm per square of salicided poly. The kit's models carry neither the gate's nor the channel's resistance, so the extracted varactor's simulated Q is 1,087 to 1,191 (varactor_cv bench at tt). The inductors are lumped models outside the drawn cells, and vco_core and vco, which join the cells, are schematic wrappers with an estimated wire load between the cells' pins.
+The varactor has 20 fingers of 15.6 um a side, few enough to keep the transient benches within their time (every extracted finger is one device in each run) and enough to keep the poly gate's resistance near 1.8 ohm a side. That resistance alone would limit the varactor's Q at 2.44 GHz to about 40 at vtune 1.0 V and 80 at 0.2 V, a hand estimate from the kit's 7 ohm per square of salicided poly. The varactor's devices set the kit's RF mode (rfmode=1), which carries the gate's and the channel's resistance, and the extracted varactor's Q at 2.44 GHz is then 37 at vtune 0.2 V, 15.7 at 1.0 V and 11.4 at its lowest (varactor_cv bench at tt, `signoff sim signoff/vco.toml varactor_cv --corner tt`). In the models' standard mode it read 1,087 to 1,191, so the poly estimate above is only part of the loss. The inductors are lumped models outside the drawn cells, and vco_core and vco, which join the cells, are schematic wrappers with an estimated wire load between the cells' pins.
 
 ![Cross pair](layout_cross_pair.png)
 
