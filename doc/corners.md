@@ -107,17 +107,17 @@ This run was made before the RF mode and before the stress was taken over the me
 
 ## Mismatch
 
-The band sweep was run at tt (1.2 V, 27 C) with five fixed-seed mismatch samples on the extracted cross pair and band array (`make sweep_mismatch`, which runs `signoff sim benches/mismatch.toml sweep --corner tt --at temp=27 --samples 5`), outside CI. The table gives the nominal frequency and the range over the five samples, in MHz.
+The band sweep was run at tt (1.2 V, 27 C) with five fixed-seed mismatch samples on the five extracted cells (`make sweep_mismatch`, which runs `signoff sim benches/mismatch.toml sweep --corner tt --at temp=27 --samples 5`; this run added `-j 2` to run two samples at a time), outside CI. The table gives the nominal frequency and the range over the five samples, in MHz.
 
 | Code | vtune 0 V | vtune 0.6 V | vtune 1.2 V |
 |---|---|---|---|
-| 0 | 2804.3 (2803.6 to 2804.8) | 2678.5 (2677.8 to 2679.1) | 2521.9 (2521.0 to 2523.0) |
-| 1 | 2711.9 (2711.1 to 2712.4) | 2598.0 (2597.2 to 2598.5) | 2454.1 (2453.1 to 2455.1) |
-| 2 | 2627.9 (2627.4 to 2628.6) | 2524.1 (2523.5 to 2524.8) | 2391.2 (2390.4 to 2392.3) |
-| 3 | 2551.6 (2550.9 to 2552.1) | 2456.3 (2455.7 to 2456.9) | 2332.9 (2332.1 to 2333.9) |
-| 4 | 2481.3 (2480.6 to 2481.8) | 2393.4 (2392.7 to 2393.9) | 2278.4 (2277.5 to 2279.3) |
-| 5 | 2416.8 (2416.0 to 2417.2) | 2335.4 (2334.6 to 2335.8) | 2227.7 (2226.8 to 2228.5) |
-| 6 | 2356.9 (2356.3 to 2357.4) | 2281.1 (2280.5 to 2281.6) | 2180.0 (2179.2 to 2180.9) |
-| 7 | 2301.2 (2300.6 to 2301.7) | 2230.4 (2229.7 to 2230.9) | 2135.2 (2134.4 to 2136.0) |
+| 0 | 2761.9 (2761.2 to 2761.9) | 2653.5 (2652.6 to 2653.5) | 2513.7 (2512.9 to 2513.8) |
+| 1 | 2672.8 (2672.1 to 2673.0) | 2573.4 (2572.7 to 2573.6) | 2445.4 (2444.7 to 2445.6) |
+| 2 | 2591.7 (2591.1 to 2591.7) | 2500.3 (2499.6 to 2500.2) | 2382.2 (2381.6 to 2382.2) |
+| 3 | 2517.9 (2517.3 to 2517.9) | 2433.1 (2432.5 to 2433.2) | 2323.8 (2323.2 to 2323.9) |
+| 4 | 2449.8 (2449.2 to 2449.8) | 2371.0 (2370.4 to 2371.1) | 2269.2 (2268.6 to 2269.3) |
+| 5 | 2387.2 (2386.7 to 2387.3) | 2313.7 (2313.1 to 2313.8) | 2218.5 (2218.0 to 2218.6) |
+| 6 | 2329.0 (2328.6 to 2329.0) | 2260.1 (2259.5 to 2260.1) | 2170.9 (2170.3 to 2170.9) |
+| 7 | 2275.0 (2274.5 to 2275.0) | 2210.1 (2209.6 to 2210.1) | 2126.2 (2125.7 to 2126.2) |
 
-Every code moves by at most 2.0 MHz over the samples, less than 0.1% of its frequency. The least overlap of adjacent codes is 72.90% at worst over the samples (73.01% nominal), and the calibration window 29.25 MHz (29.35 MHz nominal). The run took about 40 minutes of wall time on a shared machine.
+Every code moves by at most 0.9 MHz over the samples, less than 0.04% of its frequency. The least overlap of adjacent codes is 69.75% at worst over the samples (69.80% nominal), the calibration window 23.82 MHz (23.94 MHz nominal) and the least amplitude 1.227 V. The band_mismatch row of benches/mismatch.toml (overlap at least 40%) is met. Each sample's sweep took 1,250 to 1,350 s of ngspice CPU time.
