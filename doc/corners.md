@@ -6,7 +6,7 @@ Mystank is a 2.4 GHz LC VCO hard macro on IHP SG13G2 sg13_lv devices at 1.2 V. S
 signoff sim benches/crossings.toml BENCH --corner CORNER --at vdd=VDD --at temp=TEMP --samples 0 -j 1 --out build/crossings/BENCH_CROSSING
 ```
 
-with BENCH one of varactor_cv, source_node, gm, main and sweep. The supply and temperature are given explicitly in every call because the stress rows carry their own temperatures and would otherwise start more runs at -40 or 85 C. The header of each run's deck (run.sp) was checked against the table below, and every call produced exactly one run.
+with BENCH one of varactor_cv, source_node, gm, main and sweep. The supply and temperature are given explicitly in every call because the stress rows carry their own temperatures and would otherwise start more runs at -40 or 85 C. Every call produced exactly one run, and the run folders' names give the corner, supply and temperature of the table below.
 
 The runs on this page were made with every leaf cell drawn and extracted, the varactor gates settled and the RF mode in place. The 30 calls of `make crossings` were run two at a time, and each sweep settled vtune before its gates but did not yet give the well its charge back (see the design notes); the mismatch sweep did.
 
