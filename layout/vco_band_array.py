@@ -141,7 +141,8 @@ def draw_band_array(layout):
     for plate_left, plate_right in columns:
         d.box("TopMetal1", plate_left, body + 1.0, plate_right, bus)
         d.box("TopMetal1", plate_left, -bus, plate_right, -body - 1.0)
-    d.box("TopMetal1", trim_plate[0], TRIM_CAP_SIDE / 2 - 0.24 - 1.0, trim_plate[1], bus)
+    # down over the plate's own TopMetal1 pad, which on a small trim is narrower than TM1.a allows
+    d.box("TopMetal1", trim_plate[0], min(TRIM_CAP_SIDE / 2 - 0.24 - 1.0, -TRIM_CAP_SIDE / 2 + 0.24), trim_plate[1], bus)
     d.box("TopMetal1", landing[0], -bus, landing[2], landing[3])
 
     # bias lines across the units
