@@ -21,47 +21,47 @@ The figures below come from `signoff run signoff/vco.toml`, with the five drawn 
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
-| band_low, lowest frequency of the eight codes | at most 2.30 GHz | 2.248 GHz | slow_mos_fast_passives | sweep |
-| band_high, highest frequency of the eight codes | at least 2.60 GHz | 2.665 GHz | fast_mos_slow_passives | sweep |
-| band_overlap, least overlap of adjacent codes | at least 40% | 57.4% | fast_mos_slow_passives | sweep |
-| amplitude, least core amplitude, peak differential | at least 0.6 V | 1.06 V | slow | sweep |
-| startup_margin, code 7 | at least 2 | 2.53 | slow, -40 C | gm |
-| startup_margin_mismatch, 10 samples | at least 2 | 2.51 | slow, -40 C | gm |
-| startup_time to 90% | at most 20 ns | 6.3 ns | slow, -40 C | startup |
-| power | at most 10 mW | 3.79 mW | tt | main |
-| main_typical, divider input amplitude | at least 0.3 V | 0.58 V | tt | main |
-| main_corners, divider input amplitude | at least 0.3 V | 0.46 V | slow_mos_fast_passives | main |
-| amplitude_mismatch, core amplitude, 10 samples | at least 0.6 V | 1.30 V | tt | main |
-| calibration_window (own row) | at least 0 MHz | 4.8 MHz | fast_mos_slow_passives | sweep |
-| stress_sweep, stress_sweep_cold (own rows) | at most 1.65 V | 1.59 V | slow | sweep (stress_sweep_cold: stress) |
-| stress_main, stress_main_cold (own rows) | at most 1.65 V | 1.54 V | fast, -40 C | main |
-| stress_startup, stress_startup_cold (own rows) | at most 1.65 V | 1.53 V | fast, -40 C | startup |
+| band_low, lowest frequency of the eight codes | at most 2.30 GHz | 2.236 GHz | slow_mos_fast_passives | sweep |
+| band_high, highest frequency of the eight codes | at least 2.60 GHz | 2.646 GHz | fast_mos_slow_passives | sweep |
+| band_overlap, least overlap of adjacent codes | at least 40% | 61.1% | fast_mos_slow_passives | sweep |
+| amplitude, least core amplitude, peak differential | at least 0.6 V | 1.015 V | slow | sweep |
+| startup_margin, code 7 | at least 2 | 2.20 | slow, -40 C | gm |
+| startup_margin_mismatch, 10 samples | at least 2 | 2.19 | slow, -40 C | gm |
+| startup_time to 90% | at most 20 ns | 7.2 ns | slow, -40 C | startup |
+| power | at most 10 mW | 4.07 mW | tt | main |
+| main_typical, divider input amplitude | at least 0.3 V | 0.57 V | tt | main |
+| main_corners, divider input amplitude | at least 0.3 V | 0.45 V | slow_mos_fast_passives | main |
+| amplitude_mismatch, core amplitude, 10 samples | at least 0.6 V | 1.27 V | tt | main |
+| calibration_window (own row) | at least 0 MHz | 8.4 MHz | fast_mos_slow_passives | sweep |
+| stress_sweep, stress_sweep_cold (own rows) | at most 1.65 V | 1.54 V | slow | sweep (stress_sweep_cold: stress, 1.52 V at fast, -40 C) |
+| stress_main, stress_main_cold (own rows) | at most 1.65 V | 1.51 V | fast, -40 C | main |
+| stress_startup, stress_startup_cold (own rows) | at most 1.65 V | 1.49 V | fast, -40 C | startup |
 | source_node_2f (own row), impedance at twice the band's ends against the peak | at least 0.5 | 0.80 | slow | sweep |
-| gate_offset_sweep (own row), gates' distance from their settled level | at most 2 mV | 1.14 mV | fast | sweep |
-| gate_offset_main (own row) | at most 2 mV | 0.42 mV | slow_mos_fast_passives | main |
-| varactor_midpoint (own row) | 0.5 to 0.7 V | 0.589 and 0.616 V | slow_mos_fast_passives, fast_mos_slow_passives | varactor_cv |
+| gate_offset_sweep (own row), gates' distance from their settled level | at most 2 mV | 0.74 mV | fast | sweep |
+| gate_offset_main (own row) | at most 2 mV | 0.46 mV | tt | main |
+| varactor_midpoint (own row) | 0.5 to 0.7 V | 0.592 to 0.620 V | over the five corners, highest at fast_mos_slow_passives | varactor_cv |
 
 The model's rows come from the model bench at each corner in the same run, and are model figures:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| phase_noise at 1 MHz from 2.44 GHz, an estimate from .noise and Leeson's relation | at most -108 dBc/Hz | -119.1 dBc/Hz | tt |
-| phase_noise_stretch (gates nothing) | at most -114 dBc/Hz | -119.1 dBc/Hz | tt |
-| calibration_low, lowest vtune that lands a 2.40 to 2.48 GHz target | at least 0.2 V | 0.353 V | fast_mos_slow_passives |
-| calibration_high, highest vtune that lands a target | at most 1.0 V | 0.813 V | fast_mos_slow_passives |
-| model_agreement, frequency error against eight whole-circuit transients | at most 1% | 0.54% | slow |
-| gate_offset_model (own row), gates in the eight comparison transients | at most 2 mV | 0.62 mV | fast |
+| phase_noise at 1 MHz from 2.44 GHz, an estimate from .noise and Leeson's relation | at most -108 dBc/Hz | -118.5 dBc/Hz | tt |
+| phase_noise_stretch (gates nothing) | at most -114 dBc/Hz | -118.5 dBc/Hz | tt |
+| calibration_low, lowest vtune that lands a 2.40 to 2.48 GHz target | at least 0.2 V | 0.388 V | fast_mos_slow_passives |
+| calibration_high, highest vtune that lands a target | at most 1.0 V | 0.797 V | fast_mos_slow_passives |
+| model_agreement, frequency error against eight whole-circuit transients | at most 1% | 0.46% | tt |
+| gate_offset_model (own row), gates in the eight comparison transients | at most 2 mV | 1.14 mV | slow |
 
 The goals band_low at most 2.2655 GHz and band_high at least 2.639 GHz keep 1.5% margin at each end of the band, and both are met. `signoff run signoff/vco_core.toml` judges the five drawn cells alone:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| pair_gneg, both pairs on their inductors at 2.44 GHz | at least 4.5 mS | 5.67 mS | slow |
-| array_code0, differential capacitance at code 0 | 115 to 170 fF | 129.6 and 139.0 fF | fast, slow |
-| array_code7, differential capacitance at code 7 | 475 to 670 fF | 494.0 and 598.0 fF | slow_mos_fast_passives, fast_mos_slow_passives |
-| array_side_imbalance, tankp against tankn to ground at codes 0 and 7 | at most 0.8 fF | 0.57 fF | fast |
-| varactor_window_span, differential capacitance gained from vtune 0.2 to 1.0 V | at least 165 fF | 175.8 fF | fast |
-| varactor_c_mid, differential capacitance at vtune 0.6 V | 260 to 315 fF | 284.3 and 294.4 fF | fast, slow |
+| pair_gneg, both pairs on their inductors at 2.44 GHz | at least 4.5 mS | 5.60 mS | slow |
+| array_code0, differential capacitance at code 0 | 115 to 170 fF | 118.0 to 125.0 fF | lowest at fast |
+| array_code7, differential capacitance at code 7 | 475 to 670 fF | 482.4 to 584.0 fF | lowest at slow_mos_fast_passives |
+| array_side_imbalance, tankp against tankn to ground at codes 0 and 7 | at most 0.8 fF | 0.47 fF | fast_mos_slow_passives |
+| varactor_window_span, differential capacitance gained from vtune 0.2 to 1.0 V | at least 165 fF | 191.2 fF | fast |
+| varactor_c_mid, differential capacitance at vtune 0.6 V | 260 to 315 fF | 298.8 to 309.2 fF | highest at slow |
 | driver_level_drop, largest distance of b or bn from its rail into the array | at most 100 mV | 59.2 mV | slow_mos_fast_passives |
 | driver_edge, slowest 10 to 90% edge of b or bn into the array | at most 5 ns | 1.72 ns | slow_mos_fast_passives |
 | buffer_output, divider-input amplitude at 1.0 V peak differential drive | at least 0.3 V | 0.425 V | slow_mos_fast_passives |
@@ -74,10 +74,10 @@ The band-select logic is judged by command benches with no corners in signoff/vc
 | logic_bench, failed checks of the cocotb bench (34 cases, 1,096 checks) | at most 0 | 0 | logic |
 | logic_reset, outputs unknown after reset | at most 0 | 0 | logic |
 | flow_violations, routing, antenna, DRC and Liberty violations | at most 0 | 0 | flow |
-| flow_setup_slack, worse of slow and fast with 5% derate | at least 0 ns | 2.44 ns | flow |
+| flow_setup_slack, worse of slow and fast with 5% derate | at least 0 ns | 2.66 ns | flow |
 | flow_hold_slack, worse of slow and fast with 5% derate | at least 0 ns | 0.12 ns | flow |
 
-The drawn cells cover 1,106 um2 (vco_cross_pair), 8,827 um2 (vco_band_array), 11,184 um2 (vco_varactor), 1,199 um2 (vco_buffer) and 76 um2 (vco_band_driver). The datasheet gives their device counts and pictures. The benches at the crossings beyond the five corners are recorded in [corners.md](doc/corners.md), and the [datasheet](doc/datasheet.md) has the tuning range per code and the start-up curve. vtune has an absolute maximum of 1.2 V, because at vtune = vdd the varactor's oxide exceeds 1.65 V at the fast corners and -40 C.
+The drawn cells cover 1,106 um2 (vco_cross_pair), 8,733 um2 (vco_band_array), 11,184 um2 (vco_varactor), 1,199 um2 (vco_buffer) and 76 um2 (vco_band_driver). The datasheet gives their device counts and pictures. The benches at the crossings beyond the five corners are recorded in [corners.md](doc/corners.md), and the [datasheet](doc/datasheet.md) has the tuning range per code and the start-up curve. vtune has an absolute maximum of 1.2 V, because at vtune = vdd the varactor's oxide exceeds 1.65 V at the fast corners and -40 C.
 
 ## Setting up and running
 
@@ -94,23 +94,28 @@ The layout is built with the klayout module of `$PYTHON_EXE` (default /opt/eda/b
 
 The project needs `signoff`, the sign-off command installed on these machines. `make test` builds the layout and runs it on `signoff/vco_core.toml` (kind analog: DRC, LVS, extraction and one row on each drawn cell, with the planted missing via) and on `signoff/vco.toml`, which includes the locked limits in `signoff/vco.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. Every row, cell and planted fault that is not met or not built stands in `signoff/pending` with its reason, and CI prints that list at its end.
 
-The last run of .ci/run on a clean clone, with an empty HOME and CI=true, ended SIGNOFF PASS on both configurations in 34.6 minutes of wall time and 236 minutes of CPU time on 8 cores (`/usr/bin/time -v bash .ci/run`). That misses the 30 minutes that CI aims at by 4.6 minutes, and the 150 minutes of CPU time that would let it land in 120 minutes on 2 cores by 86. The drawn varactor, buffer and band driver made every whole-circuit transient about 1.7 times as costly as with only the cross pair and band array extracted, even after the drawing was lightened (main bench at tt, run side by side, doc/design_notes.md), and the model now fits its varactor from 78 driven runs of the extracted varactor instead of its two-device schematic. ngspice's KLU solver, which the configurations now choose, took a quarter to 30% off every transient, and splitting the model's runs over six ngspice halved its wall time. The spec check took 26.1 minutes and the faults 8.0 minutes, in which signoff gives the varactor fault's five model runs 2 of the 8 cores. Since that run, the cold stress rows take their figure from the stress bench, four of the sweep's runs, in place of two of the seven sweeps (design notes, "Short bench for the cold stress rows"). It has not yet been timed in a CI run. Not tried: fewer tuning points in the model's varactor table, and a longer time step.
+The last run of .ci/run on a clean clone, with an empty HOME and CI=true, ended SIGNOFF PASS on both configurations in 41.4 minutes of wall time and 314 minutes of CPU time on 8 cores (`/usr/bin/time -v bash .ci/run`, on commit 9d516d2). The varactor and the cross pairs now run in the kit's RF mode, which makes every whole-circuit transient about 2.3 times as costly as in the models' standard mode (main bench at tt, 207 s of CPU against 122 s with only the varactor in RF mode), so the benches as they stood would have taken about twice the 236 CPU-minutes of the run before (an estimate from the main bench's factor, not a run). The bench economy takes cost out of how each figure is measured and keeps every corner, code, tuning voltage, temperature, sample and row; each change was run beside the method it replaced at one corner first (doc/design_notes.md). Its budget is 150 CPU-minutes and 25 minutes of wall time on 8 cores, and it is not met:
+
+| CI run | Commit | Wall time | CPU time | Result |
+|---|---|---|---|---|
+| 1 | b080dc2 | 39.9 min | 300.7 min | every row met, the band_high goal missed (2.6261 GHz at fast_mos_slow_passives against 2.639), after which the trim was cut |
+| 2 | f2d8e8d | stopped after 1 min | | the smaller trim failed TM1.a in the band array's DRC |
+| 3 | 9d516d2 | 41.4 min | 314 min | SIGNOFF PASS on both configurations |
+
+The last run misses the budget by 16.4 minutes of wall time and 164 CPU-minutes. CPU time measured with all 8 cores busy is about 1.4 times the same work on an idle core, so a 2-core machine would need about 115 minutes, close to the 120 minutes in which CI must finish. The sweep is still the largest share. Its runs now mostly need no charge pulse, but each must wait for the vtune pin to recover from the start, and the five corners together took 139 CPU-minutes. Not tried yet: a measuring window of fewer than 10 cycles in the sweep and fewer cycles in the model's comparison transients, one sweep deck serving the stress bench, and lighter extracted nets in the buffer's drawing.
 
 ### Time budget
 
-Each bench's time was measured in the CI run before the varactor, buffer and band driver were drawn ("before") and in the last one ("now"), both on 8 cores with every bench sharing them. The sweep runs its eight codes as eight decks, four at a time in run folders of their own, beside a power-up run and the source node's AC, and the model runs up to six ngspice at once. CPU times are those of ngspice.
+Each bench's time is given from the CI run before the RF mode and the economy ("before", 236 CPU-minutes in all) and from the last CI run ("now"), both on 8 cores with every bench sharing them. CPU times are those of ngspice. The sweep runs its five tuning voltages as five decks side by side, beside a power-up run and the source node's AC, and the model runs up to six ngspice at once.
 
-| Bench | Runs in CI | Before, a run | Now, a run | Now, in CI | Budget, a run |
-|---|---|---|---|---|---|
-| sweep | 7 (five corners, and fast and fast_mos_slow_passives at -40 C) | 9.2 to 10.2 min CPU, 5.0 to 7.2 min wall | 14.3 to 15.6 min CPU, 9.7 to 11.2 min wall | 105 min | 17 min CPU, 12 min wall |
-| stress | 2 (fast and fast_mos_slow_passives at -40 C), in place of two sweeps | | 3.8 to 3.9 min CPU, 2.5 to 2.8 min wall at fast and fast_mos_slow_passives, -40 C, outside CI | | |
-| main | 17 (five corners, two at -40 C, 10 samples) | 0.9 to 1.0 min | 1.4 to 1.6 min CPU | 26 min | 2 min |
-| model | 5 | 3.8 to 3.9 min CPU, 4.5 to 4.8 min wall | 10.6 to 12.4 min CPU, 11.0 to 12.2 min wall | 57 min | 14 min CPU, 13 min wall |
-| model under the varactor fault | 5 | 2.6 to 2.8 min CPU | 5.6 to 6.2 min CPU, 2.5 to 3.0 min wall | 30 min | 7 min CPU, 3.5 min wall |
-| startup | 6 | 0.9 to 2.7 min wall | about 2 min (four runs alone, `signoff sim ... startup --corner slow,fast -j 1`, 8.2 min) | about 12 min | 2.5 min |
-| flow | 1 | 5.1 min wall | not timed | | 8 min |
-| gm, varactor_cv, logic and the other two faults | 60 | under 15 s | under 15 s | 2 min | |
-| signoff/vco_core.toml, with extraction, its five benches and its fault | 1 | 10 s wall | about 20 s wall | under 1 min | |
+| Bench | Runs in CI | Before, a run | Now, a run | Now, in CI |
+|---|---|---|---|---|
+| sweep | 5 (five corners) | 14.3 to 15.6 min CPU, 9.7 to 11.2 min wall, in 7 runs | 23.8 to 31.9 min CPU, 18.1 to 20.2 min wall | 139 min |
+| stress | 2 (fast and fast_mos_slow_passives at -40 C), in place of two sweeps | | 3.0 to 3.4 min CPU | 6.4 min |
+| main, nominal | 7 (five corners, two at -40 C) | 1.4 to 1.6 min CPU | 1.7 to 2.4 min CPU | 14.4 min |
+| main, mismatch samples | 10 | 1.4 to 1.6 min CPU | 1.1 to 1.2 min CPU | 11.6 min |
+| model | 5 | 10.6 to 12.4 min CPU, 11.0 to 12.2 min wall | 13.6 to 15.7 min CPU, 9.8 to 10.9 min wall | 72 min |
+| startup, the faults, gm, varactor_cv, logic, flow, vco_core.toml, pytest and the layout build | | | not timed apart | about 61 min |
 
 The project adds its own rows to the locked ones:
 - the peak |Vgs| and |Vgd| of the devices in each transient bench, held to the 1.65 V of the process specification at every corner in the sweep and main benches, and at fast and fast_mos_slow_passives in the start-up bench, each also at -40 C;

@@ -32,18 +32,18 @@ Each code was run from its operating point with a differential kick, its gates w
 
 | Code | tt | slow | fast | slow_mos_fast_passives | fast_mos_slow_passives |
 |---|---|---|---|---|---|
-| 0 | 2.553 to 2.794 | 2.614 to 2.904 | 2.511 to 2.701 | 2.647 to 2.933 | 2.479 to 2.665 |
-| 1 | 2.482 to 2.703 | 2.530 to 2.791 | 2.452 to 2.628 | 2.577 to 2.839 | 2.407 to 2.577 |
-| 2 | 2.417 to 2.620 | 2.454 to 2.689 | 2.397 to 2.560 | 2.513 to 2.754 | 2.341 to 2.497 |
-| 3 | 2.357 to 2.544 | 2.384 to 2.598 | 2.345 to 2.498 | 2.453 to 2.676 | 2.280 to 2.424 |
-| 4 | 2.301 to 2.474 | 2.320 to 2.516 | 2.296 to 2.439 | 2.397 to 2.604 | 2.224 to 2.357 |
-| 5 | 2.249 to 2.410 | 2.260 to 2.441 | 2.250 to 2.385 | 2.344 to 2.538 | 2.171 to 2.295 |
-| 6 | 2.200 to 2.351 | 2.204 to 2.372 | 2.207 to 2.334 | 2.295 to 2.476 | 2.122 to 2.238 |
-| 7 | 2.154 to 2.295 | 2.152 to 2.309 | 2.166 to 2.286 | 2.248 to 2.419 | 2.076 to 2.185 |
+| 0 | 2.530 to 2.783 | 2.605 to 2.909 | 2.477 to 2.677 | 2.634 to 2.933 | 2.448 to 2.646 |
+| 1 | 2.460 to 2.692 | 2.521 to 2.795 | 2.420 to 2.605 | 2.565 to 2.839 | 2.378 to 2.558 |
+| 2 | 2.396 to 2.609 | 2.444 to 2.692 | 2.365 to 2.539 | 2.500 to 2.753 | 2.313 to 2.479 |
+| 3 | 2.336 to 2.534 | 2.374 to 2.601 | 2.315 to 2.477 | 2.440 to 2.675 | 2.254 to 2.408 |
+| 4 | 2.281 to 2.464 | 2.310 to 2.518 | 2.267 to 2.420 | 2.384 to 2.603 | 2.199 to 2.341 |
+| 5 | 2.229 to 2.401 | 2.250 to 2.442 | 2.223 to 2.367 | 2.332 to 2.536 | 2.147 to 2.281 |
+| 6 | 2.181 to 2.341 | 2.194 to 2.373 | 2.181 to 2.317 | 2.282 to 2.474 | 2.099 to 2.224 |
+| 7 | 2.136 to 2.287 | 2.143 to 2.309 | 2.141 to 2.270 | 2.236 to 2.416 | 2.054 to 2.172 |
 
 ![Tuning range per code at the five corners](bands.png)
 
-The least overlap of adjacent codes is 57.4% of the narrower span (fast_mos_slow_passives), against the 40% that the specification asks for. The band reaches from 2.248 GHz or lower to 2.665 GHz or higher at every corner, 2.3% and 2.5% beyond the 2.30 to 2.60 GHz that the specification asks for.
+The least overlap of adjacent codes is 61.1% of the narrower span (fast_mos_slow_passives), against the 40% that the specification asks for. The band reaches from 2.236 GHz or lower to 2.646 GHz or higher at every corner, 2.8% and 1.8% beyond the 2.30 to 2.60 GHz that the specification asks for.
 
 ## Tuning curves and Kvco
 
@@ -96,7 +96,7 @@ The specification asks for -108 dBc/Hz at tt, with -114 dBc/Hz as a stretch. At 
 
 ## Calibration window
 
-The band search settles at vtune 0.6 V and keeps the nearer of two codes, so a code must reach half its step to the next code plus 7.5 MHz (one count and the target's rounding) above and below its frequency at 0.6 V, within 0.2 to 1.0 V. The varactor gates' memory adds an error to each window of the search (see Varactor gates), and where that exceeds 1 MHz it is added to the 7.5 MHz. The sweep measures every code at 0.2, 0.6 and 1.0 V. The least margin over the codes, with the gate error taken off, is 20.0 MHz at tt, 20.3 MHz at slow, 14.2 MHz at fast, 38.7 MHz at slow_mos_fast_passives and 4.8 MHz at fast_mos_slow_passives, in each case at code 7, where the large swing flattens the varactor's C-V and the step is smallest in MHz but the reach is smaller still. The extracted varactor has about 15% less tuning span than its schematic (see the design notes), which took the margin at fast_mos_slow_passives from 11.9 to 4.8 MHz.
+The band search settles at vtune 0.6 V and keeps the nearer of two codes, so a code must reach half its step to the next code plus 7.5 MHz (one count and the target's rounding) above and below its frequency at 0.6 V, within 0.2 to 1.0 V. The varactor gates' memory adds an error to each window of the search (see Varactor gates), and where that exceeds 1 MHz it is added to the 7.5 MHz. The sweep measures every code at 0.2, 0.6 and 1.0 V. The least margin over the codes, with the gate error taken off, is 24.3 MHz at tt, 33.2 MHz at slow, 15.5 MHz at fast, 42.9 MHz at slow_mos_fast_passives and 8.4 MHz at fast_mos_slow_passives, in each case at code 7, where the large swing flattens the varactor's C-V and the step is smallest in MHz but the reach is smaller still. The extracted varactor has about 15% less tuning span than its schematic (see the design notes), which took the margin at fast_mos_slow_passives from 11.9 to 4.8 MHz, and the kit's RF mode and the longer reset wait brought it back to 8.4 MHz.
 
 | Code | f at vtune 0.6 V, GHz: tt | slow | fast | slow_mos_fast_passives | fast_mos_slow_passives |
 |---|---|---|---|---|---|
@@ -111,7 +111,7 @@ The band search settles at vtune 0.6 V and keeps the nearer of two codes, so a c
 
 ## Varactor gates
 
-The varactor gates are coupled to the tank through 4.9 pF and fed from the replica bias through about 2 Mohm of rhigh. In silicon they settle where the feed carries the cycle-mean gate tunnelling current, at the bias plus the feed resistance times that current. A transient from the operating point leaves them instead on a plateau set by the tank's common-mode step and by what the varactor's nonlinear charge rectifies, 40 to 53 mV above the settled level at the slow corners. The sweep, the main bench and the model's comparison transients therefore stop at whole cycles and move each gate to its settled level with a charge pulse (benches/settle.ctl), and the model's varactor drive settles its gates the same way. Over the measuring windows every gate sat within 1.14 mV of its settled level in the sweep (fast), 0.42 mV in the main bench (slow_mos_fast_passives) and 0.62 mV in the model's transients (fast).
+The varactor gates are coupled to the tank through 4.9 pF and fed from the replica bias through about 2 Mohm of rhigh. In silicon they settle where the feed carries the cycle-mean gate tunnelling current, at the bias plus the feed resistance times that current. A transient from the operating point leaves them instead on a plateau set by the tank's common-mode step and by what the varactor's nonlinear charge rectifies, 40 to 53 mV above the settled level at the slow corners. The sweep, the main bench and the model's comparison transients therefore stop at whole cycles and move each gate to its settled level with a charge pulse (benches/settle.ctl), and the model's varactor drive settles its gates the same way. Over the measuring windows every gate sat within 0.74 mV of its settled level in the sweep (fast), 0.42 mV in the main bench (slow_mos_fast_passives) and 0.62 mV in the model's transients (fast).
 
 The table compares the landed benches, whose gates stayed on the plateau (one `signoff run signoff/vco.toml` of the design before the change), with the settled ones of the CI run before the varactor, buffer and band driver were drawn. The band's ends barely move, because at vtune 0 and 1.2 V the varactor sits on the flat ends of its C-V, while mid-band frequencies move by up to 0.67%.
 
@@ -129,11 +129,13 @@ During calibration the gates remember where they were. After each code change th
 
 | Gates during a search (sweep) | tt | slow | fast | slow_mos_fast_passives | fast_mos_slow_passives |
 |---|---|---|---|---|---|
-| gate time constant, feed resistance times the charge per volt | 15.1 us | 23.2 us | 8.7 us | 12.6 us | 17.1 us |
-| offset after power-up, before the wait | 410 mV | 424 mV | 393 mV | 423 mV | 396 mV |
-| worst frequency error in a window | 2.1 MHz | 10.1 MHz | 0.6 MHz | 1.3 MHz | 2.3 MHz |
+| gate time constant, feed resistance times the charge per volt | 13.7 us | 21.7 us | 8.1 us | 10.4 us | 15.7 us |
+| offset after power-up, before the wait | 413 mV | 427 mV | 398 mV | 425 mV | 401 mV |
+| power-up part of the error in a window | 0.00002 MHz | 0.008 MHz | 0.000 MHz | 0.000 MHz | 0.0001 MHz |
+| code-change part of the error in a window | 0.60 MHz | 0.34 MHz | 0.48 MHz | 0.21 MHz | 0.82 MHz |
+| worst frequency error in a window | 0.60 MHz | 0.34 MHz | 0.48 MHz | 0.21 MHz | 0.82 MHz |
 
-Where the error exceeds 1 MHz the calibration window row adds it to its 7.5 MHz, and the margins above are taken with it. At slow the power-up residual dominates, because the cold rhigh feed has about 3.6 Mohm and the wait is only 2.2 time constants long. It amounts to about two counts in the first windows and is covered by the 20.3 MHz margin.
+Where the error exceeds 1 MHz the calibration window row adds it to its 7.5 MHz, and no corner's error does. With the 2048-cycle wait of the first version the power-up part dominated at slow (10.1 MHz), because the cold rhigh feed has about 3.6 Mohm and that wait was only 2.2 time constants long. The gate time constant comes from the charge per volt that the settling pulses find, and since most of the sweep's runs now need no pulse, it is carried from the codes before and reads up to 9% lower than when each code measured its own.
 
 ## Source node
 
@@ -154,7 +156,7 @@ The start-up bench ramps vdd and the band pins in 100 ps at code 7 and vtune 1.2
 
 ![Start-up envelope at the slow corner](startup.png)
 
-The small-signal margin at the same point is 2.53 at -40 C and 2.95 at 85 C, and 2.51 at worst over 10 mismatch samples (gm bench, on the extracted cells). The device table and the start-up budget are in [devices.md](devices.md).
+The small-signal margin at the same point is 2.19 at -40 C and 2.55 at 85 C, and 2.18 at worst over 10 mismatch samples (gm bench, on the extracted cells, with the varactor and the pairs in the kit's RF mode; 2.53, 2.95 and 2.51 in the models' standard mode). The device table and the start-up budget are in [devices.md](devices.md).
 
 ## Power, amplitude and stress
 

@@ -204,7 +204,17 @@ The pairs were tried in the RF mode after the varactor, and the mode was kept be
 
 The varactor's loss takes most of the start-up margin, from 2.53 to 2.21, and the pairs take 0.03 more. The pairs' mode also adds about 4 fF to their capacitance (cpair_ff 283.7 to 288.0 fF), which moves the main bench's frequency by -0.61%, and costs 70% more CPU time in every whole-circuit transient. The locked start-up rows still hold with 9% margin at worst. Band edges, least amplitude and phase noise before and after are in the table of the CI run below.
 
-@RF_CI_TABLE@
+The figures of the CI runs before and after (both `signoff run signoff/vco.toml` of .ci/run on a clean clone, extracted cells; "after" is the run recorded in the README, with the trim cut to 2.2 um, see Band top after the RF mode):
+
+| Figure | standard mode | RF mode, trim cut |
+|---|---|---|
+| band_low, highest lowest frequency of the corners | 2.248 GHz (slow_mos_fast_passives) | 2.236 GHz (slow_mos_fast_passives) |
+| band_high, lowest highest frequency of the corners | 2.665 GHz (fast_mos_slow_passives) | 2.646 GHz (fast_mos_slow_passives) |
+| least core amplitude over the sweep | 1.06 V (slow) | 1.015 V (slow) |
+| phase-noise estimate at 1 MHz from 2.44 GHz, tt (model) | -119.1 dBc/Hz | -118.5 dBc/Hz |
+| model agreement, worst corner | 0.54% (slow) | 0.46% (tt) |
+| calibration vtune range, worst corner (model) | 0.353 to 0.813 V (fast_mos_slow_passives) | 0.388 to 0.797 V (fast_mos_slow_passives) |
+| calibration window margin, worst corner | 4.8 MHz (fast_mos_slow_passives) | 8.4 MHz (fast_mos_slow_passives) |
 
 ## Sweep runs and the vtune pin
 
