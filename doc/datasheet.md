@@ -201,7 +201,7 @@ The varactor places its two devices ABBA in one n-well at vtune, with a shorted 
 | Cell | Size | Area | Devices in the extraction |
 |---|---|---|---|
 | vco_cross_pair | 30.7 x 36.1 um | 1,106 um2 | 60 transistor fingers, 4 dummies, 1 cmim |
-| vco_band_array | 131.3 x 67.2 um | 8,827 um2 | 35 switch fingers, 28 rhigh, 15 cmim |
+| vco_band_array | 130.0 x 67.2 um | 8,733 um2 | 35 switch fingers, 28 rhigh, 15 cmim |
 | vco_varactor | 73.0 x 153.2 um | 11,184 um2 | 40 varactor fingers, 2 dummies, 1 replica finger, 10 rhigh, 3 rppd, 2 cmim |
 | vco_buffer | 33.4 x 36.0 um | 1,199 um2 | 8 follower fingers, 11 rppd, 2 cmim |
 | vco_band_driver | 7.4 x 10.3 um | 76 um2 | 12 transistors |
