@@ -47,21 +47,21 @@ The least overlap of adjacent codes is 61.1% of the narrower span (fast_mos_slow
 
 ## Tuning curves and Kvco
 
-The model gives f(code, vtune) at each corner from block runs alone. Eight whole-circuit transients per corner (one per code, at vtune 0.2, 0.6 and 1.0 V in turn), none of them used in the fit, agree with it within 0.44% at tt, 0.54% at slow, 0.21% at fast, 0.44% at slow_mos_fast_passives and 0.30% at fast_mos_slow_passives. The transients and the model's varactor drive both settle the gates.
+The model gives f(code, vtune) at each corner from block runs alone. Eight whole-circuit transients per corner (one per code, at vtune 0.2, 0.6 and 1.0 V in turn), none of them used in the fit, agree with it within 0.46% at tt, 0.45% at slow, 0.31% at fast, 0.36% at slow_mos_fast_passives and 0.41% at fast_mos_slow_passives. The transients and the model's varactor drive both settle the gates.
 
 ![Model per code and whole-circuit transients at the five corners](tuning.png)
 
 | Kvco at vtune 0.6 V, MHz/V (model) | code 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt | -281 | -258 | -238 | -221 | -201 | -189 | -177 | -167 |
-| slow | -367 | -332 | -304 | -279 | -255 | -238 | -223 | -209 |
-| fast | -216 | -201 | -187 | -171 | -161 | -152 | -144 | -137 |
-| slow_mos_fast_passives | -367 | -339 | -314 | -293 | -274 | -255 | -240 | -227 |
-| fast_mos_slow_passives | -213 | -195 | -174 | -161 | -151 | -141 | -133 | -125 |
+| tt | -299 | -274 | -253 | -234 | -215 | -202 | -190 | -179 |
+| slow | -394 | -358 | -327 | -301 | -276 | -258 | -241 | -227 |
+| fast | -225 | -209 | -195 | -178 | -168 | -159 | -150 | -143 |
+| slow_mos_fast_passives | -394 | -364 | -338 | -315 | -295 | -275 | -260 | -246 |
+| fast_mos_slow_passives | -226 | -207 | -185 | -172 | -161 | -151 | -142 | -134 |
 
 ## Supply pushing and temperature drift
 
-At code 4 and vtune 0.6 V the main bench at tt gives 2.4034, 2.3960 and 2.3889 GHz at 1.14, 1.2 and 1.26 V (`signoff sim signoff/vco.toml main --corner tt --at vdd=1.14,1.2,1.26 --at temp=27`), a pushing of -121 MHz/V. The tail-less core's swing and its capacitance follow the supply, so the pushing is of the size of Kvco itself. To keep the pushing's contribution 6 dB under the phase-noise estimate below (-125.1 dBc/Hz at 1 MHz), the supply noise density at 1 MHz must stay under 6.5 nV/sqrt(Hz), from L = (K_push v_n)^2 / (2 f_m^2). The same bench gives 2.3979, 2.3960 and 2.3914 GHz at -40, 27 and 85 C (`--at temp=-40,27,85 --at vdd=1.2`), a drift of -52 kHz/C (-22 ppm/C). Both runs settle the gates at each point, so the drift includes the gates' settled level moving with the tunnelling current.
+At code 4 and vtune 0.6 V the main bench at tt gives 2.4034, 2.3960 and 2.3889 GHz at 1.14, 1.2 and 1.26 V (`signoff sim signoff/vco.toml main --corner tt --at vdd=1.14,1.2,1.26 --at temp=27`), a pushing of -121 MHz/V. The tail-less core's swing and its capacitance follow the supply, so the pushing is of the size of Kvco itself. To keep the pushing's contribution 6 dB under the phase-noise estimate below (-125.1 dBc/Hz at 1 MHz), the supply noise density at 1 MHz must stay under 6.5 nV/sqrt(Hz), from L = (K_push v_n)^2 / (2 f_m^2). The same bench gives 2.3979, 2.3960 and 2.3914 GHz at -40, 27 and 85 C (`--at temp=-40,27,85 --at vdd=1.2`), a drift of -52 kHz/C (-22 ppm/C). Both runs settle the gates at each point, so the drift includes the gates' settled level moving with the tunnelling current. They were made before the varactor and the pairs ran in the kit's RF mode and were not repeated.
 
 ## Calibration
 
@@ -69,11 +69,11 @@ The model runs the band search of mystank/search.py (the same algorithm as band_
 
 | Corner | lowest vtune | highest vtune | targets not landed |
 |---|---|---|---|
-| tt | 0.437 V | 0.769 V | 0 of 168 |
-| slow | 0.442 V | 0.740 V | 0 of 168 |
-| fast | 0.415 V | 0.781 V | 0 of 168 |
-| slow_mos_fast_passives | 0.469 V | 0.728 V | 0 of 168 |
-| fast_mos_slow_passives | 0.353 V | 0.813 V | 0 of 168 |
+| tt | 0.436 V | 0.748 V | 0 of 168 |
+| slow | 0.460 V | 0.740 V | 0 of 168 |
+| fast | 0.427 V | 0.761 V | 0 of 168 |
+| slow_mos_fast_passives | 0.480 V | 0.719 V | 0 of 168 |
+| fast_mos_slow_passives | 0.388 V | 0.797 V | 0 of 168 |
 
 The specification asks for 0.2 to 1.0 V. These are model figures.
 
@@ -83,16 +83,16 @@ Phase noise is an estimate. ngspice has no periodic noise analysis and its devic
 
 | Term at 1 MHz from 2.44 GHz (model) | tt | slow | fast | slow_mos_fast_passives | fast_mos_slow_passives |
 |---|---|---|---|---|---|
-| code, vtune | 3, 0.71 V | 4, 0.55 V | 3, 0.59 V | 5, 0.63 V | 2, 0.59 V |
-| loaded Q | 9.6 | 9.3 | 9.8 | 9.6 | 9.6 |
-| noise factor F | 9.8 | 4.9 | 13.8 | 5.1 | 13.6 |
-| signal power in the tank | 1.48 mW | 1.10 mW | 1.90 mW | 1.07 mW | 1.91 mW |
-| Leeson term | -120.6 dBc/Hz | -123.1 dBc/Hz | -119.5 dBc/Hz | -123.1 dBc/Hz | -119.5 dBc/Hz |
-| FM of the vtune source | -125.5 dBc/Hz | -124.5 dBc/Hz | -126.5 dBc/Hz | -125.0 dBc/Hz | -126.2 dBc/Hz |
-| FM of the gate bias resistors | -132.2 dBc/Hz | -133.5 dBc/Hz | -130.5 dBc/Hz | -130.3 dBc/Hz | -134.0 dBc/Hz |
-| total | -119.1 dBc/Hz | -120.5 dBc/Hz | -118.4 dBc/Hz | -120.5 dBc/Hz | -118.5 dBc/Hz |
+| code, vtune | 3, 0.65 V | 4, 0.55 V | 3, 0.47 V | 5, 0.61 V | 2, 0.49 V |
+| loaded Q | 8.3 | 8.2 | 8.7 | 8.4 | 8.5 |
+| noise factor F | 9.0 | 4.5 | 13.0 | 4.7 | 12.7 |
+| signal power in the tank | 1.62 mW | 1.16 mW | 2.03 mW | 1.15 mW | 2.05 mW |
+| Leeson term | -120.0 dBc/Hz | -122.6 dBc/Hz | -119.0 dBc/Hz | -122.5 dBc/Hz | -119.0 dBc/Hz |
+| FM of the vtune source | -124.7 dBc/Hz | -124.0 dBc/Hz | -126.5 dBc/Hz | -124.3 dBc/Hz | -126.2 dBc/Hz |
+| FM of the gate bias resistors | -131.4 dBc/Hz | -133.0 dBc/Hz | -130.6 dBc/Hz | -129.5 dBc/Hz | -134.1 dBc/Hz |
+| total | -118.5 dBc/Hz | -120.0 dBc/Hz | -118.1 dBc/Hz | -119.8 dBc/Hz | -118.1 dBc/Hz |
 
-The specification asks for -108 dBc/Hz at tt, with -114 dBc/Hz as a stretch. At tt and 3.79 mW the figure of merit is FOM = L - 20 log(f0/fm) + 10 log(P/1 mW) = -181.1 dBc/Hz, and with the 25.9% tuning range FOMT = FOM - 20 log(FTR/10%) = -189.3 dBc/Hz.
+The specification asks for -108 dBc/Hz at tt, with -114 dBc/Hz as a stretch. At tt and 4.07 mW the figure of merit is FOM = L - 20 log(f0/fm) + 10 log(P/1 mW) = -180.2 dBc/Hz, and with the 26.3% tuning range FOMT = FOM - 20 log(FTR/10%) = -188.6 dBc/Hz. The loaded Q and the noise factor include the varactor's and the pairs' loss in the kit's RF mode.
 
 ## Calibration window
 
@@ -111,7 +111,7 @@ The band search settles at vtune 0.6 V and keeps the nearer of two codes, so a c
 
 ## Varactor gates
 
-The varactor gates are coupled to the tank through 4.9 pF and fed from the replica bias through about 2 Mohm of rhigh. In silicon they settle where the feed carries the cycle-mean gate tunnelling current, at the bias plus the feed resistance times that current. A transient from the operating point leaves them instead on a plateau set by the tank's common-mode step and by what the varactor's nonlinear charge rectifies, 40 to 53 mV above the settled level at the slow corners. The sweep, the main bench and the model's comparison transients therefore stop at whole cycles and move each gate to its settled level with a charge pulse (benches/settle.ctl), and the model's varactor drive settles its gates the same way. Over the measuring windows every gate sat within 0.74 mV of its settled level in the sweep (fast), 0.42 mV in the main bench (slow_mos_fast_passives) and 0.62 mV in the model's transients (fast).
+The varactor gates are coupled to the tank through 4.9 pF and fed from the replica bias through about 2 Mohm of rhigh. In silicon they settle where the feed carries the cycle-mean gate tunnelling current, at the bias plus the feed resistance times that current. A transient from the operating point leaves them instead on a plateau set by the tank's common-mode step and by what the varactor's nonlinear charge rectifies, 40 to 53 mV above the settled level at the slow corners. The sweep, the main bench and the model's comparison transients therefore stop at whole cycles and move each gate to its settled level with a charge pulse (benches/settle.ctl), and the model's varactor drive settles its gates the same way. Over the measuring windows every gate sat within 0.74 mV of its settled level in the sweep (fast), 0.46 mV in the main bench (tt) and 1.14 mV in the model's transients (slow).
 
 The table compares the landed benches, whose gates stayed on the plateau (one `signoff run signoff/vco.toml` of the design before the change), with the settled ones of the CI run before the varactor, buffer and band driver were drawn. The band's ends barely move, because at vtune 0 and 1.2 V the varactor sits on the flat ends of its C-V, while mid-band frequencies move by up to 0.67%.
 
@@ -152,7 +152,7 @@ The project's own row source_node_2f holds the smaller ratio at 0.5 or more at e
 
 ## Start-up
 
-The start-up bench ramps vdd and the band pins in 100 ps at code 7 and vtune 1.2 V, from a 10 mV differential initial condition. At the slow corner and 1.08 V the envelope reaches 90% of its final amplitude in 6.3 ns at -40 C and 4.6 ns at 85 C (startup bench). The start-up bench starts every node from 0 V, so its gates do not start settled, as silicon's do not at power-up.
+The start-up bench ramps vdd and the band pins in 100 ps at code 7 and vtune 1.2 V, from a 10 mV differential initial condition. At the slow corner and 1.08 V the envelope reaches 90% of its final amplitude in 7.2 ns at -40 C and 5.1 ns at 85 C (startup bench, final amplitude from 20 to 30 ns). The start-up bench starts every node from 0 V, so its gates do not start settled, as silicon's do not at power-up.
 
 ![Start-up envelope at the slow corner](startup.png)
 
@@ -160,15 +160,15 @@ The small-signal margin at the same point is 2.19 at -40 C and 2.55 at 85 C, and
 
 ## Power, amplitude and stress
 
-| Figure, main bench (code 4, vtune 0.6 V, last 20 cycles of 60 ns) | tt | slow | fast | slow_mos_fast_passives | fast_mos_slow_passives |
+| Figure, main bench (code 4, vtune 0.6 V, last 20 cycles of 35 ns) | tt | slow | fast | slow_mos_fast_passives | fast_mos_slow_passives |
 |---|---|---|---|---|---|
-| frequency | 2.396 GHz | 2.422 GHz | 2.381 GHz | 2.503 GHz | 2.303 GHz |
-| core amplitude, peak differential | 1.30 V | 1.11 V | 1.49 V | 1.12 V | 1.46 V |
-| divider input amplitude, peak differential | 0.58 V | 0.48 V | 0.64 V | 0.46 V | 0.68 V |
-| macro power | 3.79 mW | 2.43 mW | 5.43 mW | 2.47 mW | 5.33 mW |
-| peak device stress | 1.33 V | 1.18 V | 1.52 V | 1.16 V | 1.50 V |
+| frequency | 2.384 GHz | 2.422 GHz | 2.360 GHz | 2.500 GHz | 2.287 GHz |
+| core amplitude, peak differential | 1.27 V | 1.07 V | 1.44 V | 1.08 V | 1.43 V |
+| divider input amplitude, peak differential | 0.57 V | 0.47 V | 0.63 V | 0.45 V | 0.67 V |
+| macro power | 4.07 mW | 2.60 mW | 5.82 mW | 2.65 mW | 5.70 mW |
+| peak device stress | 1.30 V | 1.17 V | 1.48 V | 1.15 V | 1.47 V |
 
-The divider input is supplied separately and its current is not part of the macro power. Peak stress is the largest |Vgs| or |Vgd| of the cross pairs, an off switch, the varactor and the buffer followers. Over the whole sweep it is 1.54 V at fast, 1.56 V at fast and -40 C and 1.59 V at slow, below the 1.65 V of the process specification, with vtune at most 1.2 V. At the slow corners the varactor's gate-to-well voltage sets the peak at vtune 1.2 V, because the replica puts the gates lowest there (near 0.1 V). The swing is limited by the supply rather than by the core current, so a smaller pair lowers the current but hardly the stress.
+The divider input is supplied separately and its current is not part of the macro power. Peak stress is the largest |Vgs| or |Vgd| of the cross pairs, an off switch, the varactor and the buffer followers. Over the sweep's measuring windows it is 1.51 V at fast, 1.52 V at fast and -40 C (stress bench) and 1.54 V at slow, below the 1.65 V of the process specification, with vtune at most 1.2 V. At the slow corners the varactor's gate-to-well voltage sets the peak at vtune 1.2 V, because the replica puts the gates lowest there (near 0.1 V). The swing is limited by the supply rather than by the core current, so a smaller pair lowers the current but hardly the stress.
 
 ## Bias
 
