@@ -1,6 +1,6 @@
 # Mystank datasheet
 
-Mystank is a differential LC VCO for the 2.4 GHz ISM band on IHP SG13G2 sg13_lv devices. A 3-bit band code selects one of eight overlapping tuning curves, and vtune moves the frequency within the curve. The frequency falls as the code or vtune rises. Unless a section says otherwise, every figure on this page comes from the `signoff run signoff/vco.toml` of the last CI run (see the README), in ngspice, with every drawn cell (cross pair, band array, varactor, buffer and band driver) simulated as extracted layout (capacitance only), the prescaler's input stage and the inductors as schematics, and an estimated wire load between the cells' pins. Every frequency is measured with the varactor gates at their settled level (see Varactor gates below). Figures from the Python model (mystank/model.py) say so, and come from its bench in the same run, which fits the model from block runs at each corner. The plots are written by doc/plots.py (`make plots`) from the waveforms of that run.
+Mystank is a differential LC VCO for the 2.4 GHz ISM band on IHP SG13G2 sg13_lv devices. A 3-bit band code selects one of eight overlapping tuning curves, and vtune moves the frequency within the curve. The frequency falls as the code or vtune rises. Unless a section says otherwise, every figure on this page comes from the `signoff run signoff/vco.toml` of the last CI run (see the README), in ngspice, with every drawn cell (cross pair, band array, varactor, buffer and band driver) simulated as extracted layout (capacitance only) with the varactor and the cross pairs in the kit's RF mode, the prescaler's input stage and the inductors as schematics, and an estimated wire load between the cells' pins. Every frequency is measured with the varactor gates at their settled level (see Varactor gates below). Figures from the Python model (mystank/model.py) say so, and come from its bench in the same run, which fits the model from block runs at each corner. The plots are written by doc/plots.py (`make plots`) from the waveforms of that run.
 
 ## Pins
 
