@@ -417,4 +417,4 @@ The planted faults nmos_pair_diode and varactor_coupling patch cells/vco_cross_p
 
 ## Band top after the RF mode
 
-The first CI run with the varactor and the pairs in the RF mode met every row but missed the goal that keeps the band's top 1.5% above 2.60 GHz: band_high was 2.6261 GHz at fast_mos_slow_passives against at least 2.639 GHz. The RF mode lowers every frequency by about 1% (the pairs' capacitance grows by about 4 fF, and the varactor's channel resistance adds to its effective capacitance at the fundamental). The band array's fixed trim cmim was cut from 3.6 to 2.2 um a side, which takes 11.6 fF off the array's differential capacitance at code 0 (array_cap bench at fast: 129.6 to 118.0 fF, against at least 115 fF in array_code0). One run of code 0 at vtune 0 at fast_mos_slow_passives then read 2.6457 GHz (a one-run copy of the sweep deck under `signoff sim`). The band's bottom rises by the same fraction, and slow_mos_fast_passives, where it is highest, keeps its goal of at most 2.2655 GHz.
+The first CI run with the varactor and the pairs in the RF mode met every row but missed the goal that keeps the band's top 1.5% above 2.60 GHz: band_high was 2.6261 GHz at fast_mos_slow_passives against at least 2.639 GHz. The RF mode lowers every frequency by about 1% (the pairs' capacitance grows by about 4 fF, and the varactor's channel resistance adds to its effective capacitance at the fundamental). The band array's fixed trim cmim was cut from 3.6 to 2.2 um a side, which takes 11.6 fF off the array's differential capacitance at code 0 (array_cap bench at fast: 129.6 to 118.0 fF, against at least 115 fF in array_code0). The smaller trim then failed TM1.a in the second CI run: the trim's TopMetal1 strap started above the plate's own TopMetal1 pad, and on a 2.2 um cmim that pad is only 1.26 um wide, so the union left a 1.26 um neck against the 1.64 um minimum. The strap now runs down over the whole pad. One run of code 0 at vtune 0 at fast_mos_slow_passives then read 2.6457 GHz (a one-run copy of the sweep deck under `signoff sim`). The band's bottom rises by the same fraction, and slow_mos_fast_passives, where it is highest, keeps its goal of at most 2.2655 GHz.
