@@ -6,6 +6,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from mystank import runs
 from sweep import PROBES, STRESS, TIMING
+from sweep_post import CYCLES
 from mystank.measure import MeasurementError, amplitude, gate_offset, read_table
 
 WORKERS = 2
@@ -73,9 +74,9 @@ def main():
         for tune, feed in zip(tunes, feeds):
             table = read_table(folder / f"stress_code{code}_vt{tune}.txt", 8)
             times, tankp, tankn, gatep, gaten, bias, leakp, leakn = table.T
-            print(f"amp_code{code}_vt{tune}_v = {amplitude(times, tankp - tankn):.6g}")
+            print(f"amp_code{code}_vt{tune}_v = {amplitude(times, tankp - tankn, CYCLES):.6g}")
             if feed is not None:
-                offsets.append(gate_offset(times, tankp - tankn, (gatep, gaten), bias, (leakp, leakn), feed))
+                offsets.append(gate_offset(times, tankp - tankn, (gatep, gaten), bias, (leakp, leakn), feed, CYCLES))
     if offsets:
         print(f"gate_offset_mv = {max(offsets) * 1e3:.4g}")
 

@@ -19,7 +19,7 @@ PROBES = "xvco.src vdd vtune tune_src outp xvco.xbuf.gatep xvco.xcore.xarray.xu0
 # vtune are checked over whole cycles in the 1.2 ns before 2.8 ns, and later every 1.2 ns until
 # vtune is within 1 mV of its source; the measuring window may start with the check that passed.
 TIMING = {"first": 2.8e-9, "check": 1.2e-9, "overlap": True, "tune_tolerance": 1e-3, "stop": 40e-9, "step": "2p",
-          "final_cycles": 10, "gate_cap": 5.3e-12}
+          "final_cycles": sweep_post.CYCLES, "gate_cap": 5.3e-12}
 
 
 def plain_deck(folder, deck, header, netlist, name):

@@ -11,6 +11,9 @@ from mystank.search import WINDOW_OFFSET_HZ, gate_error_hz
 CODES = range(8)
 TUNE_MV = (0, 200, 600, 1000, 1200)
 
+# whole cycles in each run's measuring window
+CYCLES = 6
+
 # the search settles at 600 mV and may land a target half a step away, plus one count and its rounding
 SEARCH_MV, WINDOW_MV = 600, (200, 1000)
 
@@ -35,8 +38,8 @@ def measure(code, tune, feed_ohm):
     table = read_table(run_file(f"sweep_code{code}_vt{tune}.txt"), 8)
     time, tankp, tankn, gatep, gaten, bias, leakp, leakn = table.T
     differential = tankp - tankn
-    offset = gate_offset(time, differential, (gatep, gaten), bias, (leakp, leakn), feed_ohm)
-    return frequency(time, differential), amplitude(time, differential), offset
+    offset = gate_offset(time, differential, (gatep, gaten), bias, (leakp, leakn), feed_ohm, CYCLES)
+    return frequency(time, differential, CYCLES), amplitude(time, differential, CYCLES), offset
 
 
 def power_up_offset(feed_ohm):

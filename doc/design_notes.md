@@ -418,3 +418,34 @@ The planted faults nmos_pair_diode and varactor_coupling patch cells/vco_cross_p
 ## Band top after the RF mode
 
 The first CI run with the varactor and the pairs in the RF mode met every row but missed the goal that keeps the band's top 1.5% above 2.60 GHz: band_high was 2.6261 GHz at fast_mos_slow_passives against at least 2.639 GHz. The RF mode lowers every frequency by about 1% (the pairs' capacitance grows by about 4 fF, and the varactor's channel resistance adds to its effective capacitance at the fundamental). The band array's fixed trim cmim was cut from 3.6 to 2.2 um a side, which takes 11.6 fF off the array's differential capacitance at code 0 (array_cap bench at fast: 129.6 to 118.0 fF, against at least 115 fF in array_code0). The smaller trim then failed TM1.a in the second CI run: the trim's TopMetal1 strap started above the plate's own TopMetal1 pad, and on a 2.2 um cmim that pad is only 1.26 um wide, so the union left a 1.26 um neck against the 1.64 um minimum. The strap now runs down over the whole pad. One run of code 0 at vtune 0 at fast_mos_slow_passives then read 2.6457 GHz (a one-run copy of the sweep deck under `signoff sim`). The band's bottom rises by the same fraction, and slow_mos_fast_passives, where it is highest, keeps its goal of at most 2.2655 GHz.
+
+## Measuring window of the sweep
+
+The sweep measured each run over its last 10 cycles. It now takes 6, and the stress bench, which shares the sweep's timing, takes the same. The runs were already settled before the window opened, so the shorter window changes the figures by little more than their own scatter.
+
+The figures are from extracted-layout simulation at tt, 27 C, the 10-cycle window against the 6-cycle one (`signoff sim signoff/vco.toml sweep --corner tt --at temp=27 --samples 0`), with the cold stress bench at fast and -40 C (`signoff sim signoff/vco.toml stress --corner fast --at temp=-40 --samples 0`).
+
+| Figure | 10 cycles | 6 cycles | Difference | Agreement needed |
+|---|---|---|---|---|
+| frequency, largest change of 40 | | | +0.0014% (f_code6_vt1000_ghz) | 0.02% |
+| amplitude, largest change of 40 | | | -0.0024% (amp_code7_vt1200_v) | 1% |
+| gate offset, largest change of 40 | 0.342 | 0.177 | -0.165 mV (code 3, 0.6 V) | 0.3 mV |
+| f_low_ghz | 2.13573 | 2.13574 | +0.00001 GHz | |
+| f_high_ghz | 2.7828 | 2.7828 | 0 | |
+| overlap_pct | 69.808 | 69.806 | -0.002 % | |
+| amp_min_v | 1.22849 | 1.22846 | -0.03 mV | |
+| gate_offset_mv | 0.4657 | 0.4635 | -0.002 mV | |
+| gate_tau_us | 13.65 | 13.65 | 0 | |
+| cal_gate_error_power_up_mhz | 2.4e-05 | 2.4e-05 | 0 | 0.2 MHz |
+| cal_gate_error_code_change_mhz | 0.6022 | 0.6010 | -0.0012 MHz | 0.2 MHz |
+| window_margin_mhz | 24.297 | 24.329 | +0.031 MHz | 0.2 MHz |
+| window margin per code, largest change of 8 | | | +0.052 MHz (code 5) | |
+| stress, largest change of 8 | | | -0.55 mV (buffer_vgd_v) | 5 mV |
+| stress_max_v | 1.50835 | 1.50824 | -0.11 mV | 5 mV |
+| stress bench at fast, -40 C, largest change of 8 | | | -0.09 mV (buffer_vgs_v) | 5 mV |
+| sweep CPU time (ngspice) | 1,179 s | 994 s | -16% | |
+| stress bench CPU time at fast, -40 C | 166 s | 145 s | -13% | |
+
+Most runs now end 4.6 to 7.6 ns after their start, against 6.3 to 9.6 ns before, and the first code of each tuning voltage, which takes one or two charge pulses, still runs 9 to 17 ns. Of the rest, a third to half is spent waiting for vtune, which recovers through its 1 kohm with a time constant of 1.1 to 1.5 ns.
+
+A second try drove vtune through 100 ohm in the sweep, so that the well recovered from the start within a few tenths of a nanosecond. It also dropped the current into vtune at the start. The same tt sweep then ran in 698 s of CPU time, but its frequencies moved by up to +0.39% (code 0 at 0.6 V) and the window margin by -0.63 MHz, far outside the agreement. The well carries the varactors' common-mode current at twice the carrier, and its source impedance there sets that ripple and so the varactors' effective capacitance, as the 10 ohm try of the section on the sweep runs and the vtune pin found. The try stays out, and every bench keeps the 1 kohm vtune source. Note that the frequency therefore depends on what the loop filter presents at vtune near 4.9 GHz, by a few tenths of a percent.
