@@ -67,13 +67,35 @@ let q_min = vecmin(qdiff)
 print c_vt0_ff c_vt12_ff c_span_ff c_min_ff q_min
 
 * calibration window and search point, vtune 0.2, 0.6 and 1.0 V
-let c_vt02_ff = c_ff[4]
-let c_vt06_ff = c_ff[12]
-let c_vt10_ff = c_ff[20]
+* The points are looked up in vt, since 0.05 times 12 is not exactly 0.6 in floating point.
+let vt_points = vector(3)
+let vt_points[0] = 0.2
+let vt_points[1] = 0.6
+let vt_points[2] = 1.0
+let at_points = -1*unitvec(3)
+let j = 0
+while j < 3
+  let k = 0
+  while k < steps
+    if abs(vt[k] - vt_points[j]) < vstep/100
+      let at_points[j] = k
+    end
+    let k = k + 1
+  end
+  if at_points[j] < 0
+    echo error: a tuning point of the window is not in the sweep
+    quit 1
+  end
+  let j = j + 1
+end
+let c_vt02_ff = c_ff[at_points[0]]
+let c_vt06_ff = c_ff[at_points[1]]
+let c_vt10_ff = c_ff[at_points[2]]
 let c_window_span_ff = c_vt10_ff - c_vt02_ff
-let q_vt02 = qdiff[4]
-let q_vt10 = qdiff[20]
-print c_vt02_ff c_vt06_ff c_vt10_ff c_window_span_ff q_vt02 q_vt10
+let q_vt02 = qdiff[at_points[0]]
+let q_vt06 = qdiff[at_points[1]]
+let q_vt10 = qdiff[at_points[2]]
+print c_vt02_ff c_vt06_ff c_vt10_ff c_window_span_ff q_vt02 q_vt06 q_vt10
 
 * midpoint, first crossing of the half-way capacitance
 let c_half = (c_vt0_ff + c_vt12_ff)/2
