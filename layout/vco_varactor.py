@@ -10,10 +10,12 @@ from rules import (
 VARACTOR_WIDTH = 312.0
 VARACTOR_FINGERS = 20
 VARACTOR_LENGTH = 0.25
+VARACTOR_ROWS = 1
 REPLICA_WIDTH = 8.0
 REPLICA_FINGERS = 1
 COUPLING_CAP_SIDE = 57.0
 DEVICE_GAP = 0.6
+ROW_GAP = 3.0
 
 # resistors, one straight body each, the gate feeds in five bodies of 152 um
 RESISTOR_WIDTH = 0.5
@@ -27,7 +29,7 @@ DIVIDER_PITCH = 1.4  # clears the salicide block of a longer neighbour
 
 TANK_BUS_WIDTH = 6.0
 LINE_WIDTH = 0.3
-CAP_GAP = 11.5  # from the axis to each MIM, room for the gate stacks above and below the row
+CAP_CLEARANCE = 3.7  # from the rows' edge to each MIM, room for the gate stacks
 
 
 def probe_width(d, kind, width, fingers):
@@ -50,64 +52,82 @@ def line(d, layer, x1, y1, x2, y2, width=LINE_WIDTH):
     d.box(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
 
 
-def varactor_row(d):
-    # tie, dummy, A B B A, dummy, tie in one n-well; A is the tankp side, B the tankn side
+def band_centres(finger):
+    # vtune bands 1.6 um tall, the outer ones 1.2 um inside the strip ends
+    count = 1 + (finger > 6) + (finger > 13)
+    if count == 1:
+        return [finger / 2]
+    return [2.0 + k * (finger - 4.0) / (count - 1) for k in range(count)]
+
+
+def varactor_rows(d):
+    # rows of dummy, A B B A, dummy in one n-well between two ntap columns, A on tankp and B on tankn
+    # The groups stand at the same x in every row, so one strap column reaches a group in each row.
     finger = VARACTOR_WIDTH / VARACTOR_FINGERS
-    half = VARACTOR_FINGERS // 2
-    group_width = probe_width(d, "pmos", finger * half, half)
+    group = VARACTOR_FINGERS // (2 * VARACTOR_ROWS)
+    group_width = probe_width(d, "pmos", finger * group, group)
     dummy_width = probe_width(d, "pmos", finger, 1)
     total = 2 * NTAP_WIDTH + 2 * dummy_width + 4 * group_width + 7 * DEVICE_GAP
-    y0 = -finger / 2
+    height = VARACTOR_ROWS * finger + (VARACTOR_ROWS - 1) * ROW_GAP
+    bottom = -height / 2
+    left = -total / 2
 
-    x = -total / 2
-    ties, dummies, groups = [], [], []
-    for role in ["tie", "dummy", "A", "B", "B", "A", "dummy", "tie"]:
-        if role == "tie":
-            d.pcell("ntap1", {"w": f"{NTAP_WIDTH}u", "l": f"{snap(finger)}u"}, x, y0)
-            ties.append(db.DBox(x, y0, x + NTAP_WIDTH, y0 + finger))
-            x += NTAP_WIDTH + DEVICE_GAP
-        elif role == "dummy":
-            dummies.append(Mos(d, "pmos", x, y0, finger, VARACTOR_LENGTH, 1))
-            x += dummy_width + DEVICE_GAP
-        else:
-            groups.append((role, Mos(d, "pmos", x, y0, finger * half, VARACTOR_LENGTH, half)))
-            x += group_width + DEVICE_GAP
+    ties = []
+    for x in (left, total / 2 - NTAP_WIDTH):
+        d.pcell("ntap1", {"w": f"{NTAP_WIDTH}u", "l": f"{snap(height)}u"}, x, bottom)
+        ties.append(db.DBox(x, bottom, x + NTAP_WIDTH, bottom + height))
 
-    d.box("NWell", -total / 2 - 0.5, y0 - 0.5, total / 2 + 0.5, y0 + finger + 0.5)
-    d.box("pSD", dummies[0].activ.left - 0.18, y0 - 0.3, dummies[1].activ.right + 0.18, y0 + finger + 0.3)
+    rows = []
+    for index in range(VARACTOR_ROWS):
+        y0 = bottom + index * (finger + ROW_GAP)
+        x = left + NTAP_WIDTH + DEVICE_GAP
+        dummies, groups = [], []
+        for role in ["dummy", "A", "B", "B", "A", "dummy"]:
+            if role == "dummy":
+                dummies.append(Mos(d, "pmos", x, y0, finger, VARACTOR_LENGTH, 1))
+                x += dummy_width + DEVICE_GAP
+            else:
+                groups.append((role, Mos(d, "pmos", x, y0, finger * group, VARACTOR_LENGTH, group)))
+                x += group_width + DEVICE_GAP
+        d.box("pSD", dummies[0].activ.left - 0.18, y0 - 0.3, dummies[1].activ.right + 0.18, y0 + finger + 0.3)
 
-    # dummies shorted on Metal1 to their ties
-    for mos, tie in zip(dummies, ties):
-        bar = mos.gate_bar(top=True)
-        d.box("Metal1", min(mos.activ.left, tie.right - 0.1), mos.activ.top - 0.4, max(mos.activ.right, tie.left + 0.1), bar.top)
+        # dummies shorted on Metal1 to their ties
+        for mos, tie in zip(dummies, ties):
+            bar = mos.gate_bar(top=True)
+            d.box("Metal1", min(mos.activ.left, tie.right - 0.1), mos.activ.top - 0.4, max(mos.activ.right, tie.left + 0.1), bar.top)
 
-    # vtune on three Metal2 bands across every strip and both ties
-    bands = [(-6.6, -5.0), (-0.8, 0.8), (5.0, 6.6)]
-    for low, high in bands:
-        d.box("Metal2", ties[0].left, low, ties[1].right, high)
-        for mos in dummies + [mos for _, mos in groups]:
-            for index in range(len(mos.strips)):
-                mos.strip_via(index, low + 0.15, high - 0.15)
-        for tie in ties:
-            d.cuts("Via1", tie.left + 0.2, low + 0.1, tie.right - 0.2, high - 0.1)
+        # vtune on Metal2 bands across every strip and both ties
+        bands = [(y0 + centre - 0.8, y0 + centre + 0.8) for centre in band_centres(finger)]
+        for low, high in bands:
+            d.box("Metal2", ties[0].left, low, ties[1].right, high)
+            for mos in dummies + [mos for _, mos in groups]:
+                for strip in range(len(mos.strips)):
+                    mos.strip_via(strip, low + 0.15, high - 0.15)
+            for tie in ties:
+                d.cuts("Via1", tie.left + 0.2, low + 0.1, tie.right - 0.2, high - 0.1)
+        rows.append({"groups": groups, "bands": bands})
 
-    # every gate contacted at both ends, the two bars of a group joined by a Metal3 strap
+    d.box("NWell", left - 0.5, bottom - 0.5, -left + 0.5, bottom + height + 0.5)
+
+    # every gate contacted at both ends, each bar under a Metal2 pad with Via2 to the strap above
     pad = 0.9
-    for role, mos in groups:
-        for top in (True, False):
-            bar = mos.gate_bar(top=top)
-            outer = bar.top + pad - 0.3 if top else bar.bottom - pad + 0.3
-            d.box("Metal2", bar.left, min(bar.bottom, outer), bar.right, max(bar.top, outer))
-            for gate in mos.gates:
-                via1(d, gate.center().x, bar.center().y)
-            via_y = outer - 0.3 if top else outer + 0.3
-            for left, right in zip(mos.gates[:-1], mos.gates[1:]):
-                x = (left.right + right.left) / 2
-                if abs(x - mos.activ.center().x) < 0.6:
-                    via2(d, x, via_y)
+    for row in rows:
+        for role, mos in row["groups"]:
+            for top in (True, False):
+                bar = mos.gate_bar(top=top)
+                outer = bar.top + pad - 0.3 if top else bar.bottom - pad + 0.3
+                d.box("Metal2", bar.left, min(bar.bottom, outer), bar.right, max(bar.top, outer))
+                for gate in mos.gates:
+                    via1(d, gate.center().x, bar.center().y)
+                via_y = outer - 0.3 if top else outer + 0.3
+                for left_gate, right_gate in zip(mos.gates[:-1], mos.gates[1:]):
+                    x = (left_gate.right + right_gate.left) / 2
+                    if abs(x - mos.activ.center().x) < 0.6:
+                        via2(d, x, via_y)
 
-    return {"groups": groups, "ties": ties, "left": -total / 2, "right": total / 2,
-            "top": y0 + finger, "bottom": y0, "bands": bands}
+    bands = [band for row in rows for band in row["bands"]]
+    return {"groups": rows[0]["groups"], "ties": ties, "left": left, "right": -left,
+            "top": bottom + height, "bottom": bottom, "bands": bands}
 
 
 def gate_straps(d, row, reach):
@@ -127,13 +147,13 @@ def gate_straps(d, row, reach):
     d.stack("Metal3", "Metal5", inner[0], -reach, inner[1], -stack_low)
 
 
-def coupling_caps(d):
+def coupling_caps(d, gap):
     # mirrored about the axis, top plates to the tank busses on TopMetal1
     side = COUPLING_CAP_SIDE
     for sign in (1, -1):
-        d.pcell("cmim", {"w": f"{side}u", "l": f"{side}u"}, -side / 2, sign * CAP_GAP, mirror=(sign < 0))
+        d.pcell("cmim", {"w": f"{side}u", "l": f"{side}u"}, -side / 2, sign * gap, mirror=(sign < 0))
     plate = side / 2 - 0.15
-    outer = CAP_GAP + side - 0.15
+    outer = gap + side - 0.15
     return plate, outer
 
 
@@ -157,9 +177,10 @@ def join_heads(d, first, second):
 
 def draw_varactor(layout):
     d = Drawing(layout, "vco_varactor")
-    row = varactor_row(d)
-    plate, plate_outer = coupling_caps(d)
-    mim_edge = CAP_GAP - MIM_M5_ENCLOSURE
+    row = varactor_rows(d)
+    cap_gap = row["top"] + CAP_CLEARANCE
+    plate, plate_outer = coupling_caps(d, cap_gap)
+    mim_edge = cap_gap - MIM_M5_ENCLOSURE
     gate_straps(d, row, mim_edge + 0.2)
     half_height = FEED_BODY_LENGTH / 2
 
@@ -199,7 +220,7 @@ def draw_varactor(layout):
             raise ValueError("an ntap lies farther than LU.b from a substrate tie")
 
     # resistor columns right of the caps: rrep, rbot, rtop, gatep feed, gaten feed
-    first = COUPLING_CAP_SIDE / 2 + MIM_M5_ENCLOSURE + 1.9
+    first = max(COUPLING_CAP_SIDE / 2 + MIM_M5_ENCLOSURE + 1.9, tie_x + NTAP_WIDTH + 2.8)
     column = [first + i * DIVIDER_PITCH for i in range(3)]
     column += [column[-1] + DIVIDER_PITCH + i * FEED_PITCH for i in range(2 * FEED_BODIES)]
     rep_low, rep_high = resistor(d, "rppd", column[0], -half_height, REPLICA_LOAD_LENGTH)
@@ -272,8 +293,8 @@ def draw_varactor(layout):
     line(d, "Metal2", vss_x, vss_y, vss_x, rep_low.center().y)
     line(d, "Metal2", vss_x, rep_low.center().y, rep_low.center().x, rep_low.center().y)
 
-    # vtune out to the left edge on its middle band
-    middle = row["bands"][1]
+    # vtune out to the left edge on the band nearest the axis
+    middle = min(row["bands"], key=lambda band: abs(band[0] + band[1]))
     d.box("Metal2", left_edge, middle[0], row["left"], middle[1])
 
     head_via(d, top_high)
