@@ -7,11 +7,11 @@ from rules import (
 )
 
 # varactor sizes
-VARACTOR_WIDTH = 312.0
-VARACTOR_FINGERS = 20
+VARACTOR_WIDTH = 299.6
+VARACTOR_FINGERS = 28
 VARACTOR_LENGTH = 0.25
-VARACTOR_ROWS = 1
-REPLICA_WIDTH = 8.0
+VARACTOR_ROWS = 2  # one row of 14-finger groups leaves P+ more than 20 um from the n-well ties (LU.a)
+REPLICA_WIDTH = 10.7
 REPLICA_FINGERS = 1
 COUPLING_CAP_SIDE = 57.0
 DEVICE_GAP = 0.6
