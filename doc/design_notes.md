@@ -418,3 +418,50 @@ The planted faults nmos_pair_diode and varactor_coupling patch cells/vco_cross_p
 ## Band top after the RF mode
 
 The first CI run with the varactor and the pairs in the RF mode met every row but missed the goal that keeps the band's top 1.5% above 2.60 GHz: band_high was 2.6261 GHz at fast_mos_slow_passives against at least 2.639 GHz. The RF mode lowers every frequency by about 1% (the pairs' capacitance grows by about 4 fF, and the varactor's channel resistance adds to its effective capacitance at the fundamental). The band array's fixed trim cmim was cut from 3.6 to 2.2 um a side, which takes 11.6 fF off the array's differential capacitance at code 0 (array_cap bench at fast: 129.6 to 118.0 fF, against at least 115 fF in array_code0). The smaller trim then failed TM1.a in the second CI run: the trim's TopMetal1 strap started above the plate's own TopMetal1 pad, and on a 2.2 um cmim that pad is only 1.26 um wide, so the union left a 1.26 um neck against the 1.64 um minimum. The strap now runs down over the whole pad. One run of code 0 at vtune 0 at fast_mos_slow_passives then read 2.6457 GHz (a one-run copy of the sweep deck under `signoff sim`). The band's bottom rises by the same fraction, and slow_mos_fast_passives, where it is highest, keeps its goal of at most 2.2655 GHz.
+
+## Varactor fingers for Q
+
+In the kit's RF mode the varactor as first drawn (20 fingers of 15.6 um a side) has a Q of about 11 at vtune 0.6 V and 16 at 1.0 V, and its loss took the start-up margin at slow and -40 C from 2.53 to 2.20. The varactor is now drawn with 28 fingers of 10.7 um a side (299.6 um) in two rows, each row dummy, A B B A, dummy with 7-finger groups, in one n-well between two full-height ntap columns. The replica is one 10.7 um finger, so that its threshold follows the varactor's finger width.
+
+### Finger length
+
+Each variant was drawn by layout/vco_varactor.py with its own finger count, row count and replica finger, with ng and the replica's size changed to match in cells/vco_varactor.spice, built with `make layout` and matched with `signoff extract signoff/vco_core.toml vco_varactor`. Every variant ran in a copy of the project of its own, with these commands:
+
+- `signoff sim signoff/vco_core.toml varactor_cv --corner C --samples 0 -j 1 --out RUN` for each of the five corners;
+- `signoff sim signoff/vco.toml gm --corner slow --at temp=-40 --samples 0 -j 1 --out RUN`, the bench of startup_margin (code 7, vtune 1.2 V);
+- `signoff sim signoff/vco.toml main --corner tt --at temp=27 --samples 0 -j 1 --out RUN`, whose main_cpu_s is the CPU time of its ngspice.
+
+Three runs shared the 8 cores at any time, beside other work, so the CPU times carry a few percent of noise. Two main runs of the first design gave 101.4 and 103.1 s, and the chosen design took 117.6 s when it ran beside the second of them. Q and C are the differential figures of the varactor_cv bench at 2.44 GHz, through the coupling cmim and the gate feeds, at tt. The midpoint and the window span (C at 1.0 V less C at 0.2 V) are given over the five corners, and so is the highest C at 0.6 V, which varactor_c_mid holds to 315 fF.
+
+| Fingers a side | Rows | Devices in the cell | Q at 0.2 / 0.6 / 1.0 V | C at 0.2 / 0.6 / 1.0 V, fF | Highest C at 0.6 V, fF | Midpoint, V | Window span, fF | Start-up margin | Main CPU at tt, s |
+|---|---|---|---|---|---|---|---|---|---|
+| 20 of 15.6 um (312 um), first design | 1 | 43 | 37.1 / 11.4 / 15.7 | 201.6 / 301.7 / 400.4 | 309.2 | 0.592 to 0.620 | 191 to 205 | 2.199 | 101.4 |
+| 30 of 10.4 um (312 um) | 1 | 63 | 61.0 / 14.5 / 26.7 | 205.1 / 306.8 / 407.5 | 316.6 | 0.590 to 0.622 | 194 to 209 | 2.306 | 117.8 |
+| 40 of 7.8 um (312 um) | 2 | 85 | 79.5 / 16.2 / 36.3 | 208.4 / 318.0 / 413.4 | 326.9 | 0.586 to 0.612 | 197 to 211 | 2.345 | 133.3 |
+| 80 of 3.9 um (312 um) | 4 | 170 | 116.6 / 18.3 / 58.5 | 222.2 / 335.6 / 435.0 | 345.2 | 0.586 to 0.613 | 204 to 220 | 2.364 | 193.7 |
+| 30 of 10 um (300 um) | 1 | 63 | 63.7 / 14.7 / 27.8 | 199.2 / 298.8 / 395.9 | 308.1 | 0.590 to 0.621 | 189 to 203 | 2.332 | 118.8 |
+| 28 of 10.7 um (299.6 um), chosen | 2 | 61 | 58.8 / 14.2 / 25.6 | 197.7 / 295.3 / 393.5 | 304.8 | 0.591 to 0.623 | 188 to 202 | 2.322 | 117.6 |
+
+The devices in the cell are the varactor fingers, which run in the RF mode, the dummies and the replica fingers. The replicas of the variants were 7.8 um (40 fingers), two 3.9 um fingers (80), 10.4 um (30 of 10.4 um) and 10 um (30 of 10 um). The first design keeps its 8 um replica.
+
+Shorter fingers help most at the top of the window: Q at vtune 1.0 V goes from 16 to 58, while Q at 0.6 V only goes from 11 to 18, because most of the loss there does not scale with the finger's width. The C-V midpoint hardly moves, since the replica has the varactor's finger width. What moves is the capacitance at every vtune, which rises as the fingers get shorter. Every variant at 312 um puts C at 0.6 V above the 315 fF of varactor_c_mid at the slow corner, and C at vtune 0 above that of the first design, which would lower band_high at fast_mos_slow_passives, where it has only 0.3% beyond its goal. The start-up margin gains 0.11, 0.15 and 0.17 for 16%, 31% and 91% more CPU time in the main run. Every whole-circuit transient carries the same devices, and CI already runs over its CPU budget, so 40 and 80 fingers were not taken.
+
+Thirty fingers of 10 um at 300 um wide give back the capacitance of the first design, but their single row is 47 um wide, and the kit's LU.a rule (P+ in an n-well within 20 um of an n-well tie) failed at the middle of the row in `signoff run signoff/vco_core.toml`. A tie between the two B groups would itself stand more than 20 um from the substrate ties, which the script checks for every ntap. The varactor therefore has 28 fingers of 10.7 um, so that its 7-finger groups fit two rows of half the width, with the same strap columns through both rows. Its width is 299.6 um rather than 312 um, which keeps C at 0.6 V 10 fF under the limit and C at vtune 0 at or below that of the first design at every corner.
+
+### The chosen varactor
+
+The five corners of the varactor_cv bench on the drawn cell:
+
+| Corner | Q at 0.2 / 0.6 / 1.0 V | C at 0.2 / 0.6 / 1.0 V, fF | Midpoint, V | Window span, fF |
+|---|---|---|---|---|
+| tt | 58.8 / 14.2 / 25.6 | 197.7 / 295.3 / 393.5 | 0.605 | 195.8 |
+| slow | 62.0 / 13.4 / 26.5 | 194.9 / 304.8 / 396.9 | 0.594 | 202.0 |
+| fast | 54.7 / 15.1 / 25.3 | 201.3 / 291.1 / 389.5 | 0.615 | 188.3 |
+| slow_mos_fast_passives | 62.6 / 13.8 / 27.4 | 192.0 / 301.2 / 384.7 | 0.591 | 192.7 |
+| fast_mos_slow_passives | 54.1 / 14.8 / 24.4 | 204.6 / 292.5 / 401.6 | 0.623 | 197.0 |
+
+With the chosen varactor the start-up margin at the slow corner is 2.322 at -40 C and 2.704 at 85 C (2.199 and 2.568 before), and its worst of 10 mismatch samples is 2.312 (`signoff sim signoff/vco.toml gm --corner slow --at temp=-40,85 --samples 10 -j 1`). The main run at tt gives 2.3887 GHz, 1.2746 V of core amplitude and 3.998 mW, against 2.3845 GHz, 1.2656 V and 4.066 mW before.
+
+The band sweep at fast_mos_slow_passives, where both the band's top and the calibration window bind (`signoff sim signoff/vco.toml sweep --corner fast_mos_slow_passives --at temp=85 --samples 0 -j 1`, confined to three cores), gives a band top of 2.6502 GHz against 2.646 GHz in the last CI run and 2.639 GHz of its goal, and a calibration window margin of 7.96 MHz against 8.4 MHz. The varactor's span is 3 fF smaller there. The least overlap is 60.6% and the largest device stress 1.491 V. The sweep took 27.6 minutes of CPU time. It was not run at the other four corners.
+
+The cost in CI was not measured. Judged from the main run, every whole-circuit transient will take about 14% more CPU time. The model's driven runs of the varactor alone are likely to grow by more, since the varactor holds a larger share of their devices.
