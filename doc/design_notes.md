@@ -442,9 +442,9 @@ Three runs shared the 8 cores at any time, beside other work, so the CPU times c
 | 30 of 10 um (300 um) | 1 | 63 | 63.7 / 14.7 / 27.8 | 199.2 / 298.8 / 395.9 | 308.1 | 0.590 to 0.621 | 189 to 203 | 2.332 | 118.8 |
 | 28 of 10.7 um (299.6 um), chosen | 2 | 61 | 58.8 / 14.2 / 25.6 | 197.7 / 295.3 / 393.5 | 304.8 | 0.591 to 0.623 | 188 to 202 | 2.322 | 117.6 |
 
-The devices in the cell are the varactor fingers, which run in the RF mode, the dummies and the replica fingers. The replicas of the variants were 7.8 um (40 fingers), two 3.9 um fingers (80), 10.4 um (30 of 10.4 um) and 10 um (30 of 10 um). The first design keeps its 8 um replica.
+The devices in the cell are the varactor fingers, which run in the RF mode, the dummies and the replica fingers. Each variant's replica had its finger width (two 3.9 um fingers for 80 fingers, one finger for the others), while the first design keeps its single 8 um finger.
 
-Shorter fingers help most at the top of the window: Q at vtune 1.0 V goes from 16 to 58, while Q at 0.6 V only goes from 11 to 18, because most of the loss there does not scale with the finger's width. The C-V midpoint hardly moves, since the replica has the varactor's finger width. What moves is the capacitance at every vtune, which rises as the fingers get shorter. Every variant at 312 um puts C at 0.6 V above the 315 fF of varactor_c_mid at the slow corner, and C at vtune 0 above that of the first design, which would lower band_high at fast_mos_slow_passives, where it has only 0.3% beyond its goal. The start-up margin gains 0.11, 0.15 and 0.17 for 16%, 31% and 91% more CPU time in the main run. Every whole-circuit transient carries the same devices, and CI already runs over its CPU budget, so 40 and 80 fingers were not taken.
+Shorter fingers help most at the top of the window: Q at vtune 1.0 V goes from 16 to 58, while Q at 0.6 V only goes from 11 to 18, because most of the loss there does not scale with the finger's width. The C-V midpoint hardly moves, since the replica has the varactor's finger width. What moves is the capacitance at every vtune, which rises as the fingers get shorter. Every variant with shorter fingers at 312 um puts C at 0.6 V above the 315 fF of varactor_c_mid at the slow corner, and C at vtune 0 above that of the first design, which would lower band_high at fast_mos_slow_passives, where it has only 0.3% beyond its goal. The start-up margin gains 0.11, 0.15 and 0.17 for 16%, 31% and 91% more CPU time in the main run. Every whole-circuit transient carries the same devices, and CI already runs over its CPU budget, so 40 and 80 fingers were not taken.
 
 Thirty fingers of 10 um at 300 um wide give back the capacitance of the first design, but their single row is 47 um wide, and the kit's LU.a rule (P+ in an n-well within 20 um of an n-well tie) failed at the middle of the row in `signoff run signoff/vco_core.toml`. A tie between the two B groups would itself stand more than 20 um from the substrate ties, which the script checks for every ntap. The varactor therefore has 28 fingers of 10.7 um, so that its 7-finger groups fit two rows of half the width, with the same strap columns through both rows. Its width is 299.6 um rather than 312 um, which keeps C at 0.6 V 10 fF under the limit and C at vtune 0 at or below that of the first design at every corner.
 
@@ -460,8 +460,12 @@ The five corners of the varactor_cv bench on the drawn cell:
 | slow_mos_fast_passives | 62.6 / 13.8 / 27.4 | 192.0 / 301.2 / 384.7 | 0.591 | 192.7 |
 | fast_mos_slow_passives | 54.1 / 14.8 / 24.4 | 204.6 / 292.5 / 401.6 | 0.623 | 197.0 |
 
-With the chosen varactor the start-up margin at the slow corner is 2.322 at -40 C and 2.704 at 85 C (2.199 and 2.568 before), and its worst of 10 mismatch samples is 2.312 (`signoff sim signoff/vco.toml gm --corner slow --at temp=-40,85 --samples 10 -j 1`). The main run at tt gives 2.3887 GHz, 1.2746 V of core amplitude and 3.998 mW, against 2.3845 GHz, 1.2656 V and 4.066 mW before.
+With the chosen varactor the start-up margin at the slow corner is 2.322 at -40 C and 2.704 at 85 C (2.199 and 2.568 before), and its worst of 10 mismatch samples at each temperature is 2.312 (`signoff sim signoff/vco.toml gm --corner slow --at temp=-40,85 --samples 10 -j 1`). The main run at tt gives 2.3887 GHz, 1.2746 V of core amplitude and 3.998 mW, against 2.3845 GHz, 1.2656 V and 4.066 mW before.
 
 The band sweep at fast_mos_slow_passives, where both the band's top and the calibration window bind (`signoff sim signoff/vco.toml sweep --corner fast_mos_slow_passives --at temp=85 --samples 0 -j 1`, confined to three cores), gives a band top of 2.6502 GHz against 2.646 GHz in the last CI run and 2.639 GHz of its goal, and a calibration window margin of 7.96 MHz against 8.4 MHz. The varactor's span is 3 fF smaller there. The least overlap is 60.6% and the largest device stress 1.491 V. The sweep took 27.6 minutes of CPU time. It was not run at the other four corners.
 
-The cost in CI was not measured. Judged from the main run, every whole-circuit transient will take about 14% more CPU time. The model's driven runs of the varactor alone are likely to grow by more, since the varactor holds a larger share of their devices.
+The model bench at fast_mos_slow_passives, where the calibration rows bind (`signoff sim signoff/vco.toml model --corner fast_mos_slow_passives --at temp=85 --samples 0 -j 1`), lands every target between 0.383 and 0.802 V against 0.388 and 0.797 V with the first design, agrees with the transients within 0.39% against 0.41%, and gives the same phase-noise estimate of -118.1 dBc/Hz. Both designs ran side by side, confined to the same three cores, and took 1,029 and 838 s of CPU time, 23% more with the chosen varactor. The model was not run at the other four corners.
+
+The coupling fault, cut again to the new lines, applies to a copy with `patch -p1` and its layout matches its schematic. On that copy the model bench at tt puts the C-V midpoint at 1.02 V and gives cal_vtune_min_v = 0 V, so calibration_low fails there (`signoff sim signoff/vco.toml model --corner tt --samples 0 -j 1`, 682 s of CPU time). The faults check of signoff/vco.toml, which reruns it at five corners, was not run.
+
+The cost in CI was not measured. Judged from the main run, every whole-circuit transient will take about 14% more CPU time, and the model about 23% more.
