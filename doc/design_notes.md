@@ -474,7 +474,7 @@ The cost in CI was not measured. Judged from the main run, every whole-circuit t
 
 The sweep measured each run over its last 10 cycles. It now takes 6, and the stress bench, which shares the sweep's timing, takes the same. The runs were already settled before the window opened, so the shorter window changes the figures by little more than their own scatter.
 
-The figures are from extracted-layout simulation at tt, 27 C, the 10-cycle window against the 6-cycle one (`signoff sim signoff/vco.toml sweep --corner tt --at temp=27 --samples 0`), with the cold stress bench at fast and -40 C (`signoff sim signoff/vco.toml stress --corner fast --at temp=-40 --samples 0`).
+The figures are from extracted-layout simulation at tt, 27 C, with the varactor's first drawing (20 fingers of 15.6 um a side), the 10-cycle window against the 6-cycle one (`signoff sim signoff/vco.toml sweep --corner tt --at temp=27 --samples 0`), with the cold stress bench at fast and -40 C (`signoff sim signoff/vco.toml stress --corner fast --at temp=-40 --samples 0`).
 
 | Figure | 10 cycles | 6 cycles | Difference | Agreement needed |
 |---|---|---|---|---|
