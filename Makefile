@@ -72,7 +72,9 @@ clean:
 
 # datasheet plots, from the run folder of a whole `signoff run` with the drawn cells extracted
 RUN = build/signoff/vco
+CORE_RUN = build/signoff/vco_core
 plots:
 	$(PLOT_PYTHON) doc/plots.py bands $(RUN)
 	$(PLOT_PYTHON) doc/plots.py tuning $(RUN)
 	$(PLOT_PYTHON) doc/plots.py startup $(RUN)
+	$(PLOT_PYTHON) doc/plots.py varactor $(CORE_RUN)

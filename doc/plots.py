@@ -3,6 +3,7 @@
     python doc/plots.py bands BUILD/signoff/vco
     python doc/plots.py startup BUILD/signoff/vco
     python doc/plots.py tuning BUILD/signoff/vco
+    python doc/plots.py varactor BUILD/signoff/vco_core
 
 Each folder is the output folder of a `signoff run` or of `signoff sim` runs, with the drawn cells
 extracted, and every corner found in it is drawn.
@@ -104,8 +105,44 @@ def tuning(outs):
     figure.savefig(HERE / "tuning.png")
 
 
+def cv_table(log):
+    """The varactor_cv deck's printed table of vt, c_ff and qdiff, as three columns."""
+    lines = Path(log).read_text().splitlines()
+    headers = [index for index, line in enumerate(lines) if line.split() == ["Index", "vt", "c_ff", "qdiff"]]
+    if len(headers) != 1:
+        raise SystemExit(f"{log} holds {len(headers)} tables of vt, c_ff and qdiff")
+    rows = []
+    for line in lines[headers[0] + 2:]:
+        fields = line.split()
+        if len(fields) != 4 or not fields[0].isdigit():
+            break
+        rows.append([float(field) for field in fields[1:]])
+    if len(rows) < 2:
+        raise SystemExit(f"{log} has a table of {len(rows)} rows")
+    return rows
+
+
+def varactor(outs):
+    figure, (c_axes, q_axes) = plt.subplots(1, 2, figsize=(6, 3.2), dpi=100)
+    for index, folder in enumerate(run_folders(outs, "varactor_cv")):
+        rows = cv_table(folder / "run.log")
+        tunes = [row[0] for row in rows]
+        c_axes.plot(tunes, [row[1] for row in rows], color=f"C{index}", linewidth=1, label=folder.name)
+        q_axes.plot(tunes, [row[2] for row in rows], color=f"C{index}", linewidth=1)
+    for axes in (c_axes, q_axes):
+        axes.axvline(SEARCH_TUNE, color="0.5", linestyle=":", linewidth=1)
+        axes.set_xlabel("vtune (V)", fontsize=8)
+        axes.tick_params(labelsize=7)
+    c_axes.set_ylabel("differential C (fF)", fontsize=8)
+    q_axes.set_ylabel("Q", fontsize=8)
+    c_axes.legend(fontsize=6, loc="lower right")
+    figure.suptitle("Varactor at 2.44 GHz in the kit's RF mode (extracted cell)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(HERE / "varactor.png")
+
+
 if __name__ == "__main__":
-    commands = {"bands": bands, "startup": startup, "tuning": tuning}
+    commands = {"bands": bands, "startup": startup, "tuning": tuning, "varactor": varactor}
     if len(sys.argv) < 3 or sys.argv[1] not in commands:
         raise SystemExit(__doc__)
     commands[sys.argv[1]](sys.argv[2:])

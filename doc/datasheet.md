@@ -196,17 +196,29 @@ The count runs in the div16 domain and crosses into the reference domain through
 
 Every leaf cell of the core is drawn by its own script under layout/ and passes the kit's DRC and netgen LVS (`signoff run signoff/vco_core.toml`). The cells share the kit's rules and the drawing helpers in layout/rules.py. Each pair of the cross pair is split into four devices placed ABBA with a shorted dummy at each end, and tankp and tankn run mirror-symmetric over the rows. The array places its units u2 u1 u2 u0 u2 u1 u2 about its axis, each unit mirrored between two 6 um TopMetal1 tank busses.
 
-The varactor places its two devices ABBA in one n-well at vtune, with a shorted dummy and an ntap at each end, and its two 57 um coupling cmim mirrored above and below the row, their top plates on the tank pins at the cell's top and bottom edges. Each gate is contacted at both ends of its fingers. The replica sits beside the row in its own n-well at the tap, at the varactors' length, and each 2 Mohm gate feed is five straight rhigh bodies of 152 um. The buffer is mirrored about its axis, with the bias divider and the two gate feeds on the axis, each follower between two substrate ties and its coupling cmim above it. The band driver's six inverters stand in one row between a vss rail over a ptap strip and a vdd rail over an ntap strip, and b0 to b2 and bn0 to bn2 leave its right edge at the band array's bias-line pitch.
+The varactor places its two devices in two rows, each row a shorted dummy, A B B A and a shorted dummy, in one n-well at vtune between two full-height ntap columns, and its two 57 um coupling cmim mirrored above and below the rows, their top plates on the tank pins at the cell's top and bottom edges. Each gate is contacted at both ends of its fingers. The replica sits beside the rows in its own n-well at the tap, one finger of the varactors' length and finger width, and each 2 Mohm gate feed is five straight rhigh bodies of 152 um. The buffer is mirrored about its axis, with the bias divider and the two gate feeds on the axis, each follower between two substrate ties and its coupling cmim above it. The band driver's six inverters stand in one row between a vss rail over a ptap strip and a vdd rail over an ntap strip, and b0 to b2 and bn0 to bn2 leave its right edge at the band array's bias-line pitch.
 
 | Cell | Size | Area | Devices in the extraction |
 |---|---|---|---|
 | vco_cross_pair | 30.7 x 36.1 um | 1,106 um2 | 60 transistor fingers, 4 dummies, 1 cmim |
 | vco_band_array | 130.0 x 67.2 um | 8,733 um2 | 35 switch fingers, 28 rhigh, 15 cmim |
-| vco_varactor | 73.0 x 153.2 um | 11,184 um2 | 40 varactor fingers, 2 dummies, 1 replica finger, 10 rhigh, 3 rppd, 2 cmim |
+| vco_varactor | 73.0 x 153.2 um | 11,184 um2 | 56 varactor fingers, 4 dummies, 1 replica finger, 10 rhigh, 3 rppd, 2 cmim |
 | vco_buffer | 33.4 x 36.0 um | 1,199 um2 | 8 follower fingers, 11 rppd, 2 cmim |
 | vco_band_driver | 7.4 x 10.3 um | 76 um2 | 12 transistors |
 
-The varactor has 20 fingers of 15.6 um a side, few enough to keep the transient benches within their time (every extracted finger is one device in each run) and enough to keep the poly gate's resistance near 1.8 ohm a side. That resistance alone would limit the varactor's Q at 2.44 GHz to about 40 at vtune 1.0 V and 80 at 0.2 V, a hand estimate from the kit's 7 ohm per square of salicided poly. The varactor's devices set the kit's RF mode (rfmode=1), which carries the gate's and the channel's resistance, and the extracted varactor's Q at 2.44 GHz is then 37 at vtune 0.2 V, 15.7 at 1.0 V and 11.4 at its lowest (varactor_cv bench at tt, `signoff sim signoff/vco.toml varactor_cv --corner tt`). In the models' standard mode it read 1,087 to 1,191, so the poly estimate above is only part of the loss. The inductors are lumped models outside the drawn cells, and vco_core and vco, which join the cells, are schematic wrappers with an estimated wire load between the cells' pins.
+The varactor has 28 fingers of 10.7 um a side (299.6 um). Its loss comes from the kit's RF mode (rfmode=1), which carries the gate's and the channel's resistance onto every extracted finger, and shorter fingers lower the gate's share of it. The first drawing, 20 fingers of 15.6 um, had a Q at 2.44 GHz of 11.4 at vtune 0.6 V and 15.7 at 1.0 V at tt, and left a start-up margin of 2.20 at slow and -40 C. The table gives the drawn varactor's C and Q over the corners, differential at 2.44 GHz through the coupling cmim and the gate feeds (varactor_cv bench on the extracted cell, `signoff sim signoff/vco_core.toml varactor_cv --corner C --samples 0`, one run a corner). The row varactor_q_mid of signoff/vco_core.toml holds Q at 0.6 V to at least 12. What loss remains at 0.6 V is mostly the channel near inversion, which shorter fingers barely lower (80 fingers of 3.9 um gave 18.3 at tt, at 91% more CPU time in each whole-circuit transient). The design notes give the comparison of finger lengths.
+
+| Corner | Q at 0.2 / 0.6 / 1.0 V | C at 0.2 / 0.6 / 1.0 V, fF | C-V midpoint |
+|---|---|---|---|
+| tt | 58.8 / 14.2 / 25.6 | 197.7 / 295.3 / 393.5 | 0.605 V |
+| slow | 62.0 / 13.4 / 26.5 | 194.9 / 304.8 / 396.9 | 0.594 V |
+| fast | 54.7 / 15.1 / 25.3 | 201.3 / 291.1 / 389.5 | 0.615 V |
+| slow_mos_fast_passives | 62.6 / 13.8 / 27.4 | 192.0 / 301.2 / 384.7 | 0.591 V |
+| fast_mos_slow_passives | 54.1 / 14.8 / 24.4 | 204.6 / 292.5 / 401.6 | 0.623 V |
+
+![Varactor C and Q](varactor.png)
+
+The inductors are lumped models outside the drawn cells, and vco_core and vco, which join the cells, are schematic wrappers with an estimated wire load between the cells' pins.
 
 ![Cross pair](layout_cross_pair.png)
 
