@@ -175,8 +175,8 @@ The plan was reviewed against the specification and its locked limits before des
    * - R23
      - The kit's PSP models leave out gate and channel resistance in their standard mode, so the extracted varactor showed a Q near 1,100 and the start-up margin, amplitude and phase noise were quoted for a lossless varactor.
      - high
-     - The varactor's devices and the cross pairs carry rfmode=1 in their schematics, so every bench and the model simulate the kit's RF model on every extracted finger. The pairs' RF mode moved the frequency by -0.6% and the start-up margin by -1.2% at slow and -40 C, more than either figure's noise, so it was kept.
-     - startup_margin, startup_margin_mismatch, amplitude and phase_noise, with the figures before and after in doc/design_notes.md.
+     - The varactor's devices and the cross pairs carry rfmode=1 in their schematics, so every bench and the model simulate the kit's RF model on every extracted finger. The pairs' RF mode moved the frequency by -0.6% and the start-up margin by -1.2% at slow and -40 C, more than either figure's noise, so it was kept. The varactor was then drawn again for Q, with 28 fingers of 10.7 um a side instead of 20 of 15.6 um, chosen from four finger lengths at the five corners, which took its Q at vtune 0.6 V from 11.4 to 14.2 at tt and the start-up margin at slow and -40 C from 2.20 to 2.32.
+     - startup_margin, startup_margin_mismatch, amplitude and phase_noise, with the figures before and after in doc/design_notes.md, and the varactor's own row varactor_q_mid in signoff/vco_core.toml.
    * - R24
      - The crossings and mismatch records predated the drawn varactor, buffer and band driver and the settled gates.
      - low
