@@ -95,6 +95,27 @@ class Drawing:
                 y = bottom + j * (size + space)
                 self.box(cut, x, y, x + size, y + size)
 
+    def via(self, cut, x, y):
+        # one cut centred on a point
+        size = TOP_VIA if cut == "TopVia1" else VIA
+        self.cuts(cut, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def head_via(self, head, pad=False):
+        # Via1 on a resistor head, with a Metal2 pad the head's size if asked
+        self.via("Via1", head.center().x, head.center().y)
+        if pad:
+            self.box("Metal2", head.left, head.bottom, head.right, head.top)
+
+    def join_heads(self, first, second):
+        # Metal1 bridge between two resistor heads, at the first head's height
+        self.box("Metal1", min(first.left, second.left), first.bottom, max(first.right, second.right), first.top)
+
+    def active_width(self, kind, width, length, fingers):
+        # Activ width of a MOS PCell, measured on an unplaced probe that write() drops
+        params = {"w": f"{snap(width)}u", "l": f"{length}u", "ng": str(fingers)}
+        probe = self.layout.create_cell(kind, "SG13_dev", params)
+        return db.DBox(probe.bbox_per_layer(self.layer("Activ"))).width() * self.layout.dbu
+
     def stack(self, bottom, top, x1, y1, x2, y2):
         # metal on every level between and a via array in each cut
         low, high = METALS.index(bottom), METALS.index(top)

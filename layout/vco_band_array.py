@@ -1,10 +1,8 @@
 import sys
 
-import klayout.db as db
-
 from rules import (
-    Drawing, Mos, render, snap, write, LATCHUP_TIE_DISTANCE, METAL_WIDE_SPACE, MIM_M5_ENCLOSURE,
-    NTAP_WIDTH, TOP_METAL_SPACE, VIA,
+    Drawing, Mos, render, write, LATCHUP_TIE_DISTANCE, METAL_WIDE_SPACE, MIM_M5_ENCLOSURE, NTAP_WIDTH,
+    TOP_METAL_SPACE, VIA,
 )
 
 # band array sizes
@@ -48,8 +46,7 @@ def draw_unit(d, x0, unit, lines):
     bit = unit[1]
 
     # switch, odd strips to a, even strips to b
-    probe = d.layout.create_cell("nmos", "SG13_dev", {"w": f"{snap(SWITCH_WIDTH)}u", "l": f"{SWITCH_LENGTH}u", "ng": str(SWITCH_FINGERS)})
-    switch_width = db.DBox(probe.bbox_per_layer(d.layer("Activ"))).width() * d.layout.dbu
+    switch_width = d.active_width("nmos", SWITCH_WIDTH, SWITCH_LENGTH, SWITCH_FINGERS)
     switch = Mos(d, "nmos", cap_center - switch_width / 2, -finger / 2, SWITCH_WIDTH, SWITCH_LENGTH, SWITCH_FINGERS)
     gate = switch.gate_bar(top=True, extend_left=1.1)
     collector = {1: (finger / 2 + 0.9, finger / 2 + 1.5), -1: (-finger / 2 - 1.5, -finger / 2 - 0.9)}
@@ -67,10 +64,10 @@ def draw_unit(d, x0, unit, lines):
     gate_x = switch.gates[0].left - 1.2 + 0.2
     gate_y = gate.center().y
     d.box("Metal1", gate_x - 0.2, gate.bottom, gate_x + 0.2, gate.top)
-    d.cuts("Via1", gate_x - VIA / 2, gate_y - VIA / 2, gate_x + VIA / 2, gate_y + VIA / 2)
+    d.via("Via1", gate_x, gate_y)
     line_y = lines["b" + bit]
     d.box("Metal2", gate_x - 0.2, line_y - LINE_WIDTH / 2, gate_x + 0.2, gate_y + 0.2)
-    d.cuts("Via2", gate_x - VIA / 2, line_y - VIA / 2, gate_x + VIA / 2, line_y + VIA / 2)
+    d.via("Via2", gate_x, line_y)
 
     outer = body + plate
     for sign in (1, -1):
@@ -88,16 +85,16 @@ def draw_unit(d, x0, unit, lines):
             near, far, extent = divider_resistor(d, x, sign, body, length)
             outer = max(outer, extent)
             xc = near.center().x
-            d.cuts("Via1", xc - VIA / 2, near.center().y - VIA / 2, xc + VIA / 2, near.center().y + VIA / 2)
+            d.via("Via1", xc, near.center().y)
             d.box("Metal2", xc - 0.2, min(near.bottom, c1), xc + 0.2, max(near.top, c2))
             d.box("Metal1", min(far.left, return_x - 0.2), far.bottom, max(far.right, return_x + 0.2), far.top)
-            d.cuts("Via1", return_x - VIA / 2, far.center().y - VIA / 2, return_x + VIA / 2, far.center().y + VIA / 2)
+            d.via("Via1", return_x, far.center().y)
             d.box("Metal2", return_x - 0.2, min(far.bottom, 0), return_x + 0.2, max(far.top, 0))
 
     # column taps on the bias lines, and a substrate tie under the vss column
     for x, net in ((vss_x, "vss"), (bn_x, "bn" + bit)):
         y = lines[net]
-        d.cuts("Via2", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+        d.via("Via2", x, y)
     tie_y = -1.0
     d.pcell("ptap1", {"w": f"{NTAP_WIDTH}u", "l": "2u"}, vss_x - NTAP_WIDTH / 2, tie_y)
     d.cuts("Via1", vss_x - VIA / 2, tie_y + 0.6, vss_x + VIA / 2, tie_y + 1.4)

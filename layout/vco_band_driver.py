@@ -46,9 +46,9 @@ def inverter(d, x, pmos_width, nmos_width):
 
 def output_tap(d, x, net):
     y = TRACK_CENTRE + TRACKS[net] * TRACK_PITCH
-    d.box("Via1", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+    d.via("Via1", x, y)
     d.box("Metal2", x - 0.13, y - 0.3, x + 0.13, y + 0.3)
-    d.box("Via2", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+    d.via("Via2", x, y)
     return x - VIA / 2 - VIA_ENCLOSURE, y
 
 
@@ -73,7 +73,7 @@ def draw_band_driver(layout):
         taps[f"b{bit}"] = output_tap(d, second_drain, f"b{bit}")
 
         # band input up from the bottom edge
-        d.box("Via1", first_pad - VIA / 2, GATE_Y - VIA / 2, first_pad + VIA / 2, GATE_Y + VIA / 2)
+        d.via("Via1", first_pad, GATE_Y)
         d.box("Metal2", first_pad - 0.1, vss_rail[0], first_pad + 0.1, GATE_Y + VIA / 2 + VIA_ENCLOSURE)
         inputs.append(first_pad)
 

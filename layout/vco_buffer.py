@@ -2,7 +2,7 @@ import sys
 
 from rules import (
     Drawing, Mos, render, write, CONT, LATCHUP_TIE_DISTANCE, METAL1_WIDE_SPACE, MIM_M5_ENCLOSURE, NTAP_WIDTH,
-    VIA, VIA_ENCLOSURE,
+    VIA_ENCLOSURE,
 )
 
 # buffer sizes
@@ -42,20 +42,6 @@ def resistor(d, xc, bottom, width, length):
     return low, high
 
 
-def head_via(d, head):
-    c = head.center()
-    d.cuts("Via1", c.x - VIA / 2, c.y - VIA / 2, c.x + VIA / 2, c.y + VIA / 2)
-
-
-def jumper(d, first, second):
-    d.box("Metal1", min(first.left, second.left), first.bottom, max(first.right, second.right), first.top)
-
-
-def device_width(d, fingers):
-    params = {"w": f"{FINGER * fingers}u", "l": f"{FOLLOWER_LENGTH}u", "ng": str(fingers)}
-    return d.layout.create_cell("nmos", "SG13_dev", params).dbbox().width()
-
-
 def draw_side(d, sign, edge):
     # the n side for sign 1, the p side its mirror image
     net = "n" if sign > 0 else "p"
@@ -64,11 +50,11 @@ def draw_side(d, sign, edge):
     heads = [resistor(d, sign * (2 * SPLIT_PITCH + k * RPPD_PITCH), RESISTOR_BOTTOM, RPPD_WIDTH, FEED_PIECE) for k in range(FEED_PIECES)]
     for k in range(FEED_PIECES - 1):
         end = 1 if k % 2 == 0 else 0
-        jumper(d, heads[k][end], heads[k + 1][end])
+        d.join_heads(heads[k][end], heads[k + 1][end])
     tap_head, feed_end = heads[0][0], heads[-1][1]
 
     # row from the resistors outwards: tie, follower, tie
-    follower_width = device_width(d, FOLLOWER_FINGERS)
+    follower_width = d.active_width("nmos", FOLLOWER_WIDTH, FOLLOWER_LENGTH, FOLLOWER_FINGERS)
     x = ROW_START
     row = []
     for role, width in (("tie", NTAP_WIDTH), ("follower", follower_width), ("tie", NTAP_WIDTH)):
@@ -111,13 +97,13 @@ def draw_side(d, sign, edge):
     bar_y = top + METAL1_WIDE_SPACE + 0.08 + CONT / 2
     for gate in follower.gates:
         xc = gate.center().x
-        d.cuts("Via1", xc - VIA / 2, bar_y - VIA / 2, xc + VIA / 2, bar_y + VIA / 2)
+        d.via("Via1", xc, bar_y)
     pad = (top + 0.2, top + 0.8)
     far_gate = follower.gates[-1].right + 0.1 if sign > 0 else follower.gates[0].left - 0.1
     d.box("Metal2", sign * STRAP[0], pad[0], far_gate, pad[1])
     plate_bottom = CAP_BOTTOM - MIM_M5_ENCLOSURE
     d.stack("Metal2", "Metal5", center - 1.0, pad[0], center + 1.0, plate_bottom + 0.2)
-    head_via(d, feed_end)
+    d.head_via(feed_end)
     d.box("Metal2", feed_end.left if sign > 0 else feed_end.right, feed_end.bottom - VIA_ENCLOSURE, sign * STRAP[1], feed_end.top + VIA_ENCLOSURE)
     d.box("Metal2", sign * STRAP[0], pad[0], sign * STRAP[1], feed_end.top + VIA_ENCLOSURE)
 
@@ -129,21 +115,23 @@ def draw_side(d, sign, edge):
 
 def draw_buffer(layout):
     d = Drawing(layout, "vco_buffer")
-    edge = ROW_START + 2 * NTAP_WIDTH + 2 * device_width(d, 1) + device_width(d, FOLLOWER_FINGERS) + 4 * DEVICE_GAP + 0.2
+    single_width = d.active_width("nmos", FINGER, FOLLOWER_LENGTH, 1)
+    follower_width = d.active_width("nmos", FOLLOWER_WIDTH, FOLLOWER_LENGTH, FOLLOWER_FINGERS)
+    edge = ROW_START + 2 * NTAP_WIDTH + 2 * single_width + follower_width + 4 * DEVICE_GAP + 0.2
     sides = {sign: draw_side(d, sign, edge) for sign in (-1, 1)}
 
     # divider: rtop on the axis, rbot as two bodies beside it joined at the top
     top_low, top_high = resistor(d, 0.0, RESISTOR_BOTTOM, RPPD_WIDTH, TOP_LENGTH)
     first_low, first_high = resistor(d, -SPLIT_PITCH, RESISTOR_BOTTOM, RPPD_WIDTH, BOTTOM_PIECE)
     second_low, second_high = resistor(d, SPLIT_PITCH, RESISTOR_BOTTOM, RPPD_WIDTH, BOTTOM_PIECE)
-    jumper(d, first_high, second_high)
+    d.join_heads(first_high, second_high)
     d.box("Metal1", second_low.left, VSS_RAIL[0], second_low.right, second_low.top)
 
     # tap line under the divider and the feeds' first bodies
     tap_heads = [sides[-1][0], first_low, top_low, sides[1][0]]
     d.box("Metal2", tap_heads[0].left, top_low.bottom - VIA_ENCLOSURE, tap_heads[-1].right, top_low.top + VIA_ENCLOSURE)
     for head in tap_heads:
-        head_via(d, head)
+        d.head_via(head)
 
     # rails: vss along the bottom on two metals, vdd over the drains and up to rtop
     d.box("Metal1", -edge, VSS_RAIL[0], edge, VSS_RAIL[1])
@@ -151,7 +139,7 @@ def draw_buffer(layout):
     d.cuts("Via1", -edge + VIA_ENCLOSURE, VSS_RAIL[0] + VIA_ENCLOSURE, edge - VIA_ENCLOSURE, VSS_RAIL[1] - VIA_ENCLOSURE)
     d.box("Metal2", -edge, DRAIN_TRACK[0], edge, DRAIN_TRACK[1])
     d.box("Metal2", -0.2, DRAIN_TRACK[0], 0.2, top_high.top + VIA_ENCLOSURE)
-    head_via(d, top_high)
+    d.head_via(top_high)
 
     # tank ports on TopMetal1, straight up from the top plates
     height = RESISTOR_BOTTOM + BOTTOM_PIECE + 1.0

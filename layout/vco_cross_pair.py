@@ -4,7 +4,7 @@ import klayout.db as db
 
 from rules import (
     Drawing, Mos, render, snap, write, CONT, METAL1_WIDE_SPACE, METAL_WIDE_SPACE, MIM_M5_ENCLOSURE,
-    NTAP_WIDTH, VIA, VIA_ENCLOSURE,
+    NTAP_WIDTH, VIA_ENCLOSURE,
 )
 
 # cross pair sizes
@@ -24,10 +24,8 @@ def pair_row(d, kind, y0, width, length, fingers):
     finger = width / fingers
     tie = "ntap1" if kind == "pmos" else "ptap1"
 
-    probe = d.layout.create_cell(kind, "SG13_dev", {"w": f"{snap(finger * half)}u", "l": f"{length}u", "ng": str(half)})
-    device_width = db.DBox(probe.bbox_per_layer(d.layer("Activ"))).width() * d.layout.dbu
-    probe = d.layout.create_cell(kind, "SG13_dev", {"w": f"{snap(finger)}u", "l": f"{length}u", "ng": "1"})
-    dummy_width = db.DBox(probe.bbox_per_layer(d.layer("Activ"))).width() * d.layout.dbu
+    device_width = d.active_width(kind, finger * half, length, half)
+    dummy_width = d.active_width(kind, finger, length, 1)
 
     total = 2 * NTAP_WIDTH + 2 * dummy_width + 4 * device_width + 7 * DEVICE_GAP
     x = -total / 2
@@ -80,7 +78,7 @@ def pair_row(d, kind, y0, width, length, fingers):
         bar_y = y0 + finger + offset if gate_top else y0 - offset
         for gate in mos.gates:
             xc = gate.center().x
-            d.cuts("Via1", xc - VIA / 2, bar_y - VIA / 2, xc + VIA / 2, bar_y + VIA / 2)
+            d.via("Via1", xc, bar_y)
 
     return {"low": low, "rail": rail, "high": high, "ties": ties, "left": left, "right": right,
             "inner": (inner_left, inner_right), "top": y0 + finger, "bottom": y0,

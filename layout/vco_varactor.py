@@ -3,7 +3,7 @@ import sys
 import klayout.db as db
 
 from rules import (
-    Drawing, Mos, render, snap, write, LATCHUP_TIE_DISTANCE, MIM_M5_ENCLOSURE, NTAP_WIDTH, VIA, VIA_ENCLOSURE,
+    Drawing, Mos, render, snap, write, LATCHUP_TIE_DISTANCE, MIM_M5_ENCLOSURE, NTAP_WIDTH,
 )
 
 # varactor sizes
@@ -32,20 +32,6 @@ LINE_WIDTH = 0.3
 CAP_CLEARANCE = 3.7  # from the rows' edge to each MIM, room for the gate stacks
 
 
-def probe_width(d, kind, width, fingers):
-    params = {"w": f"{snap(width)}u", "l": f"{VARACTOR_LENGTH}u", "ng": str(fingers)}
-    probe = d.layout.create_cell(kind, "SG13_dev", params)
-    return db.DBox(probe.bbox_per_layer(d.layer("Activ"))).width() * d.layout.dbu
-
-
-def via1(d, x, y):
-    d.cuts("Via1", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
-
-
-def via2(d, x, y):
-    d.cuts("Via2", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
-
-
 def line(d, layer, x1, y1, x2, y2, width=LINE_WIDTH):
     # a straight wire of the given width between two points on one axis
     half = width / 2
@@ -65,8 +51,8 @@ def varactor_rows(d):
     # The groups stand at the same x in every row, so one strap column reaches a group in each row.
     finger = VARACTOR_WIDTH / VARACTOR_FINGERS
     group = VARACTOR_FINGERS // (2 * VARACTOR_ROWS)
-    group_width = probe_width(d, "pmos", finger * group, group)
-    dummy_width = probe_width(d, "pmos", finger, 1)
+    group_width = d.active_width("pmos", finger * group, VARACTOR_LENGTH, group)
+    dummy_width = d.active_width("pmos", finger, VARACTOR_LENGTH, 1)
     total = 2 * NTAP_WIDTH + 2 * dummy_width + 4 * group_width + 7 * DEVICE_GAP
     height = VARACTOR_ROWS * finger + (VARACTOR_ROWS - 1) * ROW_GAP
     bottom = -height / 2
@@ -118,12 +104,12 @@ def varactor_rows(d):
                 outer = bar.top + pad - 0.3 if top else bar.bottom - pad + 0.3
                 d.box("Metal2", bar.left, min(bar.bottom, outer), bar.right, max(bar.top, outer))
                 for gate in mos.gates:
-                    via1(d, gate.center().x, bar.center().y)
+                    d.via("Via1", gate.center().x, bar.center().y)
                 via_y = outer - 0.3 if top else outer + 0.3
                 for left_gate, right_gate in zip(mos.gates[:-1], mos.gates[1:]):
                     x = (left_gate.right + right_gate.left) / 2
                     if abs(x - mos.activ.center().x) < 0.6:
-                        via2(d, x, via_y)
+                        d.via("Via2", x, via_y)
 
     bands = [band for row in rows for band in row["bands"]]
     return {"groups": rows[0]["groups"], "ties": ties, "left": left, "right": -left,
@@ -164,15 +150,6 @@ def resistor(d, kind, column, y, length, down=False):
     child, trans = d.pcell(kind, params, column, start)
     low, high = sorted(d.shapes_of(child, trans, "Metal1"), key=lambda head: head.center().y)
     return low, high
-
-
-def head_via(d, head):
-    via1(d, head.center().x, head.center().y)
-    d.box("Metal2", head.left, head.bottom, head.right, head.top)
-
-
-def join_heads(d, first, second):
-    d.box("Metal1", min(first.left, second.left), first.bottom, max(first.right, second.right), first.top)
 
 
 def draw_varactor(layout):
@@ -226,7 +203,7 @@ def draw_varactor(layout):
     rep_low, rep_high = resistor(d, "rppd", column[0], -half_height, REPLICA_LOAD_LENGTH)
     bot_low, bot_high = resistor(d, "rppd", column[1], -half_height, BOTTOM_LENGTH)
     top_low, top_high = resistor(d, "rppd", column[2], half_height, TOP_LENGTH, down=True)
-    join_heads(d, rep_low, bot_low)
+    d.join_heads(rep_low, bot_low)
 
     # gate feeds, bias at the inner ends; p columns run outwards from the caps, n columns on from them
     feed_p = [resistor(d, "rhigh", column[3 + FEED_BODIES - 1 - k], -half_height, FEED_BODY_LENGTH) for k in range(FEED_BODIES)]
@@ -234,13 +211,13 @@ def draw_varactor(layout):
     for chain, start in ((feed_p, 1), (feed_n, 0)):
         for k in range(FEED_BODIES - 1):
             end = (k + start) % 2
-            join_heads(d, chain[k][end], chain[k + 1][end])
+            d.join_heads(chain[k][end], chain[k + 1][end])
     bias_p, gate_p = feed_p[0][0], feed_p[-1][1]
     bias_n, gate_n = feed_n[0][1], feed_n[-1][0]
 
     # feed ends to the caps' bottom plates on Metal5
     for head, sign in ((gate_p, 1), (gate_n, -1)):
-        head_via(d, head)
+        d.head_via(head, pad=True)
         xc = head.center().x
         stack_near = head.center().y - sign * 0.6
         stack_far = stack_near - sign * 1.4
@@ -254,29 +231,29 @@ def draw_varactor(layout):
     bias_x = (column[3 + FEED_BODIES - 1] + column[3 + FEED_BODIES]) / 2 + RESISTOR_WIDTH / 2
     bias_y = 2.6
     gate_x = replica.gates[-1].center().x
-    via1(d, gate_x, gate.center().y)
+    d.via("Via1", gate_x, gate.center().y)
     line(d, "Metal2", gate_x, gate.center().y, gate_x, bias_y)
-    via2(d, gate_x, bias_y)
+    d.via("Via2", gate_x, bias_y)
     line(d, "Metal3", gate_x, bias_y, bias_x, bias_y)
-    via2(d, bias_x, bias_y)
+    d.via("Via2", bias_x, bias_y)
     for head in (bias_p, bias_n):
-        head_via(d, head)
+        d.head_via(head, pad=True)
         line(d, "Metal2", head.center().x, head.center().y, bias_x, head.center().y)
     line(d, "Metal2", bias_x, bias_p.center().y, bias_x, bias_n.center().y)
     rep_x = rep_high.center().x
-    head_via(d, rep_high)
+    d.head_via(rep_high, pad=True)
     line(d, "Metal2", rep_x, rep_high.center().y, rep_x, bias_y)
-    via2(d, rep_x, bias_y)
+    d.via("Via2", rep_x, bias_y)
 
     # tap between the divider's bodies and the replica's source and well
     tap_x = (column[1] + column[2]) / 2 + RESISTOR_WIDTH / 2
     tap_y = -2.6
     for head in (bot_high, top_low):
-        head_via(d, head)
+        d.head_via(head, pad=True)
         line(d, "Metal2", head.center().x, head.center().y, tap_x, head.center().y)
     line(d, "Metal2", tap_x, top_low.center().y, tap_x, bot_high.center().y)
     source_x = replica.gates[0].center().x
-    via1(d, source_x, sum(source_bar) / 2)
+    d.via("Via1", source_x, sum(source_bar) / 2)
     line(d, "Metal2", source_x, sum(source_bar) / 2, source_x, tap_y)
     line(d, "Metal2", source_x, tap_y, tap_x, tap_y)
 
@@ -288,8 +265,8 @@ def draw_varactor(layout):
     for tie in ptaps:
         xc = tie.center().x
         d.box("Metal1", xc - 0.4, vss_y - 0.25, xc + 0.4, tie.bottom + 0.2)
-        via1(d, xc, vss_y)
-    head_via(d, rep_low)
+        d.via("Via1", xc, vss_y)
+    d.head_via(rep_low, pad=True)
     line(d, "Metal2", vss_x, vss_y, vss_x, rep_low.center().y)
     line(d, "Metal2", vss_x, rep_low.center().y, rep_low.center().x, rep_low.center().y)
 
@@ -297,7 +274,7 @@ def draw_varactor(layout):
     middle = min(row["bands"], key=lambda band: abs(band[0] + band[1]))
     d.box("Metal2", left_edge, middle[0], row["left"], middle[1])
 
-    head_via(d, top_high)
+    d.head_via(top_high, pad=True)
     d.box("Metal2", top_high.left, top_high.top - 0.6, top_high.right, top_high.top)
     d.label("Metal2", "vdd", top_high.center().x, top_high.center().y)
     d.label("Metal2", "vtune", left_edge + 0.5, sum(middle) / 2)
