@@ -500,3 +500,26 @@ The figures are from extracted-layout simulation at tt, 27 C, with the varactor'
 Most runs now end 4.6 to 7.6 ns after their start, against 6.3 to 9.6 ns before, and the first code of each tuning voltage, which takes one or two charge pulses, still runs 9 to 17 ns. Of the rest, a third to half is spent waiting for vtune, which recovers through its 1 kohm with a time constant of 1.1 to 1.5 ns.
 
 A second try drove vtune through 100 ohm in the sweep, so that the well recovered from the start within a few tenths of a nanosecond. It also dropped the current into vtune at the start. The same tt sweep then ran in 698 s of CPU time, but its frequencies moved by up to +0.39% (code 0 at 0.6 V) and the window margin by -0.63 MHz, far outside the agreement. The well carries the varactors' common-mode current at twice the carrier, and its source impedance there sets that ripple and so the varactors' effective capacitance, as the 10 ohm try of the section on the sweep runs and the vtune pin found. The try stays out, and every bench keeps the 1 kohm vtune source. Note that the frequency therefore depends on what the loop filter presents at vtune near 4.9 GHz, by a few tenths of a percent.
+
+## Shared layout helpers
+
+Small helpers that several layout scripts had written for themselves now live once in layout/rules.py as methods of `Drawing`:
+
+| Method | What it draws | Replaces |
+|---|---|---|
+| `via` | one cut of Via1 to TopVia1 centred on a point | `via1` and `via2` of the varactor, single-cut `cuts` calls in the band array, buffer and cross pair, `Via1` and `Via2` boxes in the band driver |
+| `head_via` | Via1 on a resistor head, with a Metal2 pad of the head's size when `pad=True` | `head_via` of the varactor (with the pad) and of the buffer (without it) |
+| `join_heads` | a Metal1 bridge between two resistor heads at the first head's height | `join_heads` of the varactor, `jumper` of the buffer |
+| `active_width` | nothing, it returns the Activ width of a MOS PCell | `probe_width` of the varactor, `device_width` of the buffer, the inline probes of the band array and cross pair |
+
+The varactor's `line` stays in its own script, as no other cell uses it. The buffer's `device_width` measured the whole PCell rather than its Activ, but for its NMOS both widths are the same (0.98 um for one finger, 3.02 um for four). The fault patches missing_via, nmos_pair_diode and varactor_coupling had their hunk line numbers cut again for the shorter scripts, and what each one changes is unchanged.
+
+No drawing changed. Every cell was built with `make layout` in a copy of the tree before and after the change, once clean and once under each layout fault patch applied with `patch -p1`. Each pair of GDS files was compared with `klayout.db.LayoutDiff().compare(before, after, klayout.db.LayoutDiff.SmartCellMapping)`, run as `$PYTHON_EXE compare.py before after` from the folder of the builds. As a check of the comparison itself, each patched cell read as different from its clean build.
+
+| Cell | clean | missing_via | nmos_pair_diode | varactor_coupling |
+|---|---|---|---|---|
+| vco_band_array | identical | identical | identical | identical |
+| vco_band_driver | identical | identical | identical | identical |
+| vco_buffer | identical | identical | identical | identical |
+| vco_cross_pair | identical | identical | identical | identical |
+| vco_varactor | identical | identical | identical | identical |
