@@ -106,7 +106,7 @@ The plan was reviewed against the specification and its locked limits before des
      - The specification asks the project to measure LU.b itself. The kit's deck flags only an N+ transistor area that does not touch the 20 um region around a substrate tie at all, so the project's measurement is not a copy of a signoff check.
      - medium
      - A klayout.db measurement over every drawn cell and the macro, its largest distance held at 20 um by a row of the project's own.
-     - Not built yet. It comes with the drawn macro and stands in signoff/pending.
+     - latchup_tie_distance over the five drawn leaf cells, which the missing_substrate_tie fault fails at 20.36 um while the kit's deck passes it. The macro joins the measured cells when it is drawn.
    * - R10
      - signoff runs no antenna rules on an analog cell, and once the macro is drawn the switch, varactor and buffer gates are reached through long wires from other cells.
      - medium
