@@ -85,7 +85,7 @@ On a fresh machine with the kit and the tools of this workplace, the first comma
 
 ```
 python3 -m pip install numpy && make main
-python3 -m pip install numpy pytest scipy 'cocotb>=2.1,<3' && make test
+python3 -m pip install numpy pytest scipy 'cocotb>=2.1,<3' klayout && make test
 ```
 
 The layout is built with the klayout module of `$PYTHON_EXE` (default /opt/eda/bin/python3). `make sweep`, `make stress`, `make startup`, `make gm`, `make varactor`, `make devices` and `make source_node` run one bench at every corner. `make crossings`, `make sweep_mismatch` and `make vtune_supply` make the runs recorded in doc/corners.md, outside CI. `make plots` remakes the datasheet plots from the run folder of the last `make signoff` (it needs matplotlib), and `make layout_plots` the layout pictures.
@@ -127,7 +127,7 @@ The project adds its own rows to the locked ones:
 
 A [[goal]] bounds each of them too, and further goals hold the varactor gates' offset from their settled level (gate_offset_mv) to 2 mV on the sweep, main and model benches.
 
-The specification also asks for an own measurement of the kit's LU.b and wide-line spacing rules (M1.e, Mn.e, TM2.bR). No such measurement is written yet, and it stands in signoff/pending. The kit's deck that signoff's drc runs holds these rules, but its LU.b flags only an N+ area that misses the 20 um region around a substrate tie entirely, which is weaker than the rule as the specification states it. The layout scripts draw to the rules as named constants of layout/rules.py, and each stops if a transistor or an n-well tie of its cell lies more than 20 um from a substrate tie.
+The specification also asks for an own measurement of the kit's LU.b and wide-line spacing rules (M1.e, Mn.e, TM2.bR). The kit's deck that signoff's drc runs holds all of them, but its LU.b flags only an N+ area that misses the 20 um region around a substrate tie entirely, which is weaker than the rule as the specification states it. The project therefore measures LU.b itself: mystank/latchup.py reads each drawn cell's GDS and finds the largest distance from any point of an N+ area outside an n-well to the nearest substrate tie, to 0.01 um, and the row latchup_tie_distance of signoff/vco_core.toml holds it to 20 um. The planted fault missing_substrate_tie leaves one substrate tie out of the cross pair, which the kit's deck passes at 20.36 um and the row catches. No own measurement of the wide-line spacing rules is written, and they are judged by the kit's deck alone, which signoff/pending says. The layout scripts draw to these rules as named constants of layout/rules.py.
 
 ## Files
 
