@@ -3,6 +3,7 @@ PLOT_PYTHON ?= $(PYTHON)
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG = signoff/vco.toml
 CORE_CONFIG = signoff/vco_core.toml
+MACRO_CONFIG = signoff/vco_macro.toml
 
 .PHONY: main test signoff sweep stress startup gm varactor devices source_node crossings vtune_supply plots layout layout_plots sweep_mismatch flow clean
 
@@ -14,10 +15,12 @@ main: layout
 test: layout
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CORE_CONFIG)
+	signoff run $(MACRO_CONFIG)
 	signoff run $(CONFIG)
 
 signoff: layout
 	signoff run $(CORE_CONFIG)
+	signoff run $(MACRO_CONFIG)
 	signoff run $(CONFIG)
 
 sweep stress startup gm devices source_node: layout
@@ -50,8 +53,9 @@ vtune_supply: layout
 benches/devices.sp: benches/make_devices.py
 	$(PYTHON) benches/make_devices.py
 
-# drawn leaf cells, one script a cell, GDS in build/gds
-LAYOUT_SCRIPTS = $(filter-out layout/rules.py,$(wildcard layout/*.py))
+# drawn cells, one script a cell, GDS in build/gds; the routing reads the leaves' pins and the macro places them all
+TOP_SCRIPTS = layout/vco_routing.py layout/vco_macro.py
+LAYOUT_SCRIPTS = $(filter-out layout/rules.py $(TOP_SCRIPTS),$(wildcard layout/*.py)) $(TOP_SCRIPTS)
 layout:
 	for script in $(LAYOUT_SCRIPTS); do $(PYTHON_EXE) $$script || exit 1; done
 
