@@ -500,3 +500,45 @@ The figures are from extracted-layout simulation at tt, 27 C, with the varactor'
 Most runs now end 4.6 to 7.6 ns after their start, against 6.3 to 9.6 ns before, and the first code of each tuning voltage, which takes one or two charge pulses, still runs 9 to 17 ns. Of the rest, a third to half is spent waiting for vtune, which recovers through its 1 kohm with a time constant of 1.1 to 1.5 ns.
 
 A second try drove vtune through 100 ohm in the sweep, so that the well recovered from the start within a few tenths of a nanosecond. It also dropped the current into vtune at the start. The same tt sweep then ran in 698 s of CPU time, but its frequencies moved by up to +0.39% (code 0 at 0.6 V) and the window margin by -0.63 MHz, far outside the agreement. The well carries the varactors' common-mode current at twice the carrier, and its source impedance there sets that ripple and so the varactors' effective capacitance, as the 10 ohm try of the section on the sweep runs and the vtune pin found. The try stays out, and every bench keeps the 1 kohm vtune source. Note that the frequency therefore depends on what the loop filter presents at vtune near 4.9 GHz, by a few tenths of a percent.
+
+## Drawn routing and top cell
+
+The wiring between the leaf cells is drawn as a leaf cell of its own, vco_routing (layout/vco_routing.py, cells/vco_routing.spice), and the top cell vco_macro (layout/vco_macro.py, cells/vco_macro.spice) places the five leaves and vco_routing as instances and adds only its pin labels. The macro is 300 by 166 um. Its script also writes the LEF abstract build/lef/vco_macro.lef, with each pin on its own net's metal and every metal layer up to TopMetal1 under obstruction outside the pins.
+
+The tank's axis runs horizontally through the macro, tankp above it and tankn below. From left to right are placed the band driver, abutted to the band array so that its b and bn tracks run on into the array's bias lines, the band array, the varactor, the buffer turned by 90 degrees and the cross pair turned and mirrored. Both tank busses are 6 um of TopMetal1 at 27.61 to 33.61 um from the axis, which continue the band array's own busses, pass over the varactor's coupling cmim plates (the same net) and drop to the buffer's plates and, through a Metal3-to-TopMetal1 stack, to the pair's Metal3 straps. They end at the right edge as the tank inductor's ports. src leaves the pair's source cmim plate on TopMetal1 along the axis, between them. The supplies run on Metal3 rails along the top (vdd) and bottom (vss) edges, with Metal2 drops to each leaf, four substrate tie strips under vss and four n-well tie strips under vdd. The band inputs, vtune and outn leave on Metal2 at the bottom edge and outp at the top.
+
+| Pin | Layer | Position in the LEF, um |
+|---|---|---|
+| tankp | TopMetal1 | right edge, y 110.61 to 116.61 |
+| tankn | TopMetal1 | right edge, y 49.39 to 55.39 |
+| src | TopMetal1 | right edge, y 80 to 86 |
+| vdd | Metal3 | top rail, x 0 to 268, y 163 to 166 |
+| vss | Metal3 | bottom rail, x 0 to 282, y 0 to 3 |
+| vtune | Metal2 | bottom edge, x 140.2 to 140.8 |
+| band0, band1, band2 | Metal2 | bottom edge, x 1.98, 4.38 and 6.78, 0.2 um wide |
+| outp | Metal2 | top edge, x 233.3 to 234.3 |
+| outn | Metal2 | bottom edge, x 233.3 to 234.3 |
+
+Extracted alone, vco_routing puts 24.6 fF on tankp and 24.8 fF on tankn, nearly all of it to vss, against the 105 fF a node (90 plus 15 fF) of the benches' estimated wire loads. The leaves hold most of the tank wiring themselves, the band array's and the varactor's busses above all. The benches still carry the estimate.
+
+The row of signoff/vco_macro.toml holds the differential capacitance at tankp and tankn of the extracted macro, at 2.44 GHz with vtune at 0.6 V, the supply on, the band pins driven through 1 kohm, the divider input as load and the inductors' own admittance taken out (benches/macro_cap.sp). The same deck was run on the leaves and vco_routing extracted apart, where it reads the wrapper cells/vco_macro.spice.
+
+| Corner | Code 0, macro | Code 0, apart | Code 7, macro | Code 7, apart |
+|---|---|---|---|---|
+| tt | 757.3 fF | 760.5 fF | 1168.7 fF | 1172.0 fF |
+| slow | 742.1 fF | 745.3 fF | 1200.5 fF | 1203.8 fF |
+| fast | 769.4 fF | 772.6 fF | 1133.7 fF | 1137.0 fF |
+| slow_mos_fast_passives | 733.0 fF | 736.2 fF | 1095.2 fF | 1098.5 fF |
+| fast_mos_slow_passives | 776.3 fF | 779.5 fF | 1237.1 fF | 1240.4 fF |
+
+The split extraction reads 3.2 to 3.3 fF more at every corner and code. Summed over the extracted netlists, each tank node has about 7 fF less wiring capacitance in the macro (125.6 against 132.9 fF on tankp). Extracted apart, the routing's busses are counted down to the substrate even where they lie over the leaves' own tank metal (the varactor's plates, the band array's bus ends and the buffer's and pair's pads), which gives about 11 fF a node too much to vss. The split extraction leaves out what the routing couples to the leaves' other nets: 1.0 fF more between tankp and tankn, 1.1 fF from tankp to vdd and 0.4 fF from tankn to src, mostly where supply drops and the varactor's gate feeds pass under the busses. The net difference is about 0.4% of the tank capacitance, 0.2% of the frequency.
+
+Commands run:
+- `make layout`
+- `signoff run signoff/vco_macro.toml` (SIGNOFF PASS: DRC, LVS with 92 devices and 11 ports, pex, lef and both rows)
+- `signoff run signoff/vco_core.toml` with vco_routing listed (SIGNOFF OPEN: DRC, pex, the rows and the fault pass, and the LVS of vco_routing fails as below)
+- `signoff sim signoff/vco_macro.toml macro_cap --out build/sim_macro_cap` (the macro)
+- `signoff sim signoff/vco_core.toml macro_cap --out build/sim_macro_cap_split` (leaves and vco_routing apart)
+- `signoff extract signoff/vco_core.toml` and `signoff extract signoff/vco_macro.toml vco_macro`, whose netlists gave the sums per net
+
+signoff's LVS refuses vco_routing alone with "the schematic holds no device", because the cell holds only wires and tie strips. That item stands as a tool row in signoff/pending, and the LVS of vco_macro matches the routing's nets in place. signoff/vco.toml was not run, since its benches still use the estimated wire loads and none of its inputs changed. The kit's antenna deck was not run on the macro. Every N+ area of the macro outside an n-well lies within 10.2 um of a substrate tie, measured once with a KLayout script over the built GDS; the project's own LU.b row is not written yet.
