@@ -564,4 +564,4 @@ Commands run:
 - `signoff sim signoff/vco_core.toml macro_cap --out build/sim_macro_cap_split` (leaves and vco_routing apart)
 - `signoff extract signoff/vco_core.toml` and `signoff extract signoff/vco_macro.toml vco_macro`, whose netlists gave the sums per net
 
-signoff's LVS refuses vco_routing alone with "the schematic holds no device", because the cell holds only wires and tie strips. That item stands as a tool row in signoff/pending, and the LVS of vco_macro matches the routing's nets in place. signoff/vco.toml was not run, since its benches still use the estimated wire loads and none of its inputs changed. The kit's antenna deck was not run on the macro. Every N+ area of the macro outside an n-well lies within 10.2 um of a substrate tie, measured once with a KLayout script over the built GDS; the project's own LU.b row is not written yet.
+signoff's LVS refuses vco_routing alone with "the schematic holds no device", because the cell holds only wires and tie strips. That item stands as a tool row in signoff/pending, and the LVS of vco_macro matches the routing's nets in place. signoff/vco.toml was not run, since its benches still use the estimated wire loads and none of its inputs changed. The kit's antenna deck was not run on the macro. Every N+ area of the macro outside an n-well lies within 10.18 um of a substrate tie, which the row latchup_tie_distance of signoff/vco_core.toml measures on vco_macro as well as on each drawn cell.
