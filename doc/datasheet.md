@@ -220,6 +220,26 @@ The varactor has 28 fingers of 10.7 um a side (299.6 um). Its loss comes from th
 
 The inductors are lumped models outside the drawn cells, and vco_core and vco, which join the cells, are schematic wrappers with an estimated wire load between the cells' pins.
 
+### Macro
+
+The top cell vco_macro (layout/vco_macro.py) places the five leaf cells and the drawn routing vco_routing (layout/vco_routing.py) and nothing else. It is 300.0 x 166.0 um (49,800 um2) and passes the kit's DRC, netgen LVS against cells/vco_macro.spice, extraction and signoff's LEF check in its own configuration (`signoff run signoff/vco_macro.toml`). The tank's axis runs horizontally, with the band driver, band array, varactor, buffer and cross pair from left to right, and tankp and tankn on 6 um TopMetal1 busses 27.6 to 33.6 um either side of the axis. The tank and source inductors stay off the macro, so their terminals are pins. `make layout` writes the LEF abstract to build/lef/vco_macro.lef, with each pin on its own net's metal and every metal layer up to TopMetal1 under obstruction outside the pins.
+
+| Pin | Layer | Position, um from the lower left corner |
+|---|---|---|
+| tankp | TopMetal1 | right edge, y 110.61 to 116.61 |
+| tankn | TopMetal1 | right edge, y 49.39 to 55.39 |
+| src | TopMetal1 | right edge, y 80.0 to 86.0 |
+| vdd | Metal3 | top edge, x 0 to 268.0, y 163.0 to 166.0 |
+| vss | Metal3 | bottom edge, x 0 to 282.0, y 0 to 3.0 |
+| vtune | Metal2 | bottom edge, x 140.2 to 140.8 |
+| band0, band1, band2 | Metal2 | bottom edge, x 1.98, 4.38 and 6.78, 0.2 um wide |
+| outp | Metal2 | top edge, x 233.3 to 234.3 |
+| outn | Metal2 | bottom edge, x 233.3 to 234.3 |
+
+The extracted macro has a differential capacitance at tankp and tankn of 733 to 776 fF at code 0 and 1,095 to 1,237 fF at code 7 over the five corners (vtune 0.6 V, 2.44 GHz, inductors taken out, benches/macro_cap.sp). The drawn routing alone puts about 25 fF on each tank node. The benches on this page still join the leaf cells with the estimated wire load of about 105 fF a tank node, so their frequencies are those of a heavier tank than the drawn one.
+
+![Macro](layout_macro.png)
+
 ![Cross pair](layout_cross_pair.png)
 
 ![Band array](layout_band_array.png)
