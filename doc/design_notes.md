@@ -565,3 +565,7 @@ Commands run:
 - `signoff extract signoff/vco_core.toml` and `signoff extract signoff/vco_macro.toml vco_macro`, whose netlists gave the sums per net
 
 signoff's LVS refuses vco_routing alone with "the schematic holds no device", because the cell holds only wires and tie strips. That item stands as a tool row in signoff/pending, and the LVS of vco_macro matches the routing's nets in place. signoff/vco.toml was not run, since its benches still use the estimated wire loads and none of its inputs changed. The kit's antenna deck was not run on the macro. Every N+ area of the macro outside an n-well lies within 10.2 um of a substrate tie, measured once with a KLayout script over the built GDS; the project's own LU.b row is not written yet.
+
+## Antenna check
+
+`python3 -m mystank.antenna` runs the kit's antenna deck on build/gds/vco_macro.gds and reads antenna_violations = 0 over all 31 rule categories, which the row antenna_violations of the macro's configuration holds at zero. In a copy of the deck with the Ant.b and Ant.e limits set to zero, run once outside the project, the largest cumulative metal ratio was 48 on a gate without a diode (in the varactor, against 200) and 597 on a gate with one (against 20,000).
