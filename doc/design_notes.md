@@ -568,4 +568,4 @@ signoff's LVS refuses vco_routing alone with "the schematic holds no device", be
 
 ## Antenna check
 
-`python3 -m mystank.antenna` runs the kit's antenna deck on build/gds/vco_macro.gds and reads antenna_violations = 0 over all 31 rule categories, which the row antenna_violations of the macro's configuration holds at zero. In a copy of the deck with the Ant.b and Ant.e limits set to zero, run once outside the project, the largest cumulative metal ratio was 48 on a gate without a diode (in the varactor, against 200) and 597 on a gate with one (against 20,000).
+`python3 -m mystank.antenna` runs the kit's antenna deck on build/gds/vco_macro.gds and reads antenna_violations = 0 over all 31 rule categories, which the row antenna_violations of the macro's configuration holds at zero. In a copy of the deck with the Ant.b and Ant.e limits set to zero, run once outside the project, the largest cumulative metal ratio was 48 on a gate without a diode (in the varactor, against 200) and 597 on a gate with one (against 20,000). The fault band_antenna, a Metal2 plate of 40 by 11 um on band0 with no diode at the driver's inverter gates, reads 12 and fails the row.
