@@ -106,12 +106,12 @@ The plan was reviewed against the specification and its locked limits before des
      - The specification asks the project to measure LU.b itself. The kit's deck flags only an N+ transistor area that does not touch the 20 um region around a substrate tie at all, so the project's measurement is not a copy of a signoff check.
      - medium
      - A klayout.db measurement over every drawn cell and the macro, its largest distance held at 20 um by a row of the project's own.
-     - latchup_tie_distance over the five drawn leaf cells, which the missing_substrate_tie fault fails at 20.36 um while the kit's deck passes it. The macro joins the measured cells when it is drawn.
+     - latchup_tie_distance over the five drawn leaf cells, vco_routing and vco_macro (10.18 um at most), which the missing_substrate_tie fault fails at 20.36 um while the kit's deck passes it.
    * - R10
      - signoff runs no antenna rules on an analog cell, and once the macro is drawn the switch, varactor and buffer gates are reached through long wires from other cells.
      - medium
      - The kit's own antenna deck runs on the drawn macro, its violations held at zero by a row of the project's own.
-     - Not built yet. It comes with the drawn macro.
+     - antenna_violations in signoff/vco_macro.toml, 0 in every category of the kit's deck, which the band_antenna fault fails with 12 markers.
    * - R11
      - Each six-finger switch put both end strips on node b, about 1.6 fF more junction per unit on the tankn side, so the units were not the mirror images that the datasheet describes. At code 0 the array's tankn side read 8.5 to 10 fF above tankp.
      - low
@@ -182,3 +182,8 @@ The plan was reviewed against the specification and its locked limits before des
      - low
      - The runs of ``make crossings`` and ``make sweep_mismatch`` were made again on the five extracted cells with the RF mode.
      - doc/corners.md.
+   * - R25
+     - The block benches gm, source_node and the model's core and noise runs see the routing only through the bench-only wire loads, and drawing the top and deleting that file would leave them with no routing at all. Listing the top beside its leaves would hide the leaves' layouts.
+     - high
+     - The routing is drawn as a leaf cell of its own, vco_routing, and the top vco_macro places the leaves and the routing and is judged alone in signoff/vco_macro.toml. Its extraction against the leaves and routing extracted apart is recorded in doc/design_notes.md. The benches do not use vco_routing yet, and it stands in signoff/pending.
+     - routing_tank_cap and routing_tank_imbalance in signoff/vco_core.toml, macro_cap_code0 and macro_cap_code7 with drc, lvs, pex and lef in signoff/vco_macro.toml. startup_margin and source_node_2f on the drawn routing are not built yet.
