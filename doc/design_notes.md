@@ -571,3 +571,26 @@ signoff's LVS refuses vco_routing alone with "the schematic holds no device", be
 ## Antenna check
 
 `python3 -m mystank.antenna` runs the kit's antenna deck on build/gds/vco_macro.gds and reads antenna_violations = 0 over all 31 rule categories, which the row antenna_violations of the macro's configuration holds at zero. In a copy of the deck with the Ant.b and Ant.e limits set to zero, run once outside the project, the largest cumulative metal ratio was 48 on a gate without a diode (in the varactor, against 200) and 597 on a gate with one (against 20,000). The fault band_antenna, a Metal2 plate of 40 by 11 um on band0 with no diode at the driver's inverter gates, reads 12 and fails the row.
+
+## Before and after the varactor's redraw
+
+The table compares two CI runs of `signoff run signoff/vco.toml` on a clean clone, both with every cell extracted and the varactor and the pairs in the kit's RF mode: CI run 4 with the varactor of 20 fingers of 15.6 um a side (commit 2f4e7a9) and CI run 5 with 28 fingers of 10.7 um (commit 5ff57b6). Neither run changed anything else that signoff/vco.toml simulates.
+
+| Figure | Where | 20 x 15.6 um | 28 x 10.7 um |
+|---|---|---|---|
+| startup_margin | slow, -40 C | 2.199 | 2.322 |
+| startup_margin | slow, 85 C | 2.568 | 2.704 |
+| startup_margin_mismatch, worst of 10 samples | slow, -40 C | 2.189 | 2.312 |
+| amplitude, least core amplitude | slow | 1.015 V | 1.031 V |
+| phase_noise estimate | tt | -118.5 dBc/Hz | -118.6 dBc/Hz |
+| band_low | slow_mos_fast_passives | 2.2362 GHz | 2.2399 GHz |
+| band_high | fast_mos_slow_passives | 2.6457 GHz | 2.6502 GHz |
+| band_overlap | fast_mos_slow_passives | 61.1% | 60.6% |
+| calibration_window, least margin | fast_mos_slow_passives | 8.43 MHz | 7.98 MHz |
+| calibration_low and calibration_high | fast_mos_slow_passives | 0.388 to 0.797 V | 0.383 to 0.802 V |
+| model_agreement | worst corner | 0.46% (tt) | 0.48% (slow) |
+| power | tt | 4.07 mW | 4.00 mW |
+
+The start-up margin at slow and 85 C before the redraw is from the gm bench run beside the variants (see Varactor fingers for Q), since CI prints only the worst of the two temperatures. Every row and goal of both configurations is met in both runs. The band's ends moved by 0.2%, because the narrower varactor was sized to keep its capacitance at vtune 0 and 0.6 V, and the calibration window at fast_mos_slow_passives lost 0.45 MHz with the 3 fF of span that the smaller width gave up there.
+
+CI run 5 took 52.8 minutes of wall time and 375 minutes of CPU time, against 39.0 and 292 for run 4. Other jobs shared the machine through most of run 5 (layout, DRC and short simulation runs in other clones), so its times are high. The ngspice CPU time of the sweep rose from 117 to 142 minutes, the model's from 74 to 102 and the main bench's from 25.2 to 31.7. The side-by-side runs of the finger comparison, on a machine less loaded, put the cost of the redraw at 14% a whole-circuit transient and 23% for the model.
