@@ -13,7 +13,7 @@ Mystank is a 2.4 GHz LC VCO hard macro for IHP SG13G2, built on sg13_lv devices 
        +-- vco_buffer (NMOS followers, 0.85 V gate bias) -- outp/outn -> divider_input
 ```
 
-Every leaf cell of the core is drawn: the cross pair, the band array, the varactor, the buffer and the band driver, each by its own klayout.db script under layout/ with the kit's rules and drawing helpers in layout/rules.py (`make layout`). They pass the kit's DRC and netgen LVS and are simulated as Magic's capacitance-only extraction in every transistor bench, with the varactor and the cross pairs in the kit's RF mode (rfmode=1), whose gate and channel resistance set the varactor's loss. The prescaler's input stage that the buffer drives and the two inductors are simulated as schematics, and the routing between the cells' pins is an estimated wire load in benches/wire_load.spice, which only the benches include. The drawn cells hold their own wiring up to their pins, so the estimate kept its values. Every frequency is measured with the varactor gates at their settled level, the bias plus the feed resistance times the cycle-mean gate current, which a short transient would otherwise leave behind (benches/settle.ctl), and the band sweep also waits for the vtune pin to recover from the start. The band-select search that calibrates the code is synthesisable SystemVerilog (rtl/band_select.sv), checked by a cocotb bench under Icarus against the Python search in mystank/search.py and taken through the kit's stock OpenROAD flow (`make flow`). A Python model (mystank/model.py), fitted at each corner from block runs of the same netlists, gives the frequency per code and vtune, the amplitude, the calibration result and a phase-noise estimate.
+Every leaf cell of the core is drawn: the cross pair, the band array, the varactor, the buffer and the band driver, each by its own klayout.db script under layout/ with the kit's rules and drawing helpers in layout/rules.py (`make layout`). They pass the kit's DRC and netgen LVS and are simulated as Magic's capacitance-only extraction in every transistor bench, with the varactor and the cross pairs in the kit's RF mode (rfmode=1), whose gate and channel resistance set the varactor's loss. The prescaler's input stage that the buffer drives and the two inductors are simulated as schematics, and the routing between the cells' pins is an estimated wire load in benches/wire_load.spice, which only the benches include. The drawn cells hold their own wiring up to their pins. The wiring between them is drawn too, as the leaf cell vco_routing, and the top cell vco_macro places the five leaves and the routing, with its own configuration and LEF abstract, but the benches do not use the drawn routing yet, so the estimate kept its values (about 105 fF a tank node, against about 25 fF in the drawing). Every frequency is measured with the varactor gates at their settled level, the bias plus the feed resistance times the cycle-mean gate current, which a short transient would otherwise leave behind (benches/settle.ctl), and the band sweep also waits for the vtune pin to recover from the start. The band-select search that calibrates the code is synthesisable SystemVerilog (rtl/band_select.sv), checked by a cocotb bench under Icarus against the Python search in mystank/search.py and taken through the kit's stock OpenROAD flow (`make flow`). A Python model (mystank/model.py), fitted at each corner from block runs of the same netlists, gives the frequency per code and vtune, the amplitude, the calibration result and a phase-noise estimate.
 
 ## Results
 
@@ -21,38 +21,38 @@ The figures below come from `signoff run signoff/vco.toml`, with the five drawn 
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
-| band_low, lowest frequency of the eight codes | at most 2.30 GHz | 2.236 GHz | slow_mos_fast_passives | sweep |
-| band_high, highest frequency of the eight codes | at least 2.60 GHz | 2.646 GHz | fast_mos_slow_passives | sweep |
-| band_overlap, least overlap of adjacent codes | at least 40% | 61.1% | fast_mos_slow_passives | sweep |
-| amplitude, least core amplitude, peak differential | at least 0.6 V | 1.015 V | slow | sweep |
-| startup_margin, code 7 | at least 2 | 2.20 | slow, -40 C | gm |
-| startup_margin_mismatch, 10 samples | at least 2 | 2.19 | slow, -40 C | gm |
-| startup_time to 90% | at most 20 ns | 7.2 ns | slow, -40 C | startup |
-| power | at most 10 mW | 4.07 mW | tt | main |
+| band_low, lowest frequency of the eight codes | at most 2.30 GHz | 2.240 GHz | slow_mos_fast_passives | sweep |
+| band_high, highest frequency of the eight codes | at least 2.60 GHz | 2.650 GHz | fast_mos_slow_passives | sweep |
+| band_overlap, least overlap of adjacent codes | at least 40% | 60.6% | fast_mos_slow_passives | sweep |
+| amplitude, least core amplitude, peak differential | at least 0.6 V | 1.031 V | slow | sweep |
+| startup_margin, code 7 | at least 2 | 2.32 | slow, -40 C | gm |
+| startup_margin_mismatch, 10 samples | at least 2 | 2.31 | slow, -40 C | gm |
+| startup_time to 90% | at most 20 ns | 7.0 ns | slow, -40 C | startup |
+| power | at most 10 mW | 4.00 mW | tt | main |
 | main_typical, divider input amplitude | at least 0.3 V | 0.57 V | tt | main |
 | main_corners, divider input amplitude | at least 0.3 V | 0.45 V | slow_mos_fast_passives | main |
 | amplitude_mismatch, core amplitude, 10 samples | at least 0.6 V | 1.27 V | tt | main |
-| calibration_window (own row) | at least 0 MHz | 8.4 MHz | fast_mos_slow_passives | sweep |
+| calibration_window (own row) | at least 0 MHz | 8.0 MHz | fast_mos_slow_passives | sweep |
 | stress_sweep, stress_sweep_cold (own rows) | at most 1.65 V | 1.54 V | slow | sweep (stress_sweep_cold: stress, 1.52 V at fast, -40 C) |
 | stress_main, stress_main_cold (own rows) | at most 1.65 V | 1.51 V | fast, -40 C | main |
-| stress_startup, stress_startup_cold (own rows) | at most 1.65 V | 1.49 V | fast, -40 C | startup |
+| stress_startup, stress_startup_cold (own rows) | at most 1.65 V | 1.50 V | fast, -40 C | startup |
 | source_node_2f (own row), impedance at twice the band's ends against the peak | at least 0.5 | 0.80 | slow | sweep |
-| gate_offset_sweep (own row), gates' distance from their settled level | at most 2 mV | 0.74 mV | fast | sweep |
-| gate_offset_main (own row) | at most 2 mV | 0.46 mV | tt | main |
-| varactor_midpoint (own row) | 0.5 to 0.7 V | 0.592 to 0.620 V | over the five corners, highest at fast_mos_slow_passives | varactor_cv |
+| gate_offset_sweep (own row), gates' distance from their settled level | at most 2 mV | 0.60 mV | tt | sweep |
+| gate_offset_main (own row) | at most 2 mV | 0.38 mV | tt | main |
+| varactor_midpoint (own row) | 0.5 to 0.7 V | 0.591 to 0.623 V | over the five corners, highest at fast_mos_slow_passives | varactor_cv |
 
 The model's rows come from the model bench at each corner in the same run, and are model figures:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| phase_noise at 1 MHz from 2.44 GHz, an estimate from .noise and Leeson's relation | at most -108 dBc/Hz | -118.5 dBc/Hz | tt |
-| phase_noise_stretch (gates nothing) | at most -114 dBc/Hz | -118.5 dBc/Hz | tt |
-| calibration_low, lowest vtune that lands a 2.40 to 2.48 GHz target | at least 0.2 V | 0.388 V | fast_mos_slow_passives |
-| calibration_high, highest vtune that lands a target | at most 1.0 V | 0.797 V | fast_mos_slow_passives |
-| model_agreement, frequency error against eight whole-circuit transients | at most 1% | 0.46% | tt |
-| gate_offset_model (own row), gates in the eight comparison transients | at most 2 mV | 1.14 mV | slow |
+| phase_noise at 1 MHz from 2.44 GHz, an estimate from .noise and Leeson's relation | at most -108 dBc/Hz | -118.6 dBc/Hz | tt |
+| phase_noise_stretch (gates nothing) | at most -114 dBc/Hz | -118.6 dBc/Hz | tt |
+| calibration_low, lowest vtune that lands a 2.40 to 2.48 GHz target | at least 0.2 V | 0.383 V | fast_mos_slow_passives |
+| calibration_high, highest vtune that lands a target | at most 1.0 V | 0.802 V | fast_mos_slow_passives |
+| model_agreement, frequency error against eight whole-circuit transients | at most 1% | 0.48% | slow |
+| gate_offset_model (own row), gates in the eight comparison transients | at most 2 mV | 0.96 mV | slow |
 
-The goals band_low at most 2.2655 GHz and band_high at least 2.639 GHz keep 1.5% margin at each end of the band, and both are met. `signoff run signoff/vco_core.toml` judges the five drawn cells alone:
+The goals band_low at most 2.2655 GHz and band_high at least 2.639 GHz keep 1.5% margin at each end of the band, and both are met. `signoff run signoff/vco_core.toml` judges the five drawn leaf cells and the drawn routing alone:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -60,12 +60,25 @@ The goals band_low at most 2.2655 GHz and band_high at least 2.639 GHz keep 1.5%
 | array_code0, differential capacitance at code 0 | 115 to 170 fF | 118.0 to 125.0 fF | lowest at fast |
 | array_code7, differential capacitance at code 7 | 475 to 670 fF | 482.4 to 584.0 fF | lowest at slow_mos_fast_passives |
 | array_side_imbalance, tankp against tankn to ground at codes 0 and 7 | at most 0.8 fF | 0.47 fF | fast_mos_slow_passives |
-| varactor_window_span, differential capacitance gained from vtune 0.2 to 1.0 V | at least 165 fF | 191.2 fF | fast |
-| varactor_c_mid, differential capacitance at vtune 0.6 V | 260 to 315 fF | 298.8 to 309.2 fF | highest at slow |
+| varactor_window_span, differential capacitance gained from vtune 0.2 to 1.0 V | at least 165 fF | 188.3 fF | fast |
+| varactor_c_mid, differential capacitance at vtune 0.6 V | 260 to 315 fF | 291.1 to 304.8 fF | highest at slow |
+| varactor_q_mid, the varactor's differential Q at vtune 0.6 V in the kit's RF mode | at least 12 | 13.4 | slow |
+| routing_tank_cap, the drawn routing's capacitance at tankp or tankn | at most 35 fF | 24.8 fF | tt |
+| routing_tank_imbalance, tankp against tankn | at most 0.8 fF | 0.12 fF | tt |
+| latchup_tie_distance, farthest point of N+ outside an n-well from a substrate tie, every drawn cell and vco_macro | at most 20 um | 10.18 um | the cross pair |
 | driver_level_drop, largest distance of b or bn from its rail into the array | at most 100 mV | 59.2 mV | slow_mos_fast_passives |
 | driver_edge, slowest 10 to 90% edge of b or bn into the array | at most 5 ns | 1.72 ns | slow_mos_fast_passives |
 | buffer_output, divider-input amplitude at 1.0 V peak differential drive | at least 0.3 V | 0.425 V | slow_mos_fast_passives |
-| drc, lvs, pex | zero DRC errors, LVS match | met on all five cells | |
+| drc, lvs, pex | zero DRC errors, LVS match | met on the five leaf cells; the routing passes drc and pex, and its lvs stands in signoff/pending (signoff refuses a schematic with no device) | |
+
+`signoff run signoff/vco_macro.toml` judges the top cell alone, since signoff hides a listed child's layout under a listed parent:
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| macro_cap_code0, differential capacitance at tankp and tankn at code 0, vtune 0.6 V | 710 to 800 fF | 733.0 to 776.3 fF | lowest at slow_mos_fast_passives |
+| macro_cap_code7, the same at code 7 | 1,060 to 1,275 fF | 1,095.2 to 1,237.1 fF | lowest at slow_mos_fast_passives |
+| antenna_violations, markers of the kit's antenna deck on vco_macro | at most 0 | 0 | |
+| drc, lvs, pex, lef | zero DRC errors, LVS match, LEF abstract | met | |
 
 The band-select logic is judged by command benches with no corners in signoff/vco.toml. The figures below are from the same run:
 
@@ -77,7 +90,7 @@ The band-select logic is judged by command benches with no corners in signoff/vc
 | flow_setup_slack, worse of slow and fast with 5% derate | at least 0 ns | 2.66 ns | flow |
 | flow_hold_slack, worse of slow and fast with 5% derate | at least 0 ns | 0.12 ns | flow |
 
-The drawn cells cover 1,106 um2 (vco_cross_pair), 8,733 um2 (vco_band_array), 11,184 um2 (vco_varactor), 1,199 um2 (vco_buffer) and 76 um2 (vco_band_driver). The datasheet gives their device counts and pictures. The benches at the crossings beyond the five corners are recorded in [corners.md](doc/corners.md), and the [datasheet](doc/datasheet.md) has the tuning range per code and the start-up curve. vtune has an absolute maximum of 1.2 V, because at vtune = vdd the varactor's oxide exceeds 1.65 V at the fast corners and -40 C.
+The drawn cells cover 1,106 um2 (vco_cross_pair), 8,733 um2 (vco_band_array), 11,184 um2 (vco_varactor), 1,199 um2 (vco_buffer) and 76 um2 (vco_band_driver), and the top cell vco_macro is 300 x 166 um (49,800 um2). The datasheet gives their device counts and pictures. The benches at the crossings beyond the five corners are recorded in [corners.md](doc/corners.md), and the [datasheet](doc/datasheet.md) has the tuning range per code and the start-up curve. vtune has an absolute maximum of 1.2 V, because at vtune = vdd the varactor's oxide exceeds 1.65 V at the fast corners and -40 C.
 
 ## Setting up and running
 
@@ -92,7 +105,7 @@ The layout is built with the klayout module of `$PYTHON_EXE` (default /opt/eda/b
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on these machines. `make test` builds the layout and runs it on `signoff/vco_core.toml` (kind analog: DRC, LVS, extraction and one row on each drawn cell, with the planted missing via) and on `signoff/vco.toml`, which includes the locked limits in `signoff/vco.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. Every row, cell and planted fault that is not met or not built stands in `signoff/pending` with its reason, and CI prints that list at its end.
+The project needs `signoff`, the sign-off command installed on these machines. `make test` builds the layout and runs it on `signoff/vco_core.toml` (kind analog: DRC, LVS, extraction and one or two rows on each drawn leaf cell and the routing, the own LU.b row, and the planted missing via and missing substrate tie), on `signoff/vco_macro.toml` (kind analog: DRC, LVS, extraction and LEF of the top cell, its tank capacitance, the kit's antenna deck as the project's own row, and the planted band antenna) and on `signoff/vco.toml`, which includes the locked limits in `signoff/vco.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. Every row, cell and planted fault that is not met or not built stands in `signoff/pending` with its reason, and CI prints that list at its end.
 
 The last run of .ci/run on a clean clone, with an empty HOME and CI=true, ended SIGNOFF PASS on both configurations in 39.0 minutes of wall time and 292 minutes of CPU time on 8 cores (`/usr/bin/time -v bash .ci/run`, on commit 2f4e7a9). The varactor and the cross pairs now run in the kit's RF mode, which makes every whole-circuit transient about 2.3 times as costly as in the models' standard mode (main bench at tt, 207 s of CPU against 122 s with only the varactor in RF mode), so the benches as they stood would have taken about twice the 236 CPU-minutes of the run before (an estimate from the main bench's factor, not a run). The bench economy takes cost out of how each figure is measured and keeps every corner, code, tuning voltage, temperature, sample and row; each change was run beside the method it replaced at one corner first (doc/design_notes.md). Its budget is 150 CPU-minutes and 25 minutes of wall time on 8 cores, and it is not met:
 
@@ -137,6 +150,8 @@ The specification also asks for an own measurement of the kit's LU.b and wide-li
 | layout/ | one klayout.db script a drawn cell, and rules.py with the kit's rules and the drawing helpers they share |
 | benches/ | ngspice decks, the post scripts that read their waveforms, the command benches that run the sweep, stress, main and model decks, the gate-settling block that they share (settle.ctl) and the estimated wire loads (wire_load.spice) |
 | mystank/measure.py | frequency from crossings, amplitude, start-up time, band overlap, the calibration window, the gates' offset from their settled level and the source node's impedance |
+| mystank/latchup.py | the own LU.b measurement on the drawn GDS |
+| mystank/antenna.py | the kit's antenna deck on vco_macro, and its report read into a count |
 | mystank/runs.py | writing and running the decks of the command benches, and the tokens of the gate-settling block |
 | mystank/search.py | the band search in Python, the reference of the logic |
 | mystank/model.py | the model, its fit from block runs, calibration and phase-noise estimate |
