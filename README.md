@@ -107,7 +107,7 @@ The layout is built with the klayout module of `$PYTHON_EXE` (default /opt/eda/b
 
 The project needs `signoff`, the sign-off command installed on these machines. `make test` builds the layout and runs it on `signoff/vco_core.toml` (kind analog: DRC, LVS, extraction and one or two rows on each drawn leaf cell and the routing, the own LU.b row, and the planted missing via and missing substrate tie), on `signoff/vco_macro.toml` (kind analog: DRC, LVS, extraction and LEF of the top cell, its tank capacitance, the kit's antenna deck as the project's own row, and the planted band antenna) and on `signoff/vco.toml`, which includes the locked limits in `signoff/vco.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. Every row, cell and planted fault that is not met or not built stands in `signoff/pending` with its reason, and CI prints that list at its end.
 
-The last run of .ci/run on a clean clone, with an empty HOME and CI=true, ended SIGNOFF PASS on both configurations in 39.0 minutes of wall time and 292 minutes of CPU time on 8 cores (`/usr/bin/time -v bash .ci/run`, on commit 2f4e7a9). The varactor and the cross pairs now run in the kit's RF mode, which makes every whole-circuit transient about 2.3 times as costly as in the models' standard mode (main bench at tt, 207 s of CPU against 122 s with only the varactor in RF mode), so the benches as they stood would have taken about twice the 236 CPU-minutes of the run before (an estimate from the main bench's factor, not a run). The bench economy takes cost out of how each figure is measured and keeps every corner, code, tuning voltage, temperature, sample and row; each change was run beside the method it replaced at one corner first (doc/design_notes.md). Its budget is 150 CPU-minutes and 25 minutes of wall time on 8 cores, and it is not met:
+The last run of .ci/run on a clean clone, with an empty HOME and CI=true, took 47.3 minutes of wall time and 351 minutes of CPU time on 8 cores (`/usr/bin/time -v bash .ci/run`, on commit 54e9221). It ended SIGNOFF PASS on signoff/vco.toml and signoff/vco_macro.toml, and SIGNOFF OPEN on signoff/vco_core.toml, whose only open item is the LVS of the drawn routing that signoff refuses (see signoff/pending). The varactor and the cross pairs now run in the kit's RF mode, which makes every whole-circuit transient about 2.3 times as costly as in the models' standard mode (main bench at tt, 207 s of CPU against 122 s with only the varactor in RF mode), so the benches as they stood would have taken about twice the 236 CPU-minutes of the run before (an estimate from the main bench's factor, not a run). The bench economy takes cost out of how each figure is measured and keeps every corner, code, tuning voltage, temperature, sample and row; each change was run beside the method it replaced at one corner first (doc/design_notes.md). Its budget is 150 CPU-minutes and 25 minutes of wall time on 8 cores, and it is not met:
 
 | CI run | Commit | Wall time | CPU time | Result |
 |---|---|---|---|---|
@@ -115,21 +115,23 @@ The last run of .ci/run on a clean clone, with an empty HOME and CI=true, ended 
 | 2 | f2d8e8d | stopped after 1 min | | the smaller trim failed TM1.a in the band array's DRC |
 | 3 | 9d516d2 | 41.4 min | 314 min | SIGNOFF PASS on both configurations |
 | 4 | 2f4e7a9 | 39.0 min | 292 min | SIGNOFF PASS on both configurations, with the sweep and the stress bench measuring 6 cycles instead of 10 |
+| 5 | 5ff57b6 | 52.8 min | 375 min | SIGNOFF PASS on both configurations with the varactor of 28 fingers of 10.7 um a side; other jobs shared the machine, so the times are high |
+| 6 | 54e9221 | 47.3 min | 351 min | SIGNOFF PASS on vco.toml and vco_macro.toml, SIGNOFF OPEN on vco_core.toml (the routing's LVS, a tool row in signoff/pending), with the redrawn varactor, the drawn routing and top cell, and the own LU.b and antenna rows |
 
-Runs 1, 3 and 4 are the three recorded attempts at the budget, and the best, run 4, misses it by 14.0 minutes of wall time and 142 CPU-minutes. CPU time measured with all 8 cores busy is about 1.4 times the same work on an idle core, so a 2-core machine would need about 105 minutes, inside the 120 minutes in which CI must finish but with little to spare. The kit's RF mode more than doubled the cost of every whole-circuit transient, and the economy took back about half of that. Most of what remains is the settled transients themselves: 40 runs of the sweep and 24 of the model at each corner, each from its own operating point. In the sweep a third to half of each run after the first code waits for vtune to recover from the start through its 1 kohm source, with a time constant of 1.1 to 1.5 ns. A stiffer vtune source would remove that wait, but it moves every frequency by up to 0.4%, because the well's source impedance at twice the carrier sets the varactors' common-mode ripple (doc/design_notes.md, "Measuring window of the sweep"). The budget stays open in signoff/pending.
+Runs 1, 3 and 4 are the three recorded attempts at the budget, and the best, run 4, misses it by 14.0 minutes of wall time and 142 CPU-minutes. CPU time measured with all 8 cores busy is about 1.4 times the same work on an idle core, so run 4 would have needed about 105 minutes on a 2-core machine. The kit's RF mode more than doubled the cost of every whole-circuit transient, and the economy took back about half of that. Most of what remains is the settled transients themselves: 40 runs of the sweep and 24 of the model at each corner, each from its own operating point. In the sweep a third to half of each run after the first code waits for vtune to recover from the start through its 1 kohm source, with a time constant of 1.1 to 1.5 ns. A stiffer vtune source would remove that wait, but it moves every frequency by up to 0.4%, because the well's source impedance at twice the carrier sets the varactors' common-mode ripple (doc/design_notes.md, "Measuring window of the sweep"). The budget stays open in signoff/pending. The varactor's redraw for Q then added about 14% to every whole-circuit transient and 23% to the model (56 varactor fingers in the RF mode instead of 40), and run 6 took 351 CPU-minutes, 191 over the 160 that the redraw was allowed and 201 over the 150 of the budget, with 47.3 minutes of wall time. On a 2-core machine that is about 125 minutes, over the 120 in which CI must finish, so the next change to the benches must take cost out before it adds any.
 
 ### Time budget
 
-Each bench's time is given from the CI run before the RF mode and the economy ("before", 236 CPU-minutes in all) and from CI run 4 ("now"), both on 8 cores with every bench sharing them. CPU times are those of ngspice. The sweep runs its five tuning voltages as five decks side by side, beside a power-up run and the source node's AC, and the model runs up to six ngspice at once.
+Each bench's time is given from the CI run before the RF mode and the economy ("before", 236 CPU-minutes in all) and from CI run 6 ("now"), both on 8 cores with every bench sharing them. CPU times are those of ngspice. The sweep runs its five tuning voltages as five decks side by side, beside a power-up run and the source node's AC, and the model runs up to six ngspice at once.
 
 | Bench | Runs in CI | Before, a run | Now, a run | Now, in CI |
 |---|---|---|---|---|
-| sweep | 5 (five corners) | 14.3 to 15.6 min CPU, 9.7 to 11.2 min wall, in 7 runs | 19.7 to 26.7 min CPU, 15.3 to 16.8 min wall | 117 min |
-| stress | 2 (fast and fast_mos_slow_passives at -40 C), in place of two sweeps | | 2.8 to 3.2 min CPU | 6.0 min |
-| main, nominal | 7 (five corners, two at -40 C) | 1.4 to 1.6 min CPU | 1.6 to 2.3 min CPU | 14.2 min |
-| main, mismatch samples | 10 | 1.4 to 1.6 min CPU | 1.1 to 1.2 min CPU | 11.0 min |
-| model | 5 | 10.6 to 12.4 min CPU, 11.0 to 12.2 min wall | 14.0 to 16.3 min CPU, 10.7 to 11.1 min wall | 74 min |
-| startup, the faults, gm, varactor_cv, logic, flow, vco_core.toml, pytest and the layout build | | | not timed apart | about 71 min |
+| sweep | 5 (five corners) | 14.3 to 15.6 min CPU, 9.7 to 11.2 min wall, in 7 runs | 22.4 to 31.5 min CPU, 17.8 to 19.9 min wall | 138 min |
+| stress | 2 (fast and fast_mos_slow_passives at -40 C), in place of two sweeps | | 3.5 to 3.7 min CPU | 7.2 min |
+| main, nominal | 7 (five corners, two at -40 C) | 1.4 to 1.6 min CPU | 1.9 to 2.9 min CPU | 16.6 min |
+| main, mismatch samples | 10 | 1.4 to 1.6 min CPU | 1.2 to 1.4 min CPU | 13.0 min |
+| model | 5 | 10.6 to 12.4 min CPU, 11.0 to 12.2 min wall | 17.6 to 20.1 min CPU, 13.3 to 13.8 min wall | 92 min |
+| startup, the faults, gm, varactor_cv, logic, flow, vco_core.toml, vco_macro.toml, pytest and the layout build | | | not timed apart | about 84 min |
 
 The project adds its own rows to the locked ones:
 - the peak |Vgs| and |Vgd| of the devices in each transient bench, held to the 1.65 V of the process specification at every corner in the sweep and main benches, and at fast and fast_mos_slow_passives in the start-up bench, each also at -40 C;

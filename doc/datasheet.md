@@ -28,36 +28,36 @@ The last two bound the frequency. The pairs' and the varactor's capacitance grow
 
 ## Tuning range
 
-Each code was run from its operating point with a differential kick, its gates were settled, and it was measured over the last 10 cycles (sweep bench). The table gives f at vtune 1.2 V and at 0 V in GHz.
+Each code was run from its operating point with a differential kick, its gates were settled, and it was measured over the last 6 cycles (sweep bench). The table gives f at vtune 1.2 V and at 0 V in GHz.
 
 | Code | tt | slow | fast | slow_mos_fast_passives | fast_mos_slow_passives |
 |---|---|---|---|---|---|
-| 0 | 2.530 to 2.783 | 2.605 to 2.909 | 2.477 to 2.677 | 2.634 to 2.933 | 2.448 to 2.646 |
-| 1 | 2.460 to 2.692 | 2.521 to 2.795 | 2.420 to 2.605 | 2.565 to 2.839 | 2.378 to 2.558 |
-| 2 | 2.396 to 2.609 | 2.444 to 2.692 | 2.365 to 2.539 | 2.500 to 2.753 | 2.313 to 2.479 |
-| 3 | 2.336 to 2.534 | 2.374 to 2.601 | 2.315 to 2.477 | 2.440 to 2.675 | 2.254 to 2.408 |
-| 4 | 2.281 to 2.464 | 2.310 to 2.518 | 2.267 to 2.420 | 2.384 to 2.603 | 2.199 to 2.341 |
-| 5 | 2.229 to 2.401 | 2.250 to 2.442 | 2.223 to 2.367 | 2.332 to 2.536 | 2.147 to 2.281 |
-| 6 | 2.181 to 2.341 | 2.194 to 2.373 | 2.181 to 2.317 | 2.282 to 2.474 | 2.099 to 2.224 |
-| 7 | 2.136 to 2.287 | 2.143 to 2.309 | 2.141 to 2.270 | 2.236 to 2.416 | 2.054 to 2.172 |
+| 0 | 2.534 to 2.788 | 2.608 to 2.914 | 2.483 to 2.682 | 2.638 to 2.938 | 2.454 to 2.650 |
+| 1 | 2.465 to 2.696 | 2.524 to 2.799 | 2.425 to 2.610 | 2.568 to 2.844 | 2.384 to 2.563 |
+| 2 | 2.400 to 2.613 | 2.448 to 2.697 | 2.371 to 2.543 | 2.503 to 2.758 | 2.319 to 2.483 |
+| 3 | 2.341 to 2.538 | 2.378 to 2.605 | 2.321 to 2.481 | 2.443 to 2.679 | 2.259 to 2.411 |
+| 4 | 2.285 to 2.468 | 2.313 to 2.522 | 2.273 to 2.424 | 2.388 to 2.607 | 2.204 to 2.345 |
+| 5 | 2.234 to 2.404 | 2.254 to 2.446 | 2.228 to 2.370 | 2.335 to 2.540 | 2.152 to 2.284 |
+| 6 | 2.185 to 2.345 | 2.198 to 2.376 | 2.186 to 2.320 | 2.286 to 2.478 | 2.104 to 2.227 |
+| 7 | 2.140 to 2.290 | 2.146 to 2.312 | 2.146 to 2.273 | 2.240 to 2.420 | 2.059 to 2.175 |
 
 ![Tuning range per code at the five corners](bands.png)
 
-The least overlap of adjacent codes is 61.1% of the narrower span (fast_mos_slow_passives), against the 40% that the specification asks for. The band reaches from 2.236 GHz or lower to 2.646 GHz or higher at every corner, 2.8% and 1.8% beyond the 2.30 to 2.60 GHz that the specification asks for.
+The least overlap of adjacent codes is 60.6% of the narrower span (fast_mos_slow_passives), against the 40% that the specification asks for. The band reaches from 2.240 GHz or lower to 2.650 GHz or higher at every corner, 2.6% and 1.9% beyond the 2.30 to 2.60 GHz that the specification asks for.
 
 ## Tuning curves and Kvco
 
-The model gives f(code, vtune) at each corner from block runs alone. Eight whole-circuit transients per corner (one per code, at vtune 0.2, 0.6 and 1.0 V in turn), none of them used in the fit, agree with it within 0.46% at tt, 0.45% at slow, 0.31% at fast, 0.36% at slow_mos_fast_passives and 0.41% at fast_mos_slow_passives. The transients and the model's varactor drive both settle the gates.
+The model gives f(code, vtune) at each corner from block runs alone. Eight whole-circuit transients per corner (one per code, at vtune 0.2, 0.6 and 1.0 V in turn), none of them used in the fit, agree with it within 0.46% at tt, 0.48% at slow, 0.29% at fast, 0.39% at slow_mos_fast_passives and 0.39% at fast_mos_slow_passives. The transients and the model's varactor drive both settle the gates.
 
 ![Model per code and whole-circuit transients at the five corners](tuning.png)
 
 | Kvco at vtune 0.6 V, MHz/V (model) | code 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt | -299 | -274 | -253 | -234 | -215 | -202 | -190 | -179 |
-| slow | -394 | -358 | -327 | -301 | -276 | -258 | -241 | -227 |
-| fast | -225 | -209 | -195 | -178 | -168 | -159 | -150 | -143 |
-| slow_mos_fast_passives | -394 | -364 | -338 | -315 | -295 | -275 | -260 | -246 |
-| fast_mos_slow_passives | -226 | -207 | -185 | -172 | -161 | -151 | -142 | -134 |
+| tt | -298 | -273 | -252 | -234 | -213 | -200 | -188 | -178 |
+| slow | -396 | -359 | -328 | -301 | -276 | -258 | -241 | -226 |
+| fast | -224 | -208 | -194 | -177 | -167 | -157 | -149 | -141 |
+| slow_mos_fast_passives | -394 | -363 | -337 | -314 | -294 | -274 | -259 | -245 |
+| fast_mos_slow_passives | -225 | -206 | -184 | -171 | -160 | -150 | -141 | -133 |
 
 ## Supply pushing and temperature drift
 
@@ -69,11 +69,11 @@ The model runs the band search of mystank/search.py (the same algorithm as band_
 
 | Corner | lowest vtune | highest vtune | targets not landed |
 |---|---|---|---|
-| tt | 0.436 V | 0.748 V | 0 of 168 |
-| slow | 0.460 V | 0.740 V | 0 of 168 |
-| fast | 0.427 V | 0.761 V | 0 of 168 |
-| slow_mos_fast_passives | 0.480 V | 0.719 V | 0 of 168 |
-| fast_mos_slow_passives | 0.388 V | 0.797 V | 0 of 168 |
+| tt | 0.434 V | 0.743 V | 0 of 168 |
+| slow | 0.457 V | 0.735 V | 0 of 168 |
+| fast | 0.422 V | 0.765 V | 0 of 168 |
+| slow_mos_fast_passives | 0.470 V | 0.714 V | 0 of 168 |
+| fast_mos_slow_passives | 0.383 V | 0.802 V | 0 of 168 |
 
 The specification asks for 0.2 to 1.0 V. These are model figures.
 
@@ -83,35 +83,35 @@ Phase noise is an estimate. ngspice has no periodic noise analysis and its devic
 
 | Term at 1 MHz from 2.44 GHz (model) | tt | slow | fast | slow_mos_fast_passives | fast_mos_slow_passives |
 |---|---|---|---|---|---|
-| code, vtune | 3, 0.65 V | 4, 0.55 V | 3, 0.47 V | 5, 0.61 V | 2, 0.49 V |
-| loaded Q | 8.3 | 8.2 | 8.7 | 8.4 | 8.5 |
-| noise factor F | 9.0 | 4.5 | 13.0 | 4.7 | 12.7 |
-| signal power in the tank | 1.62 mW | 1.16 mW | 2.03 mW | 1.15 mW | 2.05 mW |
-| Leeson term | -120.0 dBc/Hz | -122.6 dBc/Hz | -119.0 dBc/Hz | -122.5 dBc/Hz | -119.0 dBc/Hz |
-| FM of the vtune source | -124.7 dBc/Hz | -124.0 dBc/Hz | -126.5 dBc/Hz | -124.3 dBc/Hz | -126.2 dBc/Hz |
-| FM of the gate bias resistors | -131.4 dBc/Hz | -133.0 dBc/Hz | -130.6 dBc/Hz | -129.5 dBc/Hz | -134.1 dBc/Hz |
-| total | -118.5 dBc/Hz | -120.0 dBc/Hz | -118.1 dBc/Hz | -119.8 dBc/Hz | -118.1 dBc/Hz |
+| code, vtune | 3, 0.67 V | 4, 0.56 V | 3, 0.50 V | 5, 0.62 V | 2, 0.52 V |
+| loaded Q | 8.7 | 8.5 | 9.0 | 8.7 | 8.8 |
+| noise factor F | 9.4 | 4.7 | 13.5 | 4.8 | 13.2 |
+| signal power in the tank | 1.57 mW | 1.14 mW | 1.98 mW | 1.12 mW | 2.00 mW |
+| Leeson term | -120.1 dBc/Hz | -122.6 dBc/Hz | -119.1 dBc/Hz | -122.6 dBc/Hz | -119.0 dBc/Hz |
+| FM of the vtune source | -124.8 dBc/Hz | -123.9 dBc/Hz | -126.6 dBc/Hz | -124.3 dBc/Hz | -125.9 dBc/Hz |
+| FM of the gate bias resistors | -131.5 dBc/Hz | -132.9 dBc/Hz | -130.6 dBc/Hz | -129.5 dBc/Hz | -133.8 dBc/Hz |
+| total | -118.6 dBc/Hz | -120.0 dBc/Hz | -118.1 dBc/Hz | -119.9 dBc/Hz | -118.1 dBc/Hz |
 
-The specification asks for -108 dBc/Hz at tt, with -114 dBc/Hz as a stretch. At tt and 4.07 mW the figure of merit is FOM = L - 20 log(f0/fm) + 10 log(P/1 mW) = -180.2 dBc/Hz, and with the 26.3% tuning range FOMT = FOM - 20 log(FTR/10%) = -188.6 dBc/Hz. The loaded Q and the noise factor include the varactor's and the pairs' loss in the kit's RF mode.
+The specification asks for -108 dBc/Hz at tt, with -114 dBc/Hz as a stretch. At tt and 4.00 mW the figure of merit is FOM = L - 20 log(f0/fm) + 10 log(P/1 mW) = -180.3 dBc/Hz, and with the 26.3% tuning range FOMT = FOM - 20 log(FTR/10%) = -188.7 dBc/Hz. The loaded Q and the noise factor include the varactor's and the pairs' loss in the kit's RF mode.
 
 ## Calibration window
 
-The band search settles at vtune 0.6 V and keeps the nearer of two codes, so a code must reach half its step to the next code plus 7.5 MHz (one count and the target's rounding) above and below its frequency at 0.6 V, within 0.2 to 1.0 V. The varactor gates' memory adds an error to each window of the search (see Varactor gates), and where that exceeds 1 MHz it is added to the 7.5 MHz. The sweep measures every code at 0.2, 0.6 and 1.0 V. The least margin over the codes, with the gate error taken off, is 24.3 MHz at tt, 33.2 MHz at slow, 15.5 MHz at fast, 42.9 MHz at slow_mos_fast_passives and 8.4 MHz at fast_mos_slow_passives, in each case at code 7, where the large swing flattens the varactor's C-V and the step is smallest in MHz but the reach is smaller still. The extracted varactor has about 15% less tuning span than its schematic (see the design notes), which took the margin at fast_mos_slow_passives from 11.9 to 4.8 MHz, and the kit's RF mode and the longer reset wait brought it back to 8.4 MHz.
+The band search settles at vtune 0.6 V and keeps the nearer of two codes, so a code must reach half its step to the next code plus 7.5 MHz (one count and the target's rounding) above and below its frequency at 0.6 V, within 0.2 to 1.0 V. The varactor gates' memory adds an error to each window of the search (see Varactor gates), and where that exceeds 1 MHz it is added to the 7.5 MHz. The sweep measures every code at 0.2, 0.6 and 1.0 V. The least margin over the codes, with the gate error taken off, is 24.0 MHz at tt, 33.1 MHz at slow, 15.0 MHz at fast, 42.8 MHz at slow_mos_fast_passives and 8.0 MHz at fast_mos_slow_passives, in each case at code 7, where the large swing flattens the varactor's C-V and the step is smallest in MHz but the reach is smaller still. The extracted varactor has about 15% less tuning span than its schematic (see the design notes), which took the margin at fast_mos_slow_passives from 11.9 to 4.8 MHz, and the kit's RF mode and the longer reset wait brought it back to 8.4 MHz. The varactor's redraw for Q gave up 3 fF of its span there and 0.45 MHz of the margin.
 
 | Code | f at vtune 0.6 V, GHz: tt | slow | fast | slow_mos_fast_passives | fast_mos_slow_passives |
 |---|---|---|---|---|---|
-| 0 | 2.684 | 2.763 | 2.623 | 2.791 | 2.589 |
-| 1 | 2.602 | 2.665 | 2.556 | 2.710 | 2.508 |
-| 2 | 2.528 | 2.576 | 2.493 | 2.636 | 2.434 |
-| 3 | 2.459 | 2.496 | 2.435 | 2.567 | 2.366 |
-| 4 | 2.396 | 2.422 | 2.381 | 2.503 | 2.303 |
-| 5 | 2.337 | 2.355 | 2.330 | 2.444 | 2.246 |
-| 6 | 2.283 | 2.292 | 2.283 | 2.388 | 2.192 |
-| 7 | 2.232 | 2.235 | 2.237 | 2.336 | 2.142 |
+| 0 | 2.677 | 2.771 | 2.604 | 2.795 | 2.575 |
+| 1 | 2.595 | 2.670 | 2.538 | 2.712 | 2.494 |
+| 2 | 2.520 | 2.580 | 2.476 | 2.637 | 2.421 |
+| 3 | 2.452 | 2.499 | 2.419 | 2.567 | 2.353 |
+| 4 | 2.388 | 2.425 | 2.365 | 2.503 | 2.291 |
+| 5 | 2.330 | 2.357 | 2.315 | 2.443 | 2.234 |
+| 6 | 2.275 | 2.294 | 2.268 | 2.387 | 2.181 |
+| 7 | 2.225 | 2.235 | 2.224 | 2.335 | 2.131 |
 
 ## Varactor gates
 
-The varactor gates are coupled to the tank through 4.9 pF and fed from the replica bias through about 2 Mohm of rhigh. In silicon they settle where the feed carries the cycle-mean gate tunnelling current, at the bias plus the feed resistance times that current. A transient from the operating point leaves them instead on a plateau set by the tank's common-mode step and by what the varactor's nonlinear charge rectifies, 40 to 53 mV above the settled level at the slow corners. The sweep, the main bench and the model's comparison transients therefore stop at whole cycles and move each gate to its settled level with a charge pulse (benches/settle.ctl), and the model's varactor drive settles its gates the same way. Over the measuring windows every gate sat within 0.74 mV of its settled level in the sweep (fast), 0.46 mV in the main bench (tt) and 1.14 mV in the model's transients (slow).
+The varactor gates are coupled to the tank through 4.9 pF and fed from the replica bias through about 2 Mohm of rhigh. In silicon they settle where the feed carries the cycle-mean gate tunnelling current, at the bias plus the feed resistance times that current. A transient from the operating point leaves them instead on a plateau set by the tank's common-mode step and by what the varactor's nonlinear charge rectifies, 40 to 53 mV above the settled level at the slow corners. The sweep, the main bench and the model's comparison transients therefore stop at whole cycles and move each gate to its settled level with a charge pulse (benches/settle.ctl), and the model's varactor drive settles its gates the same way. Over the measuring windows every gate sat within 0.60 mV of its settled level in the sweep (tt), 0.38 mV in the main bench (tt) and 0.96 mV in the model's transients (slow).
 
 The table compares the landed benches, whose gates stayed on the plateau (one `signoff run signoff/vco.toml` of the design before the change), with the settled ones of the CI run before the varactor, buffer and band driver were drawn. The band's ends barely move, because at vtune 0 and 1.2 V the varactor sits on the flat ends of its C-V, while mid-band frequencies move by up to 0.67%.
 
@@ -129,11 +129,11 @@ During calibration the gates remember where they were. After each code change th
 
 | Gates during a search (sweep) | tt | slow | fast | slow_mos_fast_passives | fast_mos_slow_passives |
 |---|---|---|---|---|---|
-| gate time constant, feed resistance times the charge per volt | 13.7 us | 21.7 us | 8.1 us | 10.4 us | 15.7 us |
-| offset after power-up, before the wait | 413 mV | 427 mV | 398 mV | 425 mV | 401 mV |
-| power-up part of the error in a window | 0.00002 MHz | 0.008 MHz | 0.000 MHz | 0.000 MHz | 0.0001 MHz |
-| code-change part of the error in a window | 0.60 MHz | 0.34 MHz | 0.48 MHz | 0.21 MHz | 0.82 MHz |
-| worst frequency error in a window | 0.60 MHz | 0.34 MHz | 0.48 MHz | 0.21 MHz | 0.82 MHz |
+| gate time constant, feed resistance times the charge per volt | 13.6 us | 21.6 us | 8.0 us | 10.3 us | 15.2 us |
+| offset after power-up, before the wait | 406 mV | 422 mV | 388 mV | 420 mV | 392 mV |
+| power-up part of the error in a window | 0.00002 MHz | 0.007 MHz | 0.000 MHz | 0.000 MHz | 0.0001 MHz |
+| code-change part of the error in a window | 0.63 MHz | 0.40 MHz | 0.49 MHz | 0.26 MHz | 0.85 MHz |
+| worst frequency error in a window | 0.63 MHz | 0.40 MHz | 0.49 MHz | 0.26 MHz | 0.85 MHz |
 
 Where the error exceeds 1 MHz the calibration window row adds it to its 7.5 MHz, and no corner's error does. With the 2048-cycle wait of the first version the power-up part dominated at slow (10.1 MHz), because the cold rhigh feed has about 3.6 Mohm and that wait was only 2.2 time constants long. The gate time constant comes from the charge per volt that the settling pulses find, and since most of the sweep's runs now need no pulse, it is carried from the codes before and reads up to 9% lower than when each code measured its own.
 
@@ -143,32 +143,32 @@ The source inductor resonates with the capacitance at src near twice the carrier
 
 | Source node (extracted pair) | tt | slow | fast | slow_mos_fast_passives | fast_mos_slow_passives |
 |---|---|---|---|---|---|
-| peak frequency | 4.55 GHz | 4.22 GHz | 4.90 GHz | 4.50 GHz | 4.60 GHz |
-| peak impedance | 51.8 ohm | 81.4 ohm | 41.5 ohm | 84.8 ohm | 40.7 ohm |
-| at twice the lowest frequency, against the peak | 0.997 (4.31 GHz) | 0.999 (4.30 GHz) | 0.989 (4.33 GHz) | 1.000 (4.50 GHz) | 0.992 (4.15 GHz) |
-| at twice the highest frequency, against the peak | 0.952 (5.59 GHz) | 0.801 (5.81 GHz) | 0.992 (5.40 GHz) | 0.854 (5.87 GHz) | 0.982 (5.33 GHz) |
+| peak frequency | 4.50 GHz | 4.20 GHz | 4.85 GHz | 4.45 GHz | 4.58 GHz |
+| peak impedance | 51.1 ohm | 79.7 ohm | 41.1 ohm | 82.7 ohm | 40.4 ohm |
+| at twice the lowest frequency, against the peak | 0.997 (4.28 GHz) | 0.999 (4.29 GHz) | 0.989 (4.29 GHz) | 1.000 (4.48 GHz) | 0.991 (4.12 GHz) |
+| at twice the highest frequency, against the peak | 0.950 (5.58 GHz) | 0.799 (5.83 GHz) | 0.992 (5.36 GHz) | 0.852 (5.88 GHz) | 0.982 (5.30 GHz) |
 
-The project's own row source_node_2f holds the smaller ratio at 0.5 or more at every corner. The bench now carries the tank's estimated wire load on the pair's drains, which puts the peak at 4.55 GHz at tt, below the 4.88 GHz for which the source inductor and the src cmim were sized with src alone.
+The project's own row source_node_2f holds the smaller ratio at 0.5 or more at every corner. The bench now carries the tank's estimated wire load on the pair's drains, which puts the peak at 4.50 GHz at tt, below the 4.88 GHz for which the source inductor and the src cmim were sized with src alone.
 
 ## Start-up
 
-The start-up bench ramps vdd and the band pins in 100 ps at code 7 and vtune 1.2 V, from a 10 mV differential initial condition. At the slow corner and 1.08 V the envelope reaches 90% of its final amplitude in 7.2 ns at -40 C and 5.1 ns at 85 C (startup bench, final amplitude from 20 to 30 ns). The start-up bench starts every node from 0 V, so its gates do not start settled, as silicon's do not at power-up.
+The start-up bench ramps vdd and the band pins in 100 ps at code 7 and vtune 1.2 V, from a 10 mV differential initial condition. At the slow corner and 1.08 V the envelope reaches 90% of its final amplitude in 7.0 ns at -40 C and 5.0 ns at 85 C (startup bench, final amplitude from 20 to 30 ns). The start-up bench starts every node from 0 V, so its gates do not start settled, as silicon's do not at power-up.
 
 ![Start-up envelope at the slow corner](startup.png)
 
-The small-signal margin at the same point is 2.19 at -40 C and 2.55 at 85 C, and 2.18 at worst over 10 mismatch samples (gm bench, on the extracted cells, with the varactor and the pairs in the kit's RF mode; 2.53, 2.95 and 2.51 in the models' standard mode). The device table and the start-up budget are in [devices.md](devices.md).
+The small-signal margin at the same point is 2.32 at -40 C and 2.70 at 85 C, and 2.31 at worst over 10 mismatch samples (gm bench, on the extracted cells, with the varactor and the pairs in the kit's RF mode). The varactor's first drawing, 20 fingers of 15.6 um a side, gave 2.20, 2.57 and 2.19, and in the models' standard mode 2.53, 2.95 and 2.51. The device table and the start-up budget are in [devices.md](devices.md).
 
 ## Power, amplitude and stress
 
 | Figure, main bench (code 4, vtune 0.6 V, last 20 cycles of 35 ns) | tt | slow | fast | slow_mos_fast_passives | fast_mos_slow_passives |
 |---|---|---|---|---|---|
-| frequency | 2.384 GHz | 2.422 GHz | 2.360 GHz | 2.500 GHz | 2.287 GHz |
-| core amplitude, peak differential | 1.27 V | 1.07 V | 1.44 V | 1.08 V | 1.43 V |
-| divider input amplitude, peak differential | 0.57 V | 0.47 V | 0.63 V | 0.45 V | 0.67 V |
-| macro power | 4.07 mW | 2.60 mW | 5.82 mW | 2.65 mW | 5.70 mW |
-| peak device stress | 1.30 V | 1.17 V | 1.48 V | 1.15 V | 1.47 V |
+| frequency | 2.389 GHz | 2.425 GHz | 2.365 GHz | 2.503 GHz | 2.291 GHz |
+| core amplitude, peak differential | 1.27 V | 1.08 V | 1.45 V | 1.09 V | 1.43 V |
+| divider input amplitude, peak differential | 0.57 V | 0.48 V | 0.63 V | 0.45 V | 0.67 V |
+| macro power | 4.00 mW | 2.56 mW | 5.73 mW | 2.61 mW | 5.61 mW |
+| peak device stress | 1.31 V | 1.18 V | 1.49 V | 1.15 V | 1.47 V |
 
-The divider input is supplied separately and its current is not part of the macro power. Peak stress is the largest |Vgs| or |Vgd| of the cross pairs, an off switch, the varactor and the buffer followers. Over the sweep's measuring windows it is 1.51 V at fast, 1.52 V at fast and -40 C (stress bench) and 1.54 V at slow, below the 1.65 V of the process specification, with vtune at most 1.2 V. At the slow corners the varactor's gate-to-well voltage sets the peak at vtune 1.2 V, because the replica puts the gates lowest there (near 0.1 V). The swing is limited by the supply rather than by the core current, so a smaller pair lowers the current but hardly the stress.
+The divider input is supplied separately and its current is not part of the macro power. Peak stress is the largest |Vgs| or |Vgd| of the cross pairs, an off switch, the varactor and the buffer followers. Over the sweep's measuring windows it is 1.50 V at fast, 1.52 V at fast and -40 C (stress bench) and 1.54 V at slow, below the 1.65 V of the process specification, with vtune at most 1.2 V. At the slow corners the varactor's gate-to-well voltage sets the peak at vtune 1.2 V, because the replica puts the gates lowest there (near 0.1 V). The swing is limited by the supply rather than by the core current, so a smaller pair lowers the current but hardly the stress.
 
 ## Bias
 
@@ -206,7 +206,7 @@ The varactor places its two devices in two rows, each row a shorted dummy, A B B
 | vco_buffer | 33.4 x 36.0 um | 1,199 um2 | 8 follower fingers, 11 rppd, 2 cmim |
 | vco_band_driver | 7.4 x 10.3 um | 76 um2 | 12 transistors |
 
-The varactor has 28 fingers of 10.7 um a side (299.6 um). Its loss comes from the kit's RF mode (rfmode=1), which carries the gate's and the channel's resistance onto every extracted finger, and shorter fingers lower the gate's share of it. The first drawing, 20 fingers of 15.6 um, had a Q at 2.44 GHz of 11.4 at vtune 0.6 V and 15.7 at 1.0 V at tt, and left a start-up margin of 2.20 at slow and -40 C. The table gives the drawn varactor's C and Q over the corners, differential at 2.44 GHz through the coupling cmim and the gate feeds (varactor_cv bench on the extracted cell, `signoff sim signoff/vco_core.toml varactor_cv --corner C --samples 0`, one run a corner). The row varactor_q_mid of signoff/vco_core.toml holds Q at 0.6 V to at least 12. What loss remains at 0.6 V is mostly the channel near inversion, which shorter fingers barely lower (80 fingers of 3.9 um gave 18.3 at tt, at 91% more CPU time in each whole-circuit transient). The design notes give the comparison of finger lengths.
+The varactor has 28 fingers of 10.7 um a side (299.6 um). Its loss comes from the kit's RF mode (rfmode=1), which carries the gate's and the channel's resistance onto every extracted finger, and shorter fingers lower the gate's share of it. The first drawing, 20 fingers of 15.6 um, had a Q at 2.44 GHz of 11.4 at vtune 0.6 V and 15.7 at 1.0 V at tt, and left a start-up margin of 2.20 at slow and -40 C. The table gives the drawn varactor's C and Q over the corners, differential at 2.44 GHz through the coupling cmim and the gate feeds (varactor_cv bench on the extracted cell, in the `signoff run signoff/vco_core.toml` of the last CI run). The row varactor_q_mid of signoff/vco_core.toml holds Q at 0.6 V to at least 12. What loss remains at 0.6 V is mostly the channel near inversion, which shorter fingers barely lower (80 fingers of 3.9 um gave 18.3 at tt, at 91% more CPU time in each whole-circuit transient). The design notes give the comparison of finger lengths.
 
 | Corner | Q at 0.2 / 0.6 / 1.0 V | C at 0.2 / 0.6 / 1.0 V, fF | C-V midpoint |
 |---|---|---|---|
