@@ -593,4 +593,4 @@ The table compares two CI runs of `signoff run signoff/vco.toml` on a clean clon
 
 The start-up margin at slow and 85 C before the redraw is from the gm bench run beside the variants (see Varactor fingers for Q), since CI prints only the worst of the two temperatures. Every row and goal of both configurations is met in both runs. The band's ends moved by 0.2%, because the narrower varactor was sized to keep its capacitance at vtune 0 and 0.6 V, and the calibration window at fast_mos_slow_passives lost 0.45 MHz with the 3 fF of span that the smaller width gave up there.
 
-CI run 5 took 52.8 minutes of wall time and 375 minutes of CPU time, against 39.0 and 292 for run 4. Other jobs shared the machine through most of run 5 (layout, DRC and short simulation runs in other clones), so its times are high. The ngspice CPU time of the sweep rose from 117 to 142 minutes, the model's from 74 to 102 and the main bench's from 25.2 to 31.7. The side-by-side runs of the finger comparison, on a machine less loaded, put the cost of the redraw at 14% a whole-circuit transient and 23% for the model.
+CI run 5 took 52.8 minutes of wall time and 375 minutes of CPU time, against 39.0 and 292 for run 4. Other jobs shared the machine through most of run 5 (layout, DRC and short simulation runs in other clones), so its times are high. The ngspice CPU time of the sweep rose from 117 to 142 minutes, the model's from 74 to 102 and the main bench's from 25.2 to 31.7. The side-by-side runs of the finger comparison, on a machine less loaded, put the cost of the redraw at 14% a whole-circuit transient and 23% for the model. CI run 6 (commit 54e9221), with nothing else on the machine, took 47.3 minutes and 351 CPU-minutes, including the new configuration of the top cell and the own LU.b and antenna checks, which take under a minute together. Against run 4 its sweep took 138 CPU-minutes instead of 117 (+18%), the model 92 instead of 74 (+25%) and the main bench 29.6 instead of 25.2 (+17%), in line with the side-by-side figures.
