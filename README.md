@@ -118,7 +118,7 @@ The last run of .ci/run on a clean clone, with an empty HOME and CI=true, took 4
 | 5 | 5ff57b6 | 52.8 min | 375 min | SIGNOFF PASS on both configurations with the varactor of 28 fingers of 10.7 um a side; other jobs shared the machine, so the times are high |
 | 6 | 54e9221 | 47.3 min | 351 min | SIGNOFF PASS on vco.toml and vco_macro.toml, SIGNOFF OPEN on vco_core.toml (the routing's LVS, a tool row in signoff/pending), with the redrawn varactor, the drawn routing and top cell, and the own LU.b and antenna rows |
 
-Runs 1, 3 and 4 are the three recorded attempts at the budget, and the best, run 4, misses it by 14.0 minutes of wall time and 142 CPU-minutes. CPU time measured with all 8 cores busy is about 1.4 times the same work on an idle core, so run 4 would have needed about 105 minutes on a 2-core machine. The kit's RF mode more than doubled the cost of every whole-circuit transient, and the economy took back about half of that. Most of what remains is the settled transients themselves: 40 runs of the sweep and 24 of the model at each corner, each from its own operating point. In the sweep a third to half of each run after the first code waits for vtune to recover from the start through its 1 kohm source, with a time constant of 1.1 to 1.5 ns. A stiffer vtune source would remove that wait, but it moves every frequency by up to 0.4%, because the well's source impedance at twice the carrier sets the varactors' common-mode ripple (doc/design_notes.md, "Measuring window of the sweep"). The budget stays open in signoff/pending. The varactor's redraw for Q then added about 14% to every whole-circuit transient and 23% to the model (56 varactor fingers in the RF mode instead of 40), and run 6 took 351 CPU-minutes, 191 over the 160 that the redraw was allowed and 201 over the 150 of the budget, with 47.3 minutes of wall time. On a 2-core machine that is about 125 minutes, over the 120 in which CI must finish, so the next change to the benches must take cost out before it adds any.
+Runs 1, 3 and 4 are the three recorded attempts at the budget, and the best, run 4, misses it by 14.0 minutes of wall time and 142 CPU-minutes. CPU time measured with all 8 cores busy is about 1.4 times the same work on an idle core, so run 4 would have needed about 105 minutes on a 2-core machine. The kit's RF mode more than doubled the cost of every whole-circuit transient, and the economy took back about half of that. Most of what remains is the settled transients themselves: 40 runs of the sweep and 24 of the model at each corner, each from its own operating point. In the sweep a third to half of each run after the first code waits for vtune to recover from the start through its 1 kohm source, with a time constant of 1.1 to 1.5 ns. A stiffer vtune source would remove that wait, but it moves every frequency by up to 0.4%, because the well's source impedance at twice the carrier sets the varactors' common-mode ripple (design notes, "Measuring window of the sweep"). The budget stays open in signoff/pending. The varactor's redraw for Q then added about 14% to every whole-circuit transient and 23% to the model (56 varactor fingers in the RF mode instead of 40), and run 6 took 351 CPU-minutes, 191 over the 160 that the redraw was allowed and 201 over the 150 of the budget, with 47.3 minutes of wall time. On a 2-core machine that is about 125 minutes, over the 120 in which CI must finish, so the next change to the benches must take cost out before it adds any.
 
 ### Time budget
 
