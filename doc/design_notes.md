@@ -594,3 +594,20 @@ The table compares two CI runs of `signoff run signoff/vco.toml` on a clean clon
 The start-up margin at slow and 85 C before the redraw is from the gm bench run beside the variants (see Varactor fingers for Q), since CI prints only the worst of the two temperatures. Every row and goal of both configurations is met in both runs. The band's ends moved by 0.2%, because the narrower varactor was sized to keep its capacitance at vtune 0 and 0.6 V, and the calibration window at fast_mos_slow_passives lost 0.45 MHz with the 3 fF of span that the smaller width gave up there.
 
 CI run 5 took 52.8 minutes of wall time and 375 minutes of CPU time, against 39.0 and 292 for run 4. Other jobs shared the machine through most of run 5 (layout, DRC and short simulation runs in other clones), so its times are high. The ngspice CPU time of the sweep rose from 117 to 142 minutes, the model's from 74 to 102 and the main bench's from 25.2 to 31.7. The side-by-side runs of the finger comparison, on a machine less loaded, put the cost of the redraw at 14% a whole-circuit transient and 23% for the model. CI run 6 (commit 54e9221), with nothing else on the machine, took 47.3 minutes and 351 CPU-minutes, including the new configuration of the top cell and the own LU.b and antenna checks, which take under a minute together. Against run 4 its sweep took 138 CPU-minutes instead of 117 (+18%), the model 92 instead of 74 (+25%) and the main bench 29.6 instead of 25.2 (+17%), in line with the side-by-side figures.
+
+## Band with the drawn routing
+
+The benches still join the leaf cells with the estimated wire load. To see what the drawn routing will do to the band, a copy of the project had the estimate replaced by an instance of vco_routing in the sweep, power-up, source-node and gm decks, with vco_routing added to the sweep's cells, and ran the binding corners once (`signoff sim signoff/vco.toml sweep --corner slow_mos_fast_passives --samples 0`, the same with `--corner fast_mos_slow_passives --at temp=85`, and `signoff sim signoff/vco.toml gm --corner slow --at temp=-40 --samples 0`). Those bench changes are not in the project yet. The extracted routing puts 23.6 fF on tankp and 24.1 fF on tankn, against the estimate's 105 fF a node.
+
+| Figure | Corner | Estimated wire load (CI run 6) | Drawn routing |
+|---|---|---|---|
+| f_low | slow_mos_fast_passives | 2.2399 GHz | 2.2774 GHz |
+| f_high | slow_mos_fast_passives | 2.9385 GHz | 3.0223 GHz |
+| window_margin | slow_mos_fast_passives | 42.8 MHz | 45.5 MHz |
+| f_high | fast_mos_slow_passives | 2.6502 GHz | 2.7204 GHz |
+| f_low | fast_mos_slow_passives | 2.0588 GHz | 2.0934 GHz |
+| overlap | fast_mos_slow_passives | 60.6% | 60.4% |
+| window_margin | fast_mos_slow_passives | 7.98 MHz | 8.58 MHz |
+| startup_margin | slow, -40 C | 2.322 | 2.365 |
+
+The band moves up by 1.7% at its low end and 2.7 to 2.9% at its high end. band_low still meets its limit of 2.30 GHz but misses its goal of 2.2655 GHz by 11.9 MHz at slow_mos_fast_passives, while band_high has 81 MHz beyond its goal. The band must therefore be moved down when the benches take the drawn routing, for example by a larger fixed trim cmim in the band array, which lowers both ends, and the rows and goals judged again at every corner.
