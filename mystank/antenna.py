@@ -8,6 +8,8 @@ import xml.etree.ElementTree as ElementTree
 from collections import Counter
 from pathlib import Path
 
+from mystank.runs import subcircuits
+
 DECK = "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/antenna.drc"
 
 
@@ -76,14 +78,6 @@ def run_deck(layout, report, deck, log):
         raise AntennaError(f"antenna deck failed on {layout} (exit {run.returncode}):\n{tail}")
 
 
-def netlist_cells(path):
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise AntennaError(f"{path}: unreadable netlist ({error})") from None
-    return {line.split()[1] for line in text.splitlines() if line.lower().startswith(".subckt") and len(line.split()) > 1}
-
-
 def check(options):
     layout = Path(options.layout)
     if not layout.is_file():
@@ -96,8 +90,13 @@ def check(options):
     cell = layout.stem
 
     # the bench names its cell, so a layout of another cell fails here instead of passing unchecked
-    if options.netlist and cell not in netlist_cells(options.netlist):
-        raise AntennaError(f"{options.netlist} defines no subcircuit {cell}, the cell of {layout}")
+    if options.netlist:
+        try:
+            cells = subcircuits(options.netlist)
+        except OSError as error:
+            raise AntennaError(f"{options.netlist}: unreadable netlist ({error})") from None
+        if cell not in cells:
+            raise AntennaError(f"{options.netlist} defines no subcircuit {cell}, the cell of {layout}")
 
     folder = Path(options.out)
     folder.mkdir(parents=True, exist_ok=True)

@@ -5,6 +5,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from mystank.runs import subcircuits
+
 # layers and derivations as in the kit's KLayout deck (ihp-sg13g2.drc, common derivations):
 #   pwell    = cell extent not PWell:block (46/21), not NWell (31/0), not the 1 nm rim of DigiSub (60/0)
 #   N+ area  = Activ (1/0) not pSD (14/0) not nSD:block (7/21), and pwell
@@ -92,14 +94,6 @@ def tie_distance(path):
     return high
 
 
-def netlist_cells(path):
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise LatchupError(f"{path}: unreadable netlist ({error})") from None
-    return [line.split()[1] for line in text.splitlines() if line.lower().startswith(".subckt") and len(line.split()) > 1]
-
-
 def main(arguments):
     parser = argparse.ArgumentParser(prog="latchup")
     parser.add_argument("layouts", nargs="*", help="GDS files, one cell each")
@@ -112,9 +106,9 @@ def main(arguments):
     # a cell added to the bench but not to the command would pass unmeasured
     if options.netlist:
         try:
-            cells = netlist_cells(options.netlist)
-        except LatchupError as error:
-            print(f"latchup: {error}", file=sys.stderr)
+            cells = subcircuits(options.netlist)
+        except OSError as error:
+            print(f"latchup: {options.netlist}: unreadable netlist ({error})", file=sys.stderr)
             return 1
         missing = sorted(set(cells) - {Path(path).stem for path in options.layouts})
         if not cells or missing:

@@ -121,6 +121,12 @@ def spice_list(values):
     return " ".join(f"{value:.6g}" for value in values)
 
 
+def subcircuits(netlist):
+    """Names of the subcircuits that a netlist defines."""
+    text = Path(netlist).read_text(errors="replace")
+    return {line.split()[1] for line in text.splitlines() if line.lower().startswith(".subckt") and len(line.split()) > 1}
+
+
 # varactor gates
 
 def gate_devices(netlist, cell, gate):
