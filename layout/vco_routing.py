@@ -2,7 +2,7 @@ import sys
 
 import klayout.db as db
 
-from rules import Drawing, render, write, NTAP_WIDTH, VIA, VIA_ENCLOSURE
+from rules import Drawing, render, write, NTAP_WIDTH, VIA_ENCLOSURE
 
 # floorplan, um: the tank's axis on y = 0 with tankp above, the inductor ports on the right edge
 PLACEMENT = {
@@ -44,10 +44,6 @@ def leaf_pins(cell):
             point = trans * db.DPoint(shape.dtext.x, shape.dtext.y)
             pins[shape.text_string] = (round(point.x, 3), round(point.y, 3))
     return pins
-
-
-def via(d, cut, x, y):
-    d.cuts(cut, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
 
 
 def vertical(d, layer, x, y1, y2, width=LINE_WIDTH):
@@ -103,13 +99,13 @@ def draw_routing(layout):
     for net, sign in (("vdd", 1), ("vss", -1)):
         x, y = driver["band2"][0] + 1.32, sign * 4.45
         d.box("Metal1", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
-        via(d, "Via1", x, y)
+        d.via("Via1", x, y)
         rail_drop(d, x, y - sign * 0.3, sign)
 
     # band array's vss line, up through Via3 where the array has no Metal4
     x = 2.0
     d.box("Metal3", x - 0.3, -0.2, x + 0.3, 0.2)
-    via(d, "Via3", x, 0.0)
+    d.via("Via3", x, 0.0)
     vertical(d, "Metal4", x, -RAIL[0] - 1.8, 0.3)
     d.cuts("Via3", x - 0.24, -RAIL[0] - 1.8, x + 0.24, -RAIL[0] - 0.2)
 
