@@ -1,7 +1,6 @@
 output buffer alone at 1.0 v peak differential and 2.44 ghz, loaded by the divider input
 
 .include ../cells/divider_input.spice
-.include wire_load.spice
 
 * supplies, the divider on its own as in the main bench
 vsup vdd 0 {vdd}
@@ -18,8 +17,8 @@ rdrivep drivep tankp 30
 rdriven driven tankn 30
 
 xbuf tankp tankn outp outn vdd 0 vco_buffer
-* the wire load's tank caps sit on the drive and its source cap is shorted, so the outputs see its 30 fF a side
-xwire tankp tankn 0 outp outn 0 vco_wire_load
+* the routing's tank busses sit on the drive and its other nets are held, so the outputs see the drawn output lines
+xwire tankp tankn 0 vdd 0 0 0 0 0 outp outn vco_routing
 xdiv outp outn divsup 0 divider_input
 
 .control

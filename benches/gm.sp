@@ -1,7 +1,6 @@
 start-up margin, cross pairs against tank loss at code 7
 
 .include ../cells/vco.spice
-.include wire_load.spice
 
 * supplies
 vsup sup 0 {vdd}
@@ -27,7 +26,7 @@ xdrv band0 band1 band2 b0 b1 b2 bn0 bn1 bn2 vdd 0 vco_band_driver
 xvar pp pn vtune vdd 0 vco_varactor
 xbuf pp pn outp outn vdd 0 vco_buffer
 xload outp outn divsup 0 divider_input
-xwire pp pn src outp outn 0 vco_wire_load
+xwire pp pn src vdd 0 vtune band0 band1 band2 outp outn vco_routing
 xlpass pp pn tank_inductor
 ipass pn pp dc 0 ac 1
 * the passive tank has no dc path of its own; 1 gohm ties it to the pair's level

@@ -3,7 +3,6 @@ power-up at the reset code 0 with vtune at the search point, for the gates' star
 .include @HEADER@
 .include @NETLIST@
 .include @VCO@
-.include @WIRE@
 
 * supply and pins ramp together in 100 ps
 vsup sup 0 pwl(0 0 100p {vdd})
@@ -18,7 +17,6 @@ rband1 band_src band1 1k
 rband2 band_src band2 1k
 
 xvco vdd 0 vtune band0 band1 band2 outp outn vco
-xwire xvco.tankp xvco.tankn xvco.src outp outn 0 vco_wire_load
 xdiv outp outn divsup 0 divider_input
 
 .ic v(xvco.tankp)=5m v(xvco.tankn)=-5m

@@ -1,7 +1,6 @@
 source node impedance of the cross pairs at their operating point
 
 .include ../cells/vco.spice
-.include wire_load.spice
 
 vsup sup 0 {vdd}
 rsup sup vdd 1
@@ -11,7 +10,7 @@ cdec vdd 0 100p
 xpair tankp tankn src vdd 0 vco_cross_pair
 xlsrc src 0 source_inductor
 xltank tankp tankn tank_inductor
-xwire tankp tankn src 0 0 0 vco_wire_load
+xwire tankp tankn src vdd 0 0 0 0 0 0 0 vco_routing
 isrc 0 src dc 0 ac 1
 
 .control

@@ -1,7 +1,6 @@
 start-up from a 10 mv kick with a 100 ps supply ramp, code 7
 
 .include ../cells/vco.spice
-.include wire_load.spice
 
 * supply and pins ramp together in 100 ps
 vsup sup 0 pwl(0 0 100p {vdd})
@@ -18,7 +17,6 @@ rband1 band_src band1 1k
 rband2 band_src band2 1k
 
 xvco vdd 0 vtune band0 band1 band2 outp outn vco
-xwire xvco.tankp xvco.tankn xvco.src outp outn 0 vco_wire_load
 xdiv outp outn divsup 0 divider_input
 
 .ic v(xvco.tankp)=5m v(xvco.tankn)=-5m

@@ -1,7 +1,7 @@
 * binary-weighted switched capacitor array
 .subckt vco_band_array tankp tankn b0 b1 b2 bn0 bn1 bn2 vss
-* fixed trim, cut to centre the band once the cells were extracted
-xtrim tankp tankn cap_cmim w=2.2u l=2.2u
+* fixed trim, sized to centre the band on the extracted cells and routing
+xtrim tankp tankn cap_cmim w=5.3u l=5.3u
 
 * band array, bit k has 2^k units
 xu0 tankp tankn b0 bn0 vss vco_switch_unit

@@ -37,8 +37,7 @@ def corner_files():
 
 def deck_files(header, netlist):
     """Tokens of the files that every whole-circuit or block deck includes."""
-    return {"HEADER": header, "NETLIST": netlist, "VCO": ROOT / "cells" / "vco.spice",
-            "WIRE": BENCHES / "wire_load.spice"}
+    return {"HEADER": header, "NETLIST": netlist, "VCO": ROOT / "cells" / "vco.spice"}
 
 
 def elapsed(started):

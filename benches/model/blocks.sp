@@ -3,7 +3,6 @@ model: band array bits, buffer with its load, tank inductor, and the kit resisto
 .include @HEADER@
 .include @NETLIST@
 .include @VCO@
-.include @WIRE@
 
 vsup vdd 0 {vdd}
 vdiv divsup 0 {vdd}
@@ -27,10 +26,10 @@ i1 n1 p1 dc 0 ac 1
 i2 n2 p2 dc 0 ac 1
 i4 n4 p4 dc 0 ac 1
 
-* buffer into the divider input, with the output wire load only
+* buffer into the divider input, with the drawn routing's output lines; its tank busses are the core's
 xbuf bp bn outp outn vdd 0 vco_buffer
 xdiv outp outn divsup 0 divider_input
-xwire 0 0 0 outp outn 0 vco_wire_load
+xwire 0 0 0 vdd 0 0 0 0 0 outp outn vco_routing
 rbp bp cm 1g
 rbn bn cm 1g
 ibuf bn bp dc 0 ac 1

@@ -3,17 +3,16 @@ model: large-signal admittance of the cross pairs with the band array at code 0,
 .include @HEADER@
 .include @NETLIST@
 .include @VCO@
-.include @WIRE@
 
 * supplies
 vsup sup 0 {vdd}
 rsup sup vdd 1
 cdec vdd 0 100p
 
-* core at code 0, with its source inductor and the wire loads
+* core at code 0, with its source inductor and the drawn routing
 xcore tankp tankn src 0 0 0 vdd vdd vdd vdd 0 vco_core
 xlsrc src 0 source_inductor
-xwire tankp tankn src outp outn 0 vco_wire_load
+xwire tankp tankn src vdd 0 vtune 0 0 0 outp outn vco_routing
 
 * The varactor at vtune 0.6 V and the buffer with its load hang on the tank through sense sources.
 * Their currents are taken out of the core's, and they load the tank's common mode as in the VCO.

@@ -3,7 +3,6 @@ model: noise of the tank and the cross pairs at the carrier, and of the tuning p
 .include @HEADER@
 .include @NETLIST@
 .include @VCO@
-.include @WIRE@
 
 vsup sup 0 {vdd}
 rsup sup vdd 1
@@ -18,7 +17,7 @@ rtune tune_src vtune 1k
 xvar tankp tankn vtune vdd 0 vco_varactor
 xbuf tankp tankn outp outn vdd 0 vco_buffer
 xdiv outp outn divsup 0 divider_input
-xwire tankp tankn 0 outp outn 0 vco_wire_load
+xwire tankp tankn src vdd 0 vtune 0 0 0 outp outn vco_routing
 xltank tankp tankn tank_inductor
 rtankp tankp cm 1g
 itank tankn tankp dc 0 ac 1

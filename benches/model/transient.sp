@@ -3,7 +3,6 @@ model: whole-circuit transients for the comparison, one per code, loaded by the 
 .include @HEADER@
 .include @NETLIST@
 .include @VCO@
-.include @WIRE@
 
 * supplies
 vsup sup 0 {vdd}
@@ -22,7 +21,6 @@ rband1 band1_src band1 1k
 rband2 band2_src band2 1k
 
 xvco vdd 0 vtune band0 band1 band2 outp outn vco
-xwire xvco.tankp xvco.tankn xvco.src outp outn 0 vco_wire_load
 xdiv outp outn divsup 0 divider_input
 
 * each run starts from its operating point, so a short current pulse starts the tank
