@@ -188,6 +188,9 @@ def main():
             curves = [[tune] + [model.frequency(code, tune) for code in range(8)] for tune in tunes]
             np.savetxt(folder / "model_curves.txt", curves, fmt="%.9g", comments="",
                        header="vtune " + " ".join(f"f_code{code}" for code in range(8)))
+            amplitudes = [[tune] + [model.operating_point(code, tune)[1] for code in range(8)] for tune in tunes]
+            np.savetxt(folder / "model_amplitudes.txt", amplitudes, fmt="%.9g", comments="",
+                       header="vtune " + " ".join(f"amp_code{code}" for code in range(8)))
 
             # noise at the operating point for 2.44 GHz
             f_search = [model.frequency(code, SEARCH_TUNE) for code in range(8)]
@@ -254,7 +257,8 @@ def main():
         for tune in SLOPE_TUNES:
             show(f"slope_code{code}_vt{round(tune * 1000)}_mhz_per_v", model.tuning_slope(code, tune) / 1e6, 5)
 
-    phase_noise(model, logs, temperature, noise_code, noise_tune, landed)
+    noise = phase_noise(model, logs, temperature, noise_code, noise_tune, landed)
+    np.savetxt(folder / "model_noise.txt", [[OFFSET_HZ, noise]], fmt="%.9g", comments="", header="offset_hz pn_dbc")
 
     wall, cpu = runs.elapsed(started)
     show("model_wall_s", wall, 4)
@@ -369,7 +373,9 @@ def phase_noise(model, logs, temperature, code, tune, landed):
         show("pn_fm_bias_dbc", fm_bias, 4)
     else:
         print("model: the varactor bias resistors add no noise at the offset")
-    show("pn_1mhz_dbc", power_sum_db([carrier, fm_vtune, fm_bias]), 4)
+    total = power_sum_db([carrier, fm_vtune, fm_bias])
+    show("pn_1mhz_dbc", total, 4)
+    return total
 
 
 if __name__ == "__main__":
