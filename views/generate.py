@@ -303,7 +303,7 @@ def sv_view(run, header):
               "    initial begin",
               "        phase = 0.0;",
               "        seed = SEED;",
-              "        div16 = 1'b0;",
+              "        div16 = 1'b1;",
               "        last = $realtime;",
               "        #0;",
               "        forever begin",
@@ -413,13 +413,13 @@ def write(folder, command, out=VIEWS, fault=FAULT):
     return written
 
 
-def main(argv=None):
+def main(argv=None, out=VIEWS, fault=FAULT):
     parser = argparse.ArgumentParser(description="write the VCO's behavioural views from the model bench's output")
     parser.add_argument("folder", help="the model bench's output, a run folder a corner (build/signoff/vco/spec/model)")
     arguments = parser.parse_args(argv)
     command = "python3 views/generate.py " + arguments.folder
     try:
-        for path in write(Path(arguments.folder), command):
+        for path in write(Path(arguments.folder), command, out, fault):
             print(f"wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
     except ViewError as error:
         print(f"views: {error}", file=sys.stderr)

@@ -1081,7 +1081,7 @@ module mystank_vco #(
     initial begin
         phase = 0.0;
         seed = SEED;
-        div16 = 1'b0;
+        div16 = 1'b1;
         last = $realtime;
         #0;
         forever begin
