@@ -5,7 +5,7 @@ CONFIG = signoff/vco.toml
 CORE_CONFIG = signoff/vco_core.toml
 MACRO_CONFIG = signoff/vco_macro.toml
 
-.PHONY: main test signoff sweep stress startup gm varactor devices source_node crossings vtune_supply plots layout layout_plots sweep_mismatch flow clean
+.PHONY: main test signoff views sweep stress startup gm varactor devices source_node crossings vtune_supply plots layout layout_plots sweep_mismatch flow clean
 
 # whole circuit at the typical corner, with its results table
 main: layout
@@ -13,10 +13,11 @@ main: layout
 	cat build/main/spec/table.md
 
 test: layout
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q tests --ignore=tests/after_signoff
 	signoff run $(CORE_CONFIG)
 	signoff run $(MACRO_CONFIG)
 	signoff run $(CONFIG)
+	$(PYTHON) -m pytest -q tests/after_signoff
 
 signoff: layout
 	signoff run $(CORE_CONFIG)
@@ -62,6 +63,10 @@ layout:
 # band sweep with five fixed-seed mismatch samples at tt, outside CI
 sweep_mismatch: layout
 	signoff sim benches/mismatch.toml sweep --corner tt --at temp=27 --samples 5 --out build/sweep_mismatch
+
+# behavioural views from the model's tables of the last `make signoff` or `make test`
+views:
+	$(PYTHON) views/generate.py $(RUN)/spec/model
 
 # band-select logic through the stock OpenROAD flow, run folders in build/flow
 flow:
