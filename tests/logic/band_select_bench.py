@@ -8,7 +8,9 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer, ValueChange
 from cocotb.utils import get_sim_time
 
+from mystank.model import SEARCH_TUNE
 from mystank.search import PRESCALE, REFERENCE_WAIT_CYCLES, WINDOW_S, search, target_count
+from views import generate
 
 REFERENCE_PS = 25_000
 BIAS_CYCLES = REFERENCE_WAIT_CYCLES
@@ -23,6 +25,16 @@ BAND_TARGETS_GHZ = (2.400, 2.4205, 2.441, 2.4625, 2.4835)
 
 CASES_FILE = pathlib.Path(__file__).resolve().parents[1] / "cases" / "typical_frequencies.json"
 TYPICAL_HZ = [frequency * 1e9 for frequency in json.loads(CASES_FILE.read_text())["frequencies_ghz"]]
+VIEW_FILE = pathlib.Path(__file__).resolve().parents[2] / "views" / "mystank_vco.sv"
+
+
+def view_frequencies():
+    """Each corner's frequency per code at the search's vtune, from the SystemVerilog view's tables."""
+    point = int(abs(generate.TUNES - SEARCH_TUNE).argmin())
+    if abs(generate.TUNES[point] - SEARCH_TUNE) > 1e-9:
+        raise ValueError(f"the views hold no vtune point at {SEARCH_TUNE} V")
+    return {corner: [float(value) for value in frequency[point]]
+            for corner, (frequency, _, _) in generate.parse_sv_view(VIEW_FILE).items()}
 
 
 def scaled(factor):
@@ -408,6 +420,12 @@ async def band_select_cases(dut):
     await bench.cycles(SEARCH_CYCLES)
     tally.check(case, len(bench.monitor.windows) == windows and dut.done.value == 1, "a held start ran a second search")
     dut.start.value = 0
+
+    # targets across the band on each corner's table from the views, at the search's vtune
+    for index, (corner, frequencies) in enumerate(view_frequencies().items()):
+        await bench.reset(f"{corner} view", frequencies, 1100 + index)
+        for target_ghz in BAND_TARGETS_GHZ:
+            await bench.search_case(f"{corner} view {target_ghz} GHz", frequencies, target_ghz * 1e9)
 
     summary = {
         "complete": True,
