@@ -16,16 +16,14 @@ from views import generate
 TUNE_POINTS = (0, 12, 24)
 STEP = 10e-12
 CARRIER_CYCLES = 40
-DIVIDER_CYCLES = 8
-# eight div16 cycles at the lowest frequency of any corner, with a margin
-STOP = 70e-9
+DIVIDER_CYCLES = 4
 
 
 def label(code, point):
     return f"c{code}t{point}"
 
 
-def deck(view, vdd):
+def deck(view, vdd, stop):
     lines = ["view bench, every code at vtune 0, 0.6 and 1.2 V",
              f".include {view}",
              ".options method=gear reltol=1e-4",
@@ -41,7 +39,7 @@ def deck(view, vdd):
     lines += [".control",
               "set wr_singlescale",
               "set wr_vecnames",
-              f"tran {STEP:.3g} {STOP:.3g} 0 {STEP:.3g}",
+              f"tran {STEP:.3g} {stop:.4g} 0 {STEP:.3g}",
               *(f"let out_{name} = v(p_{name}) - v(n_{name})" for name in names),
               *(f"let div_{name} = v(d_{name}) - {vdd}/2" for name in names),
               "wrdata view_out.txt " + " ".join(f"out_{name}" for name in names),
@@ -65,7 +63,9 @@ def main():
     frequency, _, _ = generate.parse_spice_view(view)
 
     (folder / ".spiceinit").write_text("set num_threads=1\n")
-    text, names = deck(view, vdd)
+    # one div16 cycle more than measured at the table's lowest frequency
+    stop = (DIVIDER_CYCLES + 1) * 16 / frequency.min()
+    text, names = deck(view, vdd, stop)
     (folder / "view.sp").write_text(text)
     run_deck(folder, "view.sp")
 

@@ -1,11 +1,7 @@
 #!/usr/bin/env python3
-"""Behavioural views of the VCO for synthesizer studies, written from the model bench's run folders.
+"""Writes the VCO's behavioural views from the model bench's run folders, one a corner.
 
     python3 views/generate.py build/signoff/vco/spec/model
-
-The folder holds one run folder a corner, each with model_curves.txt, model_amplitudes.txt and
-model_noise.txt. The ngspice view of each corner, the SystemVerilog view of all five and the
-planted stale-table fault are written beside this script.
 """
 
 import argparse

@@ -1,6 +1,6 @@
 * generated file, do not edit
-* written by `python3 views/generate.py /tmp/h1_build/signoff/vco/spec/model`
-* from the model bench's run folders in /tmp/h1_build/signoff/vco/spec/model (input tables sha256 f602bb980796)
+* written by `python3 views/generate.py /tmp/ci_main_refit/build/signoff/vco/spec/model`
+* from the model bench's run folders in /tmp/ci_main_refit/build/signoff/vco/spec/model (input tables sha256 f602bb980796)
 * corner fast_mos_slow_passives, phase-noise estimate -118.0762 dBc/Hz at 1 MHz,
 * white FM of 3.11465 Hz^2/Hz
 
