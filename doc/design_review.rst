@@ -130,8 +130,8 @@ The plan was reviewed against the specification and its locked limits before des
    * - R14
      - The estimated wire loads sat in cells/vco.spice and cells/vco_core.spice, which the drawn top will replace, and the top's LVS refuses ideal elements.
      - high
-     - The estimates are in benches/wire_load.spice, which only the benches include. The model will take its routing capacitance from the extracted top.
-     - The cells' netlists hold no ideal element. The model's routing from the extracted top is not built yet.
+     - The estimates were moved to a bench-only file and then replaced by the drawn routing vco_routing, which cells/vco.spice and the model's block decks instantiate, so the model's routing capacitance comes from the routing's extraction.
+     - The cells' netlists hold no ideal element, no bench includes an estimated wire load, and signoff's notes name only the inductors and divider_input as schematics. model_agreement holds the model to the whole-circuit transients on the same netlists.
    * - R15
      - Once the varactor is drawn, a fault that patches only its schematic no longer reaches the extracted netlist that calibration simulates.
      - high
@@ -185,5 +185,5 @@ The plan was reviewed against the specification and its locked limits before des
    * - R25
      - The block benches gm, source_node and the model's core and noise runs see the routing only through the bench-only wire loads, and drawing the top and deleting that file would leave them with no routing at all. Listing the top beside its leaves would hide the leaves' layouts.
      - high
-     - The routing is drawn as a leaf cell of its own, vco_routing, and the top vco_macro places the leaves and the routing and is judged alone in signoff/vco_macro.toml. Its extraction against the leaves and routing extracted apart is recorded in doc/design_notes.md. The benches do not use vco_routing yet, and it stands in signoff/pending.
-     - routing_tank_cap and routing_tank_imbalance in signoff/vco_core.toml, macro_cap_code0 and macro_cap_code7 with drc, lvs, pex and lef in signoff/vco_macro.toml. startup_margin and source_node_2f on the drawn routing are not built yet.
+     - The routing is drawn as a leaf cell of its own, vco_routing, and the top vco_macro places the leaves and the routing and is judged alone in signoff/vco_macro.toml. Its extraction against the leaves and routing extracted apart is recorded in doc/design_notes.md. Every bench of signoff/vco.toml, the buffer bench and the model simulate vco_routing's extraction, and the array's trim was enlarged to re-centre the band (doc/design_notes.md).
+     - routing_tank_cap and routing_tank_imbalance in signoff/vco_core.toml, macro_cap_code0 and macro_cap_code7 with drc, lvs, pex and lef in signoff/vco_macro.toml. startup_margin, source_node_2f and every other row of signoff/vco.toml on the drawn routing.

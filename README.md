@@ -13,7 +13,7 @@ Mystank is a 2.4 GHz LC VCO hard macro for IHP SG13G2, built on sg13_lv devices 
        +-- vco_buffer (NMOS followers, 0.85 V gate bias) -- outp/outn -> divider_input
 ```
 
-Every leaf cell of the core is drawn: the cross pair, the band array, the varactor, the buffer and the band driver, each by its own klayout.db script under layout/ with the kit's rules and drawing helpers in layout/rules.py (`make layout`). They pass the kit's DRC and netgen LVS and are simulated as Magic's capacitance-only extraction in every transistor bench, with the varactor and the cross pairs in the kit's RF mode (rfmode=1), whose gate and channel resistance set the varactor's loss. The prescaler's input stage that the buffer drives and the two inductors are simulated as schematics, and the routing between the cells' pins is an estimated wire load in benches/wire_load.spice, which only the benches include. The drawn cells hold their own wiring up to their pins. The wiring between them is drawn too, as the leaf cell vco_routing, and the top cell vco_macro places the five leaves and the routing, with its own configuration and LEF abstract, but the benches do not use the drawn routing yet, so the estimate kept its values (about 105 fF a tank node, against about 25 fF in the drawing). Every frequency is measured with the varactor gates at their settled level, the bias plus the feed resistance times the cycle-mean gate current, which a short transient would otherwise leave behind (benches/settle.ctl), and the band sweep also waits for the vtune pin to recover from the start. The band-select search that calibrates the code is synthesisable SystemVerilog (rtl/band_select.sv), checked by a cocotb bench under Icarus against the Python search in mystank/search.py and taken through the kit's stock OpenROAD flow (`make flow`). A Python model (mystank/model.py), fitted at each corner from block runs of the same netlists, gives the frequency per code and vtune, the amplitude, the calibration result and a phase-noise estimate.
+Every leaf cell of the core is drawn: the cross pair, the band array, the varactor, the buffer and the band driver, each by its own klayout.db script under layout/ with the kit's rules and drawing helpers in layout/rules.py (`make layout`). They pass the kit's DRC and netgen LVS and are simulated as Magic's capacitance-only extraction in every transistor bench, with the varactor and the cross pairs in the kit's RF mode (rfmode=1), whose gate and channel resistance set the varactor's loss. The wiring between the cells' pins is drawn as the leaf cell vco_routing and simulated as its extraction in every bench and in the model, and the top cell vco_macro places the five leaves and the routing, with its own configuration and LEF abstract. The prescaler's input stage that the buffer drives and the two inductors are simulated as schematics. Every frequency is measured with the varactor gates at their settled level, the bias plus the feed resistance times the cycle-mean gate current, which a short transient would otherwise leave behind (benches/settle.ctl), and the band sweep also waits for the vtune pin to recover from the start. The band-select search that calibrates the code is synthesisable SystemVerilog (rtl/band_select.sv), checked by a cocotb bench under Icarus against the Python search in mystank/search.py and taken through the kit's stock OpenROAD flow (`make flow`). A Python model (mystank/model.py), fitted at each corner from block runs of the same netlists, gives the frequency per code and vtune, the amplitude, the calibration result and a phase-noise estimate.
 
 ## Results
 
@@ -148,15 +148,16 @@ The specification also asks for an own measurement of the kit's LU.b and wide-li
 
 | Path | Contents |
 |---|---|
-| cells/ | one subcircuit a file, and the wrappers vco_core.spice and vco.spice that join the cells and the inductors for the benches |
+| cells/ | one subcircuit a file, the top vco_macro.spice, and the wrappers vco_core.spice and vco.spice that join the cells, the routing and the inductors for the benches |
 | layout/ | one klayout.db script a drawn cell, and rules.py with the kit's rules and the drawing helpers they share |
-| benches/ | ngspice decks, the post scripts that read their waveforms, the command benches that run the sweep, stress, main and model decks, the gate-settling block that they share (settle.ctl) and the estimated wire loads (wire_load.spice) |
+| benches/ | ngspice decks, the post scripts that read their waveforms, the command benches that run the sweep, stress, main and model decks, the gate-settling block that they share (settle.ctl) and the view bench |
 | mystank/measure.py | frequency from crossings, amplitude, start-up time, band overlap, the calibration window, the gates' offset from their settled level and the source node's impedance |
 | mystank/latchup.py | the own LU.b measurement on the drawn GDS |
 | mystank/antenna.py | the kit's antenna deck on vco_macro, and its report read into a count |
 | mystank/runs.py | writing and running the decks of the command benches, and the tokens of the gate-settling block |
 | mystank/search.py | the band search in Python, the reference of the logic |
 | mystank/model.py | the model, its fit from block runs, calibration and phase-noise estimate |
+| views/ | the behavioural ngspice and SystemVerilog views and their generator (generate.py) |
 | rtl/ | band_select.sv |
 | flow/ | the OpenROAD flow script, its configuration and constraints |
 | tests/ | tests of the measurement, search and model code, the logic bench and reset test (tests/logic), and the planted faults |

@@ -554,7 +554,7 @@ The row of signoff/vco_macro.toml holds the differential capacitance at tankp an
 | slow_mos_fast_passives | 733.0 fF | 736.2 fF | 1095.2 fF | 1098.5 fF |
 | fast_mos_slow_passives | 776.3 fF | 779.5 fF | 1237.1 fF | 1240.4 fF |
 
-The split extraction reads 3.2 to 3.3 fF more at every corner and code. Summed over the extracted netlists, each tank node has about 7 fF less wiring capacitance in the macro (125.6 against 132.9 fF on tankp). Extracted apart, the routing's busses are counted down to the substrate even where they lie over the leaves' own tank metal (the varactor's plates, the band array's bus ends and the buffer's and pair's pads), which gives about 11 fF a node too much to vss. The split extraction leaves out what the routing couples to the leaves' other nets: 1.0 fF more between tankp and tankn, 1.1 fF from tankp to vdd and 0.4 fF from tankn to src, mostly where supply drops and the varactor's gate feeds pass under the busses. The net difference is about 0.4% of the tank capacitance, 0.2% of the frequency.
+These figures are from the band array with its earlier 2.2 um trim (see Benches on the drawn routing). The split extraction reads 3.2 to 3.3 fF more at every corner and code. Summed over the extracted netlists, each tank node has about 7 fF less wiring capacitance in the macro (125.6 against 132.9 fF on tankp). Extracted apart, the routing's busses are counted down to the substrate even where they lie over the leaves' own tank metal (the varactor's plates, the band array's bus ends and the buffer's and pair's pads), which gives about 11 fF a node too much to vss. The split extraction leaves out what the routing couples to the leaves' other nets: 1.0 fF more between tankp and tankn, 1.1 fF from tankp to vdd and 0.4 fF from tankn to src, mostly where supply drops and the varactor's gate feeds pass under the busses. The net difference is about 0.4% of the tank capacitance, 0.2% of the frequency.
 
 Commands run:
 - `make layout`
@@ -565,8 +565,6 @@ Commands run:
 - `signoff extract signoff/vco_core.toml` and `signoff extract signoff/vco_macro.toml vco_macro`, whose netlists gave the sums per net
 
 signoff's LVS refuses vco_routing alone with "the schematic holds no device", because the cell holds only wires and tie strips. That item stands as a tool row in signoff/pending, and the LVS of vco_macro matches the routing's nets in place. signoff/vco.toml was not run, since its benches still use the estimated wire loads and none of its inputs changed. The kit's antenna deck was not run on the macro. Every N+ area of the macro outside an n-well lies within 10.18 um of a substrate tie, which the row latchup_tie_distance of signoff/vco_core.toml measures on vco_macro as well as on each drawn cell.
-
-signoff's LVS refuses vco_routing alone with "the schematic holds no device", because the cell holds only wires and tie strips. That item stands as a tool row in signoff/pending, and the LVS of vco_macro matches the routing's nets in place. signoff/vco.toml was not run, since its benches still use the estimated wire loads and none of its inputs changed. The kit's antenna deck was not run on the macro. Every N+ area of the macro outside an n-well lies within 10.2 um of a substrate tie, measured once with a KLayout script over the built GDS; the project's own LU.b row is not written yet.
 
 ## Antenna check
 
