@@ -17,8 +17,9 @@ sys.path.insert(0, str(ROOT))
 from mystank import measure, runs, search
 from mystank.runs import SimulationError, printed, run_deck, setting, spice_list, write_spiceinit
 from mystank.model import (BOLTZMANN, CELSIUS_ZERO, SEARCH_TUNE, TUNE_RANGE, AdmittanceTable,
-                           FrequencyTable, Model, ModelError, admittance, array_bits, calibrate,
-                           calibration_targets, fm_noise, fundamental, land, leeson, power_sum_db)
+                           FrequencyTable, Model, ModelError, ThirdHarmonic, admittance, array_bits, calibrate,
+                           calibration_targets, conjugate_response, fm_noise, fundamental, land, leeson,
+                           power_sum_db)
 
 TEMPLATES = ROOT / "benches" / "model"
 PARALLEL = 6
@@ -29,7 +30,9 @@ TRANSIENT_CODES = ((0, 1), (2, 3), (4, 5), (6, 7))
 CORE_FREQUENCIES = (2.05e9, 2.45e9, 2.85e9)
 CORE_AMPLITUDES = (0.2, 0.5, 0.8, 1.1, 1.4, 1.7, 2.0)
 CORE_SETTLE, CORE_CYCLES = 1.5e-9, 3
-HARMONICS = (3, 5)
+# each core run again with a third harmonic probe (V differential) at two phases against sin(3 w t)
+THIRD_PROBE = 0.1
+CORE_PROBES = {"core": (0, 0), "third_sine": (THIRD_PROBE, 0), "third_cosine": (THIRD_PROBE, 90)}
 VARACTOR_FREQUENCY = 2.44e9
 # Each point where the window and df/dvtune are read (0.2, 0.6 and 1.0 V) keeps both neighbours
 # 0.1 V away, because PCHIP takes a node's slope from its two secants. Between them 0.2 V will do.
@@ -62,24 +65,56 @@ VARACTOR_TIMING = {"first": 2e-9, "stop": 40e-9, "step": "$&step", "final_cycles
 
 # tables from the runs
 
-def driven_table(folder, pattern, rows, columns, frequency_of_row, cycles, file_columns, orders=()):
-    """Amplitude, admittance and harmonic currents of each driven run, a row per outer variable."""
-    amplitudes, values, harmonics = [], [], {order: [] for order in orders}
+def driven_table(folder, pattern, rows, columns, frequency_of_row, cycles, file_columns):
+    """Amplitude and admittance of each driven run, a row per outer variable."""
+    amplitudes, values = [], []
     for row in range(rows):
-        row_amplitudes, row_values, row_harmonics = [], [], {order: [] for order in orders}
+        row_amplitudes, row_values = [], []
         for column in range(columns):
             table = read_columns(folder / pattern.format(row=row, column=column), file_columns)
             time_s, voltage, current = table[:, 0], table[:, 1], table[:, 2]
             frequency = frequency_of_row(row)
             row_amplitudes.append(abs(fundamental(time_s, voltage, frequency, cycles)))
             row_values.append(admittance(time_s, voltage, current, frequency, cycles))
-            for order in orders:
-                row_harmonics[order].append(abs(fundamental(time_s, current, order * frequency, order * cycles)))
         amplitudes.append(row_amplitudes)
         values.append(row_values)
-        for order in orders:
-            harmonics[order].append(row_harmonics[order])
-    return np.array(amplitudes), np.array(values), {order: np.array(rows) for order, rows in harmonics.items()}
+    return np.array(amplitudes), np.array(values)
+
+
+def core_runs(folder, name):
+    """Amplitude, fundamental admittance, and third harmonic voltage and current against the
+    fundamental's phase, of each core run of one probe, a row per frequency."""
+    shape = (len(CORE_FREQUENCIES), len(CORE_AMPLITUDES))
+    amplitudes = np.zeros(shape)
+    values, voltages, currents = (np.zeros(shape, dtype=complex) for _ in range(3))
+    for row, frequency in enumerate(CORE_FREQUENCIES):
+        for column in range(shape[1]):
+            table = read_columns(folder / f"{name}_f{row}_a{column}.txt", 4)
+            time_s, voltage, current = table[:, 0], table[:, 1], table[:, 2]
+            phasor = fundamental(time_s, voltage, frequency, CORE_CYCLES)
+            turn = np.exp(-3j * np.angle(phasor))
+            amplitudes[row, column] = abs(phasor)
+            values[row, column] = fundamental(time_s, current, frequency, CORE_CYCLES) / phasor
+            voltages[row, column] = fundamental(time_s, voltage, 3 * frequency, 3 * CORE_CYCLES) * turn
+            currents[row, column] = fundamental(time_s, current, 3 * frequency, 3 * CORE_CYCLES) * turn
+    return amplitudes, values, voltages, currents
+
+
+def third_harmonic(folder, amplitudes, values, voltages, currents):
+    """The core's third harmonic under the sine drive and the response to it that the two probes give."""
+    probes = [core_runs(folder, name)[1:] for name in CORE_PROBES if name != "core"]
+    responses = np.zeros((4, *values.shape), dtype=complex)
+    for row, column in np.ndindex(values.shape):
+        point = (row, column)
+        changes = [voltage[point] - voltages[point] for _, voltage, _ in probes]
+        admittances = conjugate_response(changes, [value[point] - values[point] for value, _, _ in probes])
+        third_currents = conjugate_response(changes, [current[point] - currents[point] for _, _, current in probes])
+        responses[(slice(None), *point)] = (*admittances, *third_currents)
+    gain, mirror, current_gain, current_mirror = (AdmittanceTable(CORE_FREQUENCIES, amplitudes, response)
+                                                  for response in responses)
+    return ThirdHarmonic(AdmittanceTable(CORE_FREQUENCIES, amplitudes, voltages),
+                         AdmittanceTable(CORE_FREQUENCIES, amplitudes, currents),
+                         (gain, mirror), (current_gain, current_mirror))
 
 
 def nearest_core_row():
@@ -142,9 +177,10 @@ def main():
     common = runs.deck_files(header, netlist)
 
     # decks
-    core_decks = [write_deck(folder, "core.sp", f"core_{row}.sp", {
+    core_decks = {name: [write_deck(folder, "core.sp", f"{name}_{row}.sp", {
         **common, "FREQUENCY": frequency, "ROW": row, "AMPLITUDES": spice_list(CORE_AMPLITUDES),
-        "SETTLE": CORE_SETTLE, "CYCLES": CORE_CYCLES}) for row, frequency in enumerate(CORE_FREQUENCIES)]
+        "SETTLE": CORE_SETTLE, "CYCLES": CORE_CYCLES, "NAME": name, "PROBE": probe, "PROBE_PHASE": phase})
+        for row, frequency in enumerate(CORE_FREQUENCIES)] for name, (probe, phase) in CORE_PROBES.items()}
     carrier_row = nearest_core_row()
     blocks_deck = write_deck(folder, "blocks.sp", "blocks.sp", {
         **common, "POINTS": AC_POINTS, "FIRST": AC_FIRST, "LAST": AC_LAST})
@@ -160,8 +196,9 @@ def main():
     # goes first. The others fill the free slots, and the noise deck waits for the fit.
     logs = {}
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-        carrier_run = pool.submit(run_deck, folder, core_decks[carrier_row])
-        core_runs = [pool.submit(run_deck, folder, deck) for row, deck in enumerate(core_decks) if row != carrier_row]
+        carrier_run = pool.submit(run_deck, folder, core_decks["core"][carrier_row])
+        other_runs = [pool.submit(run_deck, folder, deck) for name, decks in core_decks.items()
+                      for row, deck in enumerate(decks) if (name, row) != ("core", carrier_row)]
         blocks_run = pool.submit(run_deck, folder, blocks_deck)
         transient_runs = [pool.submit(run_deck, folder, deck) for deck in transient_decks]
         level, seconds, phases = common_mode(folder, carrier_run.result())
@@ -177,7 +214,7 @@ def main():
                 "AC_ROW": rows[0]})
             varactor_runs.append(pool.submit(run_deck, folder, deck))
         try:
-            for run in (*core_runs, *varactor_runs):
+            for run in (*other_runs, *varactor_runs):
                 run.result()
             logs["blocks"] = blocks_run.result()
             model, cv_mid = fit(folder, logs)
@@ -264,13 +301,11 @@ def main():
 
 def fit(folder, logs):
     """Model of this corner from the core, varactor and block runs."""
-    core_amplitudes, core_values, core_harmonics = driven_table(
-        folder, "core_f{row}_a{column}.txt", len(CORE_FREQUENCIES), len(CORE_AMPLITUDES),
-        lambda row: CORE_FREQUENCIES[row], CORE_CYCLES, 4, HARMONICS)
+    core_amplitudes, core_values, voltages, currents = core_runs(folder, "core")
     core = AdmittanceTable(CORE_FREQUENCIES, core_amplitudes, core_values)
-    harmonics = {order: AdmittanceTable(CORE_FREQUENCIES, core_amplitudes, currents)
-                 for order, currents in core_harmonics.items()}
-    varactor_amplitudes, varactor_values, _ = driven_table(
+
+    third = third_harmonic(folder, core_amplitudes, core_values, voltages, currents)
+    varactor_amplitudes, varactor_values = driven_table(
         folder, "varactor_t{row}_a{column}.txt", len(VARACTOR_TUNES), len(VARACTOR_AMPLITUDES),
         lambda row: VARACTOR_FREQUENCY, VARACTOR_CYCLES, 3)
     varactor = AdmittanceTable(VARACTOR_TUNES, varactor_amplitudes, varactor_values, smooth_rows=True)
@@ -281,7 +316,7 @@ def fit(folder, logs):
     bits = [FrequencyTable(frequencies, columns[:, bit]) for bit in range(3)]
     fixed = FrequencyTable(frequencies, columns[:, 3])
     inductor = FrequencyTable(frequencies, columns[:, 4])
-    model = Model(core, varactor, VARACTOR_FREQUENCY, bits, fixed, inductor, harmonics)
+    model = Model(core, varactor, VARACTOR_FREQUENCY, bits, fixed, inductor, third)
 
     # small-signal c-v, for the midpoint
     omega = 2 * math.pi * VARACTOR_FREQUENCY
@@ -292,16 +327,16 @@ def fit(folder, logs):
     frequency, amplitude, capacitance = model.operating_point(4, SEARCH_TUNE)
     show("l_tank_nh", model.inductance(frequency) * 1e9, 5)
     show("r_tank_ohm", model.resistance(frequency), 5)
-    show("c_core_ff", model.core_capacitance(frequency, amplitude) * 1e15, 5)
-    show("g_core_ms", model.core_conductance(frequency, amplitude) * 1e3, 5)
-    show("c_core_small_ff", model.core_capacitance(frequency, core.amplitude_range()[0]) * 1e15, 5)
+    show("c_core_ff", model.core_capacitance(4, SEARCH_TUNE, frequency, amplitude) * 1e15, 5)
+    show("g_core_ms", model.core_conductance(4, SEARCH_TUNE, frequency, amplitude) * 1e3, 5)
+    show("c_core_small_ff", model.core_capacitance(4, SEARCH_TUNE, frequency, core.amplitude_range()[0]) * 1e15, 5)
     show("c_fixed_ff", model.fixed_capacitance(frequency) * 1e15, 5)
     for bit in range(3):
         show(f"dc_bit{bit}_ff", model.bit_capacitance(bit, frequency) * 1e15, 5)
     show("c_var_eff_ff", model.varactor_capacitance(SEARCH_TUNE, amplitude) * 1e15, 5)
     show("c_var_small_ff", np.interp(SEARCH_TUNE, CV_TUNES, small_signal) * 1e15, 5)
     show("c_tank_ff", capacitance * 1e15, 5)
-    show("harmonic_shift_pct", model.harmonic_shift(frequency, amplitude, capacitance) * 100, 4)
+    show("harmonic_shift_pct", model.harmonic_shift(4, SEARCH_TUNE, frequency, amplitude, capacitance) * 100, 4)
     show("amp_code4_vt600_model_v", amplitude, 4)
     return model, cv_midpoint(np.array(CV_TUNES), small_signal)
 

@@ -3,11 +3,11 @@
 The oscillation frequency is the resonance of the tank inductor, with its series resistance, and
 the sum of the differential capacitances on the tank:
 
-    f(code, vtune) = sqrt(1 / (L C) - (R / L)^2) / (2 pi) * (1 - s(A))
-    C = C_core(A) + C_fixed + sum over k of b_k dC_k + C_var,eff(vtune, A)
+    f(code, vtune) = sqrt(1 / (L C) - (R / L)^2) / (2 pi)
+    C = C_core(A, V3) + C_fixed + sum over k of b_k dC_k + C_var,eff(vtune, A)
 
 A is the peak differential amplitude of the fundamental at which the cross pairs' large-signal
-negative conductance meets the tank loss. C_core(A) and the pairs' conductance are the quadrature
+negative conductance meets the tank loss. C_core and the pairs' conductance are the quadrature
 and in-phase parts of the fundamental current of the cross pairs and the band array at code 0,
 with the link and tank wire loads, driven by a sine at several amplitudes. C_var,eff(vtune, A) is
 the same for the varactor pair, driven at each vtune and amplitude, so the varactor's C-V is
@@ -17,9 +17,19 @@ second harmonic, because both reach the gates through the coupling caps and toge
 C_var,eff by about 20 fF at the fast corners. dC_k, C_fixed (buffer with the divider input and the
 output wire load), L and R come from AC runs of the blocks.
 
-s(A) is Groszkowski's shift. The core's odd harmonic currents flow into the tank capacitance, and
-the fundamental runs below resonance to balance their reactive power. The shift is about 0.4% at
-the typical corner, too much to leave out of a 1% agreement.
+V3 is the tank's third harmonic. The core's third harmonic current flows into the rest of the tank
+and into the core's own admittance at 3 w, which is lossy because the pairs run into triode, and
+the V3 that results moves the core's fundamental admittance. A sine drive leaves nearly all of V3
+out, so each core run is repeated with a small third harmonic added in two phases, which gives the
+response of the fundamental and third harmonic currents to V3 (linear in V3 and its conjugate
+together). The balance at 3 w then sets V3 for each code and vtune:
+
+    I3 + dI3/dV3 (V3 - V3,drive) + Y_rest(3 w) V3 = 0
+    Y_core = Y_core,drive + dY/dV3 (V3 - V3,drive)
+
+This replaces Groszkowski's shift. Its energy balance holds for a memoryless resistive core only,
+and it left out the change of the core's conductance, which raises the amplitude and with it the
+capacitance of the pairs and the varactor.
 
 Phase noise is an estimate. ngspice has no periodic noise analysis, so the tank's and the pairs'
 noise are taken from .noise at the operating point and put into Leeson's relation, and the FM
@@ -110,23 +120,37 @@ def resonance(inductance, resistance, capacitance):
     return math.sqrt(omega_squared) / (2 * math.pi)
 
 
-def groszkowski_shift(harmonic_currents, amplitude, frequency, capacitance):
-    """Relative fall of the frequency from the harmonics that the core drives into the tank.
+def conjugate_response(changes, responses):
+    """a and b of a response y = a x + b x* to a complex change x, from two changes that differ in phase.
 
-    The tank must take no reactive power in total. A harmonic current I_n into the tank
-    capacitance C gives V_n = I_n / (w C (n - 1/n)) and takes the reactive power that the
-    fundamental gives up by running below resonance, so df/f = -1/2 sum (n - 1/n) (V_n / A)^2.
-    harmonic_currents maps n to the peak of the n-th harmonic of the core's current.
+    A periodically driven core mixes a change at 3 w with its pumping at 2 w and 4 w, so the
+    response is linear in x and x* together rather than in x alone.
     """
-    if not (amplitude > 0 and frequency > 0 and capacitance > 0):
-        raise ModelError("the harmonic shift needs a positive amplitude, frequency and capacitance")
-    omega = 2 * math.pi * frequency
-    shift = 0.0
-    for order, current in harmonic_currents.items():
-        if order < 2:
-            raise ModelError(f"harmonic {order} is not above the fundamental")
-        shift += current ** 2 / (2 * (order - 1 / order) * (amplitude * omega * capacitance) ** 2)
-    return shift
+    changes = _finite("changes", np.asarray(changes, dtype=complex))
+    responses = _finite("responses", np.asarray(responses, dtype=complex))
+    if changes.shape != (2,) or responses.shape != (2,):
+        raise ModelError("a response needs exactly two changes and their two responses")
+    matrix = np.array([[changes[0], np.conj(changes[0])], [changes[1], np.conj(changes[1])]])
+    if abs(np.linalg.det(matrix)) < 1e-12 * abs(changes[0] * changes[1]):
+        raise ModelError("the two changes have one phase, so they cannot tell x from x*")
+    return tuple(np.linalg.solve(matrix, responses))
+
+
+def third_harmonic_balance(current, voltage, response, rest):
+    """Third harmonic V3 at which the core's current into the tank balances, and its change from the drive.
+
+    current and voltage are the core's third harmonic current and voltage under the drive, and
+    response (c, d) moves the current by c x + d x* for a change x of the voltage. rest is the
+    admittance of the rest of the tank at 3 w. Solves (c + rest) x + d x* = -(current + rest voltage).
+    """
+    gain, mirror = response
+    gain = gain + rest
+    target = -(current + rest * voltage)
+    determinant = abs(gain) ** 2 - abs(mirror) ** 2
+    if not determinant > 0:
+        raise ModelError("the third harmonic balance has no single solution")
+    change = (target * np.conj(gain) - mirror * np.conj(target)) / determinant
+    return voltage + change, change
 
 
 def inductor_conductance(inductance, resistance, frequency):
@@ -222,6 +246,26 @@ class FrequencyTable:
                        + 1j * np.interp(frequency, self.frequencies, self.values.imag))
 
 
+class ThirdHarmonic:
+    """The core's third harmonic under the drive and its response to a change of it, as tables like core's.
+
+    voltage and current: third harmonic of the drive runs, against the fundamental's phase.
+    admittance (a, b) and current_response (c, d): conjugate responses of the fundamental
+    admittance and the third harmonic current to a change of the third harmonic voltage.
+    """
+
+    def __init__(self, voltage, current, admittance, current_response):
+        self.voltage, self.current = voltage, current
+        self.admittance, self.current_response = admittance, current_response
+
+    def change(self, frequency, amplitude, rest):
+        """Change of the core's fundamental admittance with the tank's third harmonic on it."""
+        _, change = third_harmonic_balance(self.current(frequency, amplitude), self.voltage(frequency, amplitude),
+                                           [table(frequency, amplitude) for table in self.current_response], rest)
+        gain, mirror = (table(frequency, amplitude) for table in self.admittance)
+        return gain * change + mirror * np.conj(change)
+
+
 class Model:
     """f(code, vtune) and the amplitude of the tank, from the tables of one corner.
 
@@ -229,14 +273,14 @@ class Model:
     loads, rows in Hz. varactor: admittance of the varactor pair, rows in V of vtune, taken at
     varactor_frequency. bits: admittance added by bit k of the array, one FrequencyTable each.
     fixed: buffer, divider input and output wires. inductor: impedance of the tank inductor.
-    harmonics: peak harmonic current of the core, a table like core's for each odd order.
+    third: the core's third harmonic (ThirdHarmonic), or None for the sine drive alone.
     """
 
-    def __init__(self, core, varactor, varactor_frequency, bits, fixed, inductor, harmonics=None):
+    def __init__(self, core, varactor, varactor_frequency, bits, fixed, inductor, third=None):
         if len(bits) != BITS:
             raise ModelError(f"{len(bits)} array bits, expected {BITS}")
         self.core, self.varactor, self.bits, self.fixed, self.inductor = core, varactor, bits, fixed, inductor
-        self.harmonics = harmonics or {}
+        self.third = third
         self.varactor_omega = 2 * math.pi * varactor_frequency
         self._points = {}
 
@@ -248,11 +292,30 @@ class Model:
     def resistance(self, frequency):
         return self.inductor(frequency).real
 
-    def core_capacitance(self, frequency, amplitude):
-        return self.core(frequency, amplitude).imag / (2 * math.pi * frequency)
+    def core_admittance(self, code, vtune, frequency, amplitude):
+        admittance = self.core(frequency, amplitude)
+        if self.third is None:
+            return admittance
+        return admittance + self.third.change(frequency, amplitude, self.rest(code, vtune, frequency, amplitude))
 
-    def core_conductance(self, frequency, amplitude):
-        return self.core(frequency, amplitude).real
+    def core_capacitance(self, code, vtune, frequency, amplitude):
+        return self.core_admittance(code, vtune, frequency, amplitude).imag / (2 * math.pi * frequency)
+
+    def core_conductance(self, code, vtune, frequency, amplitude):
+        return self.core_admittance(code, vtune, frequency, amplitude).real
+
+    def rest(self, code, vtune, frequency, amplitude):
+        """Admittance of everything on the tank but the core at the third harmonic.
+
+        The AC tables stop short of 3 w, so the inductor keeps its L and R and the rest its
+        capacitance from the fundamental.
+        """
+        steps = array_bits(code)
+        omega = 6 * math.pi * frequency
+        capacitance = (self.fixed_capacitance(frequency)
+                       + sum(step * self.bit_capacitance(bit, frequency) for bit, step in enumerate(steps))
+                       + self.varactor_capacitance(vtune, amplitude))
+        return 1 / complex(self.resistance(frequency), omega * self.inductance(frequency)) + 1j * omega * capacitance
 
     def varactor_capacitance(self, vtune, amplitude):
         return self.varactor(vtune, amplitude).imag / self.varactor_omega
@@ -276,7 +339,7 @@ class Model:
 
     def capacitance(self, code, vtune, frequency, amplitude):
         steps = array_bits(code)
-        return (self.core_capacitance(frequency, amplitude)
+        return (self.core_capacitance(code, vtune, frequency, amplitude)
                 + self.fixed_capacitance(frequency)
                 + sum(step * self.bit_capacitance(bit, frequency) for bit, step in enumerate(steps))
                 + self.varactor_capacitance(vtune, amplitude))
@@ -284,14 +347,17 @@ class Model:
     def amplitude(self, code, vtune, frequency):
         low, high = self.core.amplitude_range()
         return solve_amplitude(np.linspace(low, high, 12),
-                               lambda a: -self.core_conductance(frequency, a),
+                               lambda a: -self.core_conductance(code, vtune, frequency, a),
                                lambda a: self.loss(code, vtune, frequency, a))
 
     # operating point
 
-    def harmonic_shift(self, frequency, amplitude, capacitance):
-        currents = {order: abs(table(frequency, amplitude)) for order, table in self.harmonics.items()}
-        return groszkowski_shift(currents, amplitude, frequency, capacitance)
+    def harmonic_shift(self, code, vtune, frequency, amplitude, capacitance):
+        """Relative fall of the frequency from the core's change of susceptance under the third harmonic."""
+        if self.third is None:
+            return 0.0
+        change = self.third.change(frequency, amplitude, self.rest(code, vtune, frequency, amplitude))
+        return change.imag / (2 * math.pi * frequency) / (2 * capacitance)
 
     def operating_point(self, code, vtune):
         """Frequency, amplitude and tank capacitance, solved together by fixed-point iteration."""
@@ -304,7 +370,6 @@ class Model:
             amplitude = self.amplitude(code, vtune, frequency)
             capacitance = self.capacitance(code, vtune, frequency, amplitude)
             following = resonance(self.inductance(frequency), self.resistance(frequency), capacitance)
-            following *= 1 - self.harmonic_shift(frequency, amplitude, capacitance)
             if abs(following - frequency) < 1e-9 * frequency:
                 self._points[key] = following, amplitude, capacitance
                 return self._points[key]

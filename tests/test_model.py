@@ -9,9 +9,9 @@ import numpy as np
 import pytest
 
 from mystank import search
-from mystank.model import (BOLTZMANN, AdmittanceTable, FrequencyTable, Model, ModelError, admittance,
-                           calibrate, calibration_targets, cycle_mean, fm_noise, fundamental, groszkowski_shift, land,
-                           leeson, power_sum_db, resonance, solve_amplitude)
+from mystank.model import (BOLTZMANN, AdmittanceTable, FrequencyTable, Model, ModelError, ThirdHarmonic, admittance,
+                           calibrate, calibration_targets, conjugate_response, cycle_mean, fm_noise, fundamental, land,
+                           leeson, power_sum_db, resonance, solve_amplitude, third_harmonic_balance)
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -106,14 +106,29 @@ def test_amplitude_solve_fails_for_a_dead_or_unbounded_core():
         solve_amplitude([0.1], lambda a: 3e-3, lambda a: 2e-3)
 
 
-def test_harmonic_shift_known_answer():
-    # a third harmonic of 5% of the amplitude lowers f by 1/2 (3 - 1/3) 0.05^2 = 0.333%
-    frequency, amplitude, capacitance = 2.44e9, 1.3, 1.1e-12
-    current = 0.05 * amplitude * 2 * math.pi * frequency * capacitance * (3 - 1 / 3)
-    assert groszkowski_shift({3: current}, amplitude, frequency, capacitance) == pytest.approx(1 / 300, rel=1e-9)
-    assert groszkowski_shift({}, amplitude, frequency, capacitance) == 0
+def test_conjugate_response_recovers_both_terms():
+    gain, mirror = 2e-3 - 1e-3j, 0.5e-3 + 0.2e-3j
+    changes = [0.1, 0.05 + 0.1j]
+    responses = [gain * change + mirror * np.conj(change) for change in changes]
+    assert conjugate_response(changes, responses) == pytest.approx((gain, mirror), rel=1e-9)
     with pytest.raises(ModelError):
-        groszkowski_shift({1: current}, amplitude, frequency, capacitance)
+        conjugate_response([0.1, 0.2], responses)
+    with pytest.raises(ModelError):
+        conjugate_response([0.1], responses[:1])
+
+
+def test_third_harmonic_balance_known_answer():
+    # a core that is a current source beside its own admittance gives V3 = -I3 / (Y_own + Y_rest)
+    current, own, rest = 3e-3 + 1e-3j, 7e-3 + 30e-3j, 20e-3j
+    voltage, change = third_harmonic_balance(current, 0, (own, 0), rest)
+    assert voltage == pytest.approx(-current / (own + rest), rel=1e-9)
+    assert change == voltage
+
+    # with a mirror term, and from a drive that already carried a third harmonic, the currents still balance
+    drive, mirror = 0.02 - 0.01j, 1e-3 - 2e-3j
+    voltage, change = third_harmonic_balance(current, drive, (own, mirror), rest)
+    assert voltage == pytest.approx(drive + change, rel=1e-12)
+    assert abs(current + own * change + mirror * np.conj(change) + rest * voltage) < 1e-15
 
 
 # tables
@@ -180,6 +195,25 @@ def test_tuning_slope_known_answer():
         assert model.tuning_slope(3, 0.6) == pytest.approx(-frequency * slope / (2 * capacitance), rel=1e-3)
     # at the range's end the difference is one-sided and stays inside
     assert model.tuning_slope(3, 1.2) == pytest.approx(model.tuning_slope(3, 1.19), rel=1e-2)
+
+
+def constant_table(value):
+    return AdmittanceTable([2.0e9, 3.0e9], [[0.1, 2.5]] * 2, [[value] * 2] * 2)
+
+
+def test_model_takes_the_third_harmonic_into_the_core():
+    plain = linear_model()
+    current, own, gain = 3e-3, 30e-3j, 10e-3
+    third = ThirdHarmonic(constant_table(0), constant_table(current), (constant_table(gain), constant_table(0)),
+                          (constant_table(own), constant_table(0)))
+    model = Model(plain.core, plain.varactor, 2.44e9, plain.bits, plain.fixed, plain.inductor, third)
+    frequency, amplitude, capacitance = model.operating_point(3, 0.6)
+    change = gain * -current / (own + model.rest(3, 0.6, frequency, amplitude))
+    added = change.imag / (2 * math.pi * frequency)
+    assert added > 1e-15
+    assert capacitance - plain.capacitance(3, 0.6, frequency, amplitude) == pytest.approx(added, rel=1e-9)
+    assert model.harmonic_shift(3, 0.6, frequency, amplitude, capacitance) == pytest.approx(added / (2 * capacitance))
+    assert plain.harmonic_shift(3, 0.6, frequency, amplitude, capacitance) == 0
 
 
 def test_model_rejects_a_wrong_number_of_bits():

@@ -28,9 +28,12 @@ vsensebn tankn bufn 0
 xbuf bufp bufn outp outn vdd 0 vco_buffer
 xdiv outp outn divsup 0 divider_input
 
-* floating differential drive through 5 ohm a side, so the pairs set their own common mode
-vdrivep drivep mid dc 0 sin(0 0.1 2.44e9)
-vdriven mid driven dc 0 sin(0 0.1 2.44e9)
+* floating differential drive through 5 ohm a side, so the pairs set their own common mode, with
+* a third harmonic probe in series
+vdrivep drivep thirdp dc 0 sin(0 0.1 2.44e9)
+vthirdp thirdp mid dc 0 sin(0 0 7.32e9)
+vthirdn mid thirdn dc 0 sin(0 0 7.32e9)
+vdriven thirdn driven dc 0 sin(0 0.1 2.44e9)
 rsourcep drivep tankp 5
 rsourcen driven tankn 5
 
@@ -53,19 +56,23 @@ let cycles = @CYCLES@
 let period = 1/drive
 let step = period/200
 let stop = settle + (cycles + 0.25)*period
+let third = @PROBE@/2
+let triple = 3*drive
 let runs = 0
 let j = 0
 while j < length(amplitudes)
   let half = amplitudes[j]/2
   alter @vdrivep[sin] = [ 0 $&half $&drive ]
   alter @vdriven[sin] = [ 0 $&half $&drive ]
+  alter @vthirdp[sin] = [ 0 $&third $&triple 0 0 @PROBE_PHASE@ ]
+  alter @vthirdn[sin] = [ 0 $&third $&triple 0 0 @PROBE_PHASE@ ]
   save tankp tankn vdrivep#branch vsensevp#branch vsensebp#branch
   tran $&step $&stop $&settle $&step
   let vdiff = v(tankp) - v(tankn)
   let vcm = (v(tankp) + v(tankn))/2
   * current into the core at tankp
   let icore = -i(vdrivep) - i(vsensevp) - i(vsensebp)
-  wrdata core_f{$&row}_a{$&j}.txt vdiff icore vcm
+  wrdata @NAME@_f{$&row}_a{$&j}.txt vdiff icore vcm
   destroy all
   setplot const
   let runs = runs + 1
