@@ -355,6 +355,15 @@ def test_common_mode_needs_every_core_run(tmp_path):
         bench.common_mode(tmp_path, "core_cm_op_v = 0.74\n")
 
 
+def test_core_probes_are_a_plain_run_and_two_phases():
+    bench = load_bench()
+    assert bench.CORE_PROBES["core"] == (0, 0)
+    (first, first_phase), (second, second_phase) = [value for name, value in bench.CORE_PROBES.items()
+                                                    if name != "core"]
+    assert first == second > 0
+    assert abs(first_phase - second_phase) == 90
+
+
 def test_varactor_table_keeps_the_slope_points_and_the_c_v():
     bench = load_bench()
     tunes = np.array(bench.VARACTOR_TUNES)

@@ -89,6 +89,54 @@ The first fit, with C_core(A) from the fundamental of a large-signal drive of th
 - Under the varactor coupling fault the gate nets vanish and the 1 Gohm ties gave a bogus bias term (-68.7 dBc/Hz). When the gate sits under 1 mV the bench drops that term and says so.
 - df/dvtune at 0 V was taken outside the table. The slope is kept inside 0 to 1.2 V.
 
+## Model bias
+
+In the CI run of commit fcd483e the model read high against the transistors at every point. At tt, model_agreement was 0.46% (code 0 at vtune 0.2 V), and against the sweep's 40 frequencies of the same run the model was 0.17 to 0.46% high, most at code 0 and at vtune 0.2 V and least at 0.6 V. The cause is the tank's third harmonic acting back on the cross pairs. The sine-driven core table leaves it out, and Groszkowski's shift covered only part of it.
+
+To split the error by block, the tank waveform of each of the eight comparison transients at tt, with its harmonics up to the 7th on tankp and tankn, was replayed by SIN sources into the core deck and into the varactor deck with settled gates, at the transient's own frequency. Each block's fundamental admittance was then compared with the model's tables. These replays were decks outside the project, run with ngspice on the netlists of that CI run, two at a time. At code 0 and vtune 0.2 V, where the model read 0.46% high, they split the error as below.
+
+| Part | Error it gives the model |
+|---|---|
+| core's susceptance under the real waveform, a fall of 1.00% against the 0.79% of Groszkowski's shift | +0.21% |
+| core's conductance under the real waveform, -1.36 against -1.06 mS, which leaves the model's amplitude at 1.344 V against the transient's 1.376 V (fundamental), and the pairs and the varactor with too little capacitance | +0.44% |
+| varactor under the real waveform, its common mode included | -0.05% |
+| remainder of the replayed blocks and the AC tables summed at the transient's frequency | -0.12% |
+
+Over the eight points the susceptance part was 0.16 to 0.25% and the amplitude part 0.05 to 0.44%, largest at vtune 0.2 V, where C_var,eff changes fastest with the swing. The core table itself is not the cause, because a sine drive of the core at each transient's frequency agreed with the table's interpolation within 1 fF. Nor is the transients' step error, which reads low by about 0.03%, because the remainder goes the other way. Summed, the replayed blocks resonate 0.05 to 0.12% below the transients.
+
+The third harmonic in the tank at code 0 and vtune 0.2 V is 8.3% of the fundamental and lies 144 degrees from it, where a lossless capacitive load would put it at 90 degrees. The pairs' own admittance at three times the carrier is lossy (about 7.5 + j34 mS at code 0, beside j7.5 mS from the rest of the tank), and the in-phase part of the third harmonic moves the pairs' conductance. Groszkowski's energy balance holds for a memoryless resistive core and has no term for that.
+
+Each run of the core deck is now repeated with a 0.1 V third harmonic in series with the drive, at 0 and at 90 degrees. Each table point then has the response of the fundamental admittance and of the third harmonic current to the third harmonic voltage, linear in that voltage and its conjugate together because the pairs mix it with their pumping. The model solves the balance at three times the carrier for every code and vtune, with the rest of the tank from the inductor and the fixed, band and varactor capacitance, and adds the change to the core's admittance, conductance included. Groszkowski's shift is no longer applied. harmonic_shift_pct now prints the fall of the frequency from the core's change of susceptance at code 4 and vtune 0.6 V (0.62% at tt, against 0.46% from Groszkowski's shift).
+
+The table gives the error of the model against the transistors at tt, before in the CI run and after in `signoff sim signoff/vco.toml model --corner tt --samples 0 -j 1` with the bench's PARALLEL set to 2 for that run. The sweep columns hold the range over vtune 0, 0.2, 0.6, 1.0 and 1.2 V against the sweep of the CI run, which the change does not touch.
+
+| Code | Comparison transient, before | Sweep, before | Comparison transient, after | Sweep, after |
+|---|---|---|---|---|
+| 0 | +0.46% | +0.27 to +0.46% | +0.01% | -0.10 to +0.06% |
+| 1 | +0.24% | +0.25 to +0.42% | -0.10% | -0.10 to +0.03% |
+| 2 | +0.27% | +0.22 to +0.37% | +0.01% | -0.10 to +0.01% |
+| 3 | +0.31% | +0.17 to +0.31% | -0.04% | -0.12 to +0.02% |
+| 4 | +0.18% | +0.19 to +0.27% | -0.10% | -0.09 to +0.03% |
+| 5 | +0.26% | +0.18 to +0.25% | +0.03% | -0.08 to +0.02% |
+| 6 | +0.23% | +0.18 to +0.23% | -0.05% | -0.07 to +0.01% |
+| 7 | +0.16% | +0.17 to +0.22% | -0.08% | -0.08 to 0.00% |
+
+model_agreement fell from 0.46% to 0.10% at tt. In the same run the calibration range moved from 0.434 to 0.743 V to 0.448 to 0.763 V, the model's window margin from 25.0 to 24.5 MHz and the phase-noise estimate from -118.6 to -118.8 dBc/Hz. The 42 added core runs raised the bench's ngspice CPU time from 1,088 s in CI to 1,368 s on a machine shared with other runs. Note that amp_codeN_circuit_v is the peak of the waveform with its harmonics, while the model's amplitude is the fundamental's. At code 0 and 0.2 V the model now gives 1.369 V, and the transient's fundamental is 1.376 V and its peak 1.303 V.
+
+The other four corners were not run in full. Each of their model folders from the CI run was copied, the six probe decks of the new bench were run in the copy with ngspice, and the bench's fit and figures were taken again from the CI run's block and transient outputs with the probe runs added. At tt this refit gives the same figures as the full run above to the last printed digit. The sweep column is the range of the model's error over the 40 sweep points, and the calibration range is the model's.
+
+| Corner | model_agreement, before | model_agreement, after | Sweep, before | Sweep, after | Calibration range, before | Calibration range, after |
+|---|---|---|---|---|---|---|
+| tt (full run) | 0.46% | 0.10% | +0.17 to +0.46% | -0.12 to +0.06% | 0.434 to 0.743 V | 0.448 to 0.763 V |
+| slow | 0.48% | 0.17% | +0.14 to +0.48% | -0.14 to +0.15% | 0.457 to 0.735 V | 0.451 to 0.738 V |
+| fast | 0.29% | 0.11% | +0.13 to +0.32% | -0.13 to +0.09% | 0.422 to 0.765 V | 0.417 to 0.758 V |
+| slow_mos_fast_passives | 0.39% | 0.14% | +0.12 to +0.39% | -0.13 to +0.13% | 0.470 to 0.714 V | 0.476 to 0.720 V |
+| fast_mos_slow_passives | 0.39% | 0.12% | +0.17 to +0.38% | -0.13 to +0.07% | 0.383 to 0.802 V | 0.365 to 0.789 V |
+
+Against the sweep's slope from 0.2 to 1.0 V, the model's slope per code was within 1.9% before and within 2.4% after at every corner, lower than the sweep's after the change.
+
+The model now reads low by up to 0.14% and high by up to 0.17%. What is left out is the fifth harmonic (1.9% of the fundamental at code 0), the varactor's own harmonic current and the remainder in the first table.
+
 ## Switch junctions on one side
 
 The band unit's switch had six fingers, and its seven diffusion strips put both end strips on b. Magic gives an end strip 1.7 um2 of junction and an inner one 1.9 um2, so b carried 7.2 um2 against 5.7 um2 on a, and every unit loaded tankn more than tankp. The switch now has five 6 um fingers at the same 30 um, so a and b each take one end strip and two inner ones (6.6 um2 each), and ron stays near 30 ohm. Alternating the units' orientation along the array was not taken, because bit 0 is a single unit and would stay lopsided. The units are 1 um taller and the array covers 8,827 um2.
