@@ -81,7 +81,7 @@ def driven_table(folder, pattern, rows, columns, frequency_of_row, cycles, file_
     return np.array(amplitudes), np.array(values)
 
 
-def core_runs(folder, name):
+def core_phasors(folder, name):
     """Amplitude, fundamental admittance, and third harmonic voltage and current against the
     fundamental's phase, of each core run of one probe, a row per frequency."""
     shape = (len(CORE_FREQUENCIES), len(CORE_AMPLITUDES))
@@ -102,7 +102,7 @@ def core_runs(folder, name):
 
 def third_harmonic(folder, amplitudes, values, voltages, currents):
     """The core's third harmonic under the sine drive and the response to it that the two probes give."""
-    probes = [core_runs(folder, name)[1:] for name in CORE_PROBES if name != "core"]
+    probes = [core_phasors(folder, name)[1:] for name in CORE_PROBES if name != "core"]
     responses = np.zeros((4, *values.shape), dtype=complex)
     for row, column in np.ndindex(values.shape):
         point = (row, column)
@@ -193,12 +193,13 @@ def main():
             **transient_gates}))
 
     # The varactor decks wait for the common mode of the core deck nearest the carrier, so that deck
-    # goes first. The others fill the free slots, and the noise deck waits for the fit.
+    # goes first. The others fill the free slots, with the probe decks queued behind the varactor
+    # decks because those take longest. The noise deck waits for the fit.
     logs = {}
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         carrier_run = pool.submit(run_deck, folder, core_decks["core"][carrier_row])
-        other_runs = [pool.submit(run_deck, folder, deck) for name, decks in core_decks.items()
-                      for row, deck in enumerate(decks) if (name, row) != ("core", carrier_row)]
+        core_runs = [pool.submit(run_deck, folder, deck) for row, deck in enumerate(core_decks["core"])
+                     if row != carrier_row]
         blocks_run = pool.submit(run_deck, folder, blocks_deck)
         transient_runs = [pool.submit(run_deck, folder, deck) for deck in transient_decks]
         level, seconds, phases = common_mode(folder, carrier_run.result())
@@ -213,8 +214,10 @@ def main():
                 "CM_PHASE": f"{phases[column]:.6g}", "AC_TUNES": spice_list(CV_TUNES[row] for row in rows),
                 "AC_ROW": rows[0]})
             varactor_runs.append(pool.submit(run_deck, folder, deck))
+        core_runs += [pool.submit(run_deck, folder, deck) for name, decks in core_decks.items() if name != "core"
+                      for deck in decks]
         try:
-            for run in (*other_runs, *varactor_runs):
+            for run in (*core_runs, *varactor_runs):
                 run.result()
             logs["blocks"] = blocks_run.result()
             model, cv_mid = fit(folder, logs)
@@ -301,10 +304,10 @@ def main():
 
 def fit(folder, logs):
     """Model of this corner from the core, varactor and block runs."""
-    core_amplitudes, core_values, voltages, currents = core_runs(folder, "core")
+    core_amplitudes, core_values, voltages, currents = core_phasors(folder, "core")
     core = AdmittanceTable(CORE_FREQUENCIES, core_amplitudes, core_values)
-
     third = third_harmonic(folder, core_amplitudes, core_values, voltages, currents)
+
     varactor_amplitudes, varactor_values = driven_table(
         folder, "varactor_t{row}_a{column}.txt", len(VARACTOR_TUNES), len(VARACTOR_AMPLITUDES),
         lambda row: VARACTOR_FREQUENCY, VARACTOR_CYCLES, 3)
