@@ -106,7 +106,7 @@ Over the eight points the susceptance part was 0.16 to 0.25% and the amplitude p
 
 The third harmonic in the tank at code 0 and vtune 0.2 V is 8.3% of the fundamental and lies 144 degrees from it, where a lossless capacitive load would put it at 90 degrees. The pairs' own admittance at three times the carrier is lossy (about 7.5 + j34 mS at code 0, beside j7.5 mS from the rest of the tank), and the in-phase part of the third harmonic moves the pairs' conductance. Groszkowski's energy balance holds for a memoryless resistive core and has no term for that.
 
-Each run of the core deck is now repeated with a 0.1 V third harmonic in series with the drive, at 0 and at 90 degrees. Each table point then has the response of the fundamental admittance and of the third harmonic current to the third harmonic voltage, linear in that voltage and its conjugate together because the pairs mix it with their pumping. The model solves the balance at three times the carrier for every code and vtune, with the rest of the tank from the inductor and the fixed, band and varactor capacitance, and adds the change to the core's admittance, conductance included. Groszkowski's shift is no longer applied. harmonic_shift_pct now prints the fall of the frequency from the core's change of susceptance at code 4 and vtune 0.6 V (0.62% at tt, against 0.46% from Groszkowski's shift).
+Each run of the core deck is now repeated with a third harmonic of 0.1 V peak differential in series with the drive, at 0 and at 90 degrees. Each table point then has the response of the fundamental admittance and of the third harmonic current to the third harmonic voltage, linear in that voltage and its conjugate together because the pairs mix it with their pumping. The model solves the balance at three times the carrier for every code and vtune, with the rest of the tank from the inductor and the fixed, band and varactor capacitance, and adds the change to the core's admittance, conductance included. Groszkowski's shift is no longer applied. harmonic_shift_pct now prints the fall of the frequency from the core's change of susceptance at code 4 and vtune 0.6 V (0.62% at tt, against 0.46% from Groszkowski's shift).
 
 The table gives the error of the model against the transistors at tt, before in the CI run and after in `signoff sim signoff/vco.toml model --corner tt --samples 0 -j 1` with the bench's PARALLEL set to 2 for that run. The sweep columns hold the range over vtune 0, 0.2, 0.6, 1.0 and 1.2 V against the sweep of the CI run, which the change does not touch.
 
@@ -121,7 +121,7 @@ The table gives the error of the model against the transistors at tt, before in 
 | 6 | +0.23% | +0.18 to +0.23% | -0.05% | -0.07 to +0.01% |
 | 7 | +0.16% | +0.17 to +0.22% | -0.08% | -0.08 to 0.00% |
 
-model_agreement fell from 0.46% to 0.10% at tt. In the same run the calibration range moved from 0.434 to 0.743 V to 0.448 to 0.763 V, the model's window margin from 25.0 to 24.5 MHz and the phase-noise estimate from -118.6 to -118.8 dBc/Hz. The 42 added core runs raised the bench's ngspice CPU time from 1,088 s in CI to 1,368 s on a machine shared with other runs. Note that amp_codeN_circuit_v is the peak of the waveform with its harmonics, while the model's amplitude is the fundamental's. At code 0 and 0.2 V the model now gives 1.369 V, and the transient's fundamental is 1.376 V and its peak 1.303 V.
+model_agreement fell from 0.46% to 0.10% at tt. In the same run the calibration range moved from 0.434 to 0.743 V to 0.448 to 0.763 V, the model's window margin from 25.0 to 24.5 MHz and the phase-noise estimate from -118.6 to -118.8 dBc/Hz. The 42 added core runs raised the bench's ngspice CPU time from 1,088 s in CI to 1,368 and 1,424 s in two runs of the same code on a machine shared with other runs, the second after the probe decks were queued behind the varactor decks, with the same figures. Note that amp_codeN_circuit_v is the peak of the waveform with its harmonics, while the model's amplitude is the fundamental's. At code 0 and 0.2 V the model now gives 1.369 V, and the transient's fundamental is 1.376 V and its peak 1.303 V.
 
 The other four corners were not run in full. Each of their model folders from the CI run was copied, the six probe decks of the new bench were run in the copy with ngspice, and the bench's fit and figures were taken again from the CI run's block and transient outputs with the probe runs added. At tt this refit gives the same figures as the full run above to the last printed digit. The sweep column is the range of the model's error over the 40 sweep points, and the calibration range is the model's.
 
