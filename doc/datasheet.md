@@ -1,6 +1,6 @@
 # Mystank datasheet
 
-Mystank is a differential LC VCO for the 2.4 GHz ISM band on IHP SG13G2 sg13_lv devices. A 3-bit band code selects one of eight overlapping tuning curves, and vtune moves the frequency within the curve. The frequency falls as the code or vtune rises. Unless a section says otherwise, every figure on this page comes from the `signoff run signoff/vco.toml` of the last CI run (see the README), in ngspice, with every drawn cell (cross pair, band array, varactor, buffer and band driver) simulated as extracted layout (capacitance only) with the varactor and the cross pairs in the kit's RF mode, the prescaler's input stage and the inductors as schematics, and an estimated wire load between the cells' pins. Every frequency is measured with the varactor gates at their settled level (see Varactor gates below). Figures from the Python model (mystank/model.py) say so, and come from its bench in the same run, which fits the model from block runs at each corner. The plots are written by doc/plots.py (`make plots`) from the waveforms of that run.
+Mystank is a differential LC VCO for the 2.4 GHz ISM band on IHP SG13G2 sg13_lv devices. A 3-bit band code selects one of eight overlapping tuning curves, and vtune moves the frequency within the curve. The frequency falls as the code or vtune rises. Unless a section says otherwise, every figure on this page comes from the `signoff run signoff/vco.toml` of the last CI run (see the README), in ngspice, with every drawn cell (cross pair, band array, varactor, buffer and band driver) and the drawn routing between them (vco_routing) simulated as extracted layout (capacitance only), the varactor and the cross pairs in the kit's RF mode, and the prescaler's input stage and the inductors as schematics. Every frequency is measured with the varactor gates at their settled level (see Varactor gates below). Figures from the Python model (mystank/model.py) say so, and come from its bench in the same run, which fits the model from block runs at each corner. The plots are written by doc/plots.py (`make plots`) from the waveforms of that run.
 
 ## Pins
 
@@ -201,7 +201,7 @@ The varactor places its two devices in two rows, each row a shorted dummy, A B B
 | Cell | Size | Area | Devices in the extraction |
 |---|---|---|---|
 | vco_cross_pair | 30.7 x 36.1 um | 1,106 um2 | 60 transistor fingers, 4 dummies, 1 cmim |
-| vco_band_array | 130.0 x 67.2 um | 8,733 um2 | 35 switch fingers, 28 rhigh, 15 cmim |
+| vco_band_array | 133.0 x 67.2 um | 8,942 um2 | 35 switch fingers, 28 rhigh, 15 cmim |
 | vco_varactor | 73.0 x 153.2 um | 11,184 um2 | 56 varactor fingers, 4 dummies, 1 replica finger, 10 rhigh, 3 rppd, 2 cmim |
 | vco_buffer | 33.4 x 36.0 um | 1,199 um2 | 8 follower fingers, 11 rppd, 2 cmim |
 | vco_band_driver | 7.4 x 10.3 um | 76 um2 | 12 transistors |
@@ -218,7 +218,7 @@ The varactor has 28 fingers of 10.7 um a side (299.6 um). Its loss comes from th
 
 ![Varactor C and Q](varactor.png)
 
-The inductors are lumped models outside the drawn cells, and vco_core and vco, which join the cells, are schematic wrappers with an estimated wire load between the cells' pins.
+The inductors are lumped models outside the drawn cells. vco_core and vco, which join the cells, the routing and the inductors for the benches, are schematic wrappers, while vco_macro below is their drawn equal without the inductors.
 
 ### Macro
 
@@ -236,7 +236,7 @@ The top cell vco_macro (layout/vco_macro.py) places the five leaf cells and the 
 | outp | Metal2 | top edge, x 233.3 to 234.3 |
 | outn | Metal2 | bottom edge, x 233.3 to 234.3 |
 
-The extracted macro has a differential capacitance at tankp and tankn of 733 to 776 fF at code 0 and 1,095 to 1,237 fF at code 7 over the five corners (vtune 0.6 V, 2.44 GHz, inductors taken out, benches/macro_cap.sp). The drawn routing alone puts about 25 fF on each tank node. The benches on this page still join the leaf cells with the estimated wire load of about 105 fF a tank node, so their frequencies are those of a heavier tank than the drawn one.
+The extracted macro has a differential capacitance at tankp and tankn of 766 to 816 fF at code 0 and 1,128 to 1,277 fF at code 7 over the five corners (vtune 0.6 V, 2.44 GHz, inductors taken out, benches/macro_cap.sp in `signoff run signoff/vco_macro.toml`). The drawn routing alone puts about 24 fF on each tank node, and every bench on this page simulates its extraction.
 
 ![Macro](layout_macro.png)
 
