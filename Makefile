@@ -5,7 +5,7 @@ CONFIG = signoff/vco.toml
 CORE_CONFIG = signoff/vco_core.toml
 MACRO_CONFIG = signoff/vco_macro.toml
 
-.PHONY: main test signoff sweep stress startup gm varactor devices source_node crossings vtune_supply plots layout layout_plots sweep_mismatch flow clean
+.PHONY: main test signoff sweep stress startup gm varactor devices source_node crossings vtune_supply plots layout layout_plots sweep_mismatch flow calibration clean
 
 # whole circuit at the typical corner, with its results table
 main: layout
@@ -66,6 +66,10 @@ sweep_mismatch: layout
 # band-select logic through the stock OpenROAD flow, run folders in build/flow
 flow:
 	flow/run_flow.sh
+
+# band search closed in ngspice on the behavioural views at the five corners, a model record outside CI
+calibration:
+	$(PYTHON) benches/calibration.py --out build/calibration
 
 # layout pictures for the documents
 layout_plots:
