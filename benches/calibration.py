@@ -49,44 +49,55 @@ FREQUENCY_STOP = "2.0u"
 WINDOW_LINE = re.compile(r"calibration window time_ps=(\d+) code=(\d+) count=(\d+)")
 END_LINE = re.compile(r"calibration end time_ps=(\d+) target=(\d+) band=(\d+) done=(\d+) error=(\d+)")
 FREQUENCY_LINE = re.compile(r"div16_frequency code=(\d) hz=(\S+)")
+PROGRESS = re.compile(r"(\s*Reference value :\s*\S+)*\s*")
 
 
-def run_ngspice(folder, deck):
-    """Runs one deck and returns its standard output with the wall and CPU time of the ngspice process."""
+def run_ngspice(folder, deck, reuse=False):
+    """Runs one deck, or reads the logs that an earlier run left, and returns its standard output with
+    the wall and CPU time of the ngspice process (None when reused)."""
     log, errors = folder / (Path(deck).stem + ".log"), folder / (Path(deck).stem + ".err")
-    started = time.monotonic()
-    with open(log, "w") as output, open(errors, "w") as error_output:
-        process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=output, stderr=error_output)
-        _, status, usage = os.wait4(process.pid, 0)
-    wall = time.monotonic() - started
-    code = os.waitstatus_to_exitcode(status)
+    wall = cpu = None
+    if not reuse:
+        started = time.monotonic()
+        with open(log, "w") as output, open(errors, "w") as error_output:
+            process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=output, stderr=error_output)
+            _, status, usage = os.wait4(process.pid, 0)
+        wall, cpu = time.monotonic() - started, usage.ru_utime + usage.ru_stime
+        code = os.waitstatus_to_exitcode(status)
+        if code != 0:
+            raise runs.SimulationError(f"ngspice stopped with {code} on {folder / deck}, see {log}")
+    if not log.is_file() or not errors.is_file():
+        raise runs.SimulationError(f"no logs of {folder / deck}")
     text, error_text = log.read_text(errors="replace"), errors.read_text(errors="replace")
-    if code != 0:
-        raise runs.SimulationError(f"ngspice stopped with {code} on {folder / deck}, see {log}")
     for part, source in ((text, log), (error_text, errors)):
         fatal = runs.FATAL_LINES.search(part)
         if fatal:
             raise runs.SimulationError(f"{folder / deck}: '{fatal.group(0)}', see {source}")
     if runs.DONE not in text:
         raise runs.SimulationError(f"{folder / deck} did not finish, see {log}")
-    return text, wall, usage.ru_utime + usage.ru_stime
+    return text, wall, cpu
 
 
 def parsed(text, pattern, marker, source):
-    """Every line holding the marker, each of which must match the pattern whole."""
+    """Every line holding the marker, each of which must match the pattern whole from the marker on.
+
+    ngspice's progress report has no line end, so a printed line may follow it on the same line.
+    """
     matches = []
     for line in text.splitlines():
-        if marker in line:
-            match = pattern.fullmatch(line.strip())
-            if not match:
-                raise runs.SimulationError(f"{source}: unparsed line '{line.strip()}'")
-            matches.append(match)
+        position = line.find(marker)
+        if position < 0:
+            continue
+        match = pattern.fullmatch(line[position:].strip())
+        if not match or not PROGRESS.fullmatch(line[:position]):
+            raise runs.SimulationError(f"{source}: unparsed line '{line.strip()}'")
+        matches.append(match)
     return matches
 
 
 # view frequencies
 
-def measure_frequencies(folder, view):
+def measure_frequencies(folder, view, reuse=False):
     codes = []
     for code in range(search.CODES):
         levels = [1.2 * ((code >> bit) & 1) for bit in range(3)]
@@ -99,7 +110,7 @@ def measure_frequencies(folder, view):
                   "destroy all"]
     deck = runs.write_deck(folder, ROOT / "benches" / "calibration_frequency.sp", "frequency.sp",
                            {"VIEW": view, "TUNE": SEARCH_TUNE, "SEED": SEED, "CODES": "\n".join(codes)})
-    text, wall, cpu = run_ngspice(folder, deck)
+    text, wall, cpu = run_ngspice(folder, deck, reuse)
     frequencies = {}
     for match in parsed(text, FREQUENCY_LINE, "div16_frequency", folder / deck):
         try:
@@ -135,12 +146,12 @@ def write_stimulus(folder, targets):
     return starts
 
 
-def closed_run(folder, view, vvp, targets):
+def closed_run(folder, view, vvp, targets, reuse=False):
     starts = write_stimulus(folder, targets)
     stop = starts[-1] + SLOT_S if len(targets) > 1 else FIRST_SLOT_END_S
     deck = runs.write_deck(folder, ROOT / "benches" / "calibration.sp", "calibration.sp",
                            {"VIEW": view, "TUNE": SEARCH_TUNE, "SEED": SEED, "VVP": vvp, "STOP": f"{stop:.6e}"})
-    text, wall, cpu = run_ngspice(folder, deck)
+    text, wall, cpu = run_ngspice(folder, deck, reuse)
     return read_searches(text, starts, stop, targets, folder / deck), wall, cpu
 
 
@@ -203,11 +214,11 @@ def judge(record, frequencies):
     return failures
 
 
-def corner_run(corner, view, out, vvp, targets):
+def corner_run(corner, view, out, vvp, targets, reuse=False):
     folder = out / corner
     folder.mkdir(parents=True, exist_ok=True)
-    frequencies, frequency_wall, frequency_cpu = measure_frequencies(folder, view)
-    searches, wall, cpu = closed_run(folder, view, vvp, [search.target_count(target * 1e9) for target in targets])
+    frequencies, frequency_wall, frequency_cpu = measure_frequencies(folder, view, reuse)
+    searches, wall, cpu = closed_run(folder, view, vvp, [search.target_count(target * 1e9) for target in targets], reuse)
     for record, target in zip(searches, targets):
         record["target_ghz"] = target
         record["failures"] = judge(record, frequencies)
@@ -228,8 +239,9 @@ def table(results, errors):
               "Frequency run wall (s) | Frequency run CPU (s) |", "|---|---|---|---|---|---|"]
     for result in results:
         frequencies = " ".join(f"{frequency / 1e9:.5f}" for frequency in result["frequencies"])
-        lines.append(f"| {result['corner']} | {frequencies} | {result['wall']:.1f} | {result['cpu']:.1f} | "
-                     f"{result['frequency_wall']:.1f} | {result['frequency_cpu']:.1f} |")
+        times = [f"{value:.1f}" if value is not None else "reused" for value in
+                 (result["wall"], result["cpu"], result["frequency_wall"], result["frequency_cpu"])]
+        lines.append(f"| {result['corner']} | {frequencies} | {' | '.join(times)} |")
     for corner, error in errors:
         lines.append(f"\n{corner}: {error}")
     return "\n".join(lines) + "\n"
@@ -253,8 +265,12 @@ def main():
     parser.add_argument("--out", default=str(ROOT / "build" / "calibration"))
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--targets", default=",".join(f"{target:g}" for target in TARGETS_GHZ))
+    parser.add_argument("--reuse", default="", help="corners whose logs in --out are judged again without simulating")
     arguments = parser.parse_args()
     corners = arguments.corners.split(",")
+    reused = set(filter(None, arguments.reuse.split(",")))
+    if not reused <= set(corners):
+        raise runs.SimulationError(f"--reuse names corners not run: {', '.join(sorted(reused - set(corners)))}")
     targets = [float(target) for target in arguments.targets.split(",")]
 
     for tool in ("ngspice", "iverilog"):
@@ -266,12 +282,13 @@ def main():
         raise runs.SimulationError(f"no view {', '.join(missing)}")
     out = Path(arguments.out).resolve()
     out.mkdir(parents=True, exist_ok=True)
-    vvp = compile_logic(out)
+    vvp = out / "band_select.vvp" if reused == set(corners) else compile_logic(out)
 
     started = time.monotonic()
     results, errors = [], []
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = {corner: pool.submit(corner_run, corner, views[corner], out, vvp, targets) for corner in corners}
+        jobs = {corner: pool.submit(corner_run, corner, views[corner], out, vvp, targets, corner in reused)
+                for corner in corners}
         for corner, job in jobs.items():
             try:
                 results.append(job.result())

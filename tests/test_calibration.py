@@ -109,3 +109,15 @@ def test_stimulus_bits_and_times(tmp_path):
     assert lines[3].split()[1:3] == ["1s", "1s"]
     assert lines[-2].split()[1:] == ["1s", "1s", "0s", "1s", "1s", "1s", "1s", "1s", "0s", "0s", "0s", "1s"]
     assert float(lines[-1].split()[0]) == pytest.approx(starts[1] + 50e-9)
+
+
+def test_line_after_the_progress_report_is_read():
+    targets = [search.target_count(2.400e9)]
+    starts = calibration.start_times(1)
+    chosen, windows = windows_for(targets[0])
+    text = log_of([(targets[0], windows, chosen)], starts)
+    text = text.replace("calibration window", " Reference value :  2.75472e-04 Reference value :  2.75518e-04calibration window", 1)
+    assert calibration.read_searches(text, starts, calibration.FIRST_SLOT_END_S, targets, "log")[0]["windows"] == windows
+    with pytest.raises(runs.SimulationError, match="unparsed"):
+        calibration.read_searches(text.replace("Reference value", "Reference vault", 1), starts,
+                                  calibration.FIRST_SLOT_END_S, targets, "log")
