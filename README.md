@@ -101,7 +101,7 @@ python3 -m pip install numpy && make main
 python3 -m pip install numpy pytest scipy 'cocotb>=2.1,<3' klayout && make test
 ```
 
-The layout is built with the klayout module of `$PYTHON_EXE` (default /opt/eda/bin/python3). `make sweep`, `make stress`, `make startup`, `make gm`, `make varactor`, `make devices` and `make source_node` run one bench at every corner. `make crossings`, `make sweep_mismatch` and `make vtune_supply` make the runs recorded in doc/corners.md, outside CI. `make plots` remakes the datasheet plots from the run folder of the last `make signoff` (it needs matplotlib), and `make layout_plots` the layout pictures.
+The layout is built with the klayout module of `$PYTHON_EXE` (default /opt/eda/bin/python3). `make sweep`, `make stress`, `make startup`, `make gm`, `make varactor`, `make devices` and `make source_node` run one bench at every corner. `make crossings`, `make sweep_mismatch` and `make vtune_supply` make the runs recorded in doc/corners.md, outside CI. `make calibration` runs the band search closed in ngspice on the behavioural views, recorded in [calibration.md](doc/calibration.md), also outside CI. `make plots` remakes the datasheet plots from the run folder of the last `make signoff` (it needs matplotlib), and `make layout_plots` the layout pictures.
 
 ## Sign-off
 
@@ -160,4 +160,4 @@ The specification also asks for an own measurement of the kit's LU.b and wide-li
 | rtl/ | band_select.sv |
 | flow/ | the OpenROAD flow script, its configuration and constraints |
 | tests/ | tests of the measurement, search and model code, the logic bench and reset test (tests/logic), and the planted faults |
-| doc/ | datasheet, device table, crossings, design review, design notes and layout pictures |
+| doc/ | datasheet, device table, crossings, the closed calibration run, design review, design notes and layout pictures |
