@@ -2,7 +2,7 @@
 """Band search of rtl/band_select.sv closed in ngspice on the behavioural views, outside CI.
 
 Usage: python3 benches/calibration.py [--views views] [--out build/calibration] [--corners tt,slow]
-                                      [--targets 2.400,2.4835]
+                                      [--targets 2.400,2.4835] [--reuse tt]
 """
 
 import argparse
