@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification and its locked limits before design work. Each finding below has a failing case, a fix, and the test or run that covers it. A second review of the plan added case R1. A review of the landed schematic, with its benches run at eight crossings of the specification's ranges, and of the plan for the drawn core added cases R2 to R7. Cases R8 to R12 and R18 are from the review of the landed drawn core, model and logic, R13 to R17 from the review of the plan for the whole macro, the views and the quadrature mode, R19 from the sweep with the drawn varactor, and R20 to R24 from the review of the drawn leaf cells, the settled benches and the time budget.
+The plan was reviewed against the specification and its locked limits before design work. Each finding below has a failing case, a fix, and the test or run that covers it. A second review of the plan added case R1. A review of the landed schematic, with its benches run at eight crossings of the specification's ranges, and of the plan for the drawn core added cases R2 to R7. Cases R8 to R12 and R18 are from the review of the landed drawn core, model and logic, R13 to R17 from the review of the plan for the whole macro, the views and the quadrature mode, R19 from the sweep with the drawn varactor, and R20 to R26 from the review of the drawn leaf cells, the settled benches and the time budget.
 
 .. list-table::
    :header-rows: 1
@@ -145,8 +145,8 @@ The plan was reviewed against the specification and its locked limits before des
    * - R17
      - An integrator-loop behavioural VCO under gear runs slow by about (w h)^2/3, 0.76% at a 10 ps step.
      - medium
-     - The behavioural view is a phase accumulator, held to the model's table within 0.05%.
-     - Not built yet.
+     - The ngspice view is a phase accumulator whose outputs are B-sources of the phase, with a divide-by-16 output, generated with the SystemVerilog view from the model's tables at the five corners (views/generate.py). The closed band search runs on it as a model record (``make calibration``), its decisions held to the Python search.
+     - The row view_table holds each corner's ngspice view to its own table within 0.05% at vtune 0, 0.6 and 1.2 V. tests/test_views.py holds its frequency at 1, 5 and 20 ps steps within 0.01%, and the test after the sign-off run holds the committed tables to the same run's model within 0.1%, which the stale_view_table fault fails. doc/calibration.md.
    * - R18
      - A charge pump can drive vtune to vdd while a synthesizer acquires lock. At fast and -40 C, vtune at 1.32 V puts 1.68 V across the varactor's gate oxide, above the 1.65 V of the process specification.
      - medium
@@ -187,3 +187,8 @@ The plan was reviewed against the specification and its locked limits before des
      - high
      - The routing is drawn as a leaf cell of its own, vco_routing, and the top vco_macro places the leaves and the routing and is judged alone in signoff/vco_macro.toml. Its extraction against the leaves and routing extracted apart is recorded in doc/design_notes.md. Every bench of signoff/vco.toml, the buffer bench and the model simulate vco_routing's extraction, and the array's trim was enlarged to re-centre the band (doc/design_notes.md).
      - routing_tank_cap and routing_tank_imbalance in signoff/vco_core.toml, macro_cap_code0 and macro_cap_code7 with drc, lvs, pex and lef in signoff/vco_macro.toml. startup_margin, source_node_2f and every other row of signoff/vco.toml on the drawn routing.
+   * - R26
+     - model_agreement holds one vtune a code, and the calibration rows only the lowest and highest landed vtune, so nothing held the model's df/dvtune to the transistors, while the views replace a guessed Kvco with the model's slope and the phase-noise estimate's FM terms use the same slope.
+     - medium
+     - A test after the sign-off run computes (f(1.0 V) - f(0.2 V))/0.8 V per code and corner from the model's curves and from the band sweep of the same run and holds their ratio within 5%.
+     - tests/after_signoff, every ratio printed, a miss failing unless signoff/pending lists it.

@@ -1,8 +1,8 @@
 * generated file, do not edit
-* written by `python3 views/generate.py /tmp/ci_main_refit/build/signoff/vco/spec/model`
-* from the model bench's run folders in /tmp/ci_main_refit/build/signoff/vco/spec/model (input tables sha256 f602bb980796)
-* corner fast, phase-noise estimate -118.1187 dBc/Hz at 1 MHz,
-* white FM of 3.08433 Hz^2/Hz
+* written by `python3 views/generate.py build/after/spec/model`
+* from the model bench's run folders in build/after/spec/model (input tables sha256 0db0c3a59c73)
+* corner fast, phase-noise estimate -118.0722 dBc/Hz at 1 MHz,
+* white FM of 3.11755 Hz^2/Hz
 
 .subckt mystank_vco vdd vss vtune band0 band1 band2 outp outn div16 noise=1
 
@@ -14,109 +14,109 @@ bbit2 bit2 0 v = v(band2, vss) > v(vdd, vss)/2 ? 1 : 0
 
 * frequency per code in GHz
 bf0 f0 0 v = pwl(v(vt),
-+ 0, 2.68838853, 0.05, 2.68837001, 0.1, 2.68823095, 0.15, 2.68600693, 0.2, 2.68177477,
-+ 0.25, 2.67647029, 0.3, 2.66968068, 0.35, 2.66172093, 0.4, 2.65253123, 0.45, 2.64258243,
-+ 0.5, 2.63233098, 0.55, 2.62135917, 0.6, 2.6099399, 0.65, 2.59889067, 0.7, 2.58777487,
-+ 0.75, 2.57625186, 0.8, 2.56450783, 0.85, 2.55290751, 0.9, 2.54181503, 0.95, 2.53132232,
-+ 1, 2.52139589, 1.05, 2.51184756, 1.1, 2.50338993, 1.15, 2.49648457, 1.2, 2.49079194)
++ 0, 2.70185961, 0.05, 2.7017764, 0.1, 2.70148444, 0.15, 2.6991986, 0.2, 2.69500651,
++ 0.25, 2.68978348, 0.3, 2.68311651, 0.35, 2.67524597, 0.4, 2.66612923, 0.45, 2.65624507,
++ 0.5, 2.64605727, 0.55, 2.63516291, 0.6, 2.62378624, 0.65, 2.61267119, 0.7, 2.60149915,
++ 0.75, 2.59004104, 0.8, 2.5784236, 0.85, 2.56695475, 0.9, 2.5559478, 0.95, 2.54546335,
++ 1, 2.53555487, 1.05, 2.52618971, 1.1, 2.51774314, 1.15, 2.51049698, 1.2, 2.50424365)
 bf1 f1 0 v = pwl(v(vt),
-+ 0, 2.61531624, 0.05, 2.61530545, 0.1, 2.61519488, 0.15, 2.61314081, 0.2, 2.60921379,
-+ 0.25, 2.60429557, 0.3, 2.59799801, 0.35, 2.59061245, 0.4, 2.58208142, 0.45, 2.57284008,
-+ 0.5, 2.56331219, 0.55, 2.55310563, 0.6, 2.54248304, 0.65, 2.53221983, 0.7, 2.52188855,
-+ 0.75, 2.51114954, 0.8, 2.50018544, 0.85, 2.48934568, 0.9, 2.47898094, 0.95, 2.46917933,
-+ 1, 2.45990956, 1.05, 2.45099505, 1.1, 2.4432939, 1.15, 2.43705109, 1.2, 2.43192807)
++ 0, 2.62808586, 0.05, 2.62801937, 0.1, 2.62777633, 0.15, 2.62566972, 0.2, 2.62178058,
++ 0.25, 2.61693834, 0.3, 2.61075348, 0.35, 2.60345038, 0.4, 2.59498704, 0.45, 2.58580624,
++ 0.5, 2.57633781, 0.55, 2.5662009, 0.6, 2.5556174, 0.65, 2.5453026, 0.7, 2.5349281,
++ 0.75, 2.52424961, 0.8, 2.51339882, 0.85, 2.50267652, 0.9, 2.49238862, 0.95, 2.48259402,
++ 1, 2.47334378, 1.05, 2.46460789, 1.1, 2.4567478, 1.15, 2.45003244, 1.2, 2.44434113)
 bf2 f2 0 v = pwl(v(vt),
-+ 0, 2.5476783, 0.05, 2.54767452, 0.1, 2.54758955, 0.15, 2.54568558, 0.2, 2.54202723,
-+ 0.25, 2.53744939, 0.3, 2.53158513, 0.35, 2.52470562, 0.4, 2.51675576, 0.45, 2.50814031,
-+ 0.5, 2.49925282, 0.55, 2.48972353, 0.6, 2.47980623, 0.65, 2.47024072, 0.7, 2.46060621,
-+ 0.75, 2.4505635, 0.8, 2.44055325, 0.85, 2.43065216, 0.9, 2.42117637, 0.95, 2.41221109,
-+ 1, 2.40373081, 1.05, 2.39557525, 1.1, 2.38838354, 1.15, 2.38256408, 1.2, 2.37781496)
++ 0, 2.55990685, 0.05, 2.55985458, 0.1, 2.55965371, 0.15, 2.55770339, 0.2, 2.55407898,
++ 0.25, 2.54957069, 0.3, 2.54380846, 0.35, 2.5370032, 0.4, 2.52911376, 0.45, 2.52055135,
++ 0.5, 2.51171609, 0.55, 2.50224651, 0.6, 2.49236244, 0.65, 2.48275344, 0.7, 2.47308333,
++ 0.75, 2.4630944, 0.8, 2.45292246, 0.85, 2.44296252, 0.9, 2.43344248, 0.95, 2.42437899,
++ 1, 2.41582178, 1.05, 2.40774633, 1.1, 2.40050201, 1.15, 2.39434602, 1.2, 2.38908787)
 bf3 f3 0 v = pwl(v(vt),
-+ 0, 2.4848335, 0.05, 2.48483587, 0.1, 2.48477371, 0.15, 2.48300254, 0.2, 2.47958245,
-+ 0.25, 2.47530671, 0.3, 2.46982714, 0.35, 2.46339684, 0.4, 2.45596293, 0.45, 2.44796271,
-+ 0.5, 2.43987664, 0.55, 2.4311914, 0.6, 2.42214472, 0.65, 2.41343045, 0.7, 2.40464309,
-+ 0.75, 2.39544512, 0.8, 2.38600862, 0.85, 2.37665355, 0.9, 2.36770476, 0.95, 2.35924447,
-+ 1, 2.35124874, 1.05, 2.34356602, 1.1, 2.33681165, 1.15, 2.33137379, 1.2, 2.32696057)
++ 0, 2.49662692, 0.05, 2.49658686, 0.1, 2.49642269, 0.15, 2.49460989, 0.2, 2.49121873,
++ 0.25, 2.48700473, 0.3, 2.48161633, 0.35, 2.47525114, 0.4, 2.46786953, 0.45, 2.45985482,
++ 0.5, 2.45158054, 0.55, 2.44281604, 0.6, 2.43369051, 0.65, 2.42483945, 0.7, 2.41592416,
++ 0.75, 2.40667306, 0.8, 2.39722258, 0.85, 2.38785868, 0.9, 2.37887644, 0.95, 2.37033293,
++ 1, 2.36227641, 1.05, 2.35468371, 1.1, 2.34789562, 1.15, 2.34215926, 1.2, 2.33728795)
 bf4 f4 0 v = pwl(v(vt),
-+ 0, 2.42710229, 0.05, 2.42711067, 0.1, 2.4270724, 0.15, 2.4254653, 0.2, 2.42234264,
-+ 0.25, 2.41844194, 0.3, 2.41343859, 0.35, 2.4075626, 0.4, 2.40076241, 0.45, 2.39338069,
-+ 0.5, 2.3857529, 0.55, 2.37755304, 0.6, 2.369016, 0.65, 2.36081424, 0.7, 2.35254028,
-+ 0.75, 2.34385051, 0.8, 2.33491747, 0.85, 2.32605493, 0.9, 2.31758194, 0.95, 2.30957771,
-+ 1, 2.30201978, 1.05, 2.29476553, 1.1, 2.28840705, 1.15, 2.28331345, 1.2, 2.27920242)
++ 0, 2.43805189, 0.05, 2.43802333, 0.1, 2.43789479, 0.15, 2.43623169, 0.2, 2.43309792,
++ 0.25, 2.4292071, 0.3, 2.42422782, 0.35, 2.41834299, 0.4, 2.41151336, 0.45, 2.40409108,
++ 0.5, 2.39642023, 0.55, 2.38817557, 0.6, 2.37957256, 0.65, 2.37125771, 0.7, 2.36287875,
++ 0.75, 2.35414714, 0.8, 2.34520536, 0.85, 2.33633763, 0.9, 2.32783775, 0.95, 2.31976093,
++ 1, 2.31215362, 1.05, 2.30499492, 1.1, 2.29861686, 1.15, 2.29325688, 1.2, 2.28873197)
 bf5 f5 0 v = pwl(v(vt),
-+ 0, 2.37376849, 0.05, 2.37378316, 0.1, 2.37376753, 0.15, 2.37225838, 0.2, 2.36930546,
-+ 0.25, 2.36562256, 0.3, 2.36089702, 0.35, 2.35534656, 0.4, 2.34892181, 0.45, 2.34194531,
-+ 0.5, 2.33473369, 0.55, 2.32697481, 0.6, 2.31890088, 0.65, 2.31116482, 0.7, 2.30335762,
-+ 0.75, 2.29513036, 0.8, 2.28665594, 0.85, 2.27824239, 0.9, 2.27020332, 0.95, 2.26261472,
-+ 1, 2.25545649, 1.05, 2.24859422, 1.1, 2.2425975, 1.15, 2.23781738, 1.2, 2.23398067)
++ 0, 2.38383325, 0.05, 2.38381565, 0.1, 2.38372055, 0.15, 2.3821621, 0.2, 2.37920036,
++ 0.25, 2.37552899, 0.3, 2.3708282, 0.35, 2.36527335, 0.4, 2.35882563, 0.45, 2.35181624,
++ 0.5, 2.34456881, 0.55, 2.33677129, 0.6, 2.32864032, 0.65, 2.32080916, 0.7, 2.31291478,
++ 0.75, 2.30465312, 0.8, 2.29617192, 0.85, 2.28775428, 0.9, 2.27969175, 0.95, 2.27203848,
++ 1, 2.26483912, 1.05, 2.25807436, 1.1, 2.25206837, 1.15, 2.24704953, 1.2, 2.24283791)
 bf6 f6 0 v = pwl(v(vt),
-+ 0, 2.32361951, 0.05, 2.3236398, 0.1, 2.32364462, 0.15, 2.32222428, 0.2, 2.31942496,
-+ 0.25, 2.31593944, 0.3, 2.31146573, 0.35, 2.30621051, 0.4, 2.30012615, 0.45, 2.29351774,
-+ 0.5, 2.28668408, 0.55, 2.27932597, 0.6, 2.27167309, 0.65, 2.26436003, 0.7, 2.25697702,
-+ 0.75, 2.24917058, 0.8, 2.24111397, 0.85, 2.23310965, 0.9, 2.22546619, 0.95, 2.21825673,
-+ 1, 2.2114634, 1.05, 2.2049595, 1.1, 2.19929321, 1.15, 2.19479871, 1.2, 2.19121111)
++ 0, 2.33295282, 0.05, 2.33294475, 0.1, 2.33287924, 0.15, 2.33141486, 0.2, 2.32860797,
++ 0.25, 2.32513407, 0.3, 2.32068411, 0.35, 2.31542684, 0.4, 2.30932385, 0.45, 2.30268737,
++ 0.5, 2.29582267, 0.55, 2.28842949, 0.6, 2.28072558, 0.65, 2.27333199, 0.7, 2.26587564,
++ 0.75, 2.25803955, 0.8, 2.24997612, 0.85, 2.24196671, 0.9, 2.23430158, 0.95, 2.22703296,
++ 1, 2.22020442, 1.05, 2.2137982, 1.1, 2.20813026, 1.15, 2.20342064, 1.2, 2.19949256)
 bf7 f7 0 v = pwl(v(vt),
-+ 0, 2.27634877, 0.05, 2.27637394, 0.1, 2.27639708, 0.15, 2.27505736, 0.2, 2.27239807,
-+ 0.25, 2.26909199, 0.3, 2.26484719, 0.35, 2.25986044, 0.4, 2.25408606, 0.45, 2.2478128,
-+ 0.5, 2.24132379, 0.55, 2.23433116, 0.6, 2.22706223, 0.65, 2.22013531, 0.7, 2.21313934,
-+ 0.75, 2.2057169, 0.8, 2.19804183, 0.85, 2.19041169, 0.9, 2.18313001, 0.95, 2.17626768,
-+ 1, 2.16980866, 1.05, 2.16363373, 1.1, 2.15827056, 1.15, 2.15403686, 1.2, 2.15067609)
++ 0, 2.28506864, 0.05, 2.28506889, 0.1, 2.28502981, 0.15, 2.28365037, 0.2, 2.28098351,
++ 0.25, 2.27768833, 0.3, 2.27346608, 0.35, 2.26847832, 0.4, 2.26268765, 0.45, 2.25638945,
++ 0.5, 2.2498723, 0.55, 2.2428465, 0.6, 2.23553068, 0.65, 2.22853448, 0.7, 2.22147632,
++ 0.75, 2.21402754, 0.8, 2.20634428, 0.85, 2.19870693, 0.9, 2.1914039, 0.95, 2.18448647,
++ 1, 2.17799651, 1.05, 2.17191759, 1.1, 2.16655826, 1.15, 2.1621304, 1.2, 2.15846001)
 
 * peak differential amplitude per code in V
 ba0 a0 0 v = pwl(v(vt),
-+ 0, 1.51608832, 0.05, 1.51588451, 0.1, 1.51562246, 0.15, 1.51520652, 0.2, 1.51464003,
-+ 0.25, 1.51398286, 0.3, 1.513172, 0.35, 1.51217236, 0.4, 1.51098597, 0.45, 1.5096446,
-+ 0.5, 1.50818087, 0.55, 1.50643185, 0.6, 1.50456656, 0.65, 1.50282694, 0.7, 1.50116778,
-+ 0.75, 1.49957063, 0.8, 1.49799694, 0.85, 1.49649743, 0.9, 1.49513304, 0.95, 1.49386893,
-+ 1, 1.49282389, 1.05, 1.49201308, 1.1, 1.49134982, 1.15, 1.49092475, 1.2, 1.49071498)
++ 0, 1.54565361, 0.05, 1.54545155, 0.1, 1.5451884, 0.15, 1.54472594, 0.2, 1.5440678,
++ 0.25, 1.54328844, 0.3, 1.54231, 0.35, 1.54109931, 0.4, 1.53965656, 0.45, 1.53803258,
++ 0.5, 1.53628671, 0.55, 1.53423574, 0.6, 1.53204307, 0.65, 1.5299789, 0.7, 1.52799938,
++ 0.75, 1.52608067, 0.8, 1.52417959, 0.85, 1.52236489, 0.9, 1.52069731, 0.95, 1.51915254,
++ 1, 1.51781706, 1.05, 1.516697, 1.1, 1.5157714, 1.15, 1.51509573, 1.2, 1.51463248)
 ba1 a1 0 v = pwl(v(vt),
-+ 0, 1.51204949, 0.05, 1.51184377, 0.1, 1.51157856, 0.15, 1.51114866, 0.2, 1.51055866,
-+ 0.25, 1.50987453, 0.3, 1.50902685, 0.35, 1.50798547, 0.4, 1.50675366, 0.45, 1.5053697,
-+ 0.5, 1.50386192, 0.55, 1.50206255, 0.6, 1.50013922, 0.65, 1.4983548, 0.7, 1.49665279,
-+ 0.75, 1.49500816, 0.8, 1.49337897, 0.85, 1.4918299, 0.9, 1.49042233, 0.95, 1.48911613,
-+ 1, 1.4880384, 1.05, 1.48720234, 1.1, 1.48633532, 1.15, 1.48572839, 1.2, 1.48537951)
++ 0, 1.53933815, 0.05, 1.53913357, 0.1, 1.53886699, 0.15, 1.53839418, 0.2, 1.53771936,
++ 0.25, 1.53692628, 0.3, 1.53593257, 0.35, 1.53470615, 0.4, 1.53324784, 0.45, 1.53160798,
++ 0.5, 1.52984195, 0.55, 1.527772, 0.6, 1.52556133, 0.65, 1.52348134, 0.7, 1.5214902,
++ 0.75, 1.51955645, 0.8, 1.51763849, 0.85, 1.51580461, 0.9, 1.51412315, 0.95, 1.5125639,
++ 1, 1.51122327, 1.05, 1.51011191, 1.1, 1.50918894, 1.15, 1.50852188, 1.2, 1.50789628)
 ba2 a2 0 v = pwl(v(vt),
-+ 0, 1.50787526, 0.05, 1.50766665, 0.1, 1.5073971, 0.15, 1.50695158, 0.2, 1.50633901,
-+ 0.25, 1.5056295, 0.3, 1.50475111, 0.35, 1.50367539, 0.4, 1.50240489, 0.45, 1.50097383,
-+ 0.5, 1.49941935, 0.55, 1.49757493, 0.6, 1.49560625, 0.65, 1.49377368, 0.7, 1.49202721,
-+ 0.75, 1.49033954, 0.8, 1.48841253, 0.85, 1.48654969, 0.9, 1.48484634, 0.95, 1.48326301,
-+ 1, 1.48193271, 1.05, 1.48086775, 1.1, 1.47997502, 1.15, 1.47937359, 1.2, 1.47903644)
++ 0, 1.53313362, 0.05, 1.53292656, 0.1, 1.5326566, 0.15, 1.53217413, 0.2, 1.53148413,
++ 0.25, 1.53067297, 0.3, 1.52966337, 0.35, 1.52842068, 0.4, 1.52694615, 0.45, 1.52528969,
++ 0.5, 1.52350221, 0.55, 1.52141244, 0.6, 1.5191825, 0.65, 1.51708795, 0.7, 1.51508167,
++ 0.75, 1.51313166, 0.8, 1.51119546, 0.85, 1.5091171, 0.9, 1.50711706, 0.95, 1.50525188,
++ 1, 1.50363133, 1.05, 1.50227265, 1.1, 1.50112826, 1.15, 1.50027594, 1.2, 1.49968197)
 ba3 a3 0 v = pwl(v(vt),
-+ 0, 1.50357931, 0.05, 1.50336888, 0.1, 1.5030965, 0.15, 1.50263804, 0.2, 1.50200066,
-+ 0.25, 1.50126328, 0.3, 1.50035126, 0.35, 1.49924085, 0.4, 1.49793497, 0.45, 1.4964113,
-+ 0.5, 1.4945975, 0.55, 1.49246926, 0.6, 1.49021681, 0.65, 1.48811577, 0.7, 1.48609661,
-+ 0.75, 1.48412544, 0.8, 1.48216202, 0.85, 1.48027799, 0.9, 1.47855168, 0.95, 1.47694839,
-+ 1, 1.47560917, 1.05, 1.47454892, 1.1, 1.47365646, 1.15, 1.47306059, 1.2, 1.47273716)
++ 0, 1.52701517, 0.05, 1.52680569, 0.1, 1.52653248, 0.15, 1.52604029, 0.2, 1.52533553,
++ 0.25, 1.52450931, 0.3, 1.52347907, 0.35, 1.52221964, 0.4, 1.52072834, 0.45, 1.51905464,
++ 0.5, 1.51724808, 0.55, 1.51490599, 0.6, 1.51236516, 0.65, 1.50997363, 0.7, 1.50767021,
++ 0.75, 1.50540679, 0.8, 1.50314712, 0.85, 1.50097697, 0.9, 1.49897507, 0.95, 1.49710593,
++ 1, 1.49549378, 1.05, 1.49416586, 1.1, 1.49304089, 1.15, 1.49221171, 1.2, 1.49164923)
 ba4 a4 0 v = pwl(v(vt),
-+ 0, 1.49854946, 0.05, 1.49833741, 0.1, 1.4980612, 0.15, 1.49754679, 0.2, 1.49680413,
-+ 0.25, 1.49593864, 0.3, 1.49486453, 0.35, 1.49356293, 0.4, 1.49203957, 0.45, 1.49034058,
-+ 0.5, 1.48850743, 0.55, 1.48635681, 0.6, 1.4840808, 0.65, 1.48196512, 0.7, 1.47993175,
-+ 0.75, 1.47793718, 0.8, 1.47595232, 0.85, 1.47404735, 0.9, 1.4723028, 0.95, 1.47067611,
-+ 1, 1.46932838, 1.05, 1.46827338, 1.1, 1.46738132, 1.15, 1.46679123, 1.2, 1.46648146)
++ 0, 1.52059283, 0.05, 1.52038001, 0.1, 1.5200995, 0.15, 1.51954436, 0.2, 1.51872425,
++ 0.25, 1.51775838, 0.3, 1.51655067, 0.35, 1.51508561, 0.4, 1.51335803, 0.45, 1.511428,
++ 0.5, 1.50935605, 0.55, 1.50695882, 0.6, 1.5044124, 0.65, 1.50202413, 0.7, 1.49972529,
++ 0.75, 1.49745847, 0.8, 1.49519312, 0.85, 1.49302013, 0.9, 1.49101521, 0.95, 1.48914245,
++ 1, 1.48754132, 1.05, 1.48623878, 1.1, 1.48513198, 1.15, 1.4843248, 1.2, 1.4837926)
 ba5 a5 0 v = pwl(v(vt),
-+ 0, 1.49261497, 0.05, 1.4924012, 0.1, 1.49212285, 0.15, 1.49159874, 0.2, 1.49084037,
-+ 0.25, 1.48995947, 0.3, 1.4888681, 0.35, 1.48754876, 0.4, 1.48600369, 0.45, 1.48428509,
-+ 0.5, 1.48243286, 0.55, 1.48026153, 0.6, 1.47796213, 0.65, 1.47583222, 0.7, 1.47378501,
-+ 0.75, 1.4717681, 0.8, 1.46976098, 0.85, 1.46783472, 0.9, 1.46607237, 0.95, 1.46442312,
-+ 1, 1.46306798, 1.05, 1.46201888, 1.1, 1.461127, 1.15, 1.46054299, 1.2, 1.46024702)
++ 0, 1.51287526, 0.05, 1.51266013, 0.1, 1.51237723, 0.15, 1.51181373, 0.2, 1.51098092,
++ 0.25, 1.51000383, 0.3, 1.50878826, 0.35, 1.50731332, 0.4, 1.50557797, 0.45, 1.50364095,
++ 0.5, 1.50156495, 0.55, 1.49915821, 0.6, 1.49660499, 0.65, 1.49422288, 0.7, 1.49192586,
++ 0.75, 1.48965484, 0.8, 1.48738572, 0.85, 1.48520535, 0.9, 1.48319619, 0.95, 1.48131751,
++ 1, 1.47972849, 1.05, 1.47845087, 1.1, 1.47736096, 1.15, 1.47657485, 1.2, 1.47607189)
 ba6 a6 0 v = pwl(v(vt),
-+ 0, 1.48670047, 0.05, 1.48648397, 0.1, 1.48620224, 0.15, 1.48566665, 0.2, 1.48489333,
-+ 0.25, 1.48399725, 0.3, 1.48288891, 0.35, 1.48155216, 0.4, 1.47998957, 0.45, 1.47824789,
-+ 0.5, 1.47637696, 0.55, 1.47418484, 0.6, 1.47186273, 0.65, 1.46971969, 0.7, 1.46766027,
-+ 0.75, 1.46562503, 0.8, 1.46359205, 0.85, 1.46164447, 0.9, 1.45986395, 0.95, 1.45819492,
-+ 1, 1.45682974, 1.05, 1.45578845, 1.1, 1.45489867, 1.15, 1.45432044, 1.2, 1.45403838)
++ 0, 1.50530319, 0.05, 1.50508579, 0.1, 1.50480055, 0.15, 1.50422842, 0.2, 1.50338261,
++ 0.25, 1.50239529, 0.3, 1.50117207, 0.35, 1.49968733, 0.4, 1.49794398, 0.45, 1.49599965,
++ 0.5, 1.49391845, 0.55, 1.49150183, 0.6, 1.48894126, 0.65, 1.48656246, 0.7, 1.48426842,
++ 0.75, 1.48199409, 0.8, 1.47971959, 0.85, 1.47753088, 0.9, 1.47551669, 0.95, 1.47363304,
++ 1, 1.47205123, 1.05, 1.47079741, 1.1, 1.46972482, 1.15, 1.4689602, 1.2, 1.46848652)
 ba7 a7 0 v = pwl(v(vt),
-+ 0, 1.48079636, 0.05, 1.48057826, 0.1, 1.48029465, 0.15, 1.47974935, 0.2, 1.47895699,
-+ 0.25, 1.47804556, 0.3, 1.47692186, 0.35, 1.47556957, 0.4, 1.47398981, 0.45, 1.47222851,
-+ 0.5, 1.47033613, 0.55, 1.46812355, 0.6, 1.46578243, 0.65, 1.4636214, 0.7, 1.46154988,
-+ 0.75, 1.4594988, 0.8, 1.45744232, 0.85, 1.45547396, 0.9, 1.45367559, 0.95, 1.45198669,
-+ 1, 1.45061181, 1.05, 1.44957632, 1.1, 1.44868753, 1.15, 1.44811721, 1.2, 1.44785008)
++ 0, 1.49786283, 0.05, 1.49764324, 0.1, 1.4973558, 0.15, 1.49677501, 0.2, 1.49591588,
++ 0.25, 1.49491917, 0.3, 1.49368455, 0.35, 1.49219113, 0.4, 1.4904414, 0.45, 1.48849031,
++ 0.5, 1.48640285, 0.55, 1.48397596, 0.6, 1.48140752, 0.65, 1.47903087, 0.7, 1.47673755,
++ 0.75, 1.47445834, 0.8, 1.47217949, 0.85, 1.46998379, 0.9, 1.46796379, 0.95, 1.46607424,
++ 1, 1.4644986, 1.05, 1.46326723, 1.1, 1.46220918, 1.15, 1.46146411, 1.2, 1.46101802)
 
 bf f 0 v = (v(bit2) > 0.5 ? (v(bit1) > 0.5 ? (v(bit0) > 0.5 ? v(f7) : v(f6)) : (v(bit0) > 0.5 ? v(f5) : v(f4))) : (v(bit1) > 0.5 ? (v(bit0) > 0.5 ? v(f3) : v(f2)) : (v(bit0) > 0.5 ? v(f1) : v(f0))))
 ba a 0 v = (v(bit2) > 0.5 ? (v(bit1) > 0.5 ? (v(bit0) > 0.5 ? v(a7) : v(a6)) : (v(bit0) > 0.5 ? v(a5) : v(a4))) : (v(bit1) > 0.5 ? (v(bit0) > 0.5 ? v(a3) : v(a2)) : (v(bit0) > 0.5 ? v(a1) : v(a0))))
 
 * white FM in Hz
-vfm fm 0 dc 0 trrandom(2 5e-11 0 {175622.538*noise} 0)
+vfm fm 0 dc 0 trrandom(2 5e-11 0 {176565.723*noise} 0)
 
 * phase in cycles, a current in GHz into 1 nF
 bphase 0 phase i = time > 0 ? v(f) + 1e-9*v(fm) : 0

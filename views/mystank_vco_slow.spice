@@ -1,8 +1,8 @@
 * generated file, do not edit
-* written by `python3 views/generate.py /tmp/ci_main_refit/build/signoff/vco/spec/model`
-* from the model bench's run folders in /tmp/ci_main_refit/build/signoff/vco/spec/model (input tables sha256 f602bb980796)
-* corner slow, phase-noise estimate -119.9650 dBc/Hz at 1 MHz,
-* white FM of 2.01617 Hz^2/Hz
+* written by `python3 views/generate.py build/after/spec/model`
+* from the model bench's run folders in build/after/spec/model (input tables sha256 0db0c3a59c73)
+* corner slow, phase-noise estimate -120.2291 dBc/Hz at 1 MHz,
+* white FM of 1.89723 Hz^2/Hz
 
 .subckt mystank_vco vdd vss vtune band0 band1 band2 outp outn div16 noise=1
 
@@ -14,109 +14,109 @@ bbit2 bit2 0 v = v(band2, vss) > v(vdd, vss)/2 ? 1 : 0
 
 * frequency per code in GHz
 bf0 f0 0 v = pwl(v(vt),
-+ 0, 2.92755808, 0.05, 2.92648632, 0.1, 2.92381742, 0.15, 2.91809422, 0.2, 2.90938006,
-+ 0.25, 2.89862221, 0.3, 2.88542398, 0.35, 2.87028749, 0.4, 2.85321951, 0.45, 2.83505078,
-+ 0.5, 2.81657793, 0.55, 2.79725511, 0.6, 2.7772686, 0.65, 2.75735485, 0.7, 2.73774485,
-+ 0.75, 2.71862817, 0.8, 2.69986461, 0.85, 2.68203964, 0.9, 2.66573332, 0.95, 2.65076724,
-+ 1, 2.63830888, 1.05, 2.62830104, 1.1, 2.62145948, 1.15, 2.61774303, 1.2, 2.61592159)
++ 0, 2.91540443, 0.05, 2.91414249, 0.1, 2.91108291, 0.15, 2.90506828, 0.2, 2.89619618,
++ 0.25, 2.88552433, 0.3, 2.87262207, 0.35, 2.8578807, 0.4, 2.84134182, 0.45, 2.82380423,
++ 0.5, 2.80603558, 0.55, 2.78760195, 0.6, 2.76857061, 0.65, 2.74952231, 0.7, 2.73069529,
++ 0.75, 2.71229011, 0.8, 2.69418134, 0.85, 2.67687844, 0.9, 2.66089314, 0.95, 2.64604302,
++ 1, 2.63351998, 1.05, 2.62330472, 1.1, 2.61625915, 1.15, 2.61238868, 1.2, 2.61049449)
 bf1 f1 0 v = pwl(v(vt),
-+ 0, 2.81084724, 0.05, 2.80996918, 0.1, 2.80775916, 0.15, 2.80282845, 0.2, 2.79522036,
-+ 0.25, 2.78573369, 0.3, 2.77401094, 0.35, 2.76050223, 0.4, 2.74519388, 0.45, 2.72884918,
-+ 0.5, 2.71220442, 0.55, 2.69476003, 0.6, 2.67666569, 0.65, 2.65856799, 0.7, 2.64071886,
-+ 0.75, 2.62331529, 0.8, 2.6062157, 0.85, 2.58999099, 0.9, 2.57520801, 0.95, 2.56172197,
-+ 1, 2.5505694, 1.05, 2.5416761, 1.1, 2.53563347, 1.15, 2.53239255, 1.2, 2.5308046)
++ 0, 2.80127809, 0.05, 2.80025162, 0.1, 2.79773204, 0.15, 2.79256923, 0.2, 2.78483243,
++ 0.25, 2.77540324, 0.3, 2.76390334, 0.35, 2.75069469, 0.4, 2.73579457, 0.45, 2.71994527,
++ 0.5, 2.70386084, 0.55, 2.68714176, 0.6, 2.66983092, 0.65, 2.65244659, 0.7, 2.63524062,
++ 0.75, 2.61841668, 0.8, 2.60184874, 0.85, 2.58604252, 0.9, 2.57150701, 0.95, 2.55809197,
++ 1, 2.54686837, 1.05, 2.53779947, 1.1, 2.53158897, 1.15, 2.52822264, 1.2, 2.52657423)
 bf2 f2 0 v = pwl(v(vt),
-+ 0, 2.70667587, 0.05, 2.70595535, 0.1, 2.70412052, 0.15, 2.69984169, 0.2, 2.69314757,
-+ 0.25, 2.68471947, 0.3, 2.67422924, 0.35, 2.66208035, 0.4, 2.64824551, 0.45, 2.63342991,
-+ 0.5, 2.61831981, 0.55, 2.60245814, 0.6, 2.58595775, 0.65, 2.56939104, 0.7, 2.55302762,
-+ 0.75, 2.53707473, 0.8, 2.52138615, 0.85, 2.50652311, 0.9, 2.49304377, 0.95, 2.48083018,
-+ 1, 2.47079835, 1.05, 2.4628543, 1.1, 2.45748973, 1.15, 2.45465075, 1.2, 2.45326004)
++ 0, 2.6991521, 0.05, 2.69831448, 0.1, 2.69623123, 0.15, 2.69176462, 0.2, 2.68496292,
++ 0.25, 2.67656997, 0.3, 2.6662466, 0.35, 2.65432606, 0.4, 2.64080585, 0.45, 2.62637997,
++ 0.5, 2.61171849, 0.55, 2.59645032, 0.6, 2.58059688, 0.65, 2.56462003, 0.7, 2.54878897,
++ 0.75, 2.53330943, 0.8, 2.51805465, 0.85, 2.50352679, 0.9, 2.49023488, 0.95, 2.47805701,
++ 1, 2.46794961, 1.05, 2.45985582, 1.1, 2.45435299, 1.15, 2.45141356, 1.2, 2.44997426)
 bf3 f3 0 v = pwl(v(vt),
-+ 0, 2.61296926, 0.05, 2.61237878, 0.1, 2.61085547, 0.15, 2.60712132, 0.2, 2.60119295,
-+ 0.25, 2.5936562, 0.3, 2.58420702, 0.35, 2.57320799, 0.4, 2.56061845, 0.45, 2.54709977,
-+ 0.5, 2.53329263, 0.55, 2.51877619, 0.6, 2.5036328, 0.65, 2.48836908, 0.7, 2.47327586,
-+ 0.75, 2.45856669, 0.8, 2.44414848, 0.85, 2.43057814, 0.9, 2.41832857, 0.95, 2.40730615,
-+ 1, 2.3983035, 1.05, 2.39122222, 1.1, 2.38647583, 1.15, 2.3839993, 1.2, 2.38278902)
++ 0, 2.60706385, 0.05, 2.60637996, 0.1, 2.60465486, 0.15, 2.60076609, 0.2, 2.59474623,
++ 0.25, 2.58722882, 0.3, 2.57790369, 0.35, 2.56707738, 0.4, 2.55473204, 0.45, 2.54152034,
++ 0.5, 2.52807355, 0.55, 2.51404479, 0.6, 2.49943758, 0.65, 2.48466405, 0.7, 2.47000884,
++ 0.75, 2.45568266, 0.8, 2.44162453, 0.85, 2.4282977, 0.9, 2.41616574, 0.95, 2.40513954,
++ 1, 2.39606343, 1.05, 2.38885996, 1.1, 2.3840017, 1.15, 2.38145145, 1.2, 2.38020613)
 bf4 f4 0 v = pwl(v(vt),
-+ 0, 2.5283264, 0.05, 2.52784364, 0.1, 2.52658053, 0.15, 2.52330474, 0.2, 2.51802387,
-+ 0.25, 2.51124415, 0.3, 2.50268072, 0.35, 2.49266169, 0.4, 2.48113483, 0.45, 2.46872071,
-+ 0.5, 2.45602733, 0.55, 2.44273343, 0.6, 2.42888188, 0.65, 2.41485292, 0.7, 2.40095526,
-+ 0.75, 2.38740817, 0.8, 2.37406392, 0.85, 2.36146684, 0.9, 2.35016334, 0.95, 2.34007046,
-+ 1, 2.33187584, 1.05, 2.32547378, 1.1, 2.32121424, 1.15, 2.31902381, 1.2, 2.31795617)
++ 0, 2.52368895, 0.05, 2.52313139, 0.1, 2.52170361, 0.15, 2.51829922, 0.2, 2.51293889,
++ 0.25, 2.50616724, 0.3, 2.49769659, 0.35, 2.48780846, 0.4, 2.47647086, 0.45, 2.46429994,
++ 0.5, 2.45189634, 0.55, 2.43903526, 0.6, 2.42561102, 0.65, 2.41196524, 0.7, 2.39840251,
++ 0.75, 2.38514036, 0.8, 2.37205037, 0.85, 2.35963294, 0.9, 2.34840937, 0.95, 2.33830215,
++ 1, 2.33004359, 1.05, 2.32354328, 1.1, 2.31919834, 1.15, 2.31695573, 1.2, 2.31586403)
 bf5 f5 0 v = pwl(v(vt),
-+ 0, 2.45100991, 0.05, 2.4506179, 0.1, 2.44958023, 0.15, 2.44672612, 0.2, 2.44204859,
-+ 0.25, 2.4359831, 0.3, 2.42825938, 0.35, 2.41916718, 0.4, 2.40864605, 0.45, 2.39727464,
-+ 0.5, 2.38562728, 0.55, 2.37334027, 0.6, 2.3604484, 0.65, 2.34734303, 0.7, 2.33435202,
-+ 0.75, 2.32169916, 0.8, 2.30923366, 0.85, 2.2974946, 0.9, 2.28702689, 0.95, 2.27775523,
-+ 1, 2.27027237, 1.05, 2.26446448, 1.1, 2.26062815, 1.15, 2.25868455, 1.2, 2.25773998)
++ 0, 2.44741493, 0.05, 2.44696743, 0.1, 2.44580255, 0.15, 2.44284155, 0.2, 2.43809455,
++ 0.25, 2.43202747, 0.3, 2.42436941, 0.35, 2.41537185, 0.4, 2.4049892, 0.45, 2.39379869,
++ 0.5, 2.38236896, 0.55, 2.37038999, 0.6, 2.35783507, 0.65, 2.34502971, 0.7, 2.33229959,
++ 0.75, 2.3198653, 0.8, 2.307592, 0.85, 2.2959858, 0.9, 2.28557162, 0.95, 2.27627996,
++ 1, 2.26874117, 1.05, 2.26285386, 1.1, 2.25895219, 1.15, 2.25697269, 1.2, 2.25601245)
 bf6 f6 0 v = pwl(v(vt),
-+ 0, 2.3808348, 0.05, 2.38052114, 0.1, 2.379674, 0.15, 2.37714455, 0.2, 2.37292539,
-+ 0.25, 2.36739859, 0.3, 2.36030692, 0.35, 2.35191228, 0.4, 2.34214779, 0.45, 2.33156839,
-+ 0.5, 2.32072225, 0.55, 2.30926959, 0.6, 2.29722443, 0.65, 2.28493406, 0.7, 2.27274355,
-+ 0.75, 2.26088101, 0.8, 2.24919203, 0.85, 2.23821238, 0.9, 2.22848439, 0.95, 2.21994077,
-+ 1, 2.21308763, 1.05, 2.20780224, 1.1, 2.20433567, 1.15, 2.20260576, 1.2, 2.20176756)
++ 0, 2.37800825, 0.05, 2.37764813, 0.1, 2.37669532, 0.15, 2.37407946, 0.2, 2.36980277,
++ 0.25, 2.36427143, 0.3, 2.35722604, 0.35, 2.34889724, 0.4, 2.33923016, 0.45, 2.32877933,
++ 0.5, 2.3180948, 0.55, 2.30688056, 0.6, 2.29509867, 0.65, 2.28304207, 0.7, 2.27105327,
++ 0.75, 2.25935644, 0.8, 2.24781036, 0.85, 2.23692662, 0.9, 2.22723238, 0.95, 2.21866571,
++ 1, 2.21176419, 1.05, 2.20641454, 1.1, 2.20289818, 1.15, 2.2011449, 1.2, 2.2002977)
 bf7 f7 0 v = pwl(v(vt),
-+ 0, 2.31608477, 0.05, 2.31583322, 0.1, 2.31514165, 0.15, 2.31289213, 0.2, 2.30907169,
-+ 0.25, 2.30401686, 0.3, 2.29748083, 0.35, 2.28970201, 0.4, 2.28060634, 0.45, 2.27072687,
-+ 0.5, 2.26059036, 0.55, 2.24987691, 0.6, 2.23858282, 0.65, 2.2270152, 0.7, 2.2155348,
-+ 0.75, 2.20437396, 0.8, 2.19337482, 0.85, 2.18307051, 0.9, 2.17400159, 0.95, 2.16610675,
-+ 1, 2.15981415, 1.05, 2.15499154, 1.1, 2.15185054, 1.15, 2.15030702, 1.2, 2.14956157)
++ 0, 2.31383069, 0.05, 2.31354392, 0.1, 2.31277102, 0.15, 2.31045244, 0.2, 2.30658325,
++ 0.25, 2.30152025, 0.3, 2.29501402, 0.35, 2.28727618, 0.4, 2.27824414, 0.45, 2.26845282,
++ 0.5, 2.25843324, 0.55, 2.24790203, 0.6, 2.23681121, 0.65, 2.22542387, 0.7, 2.2140979,
++ 0.75, 2.20306031, 0.8, 2.19216439, 0.85, 2.18192656, 0.9, 2.17287618, 0.95, 2.16495777,
++ 1, 2.15862397, 1.05, 2.15374962, 1.1, 2.15057128, 1.15, 2.14901426, 1.2, 2.14826506)
 
 * peak differential amplitude per code in V
 ba0 a0 0 v = pwl(v(vt),
-+ 0, 1.17064596, 0.05, 1.17007752, 0.1, 1.1692744, 0.15, 1.16810503, 0.2, 1.16662765,
-+ 0.25, 1.16499044, 0.3, 1.16311174, 0.35, 1.16103382, 0.4, 1.15874929, 0.45, 1.1562539,
-+ 0.5, 1.15353698, 0.55, 1.15034567, 0.6, 1.14698681, 0.65, 1.14380427, 0.7, 1.14084054,
-+ 0.75, 1.13807351, 0.8, 1.13535459, 0.85, 1.13290204, 0.9, 1.13096572, 0.95, 1.12942077,
-+ 1, 1.12816134, 1.05, 1.1274401, 1.1, 1.12728445, 1.15, 1.12754944, 1.2, 1.12819791)
++ 0, 1.20062935, 0.05, 1.1999153, 0.1, 1.19891056, 0.15, 1.19746907, 0.2, 1.19565935,
++ 0.25, 1.19367167, 0.3, 1.19139613, 0.35, 1.18886579, 0.4, 1.18608702, 0.45, 1.18307228,
++ 0.5, 1.17984202, 0.55, 1.17613674, 0.6, 1.17225886, 0.65, 1.168561, 0.7, 1.16508309,
++ 0.75, 1.16182002, 0.8, 1.15861786, 0.85, 1.15568694, 0.9, 1.1532596, 0.95, 1.15122604,
++ 1, 1.14957744, 1.05, 1.14856649, 1.1, 1.1482215, 1.15, 1.14839426, 1.2, 1.14902185)
 ba1 a1 0 v = pwl(v(vt),
-+ 0, 1.15936682, 0.05, 1.15881068, 0.1, 1.15801157, 0.15, 1.15682732, 0.2, 1.15531323,
-+ 0.25, 1.15361386, 0.3, 1.15165447, 0.35, 1.14949103, 0.4, 1.14710665, 0.45, 1.14449562,
-+ 0.5, 1.14166177, 0.55, 1.13832686, 0.6, 1.13481955, 0.65, 1.13148272, 0.7, 1.12837987,
-+ 0.75, 1.12548793, 0.8, 1.12263845, 0.85, 1.12009126, 0.9, 1.11811331, 0.95, 1.11656796,
-+ 1, 1.11529732, 1.05, 1.11457141, 1.1, 1.11443202, 1.15, 1.11471876, 1.2, 1.11539004)
++ 0, 1.18599223, 0.05, 1.18530917, 0.1, 1.18433362, 0.15, 1.18290789, 0.2, 1.18109941,
++ 0.25, 1.1790963, 0.3, 1.17679055, 0.35, 1.17422707, 0.4, 1.17140679, 0.45, 1.16833794,
++ 0.5, 1.16504678, 0.55, 1.16125807, 0.6, 1.15728914, 0.65, 1.15349343, 0.7, 1.14993419,
++ 0.75, 1.14659419, 0.8, 1.14331714, 0.85, 1.14033249, 0.9, 1.13791794, 0.95, 1.13594158,
++ 1, 1.13432469, 1.05, 1.13334766, 1.1, 1.13304694, 1.15, 1.13326044, 1.2, 1.13392249)
 ba2 a2 0 v = pwl(v(vt),
-+ 0, 1.14800246, 0.05, 1.14745991, 0.1, 1.14666651, 0.15, 1.1454655, 0.2, 1.14391163,
-+ 0.25, 1.14215803, 0.3, 1.14011958, 0.35, 1.13786261, 0.4, 1.13537575, 0.45, 1.13264931,
-+ 0.5, 1.12968683, 0.55, 1.12620955, 0.6, 1.12253907, 0.65, 1.11904716, 0.7, 1.1157937,
-+ 0.75, 1.11277333, 0.8, 1.10979362, 0.85, 1.10715027, 0.9, 1.10516704, 0.95, 1.10366044,
-+ 1, 1.10241025, 1.05, 1.10170078, 1.1, 1.10158293, 1.15, 1.10188544, 1.2, 1.10256228)
++ 0, 1.17172558, 0.05, 1.17107203, 0.1, 1.17012363, 0.15, 1.16870949, 0.2, 1.16689564,
++ 0.25, 1.16486817, 0.3, 1.16252038, 0.35, 1.15990936, 0.4, 1.15703169, 0.45, 1.15389313,
++ 0.5, 1.15052351, 0.55, 1.1466316, 0.6, 1.14255035, 0.65, 1.13863837, 0.7, 1.13497273,
++ 0.75, 1.13154091, 0.8, 1.12816782, 0.85, 1.12511813, 0.9, 1.12270752, 0.95, 1.12077452,
++ 1, 1.11918741, 1.05, 1.11823891, 1.1, 1.11798017, 1.15, 1.11823183, 1.2, 1.1189246)
 ba3 a3 0 v = pwl(v(vt),
-+ 0, 1.13650233, 0.05, 1.13597728, 0.1, 1.13519546, 0.15, 1.13398358, 0.2, 1.1323901,
-+ 0.25, 1.13057427, 0.3, 1.12845846, 0.35, 1.12611219, 0.4, 1.12351506, 0.45, 1.12067139,
-+ 0.5, 1.11757394, 0.55, 1.11394677, 0.6, 1.11011961, 0.65, 1.1064723, 0.7, 1.10313662,
-+ 0.75, 1.10005596, 0.8, 1.09703572, 0.85, 1.09433843, 0.9, 1.09230683, 0.95, 1.09078831,
-+ 1, 1.08956813, 1.05, 1.08886949, 1.1, 1.088736, 1.15, 1.08903355, 1.2, 1.08969245)
++ 0, 1.15769367, 0.05, 1.15706875, 0.1, 1.15614647, 0.15, 1.15474032, 0.2, 1.15291491,
++ 0.25, 1.15085559, 0.3, 1.1484583, 0.35, 1.14579, 0.4, 1.14284199, 0.45, 1.13961687,
++ 0.5, 1.13615356, 0.55, 1.13214373, 0.6, 1.1279317, 0.65, 1.12388244, 0.7, 1.12009263,
++ 0.75, 1.11655395, 0.8, 1.11296246, 0.85, 1.1096758, 0.9, 1.10713364, 0.95, 1.10515702,
++ 1, 1.10352686, 1.05, 1.1025447, 1.1, 1.10227897, 1.15, 1.10253218, 1.2, 1.1032217)
 ba4 a4 0 v = pwl(v(vt),
-+ 0, 1.12486023, 0.05, 1.12435197, 0.1, 1.12358099, 0.15, 1.12235902, 0.2, 1.12073743,
-+ 0.25, 1.11886248, 0.3, 1.11666242, 0.35, 1.11422447, 0.4, 1.11151999, 0.45, 1.10855742,
-+ 0.5, 1.10536192, 0.55, 1.10162181, 0.6, 1.09767335, 0.65, 1.09393811, 0.7, 1.09050698,
-+ 0.75, 1.08737184, 0.8, 1.08431601, 0.85, 1.08164807, 0.9, 1.07964496, 0.95, 1.07815966,
-+ 1, 1.07702121, 1.05, 1.07637165, 1.1, 1.07625353, 1.15, 1.07656194, 1.2, 1.07721249)
++ 0, 1.14381447, 0.05, 1.14321794, 0.1, 1.14232236, 0.15, 1.14092344, 0.2, 1.13908405,
++ 0.25, 1.13698816, 0.3, 1.13453357, 0.35, 1.13179561, 0.4, 1.12876413, 0.45, 1.12544304,
++ 0.5, 1.12187361, 0.55, 1.11759295, 0.6, 1.11306636, 0.65, 1.10871118, 0.7, 1.1046872,
++ 0.75, 1.10096131, 0.8, 1.09736149, 0.85, 1.09417492, 0.9, 1.0917649, 0.95, 1.08991422,
++ 1, 1.08843171, 1.05, 1.08755235, 1.1, 1.08732736, 1.15, 1.087606, 1.2, 1.08828874)
 ba5 a5 0 v = pwl(v(vt),
-+ 0, 1.1130102, 0.05, 1.11252173, 0.1, 1.11176354, 0.15, 1.11051868, 0.2, 1.10883905,
-+ 0.25, 1.10688048, 0.3, 1.10459275, 0.35, 1.10206504, 0.4, 1.09926103, 0.45, 1.09623998,
-+ 0.5, 1.09297665, 0.55, 1.08921377, 0.6, 1.08526278, 0.65, 1.08152649, 0.7, 1.07807775,
-+ 0.75, 1.07495616, 0.8, 1.07190562, 0.85, 1.06924524, 0.9, 1.06725771, 0.95, 1.06581595,
-+ 1, 1.06473886, 1.05, 1.06412755, 1.1, 1.06402526, 1.15, 1.06434559, 1.2, 1.06499456)
++ 0, 1.12991843, 0.05, 1.12934486, 0.1, 1.12846175, 0.15, 1.12703144, 0.2, 1.1251152,
++ 0.25, 1.12290013, 0.3, 1.12028459, 0.35, 1.11736235, 0.4, 1.11411417, 0.45, 1.11056288,
++ 0.5, 1.10676835, 0.55, 1.10244028, 0.6, 1.09794007, 0.65, 1.093641, 0.7, 1.08969656,
++ 0.75, 1.08606677, 0.8, 1.08254969, 0.85, 1.07944677, 0.9, 1.07711047, 0.95, 1.07535638,
++ 1, 1.07400423, 1.05, 1.07320977, 1.1, 1.0730209, 1.15, 1.07332155, 1.2, 1.07399757)
 ba6 a6 0 v = pwl(v(vt),
-+ 0, 1.10068929, 0.05, 1.10023396, 0.1, 1.09951261, 0.15, 1.09831639, 0.2, 1.09668385,
-+ 0.25, 1.09476042, 0.3, 1.09247716, 0.35, 1.08997245, 0.4, 1.08718971, 0.45, 1.08415607,
-+ 0.5, 1.08090416, 0.55, 1.07712351, 0.6, 1.07317102, 0.65, 1.06939427, 0.7, 1.06592816,
-+ 0.75, 1.06278854, 0.8, 1.05973821, 0.85, 1.05706581, 0.9, 1.0550828, 0.95, 1.05367797,
-+ 1, 1.052666, 1.05, 1.05209312, 1.1, 1.05200664, 1.15, 1.05233943, 1.2, 1.05298219)
++ 0, 1.1151627, 0.05, 1.11462339, 0.1, 1.11377569, 0.15, 1.11236788, 0.2, 1.11045433,
++ 0.25, 1.10821878, 0.3, 1.10559757, 0.35, 1.10267998, 0.4, 1.09945174, 0.45, 1.0959607,
++ 0.5, 1.09223581, 0.55, 1.08797744, 0.6, 1.0835417, 0.65, 1.0792883, 0.7, 1.07538083,
++ 0.75, 1.07180909, 0.8, 1.06834457, 0.85, 1.0652969, 0.9, 1.06300777, 0.95, 1.06133422,
++ 1, 1.06009255, 1.05, 1.05936943, 1.1, 1.05921425, 1.15, 1.05953506, 1.2, 1.06020508)
 ba7 a7 0 v = pwl(v(vt),
-+ 0, 1.0886884, 0.05, 1.08827321, 0.1, 1.08760149, 0.15, 1.08644318, 0.2, 1.08483917,
-+ 0.25, 1.08294491, 0.3, 1.08068198, 0.35, 1.07816566, 0.4, 1.07538772, 0.45, 1.07234231,
-+ 0.5, 1.06907342, 0.55, 1.06527256, 0.6, 1.06128903, 0.65, 1.05746134, 0.7, 1.05395859,
-+ 0.75, 1.05079406, 0.8, 1.04772674, 0.85, 1.04504474, 0.9, 1.04304835, 0.95, 1.04167434,
-+ 1, 1.040721, 1.05, 1.04018334, 1.1, 1.04011395, 1.15, 1.04045786, 1.2, 1.0410957)
++ 0, 1.10064934, 0.05, 1.10016369, 0.1, 1.09938534, 0.15, 1.09805387, 0.2, 1.09621586,
++ 0.25, 1.09404278, 0.3, 1.09148235, 0.35, 1.08862752, 0.4, 1.08545565, 0.45, 1.08201392,
++ 0.5, 1.07833383, 0.55, 1.07411471, 0.6, 1.06970409, 0.65, 1.0654598, 0.7, 1.06156154,
++ 0.75, 1.05801803, 0.8, 1.05458297, 0.85, 1.05156573, 0.9, 1.0493059, 0.95, 1.04769981,
++ 1, 1.04655398, 1.05, 1.04589241, 1.1, 1.04576825, 1.15, 1.04610676, 1.2, 1.04677104)
 
 bf f 0 v = (v(bit2) > 0.5 ? (v(bit1) > 0.5 ? (v(bit0) > 0.5 ? v(f7) : v(f6)) : (v(bit0) > 0.5 ? v(f5) : v(f4))) : (v(bit1) > 0.5 ? (v(bit0) > 0.5 ? v(f3) : v(f2)) : (v(bit0) > 0.5 ? v(f1) : v(f0))))
 ba a 0 v = (v(bit2) > 0.5 ? (v(bit1) > 0.5 ? (v(bit0) > 0.5 ? v(a7) : v(a6)) : (v(bit0) > 0.5 ? v(a5) : v(a4))) : (v(bit1) > 0.5 ? (v(bit0) > 0.5 ? v(a3) : v(a2)) : (v(bit0) > 0.5 ? v(a1) : v(a0))))
 
 * white FM in Hz
-vfm fm 0 dc 0 trrandom(2 5e-11 0 {141991.942*noise} 0)
+vfm fm 0 dc 0 trrandom(2 5e-11 0 {137739.879*noise} 0)
 
 * phase in cycles, a current in GHz into 1 nF
 bphase 0 phase i = time > 0 ? v(f) + 1e-9*v(fm) : 0
