@@ -13,53 +13,54 @@ Mystank is a 2.4 GHz LC VCO hard macro for IHP SG13G2, built on sg13_lv devices 
        +-- vco_buffer (NMOS followers, 0.85 V gate bias) -- outp/outn -> divider_input
 ```
 
-Every leaf cell of the core is drawn: the cross pair, the band array, the varactor, the buffer and the band driver, each by its own klayout.db script under layout/ with the kit's rules and drawing helpers in layout/rules.py (`make layout`). They pass the kit's DRC and netgen LVS and are simulated as Magic's capacitance-only extraction in every transistor bench, with the varactor and the cross pairs in the kit's RF mode (rfmode=1), whose gate and channel resistance set the varactor's loss. The wiring between the cells' pins is drawn as the leaf cell vco_routing and simulated as its extraction in every bench and in the model, and the top cell vco_macro places the five leaves and the routing, with its own configuration and LEF abstract. The prescaler's input stage that the buffer drives and the two inductors are simulated as schematics. Every frequency is measured with the varactor gates at their settled level, the bias plus the feed resistance times the cycle-mean gate current, which a short transient would otherwise leave behind (benches/settle.ctl), and the band sweep also waits for the vtune pin to recover from the start. The band-select search that calibrates the code is synthesisable SystemVerilog (rtl/band_select.sv), checked by a cocotb bench under Icarus against the Python search in mystank/search.py and taken through the kit's stock OpenROAD flow (`make flow`). A Python model (mystank/model.py), fitted at each corner from block runs of the same netlists, gives the frequency per code and vtune, the amplitude, the calibration result and a phase-noise estimate.
+Every leaf cell of the core is drawn: the cross pair, the band array, the varactor, the buffer and the band driver, each by its own klayout.db script under layout/ with the kit's rules and drawing helpers in layout/rules.py (`make layout`). They pass the kit's DRC and netgen LVS and are simulated as Magic's capacitance-only extraction in every transistor bench, with the varactor and the cross pairs in the kit's RF mode (rfmode=1), whose gate and channel resistance set the varactor's loss. The wiring between the cells' pins is drawn as the leaf cell vco_routing and simulated as its extraction in every bench and in the model, and the top cell vco_macro places the five leaves and the routing, with its own configuration and LEF abstract. The prescaler's input stage that the buffer drives and the two inductors are simulated as schematics. Every frequency is measured with the varactor gates at their settled level, the bias plus the feed resistance times the cycle-mean gate current, which a short transient would otherwise leave behind (benches/settle.ctl), and the band sweep also waits for the vtune pin to recover from the start. The band-select search that calibrates the code is synthesisable SystemVerilog (rtl/band_select.sv), checked by a cocotb bench under Icarus against the Python search in mystank/search.py and taken through the kit's stock OpenROAD flow (`make flow`). A Python model (mystank/model.py), fitted at each corner from block runs of the same netlists, gives the frequency per code and vtune, the amplitude, the calibration result and a phase-noise estimate. Behavioural views of the macro for synthesizer studies, an ngspice subcircuit per corner and a SystemVerilog real-number model, are generated from the model's tables (views/generate.py, `make views`), and the band search has been run closed in ngspice on the ngspice view (`make calibration`, doc/calibration.md).
 
 ## Results
 
-The figures below come from `signoff run signoff/vco.toml`, with the five drawn cells extracted and the prescaler's input stage and the inductors as schematics, in the run of .ci/run on a clean clone described under Sign-off. The five corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives), fast (ff, 1.32 V, 85 C, bcs passives), slow_mos_fast_passives (ss, 1.08 V, -40 C, bcs) and fast_mos_slow_passives (ff, 1.32 V, 85 C, wcs). Start-up rows run at slow, at -40 and 85 C. signoff's table calls each row "met on the schematic" because some blocks are schematic, while its notes list the cells that were not extracted.
+The figures below come from `signoff run signoff/vco.toml`, with the five drawn cells and the drawn routing extracted and the prescaler's input stage and the inductors as schematics, in the run of .ci/run on a clean clone described under Sign-off. The five corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives), fast (ff, 1.32 V, 85 C, bcs passives), slow_mos_fast_passives (ss, 1.08 V, -40 C, bcs) and fast_mos_slow_passives (ff, 1.32 V, 85 C, wcs). Start-up rows run at slow, at -40 and 85 C. signoff's table calls each row "met on the schematic" because some blocks are schematic, while its notes list the cells that were not extracted.
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
-| band_low, lowest frequency of the eight codes | at most 2.30 GHz | 2.240 GHz | slow_mos_fast_passives | sweep |
-| band_high, highest frequency of the eight codes | at least 2.60 GHz | 2.650 GHz | fast_mos_slow_passives | sweep |
-| band_overlap, least overlap of adjacent codes | at least 40% | 60.6% | fast_mos_slow_passives | sweep |
-| amplitude, least core amplitude, peak differential | at least 0.6 V | 1.031 V | slow | sweep |
+| band_low, lowest frequency of the eight codes | at most 2.30 GHz | 2.248 GHz | slow_mos_fast_passives | sweep |
+| band_high, highest frequency of the eight codes | at least 2.60 GHz | 2.661 GHz | fast_mos_slow_passives | sweep |
+| band_overlap, least overlap of adjacent codes | at least 40% | 60.4% | fast_mos_slow_passives | sweep |
+| amplitude, least core amplitude, peak differential | at least 0.6 V | 1.029 V | slow | sweep |
 | startup_margin, code 7 | at least 2 | 2.32 | slow, -40 C | gm |
 | startup_margin_mismatch, 10 samples | at least 2 | 2.31 | slow, -40 C | gm |
-| startup_time to 90% | at most 20 ns | 7.0 ns | slow, -40 C | startup |
-| power | at most 10 mW | 4.00 mW | tt | main |
-| main_typical, divider input amplitude | at least 0.3 V | 0.57 V | tt | main |
-| main_corners, divider input amplitude | at least 0.3 V | 0.45 V | slow_mos_fast_passives | main |
-| amplitude_mismatch, core amplitude, 10 samples | at least 0.6 V | 1.27 V | tt | main |
-| calibration_window (own row) | at least 0 MHz | 8.0 MHz | fast_mos_slow_passives | sweep |
-| stress_sweep, stress_sweep_cold (own rows) | at most 1.65 V | 1.54 V | slow | sweep (stress_sweep_cold: stress, 1.52 V at fast, -40 C) |
-| stress_main, stress_main_cold (own rows) | at most 1.65 V | 1.51 V | fast, -40 C | main |
-| stress_startup, stress_startup_cold (own rows) | at most 1.65 V | 1.50 V | fast, -40 C | startup |
-| source_node_2f (own row), impedance at twice the band's ends against the peak | at least 0.5 | 0.80 | slow | sweep |
-| gate_offset_sweep (own row), gates' distance from their settled level | at most 2 mV | 0.60 mV | tt | sweep |
-| gate_offset_main (own row) | at most 2 mV | 0.38 mV | tt | main |
+| startup_time to 90% | at most 20 ns | 7.2 ns | slow, -40 C | startup |
+| power | at most 10 mW | 3.96 mW | tt | main |
+| main_typical, divider input amplitude | at least 0.3 V | 0.60 V | tt | main |
+| main_corners, divider input amplitude | at least 0.3 V | 0.47 V | slow_mos_fast_passives | main |
+| amplitude_mismatch, core amplitude, 10 samples | at least 0.6 V | 1.28 V | tt | main |
+| calibration_window (own row) | at least 0 MHz | 8.1 MHz | fast_mos_slow_passives | sweep |
+| stress_sweep, stress_sweep_cold (own rows) | at most 1.65 V | 1.54 V | slow | sweep (stress_sweep_cold: stress, 1.53 V at fast, -40 C) |
+| stress_main, stress_main_cold (own rows) | at most 1.65 V | 1.52 V | fast, -40 C | main |
+| stress_startup, stress_startup_cold (own rows) | at most 1.65 V | 1.51 V | fast, -40 C | startup |
+| source_node_2f (own row), impedance at twice the band's ends against the peak | at least 0.5 | 0.83 | slow | sweep |
+| gate_offset_sweep (own row), gates' distance from their settled level | at most 2 mV | 0.67 mV | fast | sweep |
+| gate_offset_main (own row) | at most 2 mV | 0.41 mV | tt | main |
 | varactor_midpoint (own row) | 0.5 to 0.7 V | 0.591 to 0.623 V | over the five corners, highest at fast_mos_slow_passives | varactor_cv |
+| view_table (own row), frequency of the corner's ngspice view against its own table, every code at vtune 0, 0.6 and 1.2 V | at most 0.05% | 0.00008% | slow_mos_fast_passives | view |
 
 The model's rows come from the model bench at each corner in the same run, and are model figures:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| phase_noise at 1 MHz from 2.44 GHz, an estimate from .noise and Leeson's relation | at most -108 dBc/Hz | -118.6 dBc/Hz | tt |
-| phase_noise_stretch (gates nothing) | at most -114 dBc/Hz | -118.6 dBc/Hz | tt |
-| calibration_low, lowest vtune that lands a 2.40 to 2.48 GHz target | at least 0.2 V | 0.383 V | fast_mos_slow_passives |
-| calibration_high, highest vtune that lands a target | at most 1.0 V | 0.802 V | fast_mos_slow_passives |
-| model_agreement, frequency error against eight whole-circuit transients | at most 1% | 0.48% | slow |
-| gate_offset_model (own row), gates in the eight comparison transients | at most 2 mV | 0.96 mV | slow |
+| phase_noise at 1 MHz from 2.44 GHz, an estimate from .noise and Leeson's relation | at most -108 dBc/Hz | -118.8 dBc/Hz | tt |
+| phase_noise_stretch (gates nothing) | at most -114 dBc/Hz | -118.8 dBc/Hz | tt |
+| calibration_low, lowest vtune that lands a 2.40 to 2.48 GHz target | at least 0.2 V | 0.360 V | fast_mos_slow_passives |
+| calibration_high, highest vtune that lands a target | at most 1.0 V | 0.786 V | fast_mos_slow_passives |
+| model_agreement, frequency error against eight whole-circuit transients | at most 1% | 0.16% | slow |
+| gate_offset_model (own row), gates in the eight comparison transients | at most 2 mV | 0.94 mV | slow |
 
 The goals band_low at most 2.2655 GHz and band_high at least 2.639 GHz keep 1.5% margin at each end of the band, and both are met. `signoff run signoff/vco_core.toml` judges the five drawn leaf cells and the drawn routing alone:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | pair_gneg, both pairs on their inductors at 2.44 GHz | at least 4.5 mS | 5.60 mS | slow |
-| array_code0, differential capacitance at code 0 | 115 to 170 fF | 118.0 to 125.0 fF | lowest at fast |
-| array_code7, differential capacitance at code 7 | 475 to 670 fF | 482.4 to 584.0 fF | lowest at slow_mos_fast_passives |
-| array_side_imbalance, tankp against tankn to ground at codes 0 and 7 | at most 0.8 fF | 0.47 fF | fast_mos_slow_passives |
+| array_code0, differential capacitance at code 0 | 115 to 170 fF | 151.1 to 165.0 fF | highest at slow |
+| array_code7, differential capacitance at code 7 | 475 to 670 fF | 515.4 to 624.0 fF | lowest at slow_mos_fast_passives |
+| array_side_imbalance, tankp against tankn to ground at codes 0 and 7 | at most 0.8 fF | 0.74 fF | fast |
 | varactor_window_span, differential capacitance gained from vtune 0.2 to 1.0 V | at least 165 fF | 188.3 fF | fast |
 | varactor_c_mid, differential capacitance at vtune 0.6 V | 260 to 315 fF | 291.1 to 304.8 fF | highest at slow |
 | varactor_q_mid, the varactor's differential Q at vtune 0.6 V in the kit's RF mode | at least 12 | 13.4 | slow |
@@ -68,15 +69,15 @@ The goals band_low at most 2.2655 GHz and band_high at least 2.639 GHz keep 1.5%
 | latchup_tie_distance, farthest point of N+ outside an n-well from a substrate tie, every drawn cell and vco_macro | at most 20 um | 10.18 um | the cross pair |
 | driver_level_drop, largest distance of b or bn from its rail into the array | at most 100 mV | 59.2 mV | slow_mos_fast_passives |
 | driver_edge, slowest 10 to 90% edge of b or bn into the array | at most 5 ns | 1.72 ns | slow_mos_fast_passives |
-| buffer_output, divider-input amplitude at 1.0 V peak differential drive | at least 0.3 V | 0.425 V | slow_mos_fast_passives |
+| buffer_output, divider-input amplitude at 1.0 V peak differential drive | at least 0.3 V | 0.439 V | slow_mos_fast_passives |
 | drc, lvs, pex | zero DRC errors, LVS match | met on the five leaf cells; the routing passes drc and pex, and its lvs stands in signoff/pending (signoff refuses a schematic with no device) | |
 
 `signoff run signoff/vco_macro.toml` judges the top cell alone, since signoff hides a listed child's layout under a listed parent:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| macro_cap_code0, differential capacitance at tankp and tankn at code 0, vtune 0.6 V | 710 to 800 fF | 733.0 to 776.3 fF | lowest at slow_mos_fast_passives |
-| macro_cap_code7, the same at code 7 | 1,060 to 1,275 fF | 1,095.2 to 1,237.1 fF | lowest at slow_mos_fast_passives |
+| macro_cap_code0, differential capacitance at tankp and tankn at code 0, vtune 0.6 V | 740 to 840 fF | 765.6 to 815.9 fF | lowest at slow_mos_fast_passives |
+| macro_cap_code7, the same at code 7 | 1,090 to 1,315 fF | 1,127.9 to 1,276.7 fF | lowest at slow_mos_fast_passives |
 | antenna_violations, markers of the kit's antenna deck on vco_macro | at most 0 | 0 | |
 | drc, lvs, pex, lef | zero DRC errors, LVS match, LEF abstract | met | |
 
@@ -84,13 +85,13 @@ The band-select logic is judged by command benches with no corners in signoff/vc
 
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
-| logic_bench, failed checks of the cocotb bench (34 cases, 1,096 checks) | at most 0 | 0 | logic |
+| logic_bench, failed checks of the cocotb bench (59 cases, 1,966 checks, the typical table and each corner's table from the SystemVerilog view) | at most 0 | 0 | logic |
 | logic_reset, outputs unknown after reset | at most 0 | 0 | logic |
 | flow_violations, routing, antenna, DRC and Liberty violations | at most 0 | 0 | flow |
 | flow_setup_slack, worse of slow and fast with 5% derate | at least 0 ns | 2.66 ns | flow |
 | flow_hold_slack, worse of slow and fast with 5% derate | at least 0 ns | 0.12 ns | flow |
 
-The drawn cells cover 1,106 um2 (vco_cross_pair), 8,733 um2 (vco_band_array), 11,184 um2 (vco_varactor), 1,199 um2 (vco_buffer) and 76 um2 (vco_band_driver), and the top cell vco_macro is 300 x 166 um (49,800 um2). The datasheet gives their device counts and pictures. The benches at the crossings beyond the five corners are recorded in [corners.md](doc/corners.md), and the [datasheet](doc/datasheet.md) has the tuning range per code and the start-up curve. vtune has an absolute maximum of 1.2 V, because at vtune = vdd the varactor's oxide exceeds 1.65 V at the fast corners and -40 C.
+The drawn cells cover 1,106 um2 (vco_cross_pair), 8,942 um2 (vco_band_array), 11,184 um2 (vco_varactor), 1,199 um2 (vco_buffer) and 76 um2 (vco_band_driver), and the top cell vco_macro is 300 x 166 um (49,800 um2). The datasheet gives their device counts and pictures. The benches at the crossings beyond the five corners are recorded in [corners.md](doc/corners.md), and the [datasheet](doc/datasheet.md) has the tuning range per code and the start-up curve. vtune has an absolute maximum of 1.2 V, because at vtune = vdd the varactor's oxide exceeds 1.65 V at the fast corners and -40 C.
 
 ## Setting up and running
 
@@ -105,9 +106,9 @@ The layout is built with the klayout module of `$PYTHON_EXE` (default /opt/eda/b
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on these machines. `make test` builds the layout and runs it on `signoff/vco_core.toml` (kind analog: DRC, LVS, extraction and one or two rows on each drawn leaf cell and the routing, the own LU.b row, and the planted missing via and missing substrate tie), on `signoff/vco_macro.toml` (kind analog: DRC, LVS, extraction and LEF of the top cell, its tank capacitance, the kit's antenna deck as the project's own row, and the planted band antenna) and on `signoff/vco.toml`, which includes the locked limits in `signoff/vco.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. Every row, cell and planted fault that is not met or not built stands in `signoff/pending` with its reason, and CI prints that list at its end.
+The project needs `signoff`, the sign-off command installed on these machines. `make test` builds the layout and runs it on `signoff/vco_core.toml` (kind analog: DRC, LVS, extraction and one or two rows on each drawn leaf cell and the routing, the own LU.b row, and the planted missing via and missing substrate tie), on `signoff/vco_macro.toml` (kind analog: DRC, LVS, extraction and LEF of the top cell, its tank capacitance, the kit's antenna deck as the project's own row, and the planted band antenna) and on `signoff/vco.toml`, which includes the locked limits in `signoff/vco.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. After the three sign-off runs, `make test` runs tests/after_signoff, which fails if a committed view's table differs by more than 0.1% from the model tables of the same run, holds the model's tuning slope (f(1.0 V) - f(0.2 V))/0.8 V of every code and corner within 5% of the band sweep's and applies the planted stale_view_table fault to a copy of the views, which it must catch. Every row, cell and planted fault that is not met or not built stands in `signoff/pending` with its reason, and CI prints that list at its end.
 
-The last run of .ci/run on a clean clone, with an empty HOME and CI=true, took 47.3 minutes of wall time and 351 minutes of CPU time on 8 cores (`/usr/bin/time -v bash .ci/run`, on commit 54e9221). It ended SIGNOFF PASS on signoff/vco.toml and signoff/vco_macro.toml, and SIGNOFF OPEN on signoff/vco_core.toml, whose only open item is the LVS of the drawn routing that signoff refuses (see signoff/pending). The varactor and the cross pairs now run in the kit's RF mode, which makes every whole-circuit transient about 2.3 times as costly as in the models' standard mode (main bench at tt, 207 s of CPU against 122 s with only the varactor in RF mode), so the benches as they stood would have taken about twice the 236 CPU-minutes of the run before (an estimate from the main bench's factor, not a run). The bench economy takes cost out of how each figure is measured and keeps every corner, code, tuning voltage, temperature, sample and row; each change was run beside the method it replaced at one corner first (doc/design_notes.md). Its budget is 150 CPU-minutes and 25 minutes of wall time on 8 cores, and it is not met:
+The last run of .ci/run on a clean clone, with an empty HOME and CI=true, took 62.6 minutes of wall time and 470 minutes of CPU time on 8 cores (`/usr/bin/time -v bash .ci/run`, on commit d81cb11, CI run 7 below), with no other job on the machine. It ended SIGNOFF PASS on signoff/vco.toml and signoff/vco_macro.toml, and SIGNOFF OPEN on signoff/vco_core.toml, whose only open item is the LVS of the drawn routing that signoff refuses (see signoff/pending), and the test after the sign-off runs passed. The varactor and the cross pairs run in the kit's RF mode, which makes every whole-circuit transient about 2.3 times as costly as in the models' standard mode (main bench at tt, 207 s of CPU against 122 s with only the varactor in RF mode). The bench economy takes cost out of how each figure is measured and keeps every corner, code, tuning voltage, temperature, sample and row; each change was run beside the method it replaced at one corner first (doc/design_notes.md). Its budget was 150 CPU-minutes and 25 minutes of wall time on 8 cores, and the whole macro's was 170 CPU-minutes and 30 minutes. Neither is met:
 
 | CI run | Commit | Wall time | CPU time | Result |
 |---|---|---|---|---|
@@ -117,21 +118,23 @@ The last run of .ci/run on a clean clone, with an empty HOME and CI=true, took 4
 | 4 | 2f4e7a9 | 39.0 min | 292 min | SIGNOFF PASS on both configurations, with the sweep and the stress bench measuring 6 cycles instead of 10 |
 | 5 | 5ff57b6 | 52.8 min | 375 min | SIGNOFF PASS on both configurations with the varactor of 28 fingers of 10.7 um a side; other jobs shared the machine, so the times are high |
 | 6 | 54e9221 | 47.3 min | 351 min | SIGNOFF PASS on vco.toml and vco_macro.toml, SIGNOFF OPEN on vco_core.toml (the routing's LVS, a tool row in signoff/pending), with the redrawn varactor, the drawn routing and top cell, and the own LU.b and antenna rows |
+| 7 | d81cb11 | 62.6 min | 470 min | SIGNOFF PASS on vco.toml and vco_macro.toml, SIGNOFF OPEN on vco_core.toml (the same tool row), with every bench on the drawn routing, the larger trim, the model's third-harmonic term, the views and their checks |
 
-Runs 1, 3 and 4 are the three recorded attempts at the budget, and the best, run 4, misses it by 14.0 minutes of wall time and 142 CPU-minutes. CPU time measured with all 8 cores busy is about 1.4 times the same work on an idle core, so run 4 would have needed about 105 minutes on a 2-core machine. The kit's RF mode more than doubled the cost of every whole-circuit transient, and the economy took back about half of that. Most of what remains is the settled transients themselves: 40 runs of the sweep and 24 of the model at each corner, each from its own operating point. In the sweep a third to half of each run after the first code waits for vtune to recover from the start through its 1 kohm source, with a time constant of 1.1 to 1.5 ns. A stiffer vtune source would remove that wait, but it moves every frequency by up to 0.4%, because the well's source impedance at twice the carrier sets the varactors' common-mode ripple (design notes, "Measuring window of the sweep"). The budget stays open in signoff/pending. The varactor's redraw for Q then added about 14% to every whole-circuit transient and 23% to the model (56 varactor fingers in the RF mode instead of 40), and run 6 took 351 CPU-minutes, 191 over the 160 that the redraw was allowed and 201 over the 150 of the budget, with 47.3 minutes of wall time. On a 2-core machine that is about 125 minutes, over the 120 in which CI must finish, so the next change to the benches must take cost out before it adds any.
+Runs 1, 3 and 4 are the three recorded attempts at the bench economy's budget, and the best, run 4, misses it by 14.0 minutes of wall time and 142 CPU-minutes. The kit's RF mode more than doubled the cost of every whole-circuit transient, and the economy took back about half of that. Most of what remains is the settled transients themselves: 40 runs of the sweep and 24 of the model at each corner, each from its own operating point. In the sweep a third to half of each run after the first code waits for vtune to recover from the start through its 1 kohm source. A stiffer vtune source would remove that wait, but it moves every frequency by up to 0.4%, because the well's source impedance at twice the carrier sets the varactors' common-mode ripple (design notes, "Measuring window of the sweep"). The varactor's redraw for Q then added about 14% to every whole-circuit transient, and runs 6 and 7 are the recorded attempts at the whole macro's budget with the cost that the drawn macro brought. The drawn routing itself costs nothing measurable, since its extraction is 18 capacitors, so there was no extraction to make lighter. Run 7 took 119 CPU-minutes more than run 6. The model's third-harmonic probes (design notes, "Model bias") raised the model's CPU time a corner from 17.6 to 20.1 minutes to 27.0 to 32.4 minutes, 53 CPU-minutes in all, and the varactor_coupling fault, which runs the model bench again at the five corners, now takes 110 CPU-minutes. CPU time measured with all 8 cores busy is about 1.4 times the same work on an idle core, so run 7 would need about 170 minutes on a 2-core machine, over the 120 minutes in which CI must finish there (run 6 about 125 minutes). The budget stays open in signoff/pending, and the next change to the benches must take cost out first: the third-harmonic probes at fewer points of the drive table, and the model's comparison transients, which repeat 24 of the sweep's 40 points at every corner, are the largest candidates.
 
 ### Time budget
 
-Each bench's time is given from the CI run before the RF mode and the economy ("before", 236 CPU-minutes in all) and from CI run 6 ("now"), both on 8 cores with every bench sharing them. CPU times are those of ngspice. The sweep runs its five tuning voltages as five decks side by side, beside a power-up run and the source node's AC, and the model runs up to six ngspice at once.
+Each bench's time is given from the CI run before the RF mode and the economy ("before", 236 CPU-minutes in all) and from CI run 7 ("now"), both on 8 cores with every bench sharing them. CPU times are those of ngspice. The sweep runs its five tuning voltages as five decks side by side, beside a power-up run and the source node's AC, and the model runs up to six ngspice at once.
 
 | Bench | Runs in CI | Before, a run | Now, a run | Now, in CI |
 |---|---|---|---|---|
-| sweep | 5 (five corners) | 14.3 to 15.6 min CPU, 9.7 to 11.2 min wall, in 7 runs | 22.4 to 31.5 min CPU, 17.8 to 19.9 min wall | 138 min |
-| stress | 2 (fast and fast_mos_slow_passives at -40 C), in place of two sweeps | | 3.5 to 3.7 min CPU | 7.2 min |
-| main, nominal | 7 (five corners, two at -40 C) | 1.4 to 1.6 min CPU | 1.9 to 2.9 min CPU | 16.6 min |
-| main, mismatch samples | 10 | 1.4 to 1.6 min CPU | 1.2 to 1.4 min CPU | 13.0 min |
-| model | 5 | 10.6 to 12.4 min CPU, 11.0 to 12.2 min wall | 17.6 to 20.1 min CPU, 13.3 to 13.8 min wall | 92 min |
-| startup, the faults, gm, varactor_cv, logic, flow, vco_core.toml, vco_macro.toml, pytest and the layout build | | | not timed apart | about 84 min |
+| sweep | 5 (five corners) | 14.3 to 15.6 min CPU, 9.7 to 11.2 min wall, in 7 runs | 23.7 to 33.6 min CPU, 18.5 to 21.2 min wall | 145 min |
+| stress | 2 (fast and fast_mos_slow_passives at -40 C), in place of two sweeps | | 4.0 to 4.3 min CPU | 8.3 min |
+| main, nominal | 7 (five corners, two at -40 C) | 1.4 to 1.6 min CPU | 2.2 to 3.0 min CPU | 18.6 min |
+| main, mismatch samples | 10 | 1.4 to 1.6 min CPU | 1.4 to 1.5 min CPU | 14.4 min |
+| model | 5 | 10.6 to 12.4 min CPU, 11.0 to 12.2 min wall | 27.0 to 32.4 min CPU, 20.7 to 21.8 min wall | 145 min |
+| model under the varactor_coupling fault | 5 | | 20.6 to 23.1 min CPU, 4.9 to 7.0 min wall | 110 min |
+| startup, the other faults, gm, varactor_cv, view, logic, flow, vco_core.toml, vco_macro.toml, pytest and the layout build | | | not timed apart | about 28 min |
 
 The project adds its own rows to the locked ones:
 - the peak |Vgs| and |Vgd| of the devices in each transient bench, held to the 1.65 V of the process specification at every corner in the sweep and main benches, and at fast and fast_mos_slow_passives in the start-up bench, each also at -40 C;

@@ -32,32 +32,32 @@ Each code was run from its operating point with a differential kick, its gates w
 
 | Code | tt | slow | fast | slow_mos_fast_passives | fast_mos_slow_passives |
 |---|---|---|---|---|---|
-| 0 | 2.534 to 2.788 | 2.608 to 2.914 | 2.483 to 2.682 | 2.638 to 2.938 | 2.454 to 2.650 |
-| 1 | 2.465 to 2.696 | 2.524 to 2.799 | 2.425 to 2.610 | 2.568 to 2.844 | 2.384 to 2.563 |
-| 2 | 2.400 to 2.613 | 2.448 to 2.697 | 2.371 to 2.543 | 2.503 to 2.758 | 2.319 to 2.483 |
-| 3 | 2.341 to 2.538 | 2.378 to 2.605 | 2.321 to 2.481 | 2.443 to 2.679 | 2.259 to 2.411 |
-| 4 | 2.285 to 2.468 | 2.313 to 2.522 | 2.273 to 2.424 | 2.388 to 2.607 | 2.204 to 2.345 |
-| 5 | 2.234 to 2.404 | 2.254 to 2.446 | 2.228 to 2.370 | 2.335 to 2.540 | 2.152 to 2.284 |
-| 6 | 2.185 to 2.345 | 2.198 to 2.376 | 2.186 to 2.320 | 2.286 to 2.478 | 2.104 to 2.227 |
-| 7 | 2.140 to 2.290 | 2.146 to 2.312 | 2.146 to 2.273 | 2.240 to 2.420 | 2.059 to 2.175 |
+| 0 | 2.545 to 2.800 | 2.610 to 2.916 | 2.503 to 2.705 | 2.650 to 2.955 | 2.464 to 2.661 |
+| 1 | 2.475 to 2.708 | 2.526 to 2.801 | 2.444 to 2.631 | 2.580 to 2.859 | 2.394 to 2.573 |
+| 2 | 2.410 to 2.624 | 2.450 to 2.699 | 2.389 to 2.564 | 2.514 to 2.772 | 2.328 to 2.493 |
+| 3 | 2.350 to 2.548 | 2.380 to 2.607 | 2.338 to 2.501 | 2.454 to 2.692 | 2.268 to 2.421 |
+| 4 | 2.294 to 2.478 | 2.315 to 2.524 | 2.289 to 2.442 | 2.397 to 2.619 | 2.212 to 2.354 |
+| 5 | 2.242 to 2.414 | 2.255 to 2.448 | 2.243 to 2.388 | 2.344 to 2.552 | 2.160 to 2.293 |
+| 6 | 2.193 to 2.354 | 2.199 to 2.378 | 2.200 to 2.337 | 2.295 to 2.489 | 2.111 to 2.236 |
+| 7 | 2.147 to 2.298 | 2.147 to 2.314 | 2.159 to 2.289 | 2.248 to 2.430 | 2.066 to 2.183 |
 
 ![Tuning range per code at the five corners](bands.png)
 
-The least overlap of adjacent codes is 60.6% of the narrower span (fast_mos_slow_passives), against the 40% that the specification asks for. The band reaches from 2.240 GHz or lower to 2.650 GHz or higher at every corner, 2.6% and 1.9% beyond the 2.30 to 2.60 GHz that the specification asks for.
+The least overlap of adjacent codes is 60.4% of the narrower span (fast_mos_slow_passives), against the 40% that the specification asks for. The band reaches from 2.248 GHz or lower to 2.661 GHz or higher at every corner, 2.3% and 2.4% beyond the 2.30 to 2.60 GHz that the specification asks for.
 
 ## Tuning curves and Kvco
 
-The model gives f(code, vtune) at each corner from block runs alone. Eight whole-circuit transients per corner (one per code, at vtune 0.2, 0.6 and 1.0 V in turn), none of them used in the fit, agree with it within 0.46% at tt, 0.48% at slow, 0.29% at fast, 0.39% at slow_mos_fast_passives and 0.39% at fast_mos_slow_passives. The transients and the model's varactor drive both settle the gates.
+The model gives f(code, vtune) at each corner from block runs alone. Eight whole-circuit transients per corner (one per code, at vtune 0.2, 0.6 and 1.0 V in turn), none of them used in the fit, agree with it within 0.11% at tt, 0.16% at slow, 0.12% at fast, 0.12% at slow_mos_fast_passives and 0.13% at fast_mos_slow_passives. The transients and the model's varactor drive both settle the gates.
 
 ![Model per code and whole-circuit transients at the five corners](tuning.png)
 
 | Kvco at vtune 0.6 V, MHz/V (model) | code 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt | -298 | -273 | -252 | -234 | -213 | -200 | -188 | -178 |
-| slow | -396 | -359 | -328 | -301 | -276 | -258 | -241 | -226 |
-| fast | -224 | -208 | -194 | -177 | -167 | -157 | -149 | -141 |
-| slow_mos_fast_passives | -394 | -363 | -337 | -314 | -294 | -274 | -259 | -245 |
-| fast_mos_slow_passives | -225 | -206 | -184 | -171 | -160 | -150 | -141 | -133 |
+| tt | -291 | -267 | -247 | -230 | -211 | -198 | -187 | -176 |
+| slow | -378 | -344 | -316 | -292 | -268 | -251 | -236 | -223 |
+| fast | -224 | -208 | -194 | -179 | -168 | -159 | -150 | -143 |
+| slow_mos_fast_passives | -384 | -355 | -331 | -309 | -290 | -272 | -256 | -243 |
+| fast_mos_slow_passives | -220 | -201 | -182 | -169 | -158 | -148 | -139 | -132 |
 
 ## Supply pushing and temperature drift
 
@@ -69,11 +69,11 @@ The model runs the band search of mystank/search.py (the same algorithm as band_
 
 | Corner | lowest vtune | highest vtune | targets not landed |
 |---|---|---|---|
-| tt | 0.434 V | 0.743 V | 0 of 168 |
-| slow | 0.457 V | 0.735 V | 0 of 168 |
-| fast | 0.422 V | 0.765 V | 0 of 168 |
-| slow_mos_fast_passives | 0.470 V | 0.714 V | 0 of 168 |
-| fast_mos_slow_passives | 0.383 V | 0.802 V | 0 of 168 |
+| tt | 0.443 V | 0.755 V | 0 of 168 |
+| slow | 0.457 V | 0.744 V | 0 of 168 |
+| fast | 0.431 V | 0.777 V | 0 of 168 |
+| slow_mos_fast_passives | 0.474 V | 0.720 V | 0 of 168 |
+| fast_mos_slow_passives | 0.359 V | 0.786 V | 0 of 168 |
 
 The specification asks for 0.2 to 1.0 V. These are model figures.
 
@@ -83,35 +83,35 @@ Phase noise is an estimate. ngspice has no periodic noise analysis and its devic
 
 | Term at 1 MHz from 2.44 GHz (model) | tt | slow | fast | slow_mos_fast_passives | fast_mos_slow_passives |
 |---|---|---|---|---|---|
-| code, vtune | 3, 0.67 V | 4, 0.56 V | 3, 0.50 V | 5, 0.62 V | 2, 0.52 V |
-| loaded Q | 8.7 | 8.5 | 9.0 | 8.7 | 8.8 |
-| noise factor F | 9.4 | 4.7 | 13.5 | 4.8 | 13.2 |
-| signal power in the tank | 1.57 mW | 1.14 mW | 1.98 mW | 1.12 mW | 2.00 mW |
-| Leeson term | -120.1 dBc/Hz | -122.6 dBc/Hz | -119.1 dBc/Hz | -122.6 dBc/Hz | -119.0 dBc/Hz |
-| FM of the vtune source | -124.8 dBc/Hz | -123.9 dBc/Hz | -126.6 dBc/Hz | -124.3 dBc/Hz | -125.9 dBc/Hz |
-| FM of the gate bias resistors | -131.5 dBc/Hz | -132.9 dBc/Hz | -130.6 dBc/Hz | -129.5 dBc/Hz | -133.8 dBc/Hz |
-| total | -118.6 dBc/Hz | -120.0 dBc/Hz | -118.1 dBc/Hz | -119.9 dBc/Hz | -118.1 dBc/Hz |
+| code, vtune | 3, 0.68 V | 4, 0.55 V | 3, 0.57 V | 5, 0.64 V | 2, 0.53 V |
+| loaded Q | 8.7 | 8.6 | 9.0 | 8.7 | 8.9 |
+| noise factor F | 9.3 | 4.7 | 13.5 | 4.8 | 13.2 |
+| signal power in the tank | 1.63 mW | 1.18 mW | 2.06 mW | 1.16 mW | 2.08 mW |
+| Leeson term | -120.3 dBc/Hz | -122.9 dBc/Hz | -119.2 dBc/Hz | -122.8 dBc/Hz | -119.2 dBc/Hz |
+| FM of the vtune source | -124.9 dBc/Hz | -124.2 dBc/Hz | -125.8 dBc/Hz | -124.4 dBc/Hz | -125.9 dBc/Hz |
+| FM of the gate bias resistors | -131.6 dBc/Hz | -133.2 dBc/Hz | -129.8 dBc/Hz | -129.6 dBc/Hz | -133.7 dBc/Hz |
+| total | -118.8 dBc/Hz | -120.2 dBc/Hz | -118.1 dBc/Hz | -120.0 dBc/Hz | -118.3 dBc/Hz |
 
-The specification asks for -108 dBc/Hz at tt, with -114 dBc/Hz as a stretch. At tt and 4.00 mW the figure of merit is FOM = L - 20 log(f0/fm) + 10 log(P/1 mW) = -180.3 dBc/Hz, and with the 26.3% tuning range FOMT = FOM - 20 log(FTR/10%) = -188.7 dBc/Hz. The loaded Q and the noise factor include the varactor's and the pairs' loss in the kit's RF mode.
+The specification asks for -108 dBc/Hz at tt, with -114 dBc/Hz as a stretch. At tt and 3.96 mW the figure of merit is FOM = L - 20 log(f0/fm) + 10 log(P/1 mW) = -180.6 dBc/Hz, and with the 26.4% tuning range FOMT = FOM - 20 log(FTR/10%) = -189.0 dBc/Hz. The loaded Q and the noise factor include the varactor's and the pairs' loss in the kit's RF mode.
 
 ## Calibration window
 
-The band search settles at vtune 0.6 V and keeps the nearer of two codes, so a code must reach half its step to the next code plus 7.5 MHz (one count and the target's rounding) above and below its frequency at 0.6 V, within 0.2 to 1.0 V. The varactor gates' memory adds an error to each window of the search (see Varactor gates), and where that exceeds 1 MHz it is added to the 7.5 MHz. The sweep measures every code at 0.2, 0.6 and 1.0 V. The least margin over the codes, with the gate error taken off, is 24.0 MHz at tt, 33.1 MHz at slow, 15.0 MHz at fast, 42.8 MHz at slow_mos_fast_passives and 8.0 MHz at fast_mos_slow_passives, in each case at code 7, where the large swing flattens the varactor's C-V and the step is smallest in MHz but the reach is smaller still. The extracted varactor has about 15% less tuning span than its schematic (see the design notes), which took the margin at fast_mos_slow_passives from 11.9 to 4.8 MHz, and the kit's RF mode and the longer reset wait brought it back to 8.4 MHz. The varactor's redraw for Q gave up 3 fF of its span there and 0.45 MHz of the margin.
+The band search settles at vtune 0.6 V and keeps the nearer of two codes, so a code must reach half its step to the next code plus 7.5 MHz (one count and the target's rounding) above and below its frequency at 0.6 V, within 0.2 to 1.0 V. The varactor gates' memory adds an error to each window of the search (see Varactor gates), and where that exceeds 1 MHz it is added to the 7.5 MHz. The sweep measures every code at 0.2, 0.6 and 1.0 V. The least margin over the codes, with the gate error taken off, is 24.4 MHz at tt, 33.4 MHz at slow, 15.3 MHz at fast, 43.7 MHz at slow_mos_fast_passives and 8.1 MHz at fast_mos_slow_passives, in each case at code 7, where the large swing flattens the varactor's C-V and the step is smallest in MHz but the reach is smaller still. The extracted varactor has about 15% less tuning span than its schematic (see the design notes), which took the margin at fast_mos_slow_passives from 11.9 to 4.8 MHz, and the kit's RF mode and the longer reset wait brought it back to 8.4 MHz. The varactor's redraw for Q gave up 3 fF of its span there and 0.45 MHz of the margin, and the drawn routing with the larger trim gave 0.14 MHz back.
 
 | Code | f at vtune 0.6 V, GHz: tt | slow | fast | slow_mos_fast_passives | fast_mos_slow_passives |
 |---|---|---|---|---|---|
-| 0 | 2.677 | 2.771 | 2.604 | 2.795 | 2.575 |
-| 1 | 2.595 | 2.670 | 2.538 | 2.712 | 2.494 |
-| 2 | 2.520 | 2.580 | 2.476 | 2.637 | 2.421 |
-| 3 | 2.452 | 2.499 | 2.419 | 2.567 | 2.353 |
-| 4 | 2.388 | 2.425 | 2.365 | 2.503 | 2.291 |
-| 5 | 2.330 | 2.357 | 2.315 | 2.443 | 2.234 |
-| 6 | 2.275 | 2.294 | 2.268 | 2.387 | 2.181 |
-| 7 | 2.225 | 2.235 | 2.224 | 2.335 | 2.131 |
+| 0 | 2.688 | 2.772 | 2.626 | 2.809 | 2.585 |
+| 1 | 2.606 | 2.672 | 2.558 | 2.725 | 2.504 |
+| 2 | 2.530 | 2.582 | 2.495 | 2.649 | 2.430 |
+| 3 | 2.461 | 2.501 | 2.437 | 2.578 | 2.362 |
+| 4 | 2.397 | 2.427 | 2.382 | 2.514 | 2.300 |
+| 5 | 2.339 | 2.358 | 2.331 | 2.453 | 2.242 |
+| 6 | 2.283 | 2.295 | 2.283 | 2.397 | 2.188 |
+| 7 | 2.232 | 2.237 | 2.238 | 2.344 | 2.138 |
 
 ## Varactor gates
 
-The varactor gates are coupled to the tank through 4.9 pF and fed from the replica bias through about 2 Mohm of rhigh. In silicon they settle where the feed carries the cycle-mean gate tunnelling current, at the bias plus the feed resistance times that current. A transient from the operating point leaves them instead on a plateau set by the tank's common-mode step and by what the varactor's nonlinear charge rectifies, 40 to 53 mV above the settled level at the slow corners. The sweep, the main bench and the model's comparison transients therefore stop at whole cycles and move each gate to its settled level with a charge pulse (benches/settle.ctl), and the model's varactor drive settles its gates the same way. Over the measuring windows every gate sat within 0.60 mV of its settled level in the sweep (tt), 0.38 mV in the main bench (tt) and 0.96 mV in the model's transients (slow).
+The varactor gates are coupled to the tank through 4.9 pF and fed from the replica bias through about 2 Mohm of rhigh. In silicon they settle where the feed carries the cycle-mean gate tunnelling current, at the bias plus the feed resistance times that current. A transient from the operating point leaves them instead on a plateau set by the tank's common-mode step and by what the varactor's nonlinear charge rectifies, 40 to 53 mV above the settled level at the slow corners. The sweep, the main bench and the model's comparison transients therefore stop at whole cycles and move each gate to its settled level with a charge pulse (benches/settle.ctl), and the model's varactor drive settles its gates the same way. Over the measuring windows every gate sat within 0.67 mV of its settled level in the sweep (fast), 0.41 mV in the main bench (tt) and 0.94 mV in the model's transients (slow).
 
 The table compares the landed benches, whose gates stayed on the plateau (one `signoff run signoff/vco.toml` of the design before the change), with the settled ones of the CI run before the varactor, buffer and band driver were drawn. The band's ends barely move, because at vtune 0 and 1.2 V the varactor sits on the flat ends of its C-V, while mid-band frequencies move by up to 0.67%.
 
@@ -129,46 +129,46 @@ During calibration the gates remember where they were. After each code change th
 
 | Gates during a search (sweep) | tt | slow | fast | slow_mos_fast_passives | fast_mos_slow_passives |
 |---|---|---|---|---|---|
-| gate time constant, feed resistance times the charge per volt | 13.6 us | 21.6 us | 8.0 us | 10.3 us | 15.2 us |
-| offset after power-up, before the wait | 406 mV | 422 mV | 388 mV | 420 mV | 392 mV |
-| power-up part of the error in a window | 0.00002 MHz | 0.007 MHz | 0.000 MHz | 0.000 MHz | 0.0001 MHz |
-| code-change part of the error in a window | 0.63 MHz | 0.40 MHz | 0.49 MHz | 0.26 MHz | 0.85 MHz |
-| worst frequency error in a window | 0.63 MHz | 0.40 MHz | 0.49 MHz | 0.26 MHz | 0.85 MHz |
+| gate time constant, feed resistance times the charge per volt | 13.6 us | 21.6 us | 8.2 us | 10.3 us | 14.9 us |
+| offset after power-up, before the wait | 407 mV | 422 mV | 388 mV | 421 mV | 392 mV |
+| power-up part of the error in a window | 0.00002 MHz | 0.008 MHz | 0.000 MHz | 0.000 MHz | 0.0001 MHz |
+| code-change part of the error in a window | 0.65 MHz | 0.34 MHz | 0.50 MHz | 0.22 MHz | 0.86 MHz |
+| worst frequency error in a window | 0.65 MHz | 0.34 MHz | 0.50 MHz | 0.22 MHz | 0.85 MHz |
 
 Where the error exceeds 1 MHz the calibration window row adds it to its 7.5 MHz, and no corner's error does. With the 2048-cycle wait of the first version the power-up part dominated at slow (10.1 MHz), because the cold rhigh feed has about 3.6 Mohm and that wait was only 2.2 time constants long. The gate time constant comes from the charge per volt that the settling pulses find, and since most of the sweep's runs now need no pulse, it is carried from the codes before and reads up to 9% lower than when each code measured its own.
 
 ## Source node
 
-The source inductor resonates with the capacitance at src near twice the carrier, so the source node is a high impedance at the second harmonic and the pair in triode does not load the tank. The sweep runs the source node's AC on the extracted pair at its operating point, with the pair's inductors and the estimated wire loads, and reads its impedance at twice the band's lowest and highest frequency of that corner.
+The source inductor resonates with the capacitance at src near twice the carrier, so the source node is a high impedance at the second harmonic and the pair in triode does not load the tank. The sweep runs the source node's AC on the extracted pair at its operating point, with the pair's inductors and the drawn routing's extraction, and reads its impedance at twice the band's lowest and highest frequency of that corner.
 
 | Source node (extracted pair) | tt | slow | fast | slow_mos_fast_passives | fast_mos_slow_passives |
 |---|---|---|---|---|---|
-| peak frequency | 4.50 GHz | 4.20 GHz | 4.85 GHz | 4.45 GHz | 4.58 GHz |
-| peak impedance | 51.1 ohm | 79.7 ohm | 41.1 ohm | 82.7 ohm | 40.4 ohm |
-| at twice the lowest frequency, against the peak | 0.997 (4.28 GHz) | 0.999 (4.29 GHz) | 0.989 (4.29 GHz) | 1.000 (4.48 GHz) | 0.991 (4.12 GHz) |
-| at twice the highest frequency, against the peak | 0.950 (5.58 GHz) | 0.799 (5.83 GHz) | 0.992 (5.36 GHz) | 0.852 (5.88 GHz) | 0.982 (5.30 GHz) |
+| peak frequency | 4.79 GHz | 4.40 GHz | 5.16 GHz | 4.68 GHz | 4.82 GHz |
+| peak impedance | 52.9 ohm | 84.6 ohm | 42.1 ohm | 88.2 ohm | 41.3 ohm |
+| at twice the lowest frequency, against the peak | 0.987 (4.29 GHz) | 0.999 (4.30 GHz) | 0.979 (4.32 GHz) | 0.996 (4.50 GHz) | 0.982 (4.13 GHz) |
+| at twice the highest frequency, against the peak | 0.972 (5.60 GHz) | 0.832 (5.83 GHz) | 0.998 (5.41 GHz) | 0.884 (5.91 GHz) | 0.992 (5.32 GHz) |
 
-The project's own row source_node_2f holds the smaller ratio at 0.5 or more at every corner. The bench now carries the tank's estimated wire load on the pair's drains, which puts the peak at 4.50 GHz at tt, below the 4.88 GHz for which the source inductor and the src cmim were sized with src alone.
+The project's own row source_node_2f holds the smaller ratio at 0.5 or more at every corner. The bench carries the drawn routing on the pair's drains and src, which puts the peak at 4.79 GHz at tt, below the 4.88 GHz for which the source inductor and the src cmim were sized with src alone. With the estimated wire load of about 105 fF a tank node it was 4.50 GHz.
 
 ## Start-up
 
-The start-up bench ramps vdd and the band pins in 100 ps at code 7 and vtune 1.2 V, from a 10 mV differential initial condition. At the slow corner and 1.08 V the envelope reaches 90% of its final amplitude in 7.0 ns at -40 C and 5.0 ns at 85 C (startup bench, final amplitude from 20 to 30 ns). The start-up bench starts every node from 0 V, so its gates do not start settled, as silicon's do not at power-up.
+The start-up bench ramps vdd and the band pins in 100 ps at code 7 and vtune 1.2 V, from a 10 mV differential initial condition. At the slow corner and 1.08 V the envelope reaches 90% of its final amplitude in 7.2 ns at -40 C and 5.1 ns at 85 C (startup bench, final amplitude from 20 to 30 ns). The start-up bench starts every node from 0 V, so its gates do not start settled, as silicon's do not at power-up.
 
 ![Start-up envelope at the slow corner](startup.png)
 
-The small-signal margin at the same point is 2.32 at -40 C and 2.70 at 85 C, and 2.31 at worst over 10 mismatch samples (gm bench, on the extracted cells, with the varactor and the pairs in the kit's RF mode). The varactor's first drawing, 20 fingers of 15.6 um a side, gave 2.20, 2.57 and 2.19, and in the models' standard mode 2.53, 2.95 and 2.51. The device table and the start-up budget are in [devices.md](devices.md).
+The small-signal margin at the same point is 2.32 at -40 C and 2.70 at 85 C, and 2.31 at worst over 10 mismatch samples (gm bench, on the extracted cells and routing, with the varactor and the pairs in the kit's RF mode). The varactor's first drawing, 20 fingers of 15.6 um a side, gave 2.20, 2.57 and 2.19, and in the models' standard mode 2.53, 2.95 and 2.51. The device table and the start-up budget are in [devices.md](devices.md).
 
 ## Power, amplitude and stress
 
 | Figure, main bench (code 4, vtune 0.6 V, last 20 cycles of 35 ns) | tt | slow | fast | slow_mos_fast_passives | fast_mos_slow_passives |
 |---|---|---|---|---|---|
-| frequency | 2.389 GHz | 2.425 GHz | 2.365 GHz | 2.503 GHz | 2.291 GHz |
-| core amplitude, peak differential | 1.27 V | 1.08 V | 1.45 V | 1.09 V | 1.43 V |
-| divider input amplitude, peak differential | 0.57 V | 0.48 V | 0.63 V | 0.45 V | 0.67 V |
-| macro power | 4.00 mW | 2.56 mW | 5.73 mW | 2.61 mW | 5.61 mW |
-| peak device stress | 1.31 V | 1.18 V | 1.49 V | 1.15 V | 1.47 V |
+| frequency | 2.398 GHz | 2.427 GHz | 2.382 GHz | 2.514 GHz | 2.300 GHz |
+| core amplitude, peak differential | 1.28 V | 1.08 V | 1.46 V | 1.10 V | 1.44 V |
+| divider input amplitude, peak differential | 0.60 V | 0.50 V | 0.66 V | 0.47 V | 0.70 V |
+| macro power | 3.96 mW | 2.54 mW | 5.66 mW | 2.59 mW | 5.55 mW |
+| peak device stress | 1.31 V | 1.18 V | 1.50 V | 1.15 V | 1.48 V |
 
-The divider input is supplied separately and its current is not part of the macro power. Peak stress is the largest |Vgs| or |Vgd| of the cross pairs, an off switch, the varactor and the buffer followers. Over the sweep's measuring windows it is 1.50 V at fast, 1.52 V at fast and -40 C (stress bench) and 1.54 V at slow, below the 1.65 V of the process specification, with vtune at most 1.2 V. At the slow corners the varactor's gate-to-well voltage sets the peak at vtune 1.2 V, because the replica puts the gates lowest there (near 0.1 V). The swing is limited by the supply rather than by the core current, so a smaller pair lowers the current but hardly the stress.
+The divider input is supplied separately and its current is not part of the macro power. Peak stress is the largest |Vgs| or |Vgd| of the cross pairs, an off switch, the varactor and the buffer followers. Over the sweep's measuring windows it is 1.51 V at fast, 1.53 V at fast and -40 C (stress bench) and 1.54 V at slow, below the 1.65 V of the process specification, with vtune at most 1.2 V. At the slow corners the varactor's gate-to-well voltage sets the peak at vtune 1.2 V, because the replica puts the gates lowest there (near 0.1 V). The swing is limited by the supply rather than by the core current, so a smaller pair lowers the current but hardly the stress.
 
 ## Bias
 

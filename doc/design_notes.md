@@ -641,19 +641,38 @@ The start-up margin at slow and 85 C before the redraw is from the gm bench run 
 
 CI run 5 took 52.8 minutes of wall time and 375 minutes of CPU time, against 39.0 and 292 for run 4. Other jobs shared the machine through most of run 5 (layout, DRC and short simulation runs in other clones), so its times are high. The ngspice CPU time of the sweep rose from 117 to 142 minutes, the model's from 74 to 102 and the main bench's from 25.2 to 31.7. The side-by-side runs of the finger comparison, on a machine less loaded, put the cost of the redraw at 14% a whole-circuit transient and 23% for the model. CI run 6 (commit 54e9221), with nothing else on the machine, took 47.3 minutes and 351 CPU-minutes, including the new configuration of the top cell and the own LU.b and antenna checks, which take under a minute together. Against run 4 its sweep took 138 CPU-minutes instead of 117 (+18%), the model 92 instead of 74 (+25%) and the main bench 29.6 instead of 25.2 (+17%), in line with the side-by-side figures.
 
-## Band with the drawn routing
+## Benches on the drawn routing
 
-The benches still join the leaf cells with the estimated wire load. To see what the drawn routing will do to the band, a copy of the project had the estimate replaced by an instance of vco_routing in the sweep, power-up, source-node and gm decks, with vco_routing added to the sweep's cells, and ran the binding corners once (`signoff sim signoff/vco.toml sweep --corner slow_mos_fast_passives --samples 0`, the same with `--corner fast_mos_slow_passives --at temp=85`, and `signoff sim signoff/vco.toml gm --corner slow --at temp=-40 --samples 0`). Those bench changes are not in the project yet. The extracted routing puts 23.6 fF on tankp and 24.1 fF on tankn, against the estimate's 105 fF a node.
+Every bench now joins the cells with the extraction of vco_routing, and the estimated wire load is gone. The whole-circuit decks (main, sweep, stress, power-up, start-up and the model's comparison transients) reach it through cells/vco.spice, which instantiates it beside the cells as vco_macro does. The block decks place it themselves: gm on the passive tank, source_node on the pair, the buffer bench on the drive and the outputs, and the model's core, noise and block decks on the tank, src and the outputs, so the model's routing capacitance comes from the extraction too. signoff/vco.toml lists vco_routing as an extracted cell, and signoff's notes name only the two inductors and divider_input as simulated from SPICE netlists. The routing's extraction is 18 capacitors, so it adds nothing measurable to any run, and there is nothing to make lighter for CI's time.
 
-| Figure | Corner | Estimated wire load (CI run 6) | Drawn routing |
-|---|---|---|---|
-| f_low | slow_mos_fast_passives | 2.2399 GHz | 2.2774 GHz |
-| f_high | slow_mos_fast_passives | 2.9385 GHz | 3.0223 GHz |
-| window_margin | slow_mos_fast_passives | 42.8 MHz | 45.5 MHz |
-| f_high | fast_mos_slow_passives | 2.6502 GHz | 2.7204 GHz |
-| f_low | fast_mos_slow_passives | 2.0588 GHz | 2.0934 GHz |
-| overlap | fast_mos_slow_passives | 60.6% | 60.4% |
-| window_margin | fast_mos_slow_passives | 7.98 MHz | 8.58 MHz |
-| startup_margin | slow, -40 C | 2.322 | 2.365 |
+The extracted routing puts 23.6 fF on tankp and 24.1 fF on tankn against the estimate's 105 fF a node, about 40 fF less differential capacitance. With the band array's 2.2 um trim, runs outside CI of the sweep and gm benches at the binding corners put the band 1.7% higher at its bottom and 2.7 to 2.9% higher at its top, so band_low (2.2774 GHz at slow_mos_fast_passives) missed its goal of at most 2.2655 GHz while band_high kept 81 MHz beyond its goal. A fixed capacitance lowers the top of the band more than its bottom, by about (f_high/f_low)^2, 1.43 times, between the two binding corners. The trim was sized to share the margin evenly between the goals, which needs the bottom 1.3 to 1.5% lower, about 35 fF more differential capacitance. It is now a 5.3 um cmim (42 fF) in place of the 2.2 um one (7.6 fF), at the same place at the array's right end, which makes the array 3.1 um wider. The first sizing was kept: at slow_mos_fast_passives band_low is 17.8 MHz (0.79%) below its goal and at fast_mos_slow_passives band_high 22.3 MHz (0.84%) above it, where the estimated wire load left 25.6 and 11.2 MHz.
 
-The band moves up by 1.7% at its low end and 2.7 to 2.9% at its high end. band_low still meets its limit of 2.30 GHz but misses its goal of 2.2655 GHz by 11.9 MHz at slow_mos_fast_passives, while band_high has 81 MHz beyond its goal. The band must therefore be moved down when the benches take the drawn routing, for example by a larger fixed trim cmim in the band array, which lowers both ends, and the rows and goals judged again at every corner.
+The larger trim moves the rows of the drawn cells and the macro that hold capacitance:
+
+- array_code0 is 151 to 165 fF over the corners (115 to 170 fF), where it was 118 to 125 fF. A switch stuck on still adds 52 to 66 fF and exceeds 170 fF at every corner.
+- array_side_imbalance is 0.74 fF (at most 0.8 fF), where it was 0.47 fF, because the trim's bottom plate and its landing on tankn are larger.
+- macro_cap_code0 and macro_cap_code7 lie 3% beyond the extracted macro's range, as their rows say. The macro now gives 766 to 816 fF at code 0 and 1,128 to 1,277 fF at code 7, so their limits moved with it, to 740 to 840 fF and 1,090 to 1,315 fF.
+
+The table compares the CI run on fcd483e (estimated wire load, 2.2 um trim) with the runs outside CI above (drawn routing, 2.2 um trim, binding corners only) and CI run 7 on d81cb11 (drawn routing, 5.3 um trim). The model also took its third-harmonic term in the same change (see Model bias), so its rows move for both reasons.
+
+| Figure | Corner | Estimated wire load, 2.2 um trim (CI on fcd483e) | Drawn routing, 2.2 um trim (outside CI) | Drawn routing, 5.3 um trim (CI run 7) |
+|---|---|---|---|---|
+| band_low, f_low | slow_mos_fast_passives | 2.2399 GHz | 2.2774 GHz | 2.2477 GHz |
+| f_high | slow_mos_fast_passives | 2.9385 GHz | 3.0223 GHz | 2.9549 GHz |
+| band_high, f_high | fast_mos_slow_passives | 2.6502 GHz | 2.7204 GHz | 2.6613 GHz |
+| f_low | fast_mos_slow_passives | 2.0588 GHz | 2.0934 GHz | 2.0658 GHz |
+| band_overlap | fast_mos_slow_passives | 60.6% | 60.4% | 60.4% |
+| calibration_window | fast_mos_slow_passives | 7.98 MHz | 8.58 MHz | 8.11 MHz |
+| calibration_window | slow_mos_fast_passives | 42.8 MHz | 45.5 MHz | 43.7 MHz |
+| startup_margin | slow, -40 C | 2.322 | 2.365 | 2.317 |
+| startup_margin | slow, 85 C | 2.704 | not run | 2.697 |
+| startup_margin_mismatch | slow, -40 C | 2.312 | not run | 2.307 |
+| power | tt | 4.00 mW | not run | 3.96 mW |
+| amplitude, least | slow | 1.031 V | not run | 1.029 V |
+| source node peak | tt | 4.50 GHz | not run | 4.79 GHz |
+| source_node_2f | slow | 0.799 | not run | 0.832 |
+| calibration range (model) | fast_mos_slow_passives | 0.383 to 0.802 V | not run | 0.360 to 0.786 V |
+| model_agreement (model) | slow | 0.48% | not run | 0.16% |
+| phase noise (model) | tt | -118.6 dBc/Hz | not run | -118.8 dBc/Hz |
+
+The runs outside CI were `signoff sim signoff/vco.toml sweep --corner slow_mos_fast_passives --samples 0`, the same with `--corner fast_mos_slow_passives --at temp=85`, and `signoff sim signoff/vco.toml gm --corner slow --at temp=-40 --samples 0`, on a copy of the project with the wire load replaced in the sweep, power-up, source-node and gm decks. Every row and goal of signoff/vco.toml is met in CI run 7, and both 1.5% band goals with more margin at the top than before. The start-up margin is back where it was, since the trim's capacitance loads the tank as the estimate did. The model's calibration range at fast_mos_slow_passives moved down by about 0.02 V, mostly from its third-harmonic term (see Model bias).
