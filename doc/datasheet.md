@@ -192,6 +192,92 @@ band_select.sv runs on the 40 MHz reference and calibrates the band code at vtun
 
 The count runs in the div16 domain and crosses into the reference domain through a toggle handshake, so the count bus is stable when read. Timing through the kit's stock OpenROAD flow (`make flow`) closes with 2.44 ns of setup and 0.12 ns of hold slack at the worse of the slow and fast corners with a 5% derate, the divide-by-16 clock constrained at 3.2 GHz over 16 (5.0 ns). The logic bench and reset test are in tests/logic.
 
+## Behavioural views
+
+Two behavioural views of the macro are provided for synthesizer studies, so that a loop can be simulated with the macro's own tuning curves in place of a guessed Kvco. Both are written by views/generate.py from the model bench's tables at the five corners (`make views` after a sign-off run), and both say in their first lines which command and which tables wrote them. Their frequencies, amplitudes and noise are model figures (mystank/model.py), not transistor figures. The committed views come from the model bench at the five corners on the drawn routing (`signoff sim signoff/vco.toml sweep model --samples 0 --out build/after`), and the test after CI's sign-off run holds them to that run's own model tables.
+
+| File | Contents |
+|---|---|
+| views/mystank_vco_CORNER.spice | ngspice subcircuit mystank_vco at one corner, one file for each of the five corners |
+| views/mystank_vco.sv | SystemVerilog real-number module mystank_vco with the tables of all five corners, inside `ifndef SYNTHESIS` |
+
+### Pins
+
+The views have the macro's eight pins and a divide-by-16 output, which the macro itself does not have.
+
+| Pin | ngspice | SystemVerilog | Description |
+|---|---|---|---|
+| vdd, vss | node | real input | supply, which sets the outputs' common mode and div16's levels |
+| vtune | node | real input | tuning voltage against vss, clamped to 0 to 1.2 V |
+| band0, band1, band2 | node | logic input | band code, band2 is the MSB; the ngspice view reads each pin against vdd/2 |
+| outp, outn | node | real output | (vdd + vss)/2 ± A/2 cos(2π φ) |
+| div16 | node | logic output | square wave of φ/16 from vss to vdd, rising where φ is a multiple of 16 |
+
+φ is the phase in cycles and A is the model's peak differential tank amplitude for the code and vtune. The outputs carry the tank's amplitude about mid-supply, not the buffer's level and common mode at the prescaler's input (see Power, amplitude and stress), and they have no output impedance. A code change takes effect at once, so the 30 ns settling of the band drivers and switch dividers and the varactor gates' settling after a code change are not modelled.
+
+| Parameter | View | Default | Description |
+|---|---|---|---|
+| noise | ngspice | 1 | 0 sets the frequency noise to zero |
+| CORNER | SystemVerilog | "tt" | one of the five corners of Operating conditions |
+| NOISE | SystemVerilog | 1 | 0 turns the frequency noise off |
+| SEED | SystemVerilog | 1 | seed of the frequency noise |
+| STEP_PS | SystemVerilog | 5.0 | update interval of outp and outn in ps |
+
+### Tables and noise
+
+Each view holds, for every code, the model's frequency and amplitude at 25 points of vtune from 0 to 1.2 V in steps of 50 mV, interpolated linearly between points. The frequency is integrated into the phase, so it does not depend on the simulator's time step. In the ngspice view the phase is the voltage of a 1 nF capacitor charged by a current equal to the frequency, and the outputs are B-sources of that phase. In the SystemVerilog view the phase advances at each update and at each half cycle of div16, whose edges fall at their exact time to 1 fs whatever STEP_PS is.
+
+Both views add white frequency noise of one-sided density S_f = 2 (1 MHz)² 10^(L/10), where L is the model's phase-noise estimate at 1 MHz from 2.44 GHz at that corner (see Phase noise). The ngspice view draws a new Gaussian value every 50 ps (trrandom) and takes its seed from `.options seed=N` of the deck, without which ngspice picks a new seed in every run. White frequency noise falls at 20 dB a decade at every offset, so the views leave out the flicker region and the noise floor, and they use one density for every code and vtune. The noise source breaks the time step every 50 ps, even with noise=0, which makes a long run about 4 times slower than the same view without it would be.
+
+| Corner | L at 1 MHz (model) | S_f |
+|---|---|---|
+| tt | -118.8 dBc/Hz | 2.64 Hz²/Hz |
+| slow | -120.2 dBc/Hz | 1.90 Hz²/Hz |
+| fast | -118.1 dBc/Hz | 3.12 Hz²/Hz |
+| slow_mos_fast_passives | -120.0 dBc/Hz | 1.99 Hz²/Hz |
+| fast_mos_slow_passives | -118.3 dBc/Hz | 2.99 Hz²/Hz |
+
+### Checks
+
+The row view_table of signoff/vco.toml runs the corner's ngspice view for every code at vtune 0, 0.6 and 1.2 V and holds the frequency of outp - outn and of div16 to the view's own table within 0.05%. After the sign-off run, a test regenerates the tables from the run's model output and fails if a committed entry differs by more than 0.1%, and it holds the model's (f(1.0 V) - f(0.2 V))/0.8 V of every code and corner to the same figure of the band sweep within 5%, because the views replace a guessed Kvco with the model's slope. In CI run 7 the largest error of a view against its table was 0.00008% (slow_mos_fast_passives), and the model's slope was 0.978 to 0.998 times the sweep's (code 7 at slow and code 2 at tt).
+
+### Using the ngspice view
+
+The corner's file is included and the subcircuit is instantiated with the macro's pin order and div16 last. The deck below ramps vtune at code 3 and measures the frequency from div16.
+
+```
+mystank_vco view at tt, code 3, vtune ramped from 0.2 to 1.0 V
+.include views/mystank_vco_tt.spice
+.options method=gear reltol=1e-4 seed=1
+
+vdd vdd 0 1.2
+vband0 band0 0 1.2
+vband1 band1 0 1.2
+vband2 band2 0 0
+vtune vtune 0 pwl(0 0.2 100n 1.0)
+xvco vdd 0 vtune band0 band1 band2 outp outn div16 mystank_vco
+
+.control
+tran 10p 100n 0 10p
+meas tran early trig v(div16) val=0.6 rise=2 targ v(div16) val=0.6 rise=3
+meas tran late trig v(div16) val=0.6 rise=14 targ v(div16) val=0.6 rise=15
+let f_early_ghz = 16e-9/early
+let f_late_ghz = 16e-9/late
+print f_early_ghz f_late_ghz
+.endc
+.end
+```
+
+It prints 2.5243 GHz for the div16 cycle near vtune 0.28 V and 2.3915 GHz near 0.90 V, and takes about 0.4 s of CPU time. The maximum step sets only how finely outp and outn are drawn: at code 3 and vtune 0.6 V the frequency was the same within 0.01% at steps of 1, 5 and 20 ps under gear (tests/test_views.py).
+
+### Using the SystemVerilog view
+
+views/mystank_vco.sv is compiled with the testbench (timescale 1ps/1fs) and instantiated with the corner as a parameter, for example `mystank_vco #(.CORNER("slow"), .NOISE(0)) vco (.vdd(1.08), .vss(0.0), .vtune(vtune), .band0(band[0]), .band1(band[1]), .band2(band[2]), .outp(outp), .outn(outn), .div16(div16));`. The module is inside `ifndef SYNTHESIS`, so a synthesis tool sees nothing. In Icarus its div16 frequency equals the table's within 1e-6 at update intervals of 1, 5 and 20 ps (tests/test_views.py). The logic bench runs the band search on each corner's table from this view as well as on the typical table.
+
+### Closed calibration
+
+The band search of rtl/band_select.sv runs closed in ngspice on the ngspice view under d_cosim with Icarus, counting the view's div16 against a 40 MHz reference (`make calibration`, outside CI). CALREC
+
 ## Layout
 
 Every leaf cell of the core is drawn by its own script under layout/ and passes the kit's DRC and netgen LVS (`signoff run signoff/vco_core.toml`). The cells share the kit's rules and the drawing helpers in layout/rules.py. Each pair of the cross pair is split into four devices placed ABBA with a shorted dummy at each end, and tankp and tankn run mirror-symmetric over the rows. The array places its units u2 u1 u2 u0 u2 u1 u2 about its axis, each unit mirrored between two 6 um TopMetal1 tank busses.
