@@ -280,7 +280,7 @@ The band search of rtl/band_select.sv runs closed in ngspice on the ngspice view
 
 ## Layout
 
-Every leaf cell of the core is drawn by its own script under layout/ and passes the kit's DRC and netgen LVS (`signoff run signoff/vco_core.toml`). The cells share the kit's rules and the drawing helpers in layout/rules.py. Each pair of the cross pair is split into four devices placed ABBA with a shorted dummy at each end, and tankp and tankn run mirror-symmetric over the rows. The array places its units u2 u1 u2 u0 u2 u1 u2 about its axis, each unit mirrored between two 6 um TopMetal1 tank busses.
+Every leaf cell of the core is drawn by its own script under layout/ and passes the kit's DRC and netgen LVS (`signoff run signoff/vco_core.toml`). The cells share the kit's rules and the drawing helpers in layout/rules.py. Each pair of the cross pair is split into four devices placed ABBA with a shorted dummy at each end, and tankp and tankn run mirror-symmetric over the rows. The array places its units u2 u1 u2 u0 u2 u1 u2 about its axis, each unit mirrored between two 6 um TopMetal1 tank busses, and a fixed 5.3 um trim cmim at its right end, sized to centre the band on the drawn routing.
 
 The varactor places its two devices in two rows, each row a shorted dummy, A B B A and a shorted dummy, in one n-well at vtune between two full-height ntap columns, and its two 57 um coupling cmim mirrored above and below the rows, their top plates on the tank pins at the cell's top and bottom edges. Each gate is contacted at both ends of its fingers. The replica sits beside the rows in its own n-well at the tap, one finger of the varactors' length and finger width, and each 2 Mohm gate feed is five straight rhigh bodies of 152 um. The buffer is mirrored about its axis, with the bias divider and the two gate feeds on the axis, each follower between two substrate ties and its coupling cmim above it. The band driver's six inverters stand in one row between a vss rail over a ptap strip and a vdd rail over an ntap strip, and b0 to b2 and bn0 to bn2 leave its right edge at the band array's bias-line pitch.
 
