@@ -276,7 +276,7 @@ views/mystank_vco.sv is compiled with the testbench (timescale 1ps/1fs) and inst
 
 ### Closed calibration
 
-The band search of rtl/band_select.sv runs closed in ngspice on the ngspice view under d_cosim with Icarus, counting the view's div16 against a 40 MHz reference (`make calibration`, outside CI). CALREC
+The band search of rtl/band_select.sv runs closed in ngspice on the ngspice view under d_cosim with Icarus, counting the view's div16 against a 40 MHz reference (`make calibration`, outside CI). In its record, every one of 25 searches (five targets from 2.400 to 2.4835 GHz at each of the five corners) ended on the code that the Python search chooses on the same counts, with every count within 2 of the view's frequency ([calibration.md](calibration.md)). The frequencies are the model's, and the view has no varactor gates, so the gates' error in a window is not part of that record.
 
 ## Layout
 
