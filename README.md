@@ -108,7 +108,7 @@ The layout is built with the klayout module of `$PYTHON_EXE` (default /opt/eda/b
 
 The project needs `signoff`, the sign-off command installed on these machines. `make test` builds the layout and runs it on `signoff/vco_core.toml` (kind analog: DRC, LVS, extraction and one or two rows on each drawn leaf cell and the routing, the own LU.b row, and the planted missing via and missing substrate tie), on `signoff/vco_macro.toml` (kind analog: DRC, LVS, extraction and LEF of the top cell, its tank capacitance, the kit's antenna deck as the project's own row, and the planted band antenna) and on `signoff/vco.toml`, which includes the locked limits in `signoff/vco.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. After the three sign-off runs, `make test` runs tests/after_signoff, which fails if a committed view's table differs by more than 0.1% from the model tables of the same run, holds the model's tuning slope (f(1.0 V) - f(0.2 V))/0.8 V of every code and corner within 5% of the band sweep's and applies the planted stale_view_table fault to a copy of the views, which it must catch. Every row, cell and planted fault that is not met or not built stands in `signoff/pending` with its reason, and CI prints that list at its end.
 
-The last run of .ci/run on a clean clone, with an empty HOME and CI=true, took 62.6 minutes of wall time and 470 minutes of CPU time on 8 cores (`/usr/bin/time -v bash .ci/run`, on commit d81cb11, CI run 7 below), with no other job on the machine. It ended SIGNOFF PASS on signoff/vco.toml and signoff/vco_macro.toml, and SIGNOFF OPEN on signoff/vco_core.toml, whose only open item is the LVS of the drawn routing that signoff refuses (see signoff/pending), and the test after the sign-off runs passed. The varactor and the cross pairs run in the kit's RF mode, which makes every whole-circuit transient about 2.3 times as costly as in the models' standard mode (main bench at tt, 207 s of CPU against 122 s with only the varactor in RF mode). The bench economy takes cost out of how each figure is measured and keeps every corner, code, tuning voltage, temperature, sample and row; each change was run beside the method it replaced at one corner first (doc/design_notes.md). Its budget was 150 CPU-minutes and 25 minutes of wall time on 8 cores, and the whole macro's was 170 CPU-minutes and 30 minutes. Neither is met:
+The last run of .ci/run on a clean clone, with an empty HOME and CI=true, took 62.6 minutes of wall time and 470 minutes of CPU time on 8 cores (`/usr/bin/time -v bash .ci/run`, on commit d81cb11, CI run 7 below), with nothing else running on the machine but short scripts. It ended SIGNOFF PASS on signoff/vco.toml and signoff/vco_macro.toml, and SIGNOFF OPEN on signoff/vco_core.toml, whose only open item is the LVS of the drawn routing that signoff refuses (see signoff/pending), and the test after the sign-off runs passed. The varactor and the cross pairs run in the kit's RF mode, which makes every whole-circuit transient about 2.3 times as costly as in the models' standard mode (main bench at tt, 207 s of CPU against 122 s with only the varactor in RF mode). The bench economy takes cost out of how each figure is measured and keeps every corner, code, tuning voltage, temperature, sample and row; each change was run beside the method it replaced at one corner first (doc/design_notes.md). Its budget was 150 CPU-minutes and 25 minutes of wall time on 8 cores, and the whole macro's was 170 CPU-minutes and 30 minutes. Neither is met:
 
 | CI run | Commit | Wall time | CPU time | Result |
 |---|---|---|---|---|
