@@ -119,6 +119,7 @@ The last run of .ci/run on a clean clone, with an empty HOME and CI=true, took 6
 | 5 | 5ff57b6 | 52.8 min | 375 min | SIGNOFF PASS on both configurations with the varactor of 28 fingers of 10.7 um a side; other jobs shared the machine, so the times are high |
 | 6 | 54e9221 | 47.3 min | 351 min | SIGNOFF PASS on vco.toml and vco_macro.toml, SIGNOFF OPEN on vco_core.toml (the routing's LVS, a tool row in signoff/pending), with the redrawn varactor, the drawn routing and top cell, and the own LU.b and antenna rows |
 | 7 | d81cb11 | 62.6 min | 470 min | SIGNOFF PASS on vco.toml and vco_macro.toml, SIGNOFF OPEN on vco_core.toml (the same tool row), with every bench on the drawn routing, the larger trim, the model's third-harmonic term, the views and their checks |
+| 8 | daf41c7 | 66.2 min | 496 min | the same verdicts on the same design, after changes to the documents only |
 
 Runs 1, 3 and 4 are the three recorded attempts at the bench economy's budget, and the best, run 4, misses it by 14.0 minutes of wall time and 142 CPU-minutes. The kit's RF mode more than doubled the cost of every whole-circuit transient, and the economy took back about half of that. Most of what remains is the settled transients themselves: 40 runs of the sweep and 24 of the model at each corner, each from its own operating point. In the sweep a third to half of each run after the first code waits for vtune to recover from the start through its 1 kohm source. A stiffer vtune source would remove that wait, but it moves every frequency by up to 0.4%, because the well's source impedance at twice the carrier sets the varactors' common-mode ripple (design notes, "Measuring window of the sweep"). The varactor's redraw for Q then added about 14% to every whole-circuit transient, and runs 6 and 7 are the recorded attempts at the whole macro's budget with the cost that the drawn macro brought. The drawn routing itself costs nothing measurable, since its extraction is 18 capacitors, so there was no extraction to make lighter. Run 7 took 119 CPU-minutes more than run 6. The model's third-harmonic probes (design notes, "Model bias") raised the model's CPU time a corner from 17.6 to 20.1 minutes to 27.0 to 32.4 minutes, 53 CPU-minutes in all, and the varactor_coupling fault, which runs the model bench again at the five corners, now takes 110 CPU-minutes. CPU time measured with all 8 cores busy is about 1.4 times the same work on an idle core, so run 7 would need about 170 minutes on a 2-core machine, over the 120 minutes in which CI must finish there (run 6 about 125 minutes). The budget stays open in signoff/pending, and the next change to the benches must take cost out first: the third-harmonic probes at fewer points of the drive table, and the model's comparison transients, which repeat 24 of the sweep's 40 points at every corner, are the largest candidates.
 
