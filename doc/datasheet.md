@@ -59,9 +59,9 @@ The model gives f(code, vtune) at each corner from block runs alone. Eight whole
 | slow_mos_fast_passives | -384 | -355 | -331 | -309 | -290 | -272 | -256 | -243 |
 | fast_mos_slow_passives | -220 | -201 | -182 | -169 | -158 | -148 | -139 | -132 |
 
-## Supply pushing and temperature drift
+## Supply pushing
 
-At code 4 and vtune 0.6 V the main bench at tt gives 2.4034, 2.3960 and 2.3889 GHz at 1.14, 1.2 and 1.26 V (`signoff sim signoff/vco.toml main --corner tt --at vdd=1.14,1.2,1.26 --at temp=27`), a pushing of -121 MHz/V. The tail-less core's swing and its capacitance follow the supply, so the pushing is of the size of Kvco itself. To keep the pushing's contribution 6 dB under the phase-noise estimate below (-125.1 dBc/Hz at 1 MHz), the supply noise density at 1 MHz must stay under 6.5 nV/sqrt(Hz), from L = (K_push v_n)^2 / (2 f_m^2). The same bench gives 2.3979, 2.3960 and 2.3914 GHz at -40, 27 and 85 C (`--at temp=-40,27,85 --at vdd=1.2`), a drift of -52 kHz/C (-22 ppm/C). Both runs settle the gates at each point, so the drift includes the gates' settled level moving with the tunnelling current. They were made before the varactor and the pairs ran in the kit's RF mode and were not repeated.
+At code 4 and vtune 0.6 V the main bench at tt gives 2.4034, 2.3960 and 2.3889 GHz at 1.14, 1.2 and 1.26 V (`signoff sim signoff/vco.toml main --corner tt --at vdd=1.14,1.2,1.26 --at temp=27`), a pushing of -121 MHz/V. The tail-less core's swing and its capacitance follow the supply, so the pushing is of the size of Kvco itself. To keep the pushing's contribution 6 dB under the phase-noise estimate below (-125.1 dBc/Hz at 1 MHz), the supply noise density at 1 MHz must stay under 6.5 nV/sqrt(Hz), from L = (K_push v_n)^2 / (2 f_m^2). The run settles the gates at each point. It was made before the varactor and the pairs ran in the kit's RF mode and was not repeated.
 
 ## Calibration
 
@@ -182,7 +182,7 @@ band_select.sv runs on the 40 MHz reference and calibrates the band code at vtun
 |---|---|---|
 | clk | input | 40 MHz reference |
 | rst_n | input | asynchronous reset, active low |
-| start | input | a search begins on its rising edge while busy is low |
+| start | input | a search begins on its rising edge while busy is low. An edge within two reference cycles of rst_n's release is lost, so start is held high through the release or raised later. A start held high through the release, or raised during the bias wait, runs when the wait ends |
 | div16 | input | prescaler's divide-by-16 output, asynchronous to clk |
 | target[9:0] | input | target count, held while busy |
 | band[2:0] | output | trial code during a search, the result after it |

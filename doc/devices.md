@@ -38,9 +38,9 @@ The reference design's rule Wn Ln = Wp Lp gives Wp/Wn = 2.3 at these lengths. Wp
 
 ## Start-up budget
 
-The budget is taken at code 7 and vtune 1.2 V, where the tank capacitance is largest, at the slow corner and 1.08 V. The figures are from the gm bench (`signoff sim signoff/vco.toml gm --corner slow`), which measures the cross pairs on their own and the rest of the tank apart, at the tank's resonance.
+The budget is taken at code 7 and vtune 1.2 V, where the tank capacitance is largest, at the slow corner and 1.08 V. The table is the sizing run of the gm bench (`signoff sim signoff/vco.toml gm --corner slow`), made on the schematic with the first varactor and with the models in their standard mode, which leaves out the varactor's gate and channel resistance. The gm bench measures the cross pairs on their own and the rest of the tank apart, at the tank's resonance.
 
-| Quantity | -40 C | 85 C | Plan |
+| Quantity, sizing run | -40 C | 85 C | Plan |
 |---|---|---|---|
 | Vgs of the NMOS pair at the operating point | 0.478 V | 0.478 V | |
 | Vsg of the PMOS pair | 0.581 V | 0.560 V | |
@@ -53,4 +53,4 @@ The budget is taken at code 7 and vtune 1.2 V, where the tank capacitance is lar
 | cross-pair capacitance, differential | 275 fF | 278 fF | 350 fF or less |
 | (gm,n + gm,p) over the pair capacitance on one node | 2.06e10/s | 2.40e10/s | 1.8e10/s or more |
 
-The last line is the differential negative conductance over the differential pair capacitance, which equals the plan's single-node ratio. Over 10 mismatch samples the least margin is 2.63 at -40 C. The loss is below the plan's budget of 3.1 mS. Every start-up row is therefore met at -40 C on the schematic, and none of them is pending.
+The last line is the differential negative conductance over the differential pair capacitance, which equals the plan's single-node ratio. Over 10 mismatch samples the least margin of the sizing run is 2.63 at -40 C, and its loss is below the plan's budget of 3.1 mS. These figures are not those of the current design, whose varactor runs in the kit's RF mode. The current margin on the extracted cells and routing is 2.32 at -40 C, 2.70 at 85 C and 2.31 at worst over 10 mismatch samples (datasheet, Start-up). The start-up rows are judged on those extracted cells, where they are met.
