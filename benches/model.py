@@ -49,6 +49,10 @@ AC_POINTS, AC_FIRST, AC_LAST = 21, 1.9e9, 3.1e9
 # comparison runs, one per code, vtune 0.2, 0.6 and 1.0 V in turn
 COMPARISON_TUNES = (0.2, 0.6, 1.0)
 COMPARISON_CYCLES = 5
+# and with a loop filter's shunt capacitor at the vtune pin, as a synthesizer drives it
+FILTER_CODES = (0, 4, 7)
+FILTER_TUNE = 0.6
+FILTER_PIN = "cfilter vtune 0 10p"
 
 # calibration and noise
 WINDOW_TUNES = (0.2, 1.0)
@@ -60,6 +64,9 @@ GATE_BIAS_FLOOR_V = 1e-3
 
 # gate settling of the comparison runs and the varactor drive
 TRANSIENT_TIMING = {"first": 3.5e-9, "stop": 40e-9, "step": "2p", "final_cycles": COMPARISON_CYCLES}
+# The filter's capacitor holds the charge that the start takes from the well for tens of
+# nanoseconds, so these runs wait for vtune as the sweep does.
+FILTER_TIMING = {**TRANSIENT_TIMING, "stop": 100e-9, "check": 1.2e-9, "tune_tolerance": 1e-3}
 VARACTOR_TIMING = {"first": 2e-9, "stop": 40e-9, "step": "$&step", "final_cycles": VARACTOR_CYCLES}
 
 
@@ -190,7 +197,12 @@ def main():
     for part, codes in enumerate(TRANSIENT_CODES):
         transient_decks.append(write_deck(folder, "transient.sp", f"transient_{part}.sp", {
             **common, "CODES": spice_list(codes), "TUNES": spice_list(comparison[code] for code in codes),
-            **transient_gates}))
+            "TUNE_PIN": "", "OUT": "transient", **transient_gates}))
+    filter_gates = runs.settle_tokens(netlist, "xvco.xvar", "xvco.tankp", "xvco.tankn", save="vtune tune_src",
+                                       **FILTER_TIMING)
+    filter_deck = write_deck(folder, "transient.sp", "transient_filter.sp", {
+        **common, "CODES": spice_list(FILTER_CODES), "TUNES": spice_list(FILTER_TUNE for _ in FILTER_CODES),
+        "TUNE_PIN": FILTER_PIN, "OUT": "filter", **filter_gates})
 
     # The varactor decks wait for the common mode of the core deck nearest the carrier, so that deck
     # goes first. The others fill the free slots, with the probe decks queued behind the varactor
@@ -198,6 +210,7 @@ def main():
     logs = {}
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         carrier_run = pool.submit(run_deck, folder, core_decks["core"][carrier_row])
+        filter_run = pool.submit(run_deck, folder, filter_deck)
         core_runs = [pool.submit(run_deck, folder, deck) for row, deck in enumerate(core_decks["core"])
                      if row != carrier_row]
         blocks_run = pool.submit(run_deck, folder, blocks_deck)
@@ -244,39 +257,38 @@ def main():
             logs["noise"] = run_deck(folder, noise_deck)
         finally:
             transient_logs = [run.result() for run in transient_runs]
+            filter_log = filter_run.result()
 
     # agreement with the whole circuit
-    errors, offsets = [], []
-    if transient_gates["SETTLED"]:
-        feeds = [value for deck, log in zip(transient_decks, transient_logs)
-                 for value in runs.printed_all(log, "settle_feed_ohm", deck)]
-        if len(feeds) != 8:
-            raise SimulationError(f"the comparison transients settled {len(feeds)} of 8 runs")
-    else:
+    settled = transient_gates["SETTLED"]
+    if not settled:
         print("model: the varactor has no gate nets of its own, so no gate is settled or measured")
+    feeds = settle_feeds(transient_decks, transient_logs, 8, settled)
+    errors, offsets, plain = [], [], {}
     for code in range(8):
         tune = comparison[code]
-        table = read_columns(folder / f"transient_code{code}.txt", 8)
-        time_s, tankp, tankn, gatep, gaten, bias, leakp, leakn = table.T
-        try:
-            f_circuit = measure.frequency(time_s, tankp - tankn, COMPARISON_CYCLES)
-            amplitude_circuit = measure.amplitude(time_s, tankp - tankn, COMPARISON_CYCLES)
-            if transient_gates["SETTLED"]:
-                offsets.append(measure.gate_offset(time_s, tankp - tankn, (gatep, gaten), bias, (leakp, leakn),
-                                                   feeds[code], COMPARISON_CYCLES))
-        except measure.MeasurementError as error:
-            raise SimulationError(f"transient of code {code} at vtune {tune} V: {error}") from None
-        f_model, amplitude_model, _ = model.operating_point(code, tune)
-        error_pct = (f_model - f_circuit) / f_circuit * 100
+        f_circuit, error_pct, offset = compare(folder, "transient", code, tune, model, feeds[code], settled)
+        plain[code, tune] = f_circuit
         errors.append(abs(error_pct))
-        millivolts = round(tune * 1000)
-        show(f"f_code{code}_vt{millivolts}_circuit_ghz", f_circuit / 1e9)
-        show(f"f_code{code}_vt{millivolts}_model_ghz", f_model / 1e9)
+        offsets.append(offset)
         show(f"error_code{code}_pct", error_pct, 4)
-        show(f"amp_code{code}_circuit_v", amplitude_circuit, 4)
-        show(f"amp_code{code}_model_v", amplitude_model, 4)
     show("f_error_pct", max(errors), 4)
-    if offsets:
+
+    # the same with the loop filter's capacitor at the pin, and the move from the plain runs
+    feeds = settle_feeds([filter_deck], [filter_log], len(FILTER_CODES), settled)
+    errors, shifts = [], []
+    for index, code in enumerate(FILTER_CODES):
+        f_circuit, error_pct, offset = compare(folder, "filter", code, FILTER_TUNE, model, feeds[index], settled)
+        errors.append(abs(error_pct))
+        offsets.append(offset)
+        show(f"error_filter_code{code}_pct", error_pct, 4)
+        if (code, FILTER_TUNE) in plain:
+            shift_pct = (f_circuit - plain[code, FILTER_TUNE]) / plain[code, FILTER_TUNE] * 100
+            shifts.append(abs(shift_pct))
+            show(f"filter_shift_code{code}_pct", shift_pct, 4)
+    show("f_error_filter_pct", max(errors), 4)
+    show("filter_shift_pct", max(shifts), 4)
+    if settled:
         show("gate_offset_mv", max(offsets) * 1e3, 4)
 
     # calibration on the model
@@ -304,6 +316,38 @@ def main():
     show("model_wall_s", wall, 4)
     show("model_ngspice_cpu_s", cpu, 4)
     return 0
+
+
+def settle_feeds(decks, logs, count, settled):
+    """Gate feed resistance of each run of the decks, in order."""
+    if not settled:
+        return [None] * count
+    feeds = [value for deck, log in zip(decks, logs) for value in runs.printed_all(log, "settle_feed_ohm", deck)]
+    if len(feeds) != count:
+        raise SimulationError(f"{', '.join(decks)} settled {len(feeds)} of {count} runs")
+    return feeds
+
+
+def compare(folder, name, code, tune, model, feed, settled):
+    """Frequency of one whole-circuit transient, the model's error against it and the gates' offset."""
+    table = read_columns(folder / f"{name}_code{code}.txt", 8)
+    time_s, tankp, tankn, gatep, gaten, bias, leakp, leakn = table.T
+    try:
+        f_circuit = measure.frequency(time_s, tankp - tankn, COMPARISON_CYCLES)
+        amplitude_circuit = measure.amplitude(time_s, tankp - tankn, COMPARISON_CYCLES)
+        offset = (measure.gate_offset(time_s, tankp - tankn, (gatep, gaten), bias, (leakp, leakn), feed,
+                                      COMPARISON_CYCLES) if settled else 0.0)
+    except measure.MeasurementError as error:
+        raise SimulationError(f"{name} run of code {code} at vtune {tune} V: {error}") from None
+    f_model, amplitude_model, _ = model.operating_point(code, tune)
+    error_pct = (f_model - f_circuit) / f_circuit * 100
+    prefix = "" if name == "transient" else f"{name}_"
+    millivolts = round(tune * 1000)
+    show(f"f_{prefix}code{code}_vt{millivolts}_circuit_ghz", f_circuit / 1e9)
+    show(f"f_{prefix}code{code}_vt{millivolts}_model_ghz", f_model / 1e9)
+    show(f"amp_{prefix}code{code}_circuit_v", amplitude_circuit, 4)
+    show(f"amp_{prefix}code{code}_model_v", amplitude_model, 4)
+    return f_circuit, error_pct, offset
 
 
 def fit(folder, logs):

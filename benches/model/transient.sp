@@ -13,6 +13,7 @@ vdiv divsup 0 {vdd}
 * pins through 1 kohm, set per run
 vtune tune_src 0 0
 rtune tune_src vtune 1k
+@TUNE_PIN@
 vband0 band0_src 0 0
 vband1 band1_src 0 0
 vband2 band2_src 0 0
@@ -60,7 +61,7 @@ while k < length(codes)
   let bias = v(@BIAS@)
   let leakp = @LEAK_P@
   let leakn = @LEAK_N@
-  wrdata transient_code{$&code}.txt tankp tankn gatep gaten bias leakp leakn
+  wrdata @OUT@_code{$&code}.txt tankp tankn gatep gaten bias leakp leakn
   destroy all
   setplot const
   let runs = runs + 1
