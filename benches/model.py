@@ -33,6 +33,10 @@ CORE_SETTLE, CORE_CYCLES = 1.5e-9, 3
 # each core run again with a third harmonic probe (V differential) at two phases against sin(3 w t)
 THIRD_PROBE = 0.1
 CORE_PROBES = {"core": (0, 0), "third_sine": (THIRD_PROBE, 0), "third_cosine": (THIRD_PROBE, 90)}
+# The varactor's common-mode current at twice the carrier returns through the well's capacitor and
+# moves the pairs' admittance with vtune, so the plain core run is repeated at these vtune on the row
+# nearest the carrier. The full set runs at the search point.
+CORE_TUNES = (0.0, 0.3, 0.6, 0.9, 1.2)
 VARACTOR_FREQUENCY = 2.44e9
 # Each point where the window and df/dvtune are read (0.2, 0.6 and 1.0 V) keeps both neighbours
 # 0.1 V away, because PCHIP takes a node's slope from its two secants. Between them 0.2 V will do.
@@ -46,13 +50,14 @@ CV_TUNES = tuple(round(0.1 * step, 2) for step in range(13))
 CV_ROWS = (range(0, 4), range(4, 7), range(7, 10), range(10, 13))
 AC_POINTS, AC_FIRST, AC_LAST = 21, 1.9e9, 3.1e9
 
-# comparison runs, one per code, vtune 0.2, 0.6 and 1.0 V in turn
+# comparison runs, one per code, vtune 0.2, 0.6 and 1.0 V in turn through 10 ohm
 COMPARISON_TUNES = (0.2, 0.6, 1.0)
 COMPARISON_CYCLES = 5
-# and with a loop filter's shunt capacitor at the vtune pin, as a synthesizer drives it
+COMPARISON_PIN = "rtune tune_src vtune 10"
+# and through 1 kohm with a loop filter's shunt capacitor at the pin, as a synthesizer drives it
 FILTER_CODES = (0, 4, 7)
 FILTER_TUNE = 0.6
-FILTER_PIN = "cfilter vtune 0 10p"
+FILTER_PIN = "rtune tune_src vtune 1k\ncfilter vtune 0 10p"
 
 # calibration and noise
 WINDOW_TUNES = (0.2, 1.0)
@@ -64,9 +69,9 @@ GATE_BIAS_FLOOR_V = 1e-3
 
 # gate settling of the comparison runs and the varactor drive
 TRANSIENT_TIMING = {"first": 3.5e-9, "stop": 40e-9, "step": "2p", "final_cycles": COMPARISON_CYCLES}
-# The filter's capacitor holds the charge that the start takes from the well for tens of
-# nanoseconds, so these runs wait for vtune as the sweep does.
-FILTER_TIMING = {**TRANSIENT_TIMING, "stop": 100e-9, "check": 1.2e-9, "tune_tolerance": 1e-3}
+# Through 1 kohm the pin's capacitors hold the charge that the start takes from the well for tens of
+# nanoseconds, so these runs wait for vtune.
+FILTER_TIMING = {**TRANSIENT_TIMING, "stop": 150e-9, "check": 2.4e-9, "tune_tolerance": 1e-3}
 VARACTOR_TIMING = {"first": 2e-9, "stop": 40e-9, "step": "$&step", "final_cycles": VARACTOR_CYCLES}
 
 
@@ -88,22 +93,24 @@ def driven_table(folder, pattern, rows, columns, frequency_of_row, cycles, file_
     return np.array(amplitudes), np.array(values)
 
 
-def core_phasors(folder, name):
+def core_phasors(folder, name, rows=None):
     """Amplitude, fundamental admittance, and third harmonic voltage and current against the
-    fundamental's phase, of each core run of one probe, a row per frequency."""
-    shape = (len(CORE_FREQUENCIES), len(CORE_AMPLITUDES))
+    fundamental's phase, of each core run of one name, a row per frequency (or per given row)."""
+    rows = range(len(CORE_FREQUENCIES)) if rows is None else rows
+    shape = (len(rows), len(CORE_AMPLITUDES))
     amplitudes = np.zeros(shape)
     values, voltages, currents = (np.zeros(shape, dtype=complex) for _ in range(3))
-    for row, frequency in enumerate(CORE_FREQUENCIES):
+    for index, row in enumerate(rows):
+        frequency = CORE_FREQUENCIES[row]
         for column in range(shape[1]):
             table = read_columns(folder / f"{name}_f{row}_a{column}.txt", 4)
             time_s, voltage, current = table[:, 0], table[:, 1], table[:, 2]
             phasor = fundamental(time_s, voltage, frequency, CORE_CYCLES)
             turn = np.exp(-3j * np.angle(phasor))
-            amplitudes[row, column] = abs(phasor)
-            values[row, column] = fundamental(time_s, current, frequency, CORE_CYCLES) / phasor
-            voltages[row, column] = fundamental(time_s, voltage, 3 * frequency, 3 * CORE_CYCLES) * turn
-            currents[row, column] = fundamental(time_s, current, 3 * frequency, 3 * CORE_CYCLES) * turn
+            amplitudes[index, column] = abs(phasor)
+            values[index, column] = fundamental(time_s, current, frequency, CORE_CYCLES) / phasor
+            voltages[index, column] = fundamental(time_s, voltage, 3 * frequency, 3 * CORE_CYCLES) * turn
+            currents[index, column] = fundamental(time_s, current, 3 * frequency, 3 * CORE_CYCLES) * turn
     return amplitudes, values, voltages, currents
 
 
@@ -128,14 +135,39 @@ def nearest_core_row():
     return int(np.argmin(np.abs(np.array(CORE_FREQUENCIES) - VARACTOR_FREQUENCY)))
 
 
-def common_mode(folder, core_log):
+def tune_name(tune):
+    """Name of the plain core runs at one vtune, the full set's at the search point."""
+    return "core" if math.isclose(tune, SEARCH_TUNE) else f"tune{round(tune * 1000)}"
+
+
+def common_mode(folder, core_log, name="core"):
     """Tank common mode of the core run nearest the carrier: its operating point, and per varactor
     amplitude its second harmonic and the phase as ngspice's SIN takes it beside a sine drive."""
+    second = second_harmonics(folder, name)
+    # the drive is sin(w t), a cosine at -90 degrees, so its second harmonic sits at -180 degrees
+    phases = np.degrees(np.angle(second)) - 90
+    return printed(core_log, "core_cm_op_v", f"core_{nearest_core_row()}.sp"), np.abs(second), phases
+
+
+def tuned_common_mode(folder):
+    """Second harmonic of the tank's common mode and its SIN phase at each varactor vtune, linear
+    between the core's vtune, a row per varactor amplitude."""
+    table = np.array([second_harmonics(folder, tune_name(tune)) for tune in CORE_TUNES])
+    seconds = np.array([[complex(np.interp(tune, CORE_TUNES, table[:, column].real),
+                                 np.interp(tune, CORE_TUNES, table[:, column].imag)) for tune in VARACTOR_TUNES]
+                        for column in range(len(VARACTOR_AMPLITUDES))])
+    # phases in 0 to 360 degrees, since compose reads a minus sign between numbers as a subtraction
+    return np.abs(seconds), np.mod(np.degrees(np.angle(seconds)) - 90, 360)
+
+
+def second_harmonics(folder, name):
+    """Second harmonic of the tank's common mode against twice the fundamental's phase, in the core
+    runs of one name nearest the carrier, per varactor amplitude."""
     row = nearest_core_row()
     frequency = CORE_FREQUENCIES[row]
     amplitudes, seconds = [], []
     for column in range(len(CORE_AMPLITUDES)):
-        table = read_columns(folder / f"core_f{row}_a{column}.txt", 4)
+        table = read_columns(folder / f"{name}_f{row}_a{column}.txt", 4)
         time_s, voltage, common = table[:, 0], table[:, 1], table[:, 3]
         phasor = fundamental(time_s, voltage, frequency, CORE_CYCLES)
         amplitudes.append(abs(phasor))
@@ -143,11 +175,8 @@ def common_mode(folder, core_log):
         seconds.append(fundamental(time_s, common, 2 * frequency, 2 * CORE_CYCLES) * np.exp(-2j * np.angle(phasor)))
     order = np.argsort(amplitudes)
     amplitudes, seconds = (np.array(values)[order] for values in (amplitudes, seconds))
-    second = np.array([complex(np.interp(a, amplitudes, seconds.real), np.interp(a, amplitudes, seconds.imag))
-                       for a in VARACTOR_AMPLITUDES])
-    # the drive is sin(w t), a cosine at -90 degrees, so its second harmonic sits at -180 degrees
-    phases = np.degrees(np.angle(second)) - 90
-    return printed(core_log, "core_cm_op_v", f"core_{row}.sp"), np.abs(second), phases
+    return np.array([complex(np.interp(a, amplitudes, seconds.real), np.interp(a, amplitudes, seconds.imag))
+                     for a in VARACTOR_AMPLITUDES])
 
 
 def read_columns(path, columns):
@@ -184,11 +213,15 @@ def main():
     common = runs.deck_files(header, netlist)
 
     # decks
+    core_tokens = {**common, "AMPLITUDES": spice_list(CORE_AMPLITUDES), "SETTLE": CORE_SETTLE, "CYCLES": CORE_CYCLES}
     core_decks = {name: [write_deck(folder, "core.sp", f"{name}_{row}.sp", {
-        **common, "FREQUENCY": frequency, "ROW": row, "AMPLITUDES": spice_list(CORE_AMPLITUDES),
-        "SETTLE": CORE_SETTLE, "CYCLES": CORE_CYCLES, "NAME": name, "PROBE": probe, "PROBE_PHASE": phase})
-        for row, frequency in enumerate(CORE_FREQUENCIES)] for name, (probe, phase) in CORE_PROBES.items()}
+        **core_tokens, "FREQUENCY": frequency, "ROW": row, "TUNE": SEARCH_TUNE, "NAME": name, "PROBE": probe,
+        "PROBE_PHASE": phase}) for row, frequency in enumerate(CORE_FREQUENCIES)]
+        for name, (probe, phase) in CORE_PROBES.items()}
     carrier_row = nearest_core_row()
+    tune_decks = [write_deck(folder, "core.sp", f"{tune_name(tune)}_{carrier_row}.sp", {
+        **core_tokens, "FREQUENCY": CORE_FREQUENCIES[carrier_row], "ROW": carrier_row, "TUNE": tune,
+        "NAME": tune_name(tune), "PROBE": 0, "PROBE_PHASE": 0}) for tune in CORE_TUNES if tune_name(tune) != "core"]
     blocks_deck = write_deck(folder, "blocks.sp", "blocks.sp", {
         **common, "POINTS": AC_POINTS, "FIRST": AC_FIRST, "LAST": AC_LAST})
     comparison = {code: COMPARISON_TUNES[code % len(COMPARISON_TUNES)] for code in range(8)}
@@ -197,7 +230,7 @@ def main():
     for part, codes in enumerate(TRANSIENT_CODES):
         transient_decks.append(write_deck(folder, "transient.sp", f"transient_{part}.sp", {
             **common, "CODES": spice_list(codes), "TUNES": spice_list(comparison[code] for code in codes),
-            "TUNE_PIN": "", "OUT": "transient", **transient_gates}))
+            "TUNE_PIN": COMPARISON_PIN, "OUT": "transient", **transient_gates}))
     filter_gates = runs.settle_tokens(netlist, "xvco.xvar", "xvco.tankp", "xvco.tankn", save="vtune tune_src",
                                        **FILTER_TIMING)
     filter_deck = write_deck(folder, "transient.sp", "transient_filter.sp", {
@@ -210,12 +243,16 @@ def main():
     logs = {}
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         carrier_run = pool.submit(run_deck, folder, core_decks["core"][carrier_row])
+        tune_runs = [pool.submit(run_deck, folder, deck) for deck in tune_decks]
         filter_run = pool.submit(run_deck, folder, filter_deck)
         core_runs = [pool.submit(run_deck, folder, deck) for row, deck in enumerate(core_decks["core"])
                      if row != carrier_row]
         blocks_run = pool.submit(run_deck, folder, blocks_deck)
         transient_runs = [pool.submit(run_deck, folder, deck) for deck in transient_decks]
-        level, seconds, phases = common_mode(folder, carrier_run.result())
+        level, _, _ = common_mode(folder, carrier_run.result())
+        for run in tune_runs:
+            run.result()
+        seconds, phases = tuned_common_mode(folder)
         varactor_tokens = {
             **common, "FREQUENCY": VARACTOR_FREQUENCY, "CM_OP": f"{level:.6g}", "TUNES": spice_list(VARACTOR_TUNES),
             **runs.settle_tokens(netlist, "xdut", "tankp", "tankn", save="vdrivep#branch", **VARACTOR_TIMING)}
@@ -223,8 +260,8 @@ def main():
         varactor_runs = []
         for column, (amplitude, rows) in reversed(list(enumerate(zip(VARACTOR_AMPLITUDES, CV_ROWS, strict=True)))):
             deck = write_deck(folder, "varactor.sp", f"varactor_{column}.sp", {
-                **varactor_tokens, "AMPLITUDE": amplitude, "COLUMN": column, "CM_SECOND": f"{seconds[column]:.6g}",
-                "CM_PHASE": f"{phases[column]:.6g}", "AC_TUNES": spice_list(CV_TUNES[row] for row in rows),
+                **varactor_tokens, "AMPLITUDE": amplitude, "COLUMN": column, "CM_SECONDS": spice_list(seconds[column]),
+                "CM_PHASES": spice_list(phases[column]), "AC_TUNES": spice_list(CV_TUNES[row] for row in rows),
                 "AC_ROW": rows[0]})
             varactor_runs.append(pool.submit(run_deck, folder, deck))
         core_runs += [pool.submit(run_deck, folder, deck) for name, decks in core_decks.items() if name != "core"
@@ -355,6 +392,10 @@ def fit(folder, logs):
     core_amplitudes, core_values, voltages, currents = core_phasors(folder, "core")
     core = AdmittanceTable(CORE_FREQUENCIES, core_amplitudes, core_values)
     third = third_harmonic(folder, core_amplitudes, core_values, voltages, currents)
+    carrier_row = nearest_core_row()
+    tuned = [core_phasors(folder, tune_name(tune), rows=[carrier_row])[:2] for tune in CORE_TUNES]
+    tune_table = AdmittanceTable(CORE_TUNES, [amplitudes[0] for amplitudes, _ in tuned],
+                                 [values[0] for _, values in tuned])
 
     varactor_amplitudes, varactor_values = driven_table(
         folder, "varactor_t{row}_a{column}.txt", len(VARACTOR_TUNES), len(VARACTOR_AMPLITUDES),
@@ -367,7 +408,8 @@ def fit(folder, logs):
     bits = [FrequencyTable(frequencies, columns[:, bit]) for bit in range(3)]
     fixed = FrequencyTable(frequencies, columns[:, 3])
     inductor = FrequencyTable(frequencies, columns[:, 4])
-    model = Model(core, varactor, VARACTOR_FREQUENCY, bits, fixed, inductor, third)
+    model = Model(core, varactor, VARACTOR_FREQUENCY, bits, fixed, inductor, third,
+                  (tune_table, SEARCH_TUNE, CORE_FREQUENCIES[carrier_row]))
 
     # small-signal c-v, for the midpoint
     omega = 2 * math.pi * VARACTOR_FREQUENCY
@@ -381,6 +423,8 @@ def fit(folder, logs):
     show("c_core_ff", model.core_capacitance(4, SEARCH_TUNE, frequency, amplitude) * 1e15, 5)
     show("g_core_ms", model.core_conductance(4, SEARCH_TUNE, frequency, amplitude) * 1e3, 5)
     show("c_core_small_ff", model.core_capacitance(4, SEARCH_TUNE, frequency, core.amplitude_range()[0]) * 1e15, 5)
+    for tune in CORE_TUNES:
+        show(f"c_core_vt{round(tune * 1000)}_ff", model.core_capacitance(4, tune, frequency, amplitude) * 1e15, 5)
     show("c_fixed_ff", model.fixed_capacitance(frequency) * 1e15, 5)
     for bit in range(3):
         show(f"dc_bit{bit}_ff", model.bit_capacitance(bit, frequency) * 1e15, 5)

@@ -10,7 +10,7 @@ rsup sup vdd 1
 cdec vdd 0 100p
 vdiv divsup 0 pwl(0 0 100p {vdd})
 vtune tune_src 0 pwl(0 0 100p 0.6)
-rtune tune_src vtune 1k
+rtune tune_src vtune 10
 vband band_src 0 0
 rband0 band_src band0 1k
 rband1 band_src band1 1k

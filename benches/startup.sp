@@ -10,7 +10,7 @@ vdiv divsup 0 pwl(0 0 100p {vdd})
 
 * every capacitor switched in, vtune at its top
 vtune tune_src 0 pwl(0 0 100p 1.2)
-rtune tune_src vtune 1k
+rtune tune_src vtune 10
 vband band_src 0 pwl(0 0 100p {vdd})
 rband0 band_src band0 1k
 rband1 band_src band1 1k

@@ -13,12 +13,12 @@ WORKERS = 6
 CODES = range(8)
 STRESS = ("pair_n_vgs_v", "pair_n_vgd_v", "pair_p_vsg_v", "switch_a_vgd_v", "switch_b_vgd_v", "varactor_vgw_v",
           "buffer_vgd_v", "buffer_vgs_v")
-PROBES = "xvco.src vdd vtune tune_src outp xvco.xbuf.gatep xvco.xcore.xarray.xu0_sa xvco.xcore.xarray.xu0_sb"
+PROBES = "xvco.src vdd vtune outp xvco.xbuf.gatep xvco.xcore.xarray.xu0_sa xvco.xcore.xarray.xu0_sb"
 
-# Runs start from the operating point with a kick, and the tank is steady by 1.5 ns. The gates and
-# vtune are checked over whole cycles in the 1.2 ns before 2.8 ns, and later every 1.2 ns until
-# vtune is within 1 mV of its source; the measuring window may start with the check that passed.
-TIMING = {"first": 2.8e-9, "check": 1.2e-9, "overlap": True, "tune_tolerance": 1e-3, "stop": 40e-9, "step": "2p",
+# Runs start from the operating point with a kick, and the tank is steady by 1.5 ns. The gates are
+# checked over whole cycles in the 1.2 ns before 2.8 ns, and the measuring window may start with the
+# check that passed.
+TIMING = {"first": 2.8e-9, "check": 1.2e-9, "overlap": True, "stop": 40e-9, "step": "2p",
           "final_cycles": sweep_post.CYCLES, "gate_cap": 5.3e-12}
 
 

@@ -10,9 +10,10 @@ rsup sup vdd 1
 cdec vdd 0 100p
 vdiv divsup 0 {vdd}
 
-* pins through 1 kohm
+* vtune through 10 ohm, since the macro's own capacitor holds the well at twice the carrier,
+* and the band pins through 1 kohm
 vtune tune_src 0 {@TUNE_MV@/1000}
-rtune tune_src vtune 1k
+rtune tune_src vtune 10
 vband0 band0_src 0 0
 vband1 band1_src 0 0
 vband2 band2_src 0 0

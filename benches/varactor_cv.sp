@@ -3,7 +3,7 @@ varactor pair, differential c-v and q at 2.44 ghz
 .include ../cells/vco_varactor.spice
 
 vsupply vdd 0 {vdd}
-vtune tune_source 0 dc 0
+vtune tune_source 0 dc 0 ac 0
 rtune tune_source vtune 1k
 
 * differential drive through 50 ohm
@@ -58,6 +58,30 @@ end
 
 let c_ff = cdiff*1e15
 print vt c_ff qdiff
+
+* vtune's input capacitance at 1 mhz, in the loop filter's band, with the tank held by its drive
+alter @vdrivep[acmag] = 0
+alter @vdriven[acmag] = 0
+alter @vtune[acmag] = 1
+let ctune = -1*unitvec(steps)
+let k = 0
+while k < steps
+  alter vtune dc = vt[k]
+  ac lin 1 1e6 1e6
+  let ytune = (v(tune_source) - v(vtune))/(1e3*v(vtune))
+  let const.ctune[k] = imag(ytune)/(2*pi*1e6)
+  destroy all
+  setplot const
+  let k = k + 1
+end
+if vecmin(ctune) <= 0
+  echo error: an ac point of vtune's input capacitance did not run
+  quit 1
+end
+let c_tune_pf = ctune*1e12
+let c_tune_min_pf = vecmin(c_tune_pf)
+let c_tune_max_pf = vecmax(c_tune_pf)
+print c_tune_min_pf c_tune_max_pf
 
 let c_vt0_ff = c_ff[0]
 let c_vt12_ff = c_ff[steps-1]

@@ -28,4 +28,12 @@ xrbot tap vss vss rppd w=0.5u l=146u
 xrep bias bias tap tap sg13_lv_pmos w=10.7u l=0.25u ng=1
 * about 4 ua through the replica
 xrrep bias vss vss rppd w=0.5u l=97u
+
+* well capacitor, about 9.6 pF from vtune to vss in three cmim clear of the routed tank busses
+* The varactors' well carries their common-mode current at twice the carrier. Returned here, the
+* well's ripple no longer depends on what drives vtune (2.6% of frequency at fast, code 0, between
+* 1 kohm alone and a loop filter's 10 pF at the pin); 6 pF would leave 0.12% of that.
+xwellt vss vtune cap_cmim w=48u l=40.75u
+xwellm vss vtune cap_cmim w=48u l=51.94u
+xwellb vss vtune cap_cmim w=48u l=40.75u
 .ends

@@ -192,3 +192,8 @@ The plan was reviewed against the specification and its locked limits before des
      - medium
      - A test after the sign-off run computes (f(1.0 V) - f(0.2 V))/0.8 V per code and corner from the model's curves and from the band sweep of the same run and holds their ratio within 5%.
      - tests/after_signoff, every ratio printed, a miss failing unless signoff/pending lists it.
+   * - R27
+     - The varactors' well, vtune, carries their current at twice the carrier, so a loop filter's 10 pF moved f by 2.6%.
+     - high
+     - A 9.6 pF cmim from vtune to vss in vco_varactor.
+     - model_agreement_loop_filter at every corner.

@@ -8,21 +8,21 @@ from rules import Drawing, render, write, NTAP_WIDTH, VIA_ENCLOSURE
 PLACEMENT = {
     "vco_band_driver": (db.DTrans.R0, -8.12, -3.5),
     "vco_band_array": (db.DTrans.R0, 0.0, 0.0),
-    "vco_varactor": (db.DTrans.R0, 165.5, 0.0),
-    "vco_buffer": (db.DTrans.R270, 212.5, 0.0),
-    "vco_cross_pair": (db.DTrans.M135, 267.2, 0.0),
+    "vco_varactor": (db.DTrans.R0, 221.5, 0.0),
+    "vco_buffer": (db.DTrans.R270, 268.5, 0.0),
+    "vco_cross_pair": (db.DTrans.M135, 323.2, 0.0),
 }
-LEFT, RIGHT, TOP = -10.0, 290.0, 83.0
+LEFT, RIGHT, TOP = -10.0, 346.0, 83.0
 
 # busses and rails
 TANK_BUS = (27.61, 33.61)  # on the band array's own TopMetal1 busses
 TANK_BUS_START = 120.0
 DROP_WIDTH = 6.0
-PAIR_PAD = (256.6, 261.0)  # over both pair straps and 2.1 um clear of the src landing
+PAIR_PAD = (312.6, 317.0)  # over both pair straps and 2.1 um clear of the src landing
 RAIL = (80.0, TOP)
 PIN_DEPTH = 1.0
 LINE_WIDTH = 0.6
-SRC_PORT = (284.0, -3.0, RIGHT, 3.0)
+SRC_PORT = (340.0, -3.0, RIGHT, 3.0)
 
 
 def placement(cell):

@@ -3,8 +3,10 @@ import sys
 import klayout.db as db
 
 from rules import (
-    Drawing, Mos, render, snap, write, LATCHUP_TIE_DISTANCE, MIM_M5_ENCLOSURE, NTAP_WIDTH,
+    Drawing, Mos, render, snap, write, LATCHUP_TIE_DISTANCE, MIM_M5_ENCLOSURE, NTAP_WIDTH, TOP_METAL_SPACE,
+    VIA_ENCLOSURE,
 )
+from vco_routing import TANK_BUS
 
 # varactor sizes
 VARACTOR_WIDTH = 299.6
@@ -30,6 +32,11 @@ DIVIDER_PITCH = 1.4  # clears the salicide block of a longer neighbour
 TANK_BUS_WIDTH = 6.0
 LINE_WIDTH = 0.3
 CAP_CLEARANCE = 3.7  # from the rows' edge to each MIM, room for the gate stacks
+
+# well capacitor, vtune to vss, in a column left of the caps: three cmim of 48 um, about 9.6 pF
+WELL_CAP_WIDTH = 48.0
+WELL_CAP_GAP = 1.0  # Metal5 from the coupling caps' bottom plates
+WELL_TAB = 2.4  # Metal5 tab and Metal4 spine of vtune, and the vss stack, each this wide
 
 
 def line(d, layer, x1, y1, x2, y2, width=LINE_WIDTH):
@@ -141,6 +148,32 @@ def coupling_caps(d, gap):
     plate = side / 2 - 0.15
     outer = gap + side - 0.15
     return plate, outer
+
+
+def well_caps(d, right, top):
+    # Each cmim keeps its TopMetal1 plate 1.64 um from the routing's tank busses, which cross the
+    # column. The bottom plates are vtune, through a Metal5 tab on a Metal4 spine at the right; the top
+    # plates are vss, through a stack to a Metal3 spine at the left.
+    mim_right = right - WELL_CAP_GAP - WELL_TAB - MIM_M5_ENCLOSURE
+    mim_left = mim_right - WELL_CAP_WIDTH
+    inner = TANK_BUS[0] - TOP_METAL_SPACE
+    outer = TANK_BUS[1] + TOP_METAL_SPACE
+    spans = [(-inner, inner), (outer, top - MIM_M5_ENCLOSURE), (-(top - MIM_M5_ENCLOSURE), -outer)]
+    tune_x = (mim_right + MIM_M5_ENCLOSURE, right - WELL_CAP_GAP)
+    vss_x = (mim_left - MIM_M5_ENCLOSURE - WELL_CAP_GAP - WELL_TAB, mim_left - MIM_M5_ENCLOSURE - WELL_CAP_GAP)
+    caps = []
+    for low, high in spans:
+        height = snap(high - low)
+        child, trans = d.pcell("cmim", {"w": f"{WELL_CAP_WIDTH}u", "l": f"{height}u"}, mim_left, low)
+        caps.append(height)
+        d.box("Metal5", tune_x[0] - 0.2, low - MIM_M5_ENCLOSURE, tune_x[1], low + height + MIM_M5_ENCLOSURE)
+        d.cuts("Via4", tune_x[0] + VIA_ENCLOSURE, low, tune_x[1] - VIA_ENCLOSURE, low + height)
+        plate = d.shapes_of(child, trans, "TopMetal1")[0]
+        d.box("TopMetal1", vss_x[0], plate.bottom, plate.left + 1.0, plate.top)
+        d.stack("Metal3", "TopMetal1", vss_x[0], plate.bottom, vss_x[1], plate.top)
+    d.box("Metal4", tune_x[0], -top, tune_x[1], top)
+    d.box("Metal3", vss_x[0], -top, vss_x[1], top)
+    return vss_x[0], tune_x, vss_x, caps
 
 
 def resistor(d, kind, column, y, length, down=False):
@@ -270,15 +303,21 @@ def draw_varactor(layout):
     line(d, "Metal2", vss_x, vss_y, vss_x, rep_low.center().y)
     line(d, "Metal2", vss_x, rep_low.center().y, rep_low.center().x, rep_low.center().y)
 
-    # vtune out to the left edge on the band nearest the axis
+    # well capacitor in its column, vss and vtune out to the column's left edge
+    column_left, tune_spine, vss_spine, _ = well_caps(d, left_edge, edge)
+    line(d, "Metal2", column_left, vss_y, left_edge, vss_y, 0.5)
+    d.cuts("Via2", vss_spine[0] + VIA_ENCLOSURE, vss_y - 0.15, vss_spine[1] - VIA_ENCLOSURE, vss_y + 0.15)
     middle = min(row["bands"], key=lambda band: abs(band[0] + band[1]))
-    d.box("Metal2", left_edge, middle[0], row["left"], middle[1])
+    d.box("Metal2", column_left, middle[0], row["left"], middle[1])
+    d.box("Metal3", tune_spine[0], middle[0], tune_spine[1], middle[1])
+    d.cuts("Via2", tune_spine[0] + VIA_ENCLOSURE, middle[0] + 0.1, tune_spine[1] - VIA_ENCLOSURE, middle[1] - 0.1)
+    d.cuts("Via3", tune_spine[0] + VIA_ENCLOSURE, middle[0] + 0.1, tune_spine[1] - VIA_ENCLOSURE, middle[1] - 0.1)
 
     d.head_via(top_high, pad=True)
     d.box("Metal2", top_high.left, top_high.top - 0.6, top_high.right, top_high.top)
     d.label("Metal2", "vdd", top_high.center().x, top_high.center().y)
-    d.label("Metal2", "vtune", left_edge + 0.5, sum(middle) / 2)
-    d.label("Metal2", "vss", left_edge + 0.5, vss_y)
+    d.label("Metal2", "vtune", column_left + 0.5, sum(middle) / 2)
+    d.label("Metal2", "vss", column_left + 0.5, vss_y)
     return d.cell
 
 

@@ -31,6 +31,16 @@ This replaces Groszkowski's shift. Its energy balance holds for a memoryless res
 and it left out the change of the core's conductance, which raises the amplitude and with it the
 capacitance of the pairs and the varactor.
 
+The varactors' well is decoupled to vss inside the macro, so their common-mode current at 2 w
+flows, and it moves the tank's common mode and with it the pairs' admittance. That current follows
+the slope of the C-V, so it depends on vtune. The plain core run is repeated at several vtune on the
+frequency row nearest the carrier, and the core's admittance takes their change from the run at the
+search point, linear between them:
+
+    Y_core(vtune) = Y_core + Y_tuned(vtune, A) - Y_tuned(vtune,core, A)
+
+with the change's susceptance scaled as a capacitance to the frequency.
+
 Phase noise is an estimate. ngspice has no periodic noise analysis, so the tank's and the pairs'
 noise are taken from .noise at the operating point and put into Leeson's relation, and the FM
 noise of the tuning path is added through the model's df/dvtune.
@@ -274,13 +284,15 @@ class Model:
     varactor_frequency. bits: admittance added by bit k of the array, one FrequencyTable each.
     fixed: buffer, divider input and output wires. inductor: impedance of the tank inductor.
     third: the core's third harmonic (ThirdHarmonic), or None for the sine drive alone.
+    tuned: (table, vtune, frequency) of the plain core run against vtune (rows in V), the vtune of
+    the core table and the frequency of the runs, or None where the core does not depend on vtune.
     """
 
-    def __init__(self, core, varactor, varactor_frequency, bits, fixed, inductor, third=None):
+    def __init__(self, core, varactor, varactor_frequency, bits, fixed, inductor, third=None, tuned=None):
         if len(bits) != BITS:
             raise ModelError(f"{len(bits)} array bits, expected {BITS}")
         self.core, self.varactor, self.bits, self.fixed, self.inductor = core, varactor, bits, fixed, inductor
-        self.third = third
+        self.third, self.tuned = third, tuned
         self.varactor_omega = 2 * math.pi * varactor_frequency
         self._points = {}
 
@@ -294,6 +306,11 @@ class Model:
 
     def core_admittance(self, code, vtune, frequency, amplitude):
         admittance = self.core(frequency, amplitude)
+        if self.tuned is not None:
+            # a change of conductance and of capacitance, measured at one frequency
+            table, tune, measured = self.tuned
+            change = table(vtune, amplitude) - table(tune, amplitude)
+            admittance += complex(change.real, change.imag * frequency / measured)
         if self.third is None:
             return admittance
         return admittance + self.third.change(frequency, amplitude, self.rest(code, vtune, frequency, amplitude))

@@ -216,6 +216,24 @@ def test_model_takes_the_third_harmonic_into_the_core():
     assert plain.harmonic_shift(3, 0.6, frequency, amplitude, capacitance) == 0
 
 
+def test_model_takes_the_core_runs_at_other_vtune():
+    # the core's capacitance moves with vtune by the plain core run's change from its own vtune
+    plain = linear_model()
+    omega = 2 * np.pi * 2.44e9
+    tunes = np.array([0.0, 0.6, 1.2])
+    extra = np.array([30e-15, 0.0, -10e-15])
+    tuned = AdmittanceTable(tunes, [[0.1, 2.5]] * 3, 1j * omega * (500e-15 + extra[:, None]) + np.zeros((3, 2)))
+    model = Model(plain.core, plain.varactor, 2.44e9, plain.bits, plain.fixed, plain.inductor, None,
+                  (tuned, 0.6, 2.44e9))
+    for tune, added in ((0.0, 30e-15), (0.3, 15e-15), (0.6, 0.0), (1.2, -10e-15)):
+        frequency, amplitude, capacitance = model.operating_point(3, tune)
+        assert capacitance - plain.capacitance(3, tune, frequency, amplitude) == pytest.approx(added, abs=1e-18)
+    assert model.frequency(3, 0.6) == pytest.approx(plain.frequency(3, 0.6), rel=1e-12)
+    assert model.frequency(3, 0.0) < plain.frequency(3, 0.0)
+    # the wrong sign of the change, taken from the core's own vtune, would raise the frequency
+    assert model.frequency(3, 1.2) > plain.frequency(3, 1.2)
+
+
 def test_model_rejects_a_wrong_number_of_bits():
     model = linear_model()
     with pytest.raises(ModelError):
@@ -347,6 +365,25 @@ def test_common_mode_for_the_varactor_drive(tmp_path):
     assert len(seconds) == len(phases) == len(bench.VARACTOR_AMPLITUDES)
     assert seconds[inside] == pytest.approx(0.06 * expected, rel=1e-2)
     assert phases == pytest.approx(-50.0, abs=0.5)
+
+
+def test_common_mode_follows_the_core_runs_at_each_vtune(tmp_path):
+    # a second harmonic growing with vtune, at +40 degrees (SIN phase -50, written as 310)
+    bench = load_bench()
+    row = int(np.argmin(np.abs(np.array(bench.CORE_FREQUENCIES) - bench.VARACTOR_FREQUENCY)))
+    for tune in bench.CORE_TUNES:
+        for column, amplitude in enumerate(bench.CORE_AMPLITUDES):
+            write_core_run(tmp_path / f"{bench.tune_name(tune)}_f{row}_a{column}.txt", bench.CORE_FREQUENCIES[row],
+                           amplitude, 0.7, 0.01 + 0.02 * tune, math.radians(40))
+    seconds, phases = bench.tuned_common_mode(tmp_path)
+    assert seconds.shape == phases.shape == (len(bench.VARACTOR_AMPLITUDES), len(bench.VARACTOR_TUNES))
+    for column in range(len(bench.VARACTOR_AMPLITUDES)):
+        assert seconds[column] == pytest.approx(0.01 + 0.02 * np.array(bench.VARACTOR_TUNES), rel=1e-2)
+    assert phases == pytest.approx(310.0, abs=0.5)
+    # a missing run at one vtune fails
+    (tmp_path / f"{bench.tune_name(bench.CORE_TUNES[0])}_f{row}_a0.txt").unlink()
+    with pytest.raises(bench.SimulationError):
+        bench.tuned_common_mode(tmp_path)
 
 
 def test_common_mode_needs_every_core_run(tmp_path):

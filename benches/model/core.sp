@@ -14,11 +14,12 @@ xcore tankp tankn src 0 0 0 vdd vdd vdd vdd 0 vco_core
 xlsrc src 0 source_inductor
 xwire tankp tankn src vdd 0 vtune 0 0 0 outp outn vco_routing
 
-* The varactor at vtune 0.6 V and the buffer with its load hang on the tank through sense sources.
-* Their currents are taken out of the core's, and they load the tank's common mode as in the VCO.
+* The varactor at the deck's vtune and the buffer with its load hang on the tank through sense
+* sources. Their currents are taken out of the core's, and they load the tank's common mode as in
+* the VCO.
 vdiv divsup 0 {vdd}
-vtune tune_src 0 0.6
-rtune tune_src vtune 1k
+vtune tune_src 0 @TUNE@
+rtune tune_src vtune 10
 vsensevp tankp varp 0
 vsensevn tankn varn 0
 xvar varp varn vtune vdd 0 vco_varactor

@@ -10,9 +10,8 @@ rsup sup vdd 1
 cdec vdd 0 100p
 vdiv divsup 0 {vdd}
 
-* pins through 1 kohm, set per run
+* vtune as each deck drives it, the band pins through 1 kohm, set per run
 vtune tune_src 0 0
-rtune tune_src vtune 1k
 @TUNE_PIN@
 vband0 band0_src 0 0
 vband1 band1_src 0 0

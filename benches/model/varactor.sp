@@ -5,7 +5,7 @@ model: large-signal admittance of the varactor pair and its small-signal c-v
 
 vsup vdd 0 {vdd}
 vtune tune_source 0 dc 0
-rtune tune_source vtune 1k
+rtune tune_source vtune 10
 
 * floating differential drive through 5 ohm a side, on the common mode that the core run found
 * with its second harmonic; its dc level does not reach the gates, which are settled
@@ -55,14 +55,18 @@ end
 * one drive amplitude, vtune rising, so that each run's gates start near where the last one settled
 alter @vdrivep[sin] = [ 0 $&half $&drive ]
 alter @vdriven[sin] = [ 0 $&half $&drive ]
-alter @vcmac[sin] = [ 0 @CM_SECOND@ $&double 0 0 @CM_PHASE@ ]
 compose tunes values @TUNES@
+compose cm_seconds values @CM_SECONDS@
+compose cm_phases values @CM_PHASES@
 let runs = 0
 let i = 0
 while i < length(tunes)
   let tune = tunes[i]
   let row = i
   alter vtune dc = tune
+  let cm_second = cm_seconds[i]
+  let cm_phase = cm_phases[i]
+  alter @vcmac[sin] = [ 0 $&cm_second $&double 0 0 $&cm_phase ]
 @SETTLE@
   let vdiff = v(tankp) - v(tankn)
   let idrive = -i(vdrivep)

@@ -270,7 +270,7 @@ The sweep ran one deck a code, with the code's five tuning voltages one after an
 
 The first version of this also let the measuring window begin at the first check of the gates (2.8 ns), and it failed. At tt it read frequencies up to 0.078% off the old method at vtune 0.6 V and a gate offset of 2.02 mV, which fails gate_offset_sweep. The cause is the vtune pin. The growing swing pulls charge out of the varactor's well, which is the vtune net, and at tt, code 4 and 0.6 V vtune fell by about 60 mV and recovered through the 1 kohm source with a time constant of about 1.2 ns, dragging the gates and the frequency with it. A run of that point taken to 22 ns read 2.37825 GHz at 3.3 ns against 2.37690 GHz settled. The old method hid this, because its two pulses made each run last long enough for vtune to recover. A try that held vtune through 10 ohm while the gates settled was dropped, because a stiff well moved the frequency by -0.7% and the amplitude by -4%, so the gates' plateau would have moved again when the 1 kohm returned.
 
-The settling block now has two more steps for the sweep.
+The settling block has two more steps for a bench that drives vtune through 1 kohm. Since the well got its own capacitor (see Well capacitor), only the model's runs with a loop filter's capacitor at the pin do so, and the sweep drives vtune through 10 ohm and needs neither step.
 - It measures vtune's mean against its source over each check, and waits without pulsing until the two agree within 1 mV, before it judges the gates.
 - A current into vtune during the swing's growth (0.3 to 1.0 ns) gives back the charge that the previous run's well took, which is the charge given plus the charge that the 1 kohm fed over the whole run. vtune then barely moves, and most runs pass their first or second check.
 
@@ -547,7 +547,7 @@ The figures are from extracted-layout simulation at tt, 27 C, with the varactor'
 
 Most runs now end 4.6 to 7.6 ns after their start, against 6.3 to 9.6 ns before, and the first code of each tuning voltage, which takes one or two charge pulses, still runs 9 to 17 ns. Of the rest, a third to half is spent waiting for vtune, which recovers through its 1 kohm with a time constant of 1.1 to 1.5 ns.
 
-A second try drove vtune through 100 ohm in the sweep, so that the well recovered from the start within a few tenths of a nanosecond. It also dropped the current into vtune at the start. The same tt sweep then ran in 698 s of CPU time, but its frequencies moved by up to +0.39% (code 0 at 0.6 V) and the window margin by -0.63 MHz, far outside the agreement. The well carries the varactors' common-mode current at twice the carrier, and its source impedance there sets that ripple and so the varactors' effective capacitance, as the 10 ohm try of the section on the sweep runs and the vtune pin found. The try stays out, and every bench keeps the 1 kohm vtune source. Note that the frequency therefore depends on what the loop filter presents at vtune near 4.9 GHz, by a few tenths of a percent.
+A second try drove vtune through 100 ohm in the sweep, so that the well recovered from the start within a few tenths of a nanosecond. It also dropped the current into vtune at the start. The same tt sweep then ran in 698 s of CPU time, but its frequencies moved by up to +0.39% (code 0 at 0.6 V) and the window margin by -0.63 MHz, far outside the agreement. The well carries the varactors' common-mode current at twice the carrier, and its source impedance there sets that ripple and so the varactors' effective capacitance, as the 10 ohm try of the section on the sweep runs and the vtune pin found. The try stayed out until the well got a capacitor of its own (see Well capacitor).
 
 ## Shared layout helpers
 
