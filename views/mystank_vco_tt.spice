@@ -1,8 +1,8 @@
 * generated file, do not edit
-* written by `python3 views/generate.py build/after/spec/model`
-* from the model bench's run folders in build/after/spec/model (input tables sha256 0db0c3a59c73)
-* corner tt, phase-noise estimate -118.7997 dBc/Hz at 1 MHz,
-* white FM of 2.6367 Hz^2/Hz
+* written by `python3 views/generate.py build/signoff/vco/spec/model`
+* from the model bench's run folders in build/signoff/vco/spec/model (input tables sha256 271e42eaae2f)
+* corner tt, phase-noise estimate -118.3569 dBc/Hz at 1 MHz,
+* white FM of 2.91969 Hz^2/Hz
 
 .subckt mystank_vco vdd vss vtune band0 band1 band2 outp outn div16 noise=1
 
@@ -14,109 +14,109 @@ bbit2 bit2 0 v = v(band2, vss) > v(vdd, vss)/2 ? 1 : 0
 
 * frequency per code in GHz
 bf0 f0 0 v = pwl(v(vt),
-+ 0, 2.79832332, 0.05, 2.79743426, 0.1, 2.79524171, 0.15, 2.79048117, 0.2, 2.78334711,
-+ 0.25, 2.77497979, 0.3, 2.7649683, 0.35, 2.75361907, 0.4, 2.74098079, 0.45, 2.72759334,
-+ 0.5, 2.71397525, 0.55, 2.69978525, 0.6, 2.68513262, 0.65, 2.67053595, 0.7, 2.65600047,
-+ 0.75, 2.64162, 0.8, 2.62736869, 0.85, 2.61345073, 0.9, 2.60006464, 0.95, 2.58707451,
-+ 1, 2.57515421, 1.05, 2.56442977, 1.1, 2.55576909, 1.15, 2.54958279, 1.2, 2.54524006)
++ 0, 2.7718291, 0.05, 2.76969489, 0.1, 2.76585693, 0.15, 2.75946084, 0.2, 2.7507137,
++ 0.25, 2.74089612, 0.3, 2.72959066, 0.35, 2.71646798, 0.4, 2.70230698, 0.45, 2.68748949,
++ 0.5, 2.67239283, 0.55, 2.65678262, 0.6, 2.64059215, 0.65, 2.62492969, 0.7, 2.60936626,
++ 0.75, 2.59424106, 0.8, 2.57944966, 0.85, 2.56525125, 0.9, 2.55188747, 0.95, 2.54151302,
++ 1, 2.532504, 1.05, 2.52509588, 1.1, 2.51978787, 1.15, 2.51676423, 1.2, 2.51543821)
 bf1 f1 0 v = pwl(v(vt),
-+ 0, 2.70632684, 0.05, 2.70554658, 0.1, 2.7036069, 0.15, 2.69929681, 0.2, 2.69280138,
-+ 0.25, 2.68518122, 0.3, 2.67604927, 0.35, 2.6656823, 0.4, 2.65412119, 0.45, 2.64185994,
-+ 0.5, 2.62937418, 0.55, 2.61634719, 0.6, 2.60287924, 0.65, 2.58944747, 0.7, 2.57606023,
-+ 0.75, 2.56280732, 0.8, 2.5496623, 0.85, 2.53681909, 0.9, 2.52446766, 0.95, 2.51247797,
-+ 1, 2.50149488, 1.05, 2.49163839, 1.1, 2.48372433, 1.15, 2.47812792, 1.2, 2.47425113)
++ 0, 2.67959116, 0.05, 2.67774009, 0.1, 2.67433899, 0.15, 2.66859743, 0.2, 2.66069521,
++ 0.25, 2.65180931, 0.3, 2.64155109, 0.35, 2.62960464, 0.4, 2.61668928, 0.45, 2.60315442,
++ 0.5, 2.58934733, 0.55, 2.57504884, 0.6, 2.56019803, 0.65, 2.54580004, 0.7, 2.53148191,
++ 0.75, 2.51755444, 0.8, 2.50392328, 0.85, 2.49083595, 0.9, 2.47852382, 0.95, 2.46894202,
++ 1, 2.46063821, 1.05, 2.45383371, 1.1, 2.44899944, 1.15, 2.44630764, 1.2, 2.44515909)
 bf2 f2 0 v = pwl(v(vt),
-+ 0, 2.62259557, 0.05, 2.62190683, 0.1, 2.62018138, 0.15, 2.61625735, 0.2, 2.61031089,
-+ 0.25, 2.6033321, 0.3, 2.59495556, 0.35, 2.58543286, 0.4, 2.57479837, 0.45, 2.56350695,
-+ 0.5, 2.55199768, 0.55, 2.53997549, 0.6, 2.52753178, 0.65, 2.5151083, 0.7, 2.50271706,
-+ 0.75, 2.49044248, 0.8, 2.4782593, 0.85, 2.46635261, 0.9, 2.45490335, 0.95, 2.44388398,
-+ 1, 2.43387489, 1.05, 2.42491509, 1.1, 2.41776416, 1.15, 2.4127617, 1.2, 2.40934748)
++ 0, 2.59580835, 0.05, 2.59419284, 0.1, 2.59115956, 0.15, 2.58597367, 0.2, 2.57879196,
++ 0.25, 2.57070095, 0.3, 2.56133702, 0.35, 2.55039926, 0.4, 2.53855313, 0.45, 2.52612064,
++ 0.5, 2.51342421, 0.55, 2.50025696, 0.6, 2.48656422, 0.65, 2.47326316, 0.7, 2.46002684,
++ 0.75, 2.44718746, 0.8, 2.43476847, 0.85, 2.42283954, 0.9, 2.4116209, 0.95, 2.40287113,
++ 1, 2.39530592, 1.05, 2.38913126, 1.1, 2.38475376, 1.15, 2.38230939, 1.2, 2.38129988)
 bf3 f3 0 v = pwl(v(vt),
-+ 0, 2.54594405, 0.05, 2.54533356, 0.1, 2.54379182, 0.15, 2.54020198, 0.2, 2.53473179,
-+ 0.25, 2.52830893, 0.3, 2.52058718, 0.35, 2.51179696, 0.4, 2.50196684, 0.45, 2.49151851,
-+ 0.5, 2.4808589, 0.55, 2.46971189, 0.6, 2.45816122, 0.65, 2.44667436, 0.7, 2.43533855,
-+ 0.75, 2.4240945, 0.8, 2.41291892, 0.85, 2.40198663, 0.9, 2.39147175, 0.95, 2.38126083,
-+ 1, 2.37194454, 1.05, 2.36363379, 1.1, 2.3570446, 1.15, 2.35248572, 1.2, 2.34942116)
++ 0, 2.51925423, 0.05, 2.5178283, 0.1, 2.51511667, 0.15, 2.5104079, 0.2, 2.50384685,
++ 0.25, 2.49644085, 0.3, 2.48784895, 0.35, 2.47778377, 0.4, 2.46686349, 0.45, 2.45538688,
++ 0.5, 2.44375947, 0.55, 2.4317705, 0.6, 2.41927796, 0.65, 2.40711962, 0.7, 2.39500913,
++ 0.75, 2.38320706, 0.8, 2.37163642, 0.85, 2.36052315, 0.9, 2.35008077, 0.95, 2.34192432,
++ 1, 2.33489021, 1.05, 2.32917281, 1.1, 2.32514109, 1.15, 2.32291315, 1.2, 2.32202272)
 bf4 f4 0 v = pwl(v(vt),
-+ 0, 2.47561194, 0.05, 2.47506827, 0.1, 2.47368535, 0.15, 2.470387, 0.2, 2.46533266,
-+ 0.25, 2.45939446, 0.3, 2.45224358, 0.35, 2.44419722, 0.4, 2.43522702, 0.45, 2.42567612,
-+ 0.5, 2.41591708, 0.55, 2.40569283, 0.6, 2.39507861, 0.65, 2.38445272, 0.7, 2.37383265,
-+ 0.75, 2.36329572, 0.8, 2.35281766, 0.85, 2.34256852, 0.9, 2.3327178, 0.95, 2.32315656,
-+ 1, 2.31445629, 1.05, 2.30672348, 1.1, 2.30063193, 1.15, 2.29646156, 1.2, 2.2936995)
++ 0, 2.44915016, 0.05, 2.44790234, 0.1, 2.44551694, 0.15, 2.44129695, 0.2, 2.43537843,
++ 0.25, 2.42867919, 0.3, 2.42088256, 0.35, 2.41171927, 0.4, 2.40175361, 0.45, 2.39125862,
++ 0.5, 2.38051197, 0.55, 2.36933201, 0.6, 2.35767179, 0.65, 2.34631746, 0.7, 2.3350039,
++ 0.75, 2.32397262, 0.8, 2.31315169, 0.85, 2.30276028, 0.9, 2.29300574, 0.95, 2.28537704,
++ 1, 2.27881545, 1.05, 2.27350444, 1.1, 2.2697792, 1.15, 2.26774081, 1.2, 2.2669529)
 bf5 f5 0 v = pwl(v(vt),
-+ 0, 2.41113204, 0.05, 2.41065576, 0.1, 2.40943539, 0.15, 2.40644556, 0.2, 2.40183465,
-+ 0.25, 2.39641146, 0.3, 2.38986632, 0.35, 2.38239116, 0.4, 2.37400351, 0.45, 2.36506328,
-+ 0.5, 2.35592128, 0.55, 2.34633331, 0.6, 2.33636975, 0.65, 2.32638661, 0.7, 2.31640451,
-+ 0.75, 2.30649833, 0.8, 2.29664346, 0.85, 2.28700548, 0.9, 2.27774981, 0.95, 2.26877288,
-+ 1, 2.26062694, 1.05, 2.25341435, 1.1, 2.24776842, 1.15, 2.24394194, 1.2, 2.24144429)
++ 0, 2.38542003, 0.05, 2.38428904, 0.1, 2.38212814, 0.15, 2.37824132, 0.2, 2.37276102,
++ 0.25, 2.36654589, 0.3, 2.35929693, 0.35, 2.35075986, 0.4, 2.34146108, 0.45, 2.33165709,
++ 0.5, 2.32161071, 0.55, 2.31114856, 0.6, 2.30022865, 0.65, 2.28959112, 0.7, 2.27898881,
++ 0.75, 2.26864595, 0.8, 2.25849486, 0.85, 2.24874921, 0.9, 2.23961093, 0.95, 2.23245677,
++ 1, 2.22632011, 1.05, 2.22137416, 1.1, 2.21792348, 1.15, 2.21605279, 1.2, 2.21535389)
 bf6 f6 0 v = pwl(v(vt),
-+ 0, 2.35162718, 0.05, 2.3512014, 0.1, 2.35010265, 0.15, 2.34733189, 0.2, 2.34303119,
-+ 0.25, 2.33796802, 0.3, 2.33184548, 0.35, 2.32484248, 0.4, 2.31697285, 0.45, 2.30857646,
-+ 0.5, 2.29998422, 0.55, 2.29096371, 0.6, 2.28158086, 0.65, 2.27217162, 0.7, 2.26275956,
-+ 0.75, 2.25341753, 0.8, 2.24412073, 0.85, 2.23503071, 0.9, 2.22630991, 0.95, 2.21785959,
-+ 1, 2.21021369, 1.05, 2.20347059, 1.1, 2.19822464, 1.15, 2.19470327, 1.2, 2.1924372)
++ 0, 2.32625383, 0.05, 2.32522436, 0.1, 2.32326019, 0.15, 2.31966791, 0.2, 2.31457691,
++ 0.25, 2.30879063, 0.3, 2.30202727, 0.35, 2.29404599, 0.4, 2.28533914, 0.45, 2.27614941,
++ 0.5, 2.26672602, 0.55, 2.25690264, 0.6, 2.24664246, 0.65, 2.23664528, 0.7, 2.22667933,
++ 0.75, 2.21695259, 0.8, 2.20740145, 0.85, 2.19823421, 0.9, 2.18964905, 0.95, 2.18292285,
++ 1, 2.177169, 1.05, 2.17255227, 1.1, 2.1693473, 1.15, 2.16762598, 1.2, 2.16700394)
 bf7 f7 0 v = pwl(v(vt),
-+ 0, 2.29610609, 0.05, 2.29572459, 0.1, 2.29473344, 0.15, 2.29215928, 0.2, 2.28813761,
-+ 0.25, 2.28339703, 0.3, 2.27765253, 0.35, 2.27107221, 0.4, 2.26366644, 0.45, 2.25575651,
-+ 0.5, 2.24765691, 0.55, 2.23914553, 0.6, 2.23028361, 0.65, 2.22138972, 0.7, 2.2124899,
-+ 0.75, 2.20365506, 0.8, 2.19486035, 0.85, 2.18626411, 0.9, 2.17802645, 0.95, 2.17005332,
-+ 1, 2.1628607, 1.05, 2.1565438, 1.1, 2.15165879, 1.15, 2.14840921, 1.2, 2.14634665)
++ 0, 2.27112268, 0.05, 2.27018276, 0.1, 2.26839244, 0.15, 2.26506269, 0.2, 2.26031872,
++ 0.25, 2.25491562, 0.3, 2.24858537, 0.35, 2.24110032, 0.4, 2.23292202, 0.45, 2.22428115,
++ 0.5, 2.21541505, 0.55, 2.2061636, 0.6, 2.19649388, 0.65, 2.18707207, 0.7, 2.17767815,
++ 0.75, 2.16850549, 0.8, 2.15949423, 0.85, 2.15084817, 0.9, 2.14276149, 0.95, 2.13642229,
++ 1, 2.13101547, 1.05, 2.12669639, 1.1, 2.12371298, 1.15, 2.12212458, 1.2, 2.12156969)
 
 * peak differential amplitude per code in V
 ba0 a0 0 v = pwl(v(vt),
-+ 0, 1.37872594, 0.05, 1.37817282, 0.1, 1.37742355, 0.15, 1.3763515, 0.2, 1.37501516,
-+ 0.25, 1.37358343, 0.3, 1.37194962, 0.35, 1.37011423, 0.4, 1.36808993, 0.45, 1.36589668,
-+ 0.5, 1.36356273, 0.55, 1.36091667, 0.6, 1.35815102, 0.65, 1.35553377, 0.7, 1.35304567,
-+ 0.75, 1.35069955, 0.8, 1.34842479, 0.85, 1.34626198, 0.9, 1.3442642, 0.95, 1.34233657,
-+ 1, 1.34079664, 1.05, 1.33982493, 1.1, 1.33919607, 1.15, 1.3389131, 1.2, 1.33895712)
++ 0, 1.35936855, 0.05, 1.35468368, 0.1, 1.349676, 0.15, 1.34421574, 0.2, 1.33841436,
++ 0.25, 1.33246569, 0.3, 1.32641725, 0.35, 1.32158003, 0.4, 1.31661598, 0.45, 1.31166341,
++ 0.5, 1.30686852, 0.55, 1.30213908, 0.6, 1.29770813, 0.65, 1.29684598, 0.7, 1.29642806,
++ 0.75, 1.29649935, 0.8, 1.29665863, 0.85, 1.29692136, 0.9, 1.29730281, 0.95, 1.29879889,
++ 1, 1.30077738, 1.05, 1.3029363, 1.1, 1.30530929, 1.15, 1.30776406, 1.2, 1.31029922)
 ba1 a1 0 v = pwl(v(vt),
-+ 0, 1.36944067, 0.05, 1.36888349, 0.1, 1.36812974, 0.15, 1.36704729, 0.2, 1.36569785,
-+ 0.25, 1.36425667, 0.3, 1.36262199, 0.35, 1.36077719, 0.4, 1.35874172, 0.45, 1.35654221,
-+ 0.5, 1.35420156, 0.55, 1.35153564, 0.6, 1.34875856, 0.65, 1.34612423, 0.7, 1.34361793,
-+ 0.75, 1.34126848, 0.8, 1.33897928, 0.85, 1.33680375, 0.9, 1.33480733, 0.95, 1.33288238,
-+ 1, 1.33134381, 1.05, 1.33038583, 1.1, 1.3297851, 1.15, 1.32953153, 1.2, 1.32960728)
++ 0, 1.35110373, 0.05, 1.34644123, 0.1, 1.34146047, 0.15, 1.33601868, 0.2, 1.33022999,
++ 0.25, 1.32429207, 0.3, 1.31824818, 0.35, 1.31337646, 0.4, 1.30837394, 0.45, 1.30337832,
++ 0.5, 1.29853703, 0.55, 1.29376326, 0.6, 1.28928662, 0.65, 1.28841907, 0.7, 1.28799878,
++ 0.75, 1.2880709, 0.8, 1.28822714, 0.85, 1.2884845, 0.9, 1.28886081, 0.95, 1.29035288,
++ 1, 1.29233722, 1.05, 1.29450414, 1.1, 1.29687618, 1.15, 1.2993213, 1.2, 1.30185611)
 ba2 a2 0 v = pwl(v(vt),
-+ 0, 1.36041603, 0.05, 1.35985513, 0.1, 1.35909701, 0.15, 1.35800308, 0.2, 1.35664339,
-+ 0.25, 1.35519465, 0.3, 1.3535444, 0.35, 1.35168444, 0.4, 1.34963835, 0.45, 1.34742887,
-+ 0.5, 1.34506799, 0.55, 1.34238283, 0.6, 1.33958493, 0.65, 1.33692527, 0.7, 1.33440679,
-+ 0.75, 1.33203684, 0.8, 1.32972731, 0.85, 1.32754414, 0.9, 1.32553886, 0.95, 1.32347079,
-+ 1, 1.32170705, 1.05, 1.32056321, 1.1, 1.31983147, 1.15, 1.31949599, 1.2, 1.31952689)
++ 0, 1.34300291, 0.05, 1.33837098, 0.1, 1.3334136, 0.15, 1.32799179, 0.2, 1.32221618,
++ 0.25, 1.3162906, 0.3, 1.31025513, 0.35, 1.30534127, 0.4, 1.30029711, 0.45, 1.29525779,
++ 0.5, 1.29036621, 0.55, 1.28554569, 0.6, 1.28101984, 0.65, 1.28014077, 0.7, 1.27971391,
++ 0.75, 1.27976808, 0.8, 1.27985248, 0.85, 1.28003915, 0.9, 1.28034943, 0.95, 1.28179468,
++ 1, 1.28373662, 1.05, 1.28587537, 1.1, 1.28823424, 1.15, 1.29067782, 1.2, 1.29321552)
 ba3 a3 0 v = pwl(v(vt),
-+ 0, 1.35158705, 0.05, 1.35102307, 0.1, 1.35026187, 0.15, 1.3491626, 0.2, 1.34778914,
-+ 0.25, 1.34632431, 0.3, 1.34465662, 0.35, 1.34278238, 0.4, 1.34072401, 0.45, 1.33849258,
-+ 0.5, 1.33610957, 0.55, 1.33340476, 0.6, 1.33057666, 0.65, 1.32781989, 0.7, 1.32501961,
-+ 0.75, 1.32237085, 0.8, 1.31979825, 0.85, 1.31735285, 0.9, 1.31510215, 0.95, 1.31295338,
-+ 1, 1.31121452, 1.05, 1.31009959, 1.1, 1.30940914, 1.15, 1.30911351, 1.2, 1.30918438)
++ 0, 1.33501642, 0.05, 1.33041843, 0.1, 1.32548637, 0.15, 1.32008675, 0.2, 1.31432566,
++ 0.25, 1.30841278, 0.3, 1.30238502, 0.35, 1.29742914, 0.4, 1.29234227, 0.45, 1.28725745,
++ 0.5, 1.28228653, 0.55, 1.27735117, 0.6, 1.27271466, 0.65, 1.27176212, 0.7, 1.27126739,
++ 0.75, 1.27127416, 0.8, 1.27135772, 0.85, 1.27154188, 0.9, 1.27184896, 0.95, 1.27329496,
++ 1, 1.27523993, 1.05, 1.27737981, 1.1, 1.27974385, 1.15, 1.28218991, 1.2, 1.2847244)
 ba4 a4 0 v = pwl(v(vt),
-+ 0, 1.34292477, 0.05, 1.34236151, 0.1, 1.34159969, 0.15, 1.34048861, 0.2, 1.33909806,
-+ 0.25, 1.33761614, 0.3, 1.33593177, 0.35, 1.33391145, 0.4, 1.33162628, 0.45, 1.32915511,
-+ 0.5, 1.32653719, 0.55, 1.32357208, 0.6, 1.32048302, 0.65, 1.31754062, 0.7, 1.31473582,
-+ 0.75, 1.31209548, 0.8, 1.30951952, 0.85, 1.3070799, 0.9, 1.30484642, 0.95, 1.30271464,
-+ 1, 1.30099467, 1.05, 1.29990974, 1.1, 1.29925914, 1.15, 1.29900077, 1.2, 1.29910785)
++ 0, 1.32711591, 0.05, 1.32254631, 0.1, 1.3176325, 0.15, 1.31223003, 0.2, 1.30645281,
++ 0.25, 1.30051933, 0.3, 1.29446321, 0.35, 1.28942396, 0.4, 1.28424427, 0.45, 1.2790663,
++ 0.5, 1.27403514, 0.55, 1.26906038, 0.6, 1.26438578, 0.65, 1.26342668, 0.7, 1.26293041,
++ 0.75, 1.26293781, 0.8, 1.26301742, 0.85, 1.26319457, 0.9, 1.26349517, 0.95, 1.26493867,
++ 1, 1.26688582, 1.05, 1.26902515, 1.1, 1.27139077, 1.15, 1.27383851, 1.2, 1.27636845)
 ba5 a5 0 v = pwl(v(vt),
-+ 0, 1.33347862, 0.05, 1.33290363, 0.1, 1.332112, 0.15, 1.33092243, 0.2, 1.32941076,
-+ 0.25, 1.32779678, 0.3, 1.32595201, 0.35, 1.32387632, 0.4, 1.3215895, 0.45, 1.31912367,
-+ 0.5, 1.31649807, 0.55, 1.31352954, 0.6, 1.3104335, 0.65, 1.30748228, 0.7, 1.30467802,
-+ 0.75, 1.30203027, 0.8, 1.29945493, 0.85, 1.29701808, 0.9, 1.29479085, 0.95, 1.29268073,
-+ 1, 1.29098403, 1.05, 1.2899214, 1.1, 1.28930404, 1.15, 1.28907854, 1.2, 1.28921939)
++ 0, 1.31887639, 0.05, 1.31435676, 0.1, 1.30949102, 0.15, 1.30412353, 0.2, 1.29837925,
++ 0.25, 1.29247723, 0.3, 1.28644778, 0.35, 1.28138388, 0.4, 1.27617169, 0.45, 1.27096028,
++ 0.5, 1.26589452, 0.55, 1.26088225, 0.6, 1.25616394, 0.65, 1.25519571, 0.7, 1.2546958,
++ 0.75, 1.25470094, 0.8, 1.25477456, 0.85, 1.25494193, 0.9, 1.2552325, 0.95, 1.25666998,
++ 1, 1.25861741, 1.05, 1.26075796, 1.1, 1.26312098, 1.15, 1.26556883, 1.2, 1.26809808)
 ba6 a6 0 v = pwl(v(vt),
-+ 0, 1.32367767, 0.05, 1.32310475, 0.1, 1.322316, 0.15, 1.32112896, 0.2, 1.31961773,
-+ 0.25, 1.31799745, 0.3, 1.31614539, 0.35, 1.31406859, 0.4, 1.31178287, 0.45, 1.30930881,
-+ 0.5, 1.30667979, 0.55, 1.30370276, 0.6, 1.30059375, 0.65, 1.29763664, 0.7, 1.29482109,
-+ 0.75, 1.29217203, 0.8, 1.2895898, 0.85, 1.28714774, 0.9, 1.28493267, 0.95, 1.28283981,
-+ 1, 1.28115805, 1.05, 1.28011694, 1.1, 1.27953236, 1.15, 1.27933759, 1.2, 1.27950911)
++ 0, 1.31073802, 0.05, 1.3062673, 0.1, 1.30145108, 0.15, 1.2961254, 0.2, 1.29041119,
++ 0.25, 1.28454169, 0.3, 1.27853827, 0.35, 1.27344888, 0.4, 1.26820579, 0.45, 1.26295699,
++ 0.5, 1.25785433, 0.55, 1.25280376, 0.6, 1.24804132, 0.65, 1.24706284, 0.7, 1.24655535,
++ 0.75, 1.24655598, 0.8, 1.24662095, 0.85, 1.246779, 0.9, 1.2470583, 0.95, 1.24848497,
++ 1, 1.25043114, 1.05, 1.25257119, 1.1, 1.25493212, 1.15, 1.25737784, 1.2, 1.2599058)
 ba7 a7 0 v = pwl(v(vt),
-+ 0, 1.31407509, 0.05, 1.31350784, 0.1, 1.31272636, 0.15, 1.31153668, 0.2, 1.31001861,
-+ 0.25, 1.30839118, 0.3, 1.30653781, 0.35, 1.30445667, 0.4, 1.3021631, 0.45, 1.29968646,
-+ 0.5, 1.29705, 0.55, 1.29405659, 0.6, 1.2909397, 0.65, 1.28796476, 0.7, 1.28514128,
-+ 0.75, 1.28248441, 0.8, 1.27989151, 0.85, 1.27745055, 0.9, 1.27523821, 0.95, 1.27315904,
-+ 1, 1.27149694, 1.05, 1.27047666, 1.1, 1.26992001, 1.15, 1.26975386, 1.2, 1.26995515)
++ 0, 1.30267649, 0.05, 1.29825344, 0.1, 1.29348902, 0.15, 1.28820602, 0.2, 1.28252872,
++ 0.25, 1.27668881, 0.3, 1.27071181, 0.35, 1.26559589, 0.4, 1.26032113, 0.45, 1.2550349,
++ 0.5, 1.24989322, 0.55, 1.24480232, 0.6, 1.23999819, 0.65, 1.23900511, 0.7, 1.23848804,
++ 0.75, 1.23848238, 0.8, 1.23853651, 0.85, 1.2386821, 0.9, 1.23895125, 0.95, 1.2403701,
++ 1, 1.24231066, 1.05, 1.24444917, 1.1, 1.24680929, 1.15, 1.24925022, 1.2, 1.25177614)
 
 bf f 0 v = (v(bit2) > 0.5 ? (v(bit1) > 0.5 ? (v(bit0) > 0.5 ? v(f7) : v(f6)) : (v(bit0) > 0.5 ? v(f5) : v(f4))) : (v(bit1) > 0.5 ? (v(bit0) > 0.5 ? v(f3) : v(f2)) : (v(bit0) > 0.5 ? v(f1) : v(f0))))
 ba a 0 v = (v(bit2) > 0.5 ? (v(bit1) > 0.5 ? (v(bit0) > 0.5 ? v(a7) : v(a6)) : (v(bit0) > 0.5 ? v(a5) : v(a4))) : (v(bit1) > 0.5 ? (v(bit0) > 0.5 ? v(a3) : v(a2)) : (v(bit0) > 0.5 ? v(a1) : v(a0))))
 
 * white FM in Hz
-vfm fm 0 dc 0 trrandom(2 5e-11 0 {162379.256*noise} 0)
+vfm fm 0 dc 0 trrandom(2 5e-11 0 {170870.916*noise} 0)
 
 * phase in cycles, a current in GHz into 1 nF
 bphase 0 phase i = time > 0 ? v(f) + 1e-9*v(fm) : 0
