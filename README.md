@@ -6,14 +6,14 @@ Mystank is a 2.4 GHz LC VCO hard macro for IHP SG13G2, built on sg13_lv devices 
  band0..2 -> vco_band_driver -> b, bn ------------+
                                                   v
  vdd --+-- vco_cross_pair --+-- tankp/tankn --+-- vco_band_array (7 units, 1:2:4)
-       |   (PMOS and NMOS)  |                 +-- vco_varactor (AC-coupled gates) <- vtune
+       |   (PMOS and NMOS)  |                 +-- vco_varactor (AC-coupled gates, well capacitor) <- vtune
        |                    |                 +-- tank_inductor 4 nH, Q 10
        |                    +-- src -- source_inductor 2.9 nH, Q 3 at 4.88 GHz -- vss
        |
        +-- vco_buffer (NMOS followers, 0.85 V gate bias) -- outp/outn -> divider_input
 ```
 
-Every leaf cell of the core is drawn: the cross pair, the band array, the varactor, the buffer and the band driver, each by its own klayout.db script under layout/ with the kit's rules and drawing helpers in layout/rules.py (`make layout`). They pass the kit's DRC and netgen LVS and are simulated as Magic's capacitance-only extraction in every transistor bench, with the varactor and the cross pairs in the kit's RF mode (rfmode=1), whose gate and channel resistance set the varactor's loss. The wiring between the cells' pins is drawn as the leaf cell vco_routing and simulated as its extraction in every bench and in the model, and the top cell vco_macro places the five leaves and the routing, with its own configuration and LEF abstract. The prescaler's input stage that the buffer drives and the two inductors are simulated as schematics. Every frequency is measured with the varactor gates at their settled level, the bias plus the feed resistance times the cycle-mean gate current, which a short transient would otherwise leave behind (benches/settle.ctl), and the band sweep also waits for the vtune pin to recover from the start. The band-select search that calibrates the code is synthesisable SystemVerilog (rtl/band_select.sv), checked by a cocotb bench under Icarus against the Python search in mystank/search.py and taken through the kit's stock OpenROAD flow (`make flow`). A Python model (mystank/model.py), fitted at each corner from block runs of the same netlists, gives the frequency per code and vtune, the amplitude, the calibration result and a phase-noise estimate. Behavioural views of the macro for synthesizer studies, an ngspice subcircuit per corner and a SystemVerilog real-number model, are generated from the model's tables (views/generate.py, `make views`), and the band search has been run closed in ngspice on the ngspice view (`make calibration`, doc/calibration.md).
+Every leaf cell of the core is drawn: the cross pair, the band array, the varactor, the buffer and the band driver, each by its own klayout.db script under layout/ with the kit's rules and drawing helpers in layout/rules.py (`make layout`). They pass the kit's DRC and netgen LVS and are simulated as Magic's capacitance-only extraction in every transistor bench, with the varactor and the cross pairs in the kit's RF mode (rfmode=1), whose gate and channel resistance set the varactor's loss. The wiring between the cells' pins is drawn as the leaf cell vco_routing and simulated as its extraction in every bench and in the model, and the top cell vco_macro places the five leaves and the routing, with its own configuration and LEF abstract. The prescaler's input stage that the buffer drives and the two inductors are simulated as schematics. The varactors' n-well is the vtune net and carries their common-mode current at twice the carrier, so the varactor cell holds a 9.6 pF cmim from vtune to vss that returns it inside the macro, and the frequency does not depend on what drives vtune. The benches drive vtune through 10 ohm, and the model is also held against runs with vtune through 1 kohm and a loop filter's 10 pF at the pin. Every frequency is measured with the varactor gates at their settled level, the bias plus the feed resistance times the cycle-mean gate current, which a short transient would otherwise leave behind (benches/settle.ctl). The band-select search that calibrates the code is synthesisable SystemVerilog (rtl/band_select.sv), checked by a cocotb bench under Icarus against the Python search in mystank/search.py and taken through the kit's stock OpenROAD flow (`make flow`). A Python model (mystank/model.py), fitted at each corner from block runs of the same netlists, gives the frequency per code and vtune, the amplitude, the calibration result and a phase-noise estimate. Behavioural views of the macro for synthesizer studies, an ngspice subcircuit per corner and a SystemVerilog real-number model, are generated from the model's tables (views/generate.py, `make views`), and the band search has been run closed in ngspice on the ngspice view (`make calibration`, doc/calibration.md).
 
 ## Results
 
@@ -21,24 +21,24 @@ The figures below come from `signoff run signoff/vco.toml`, with the five drawn 
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
-| band_low, lowest frequency of the eight codes | at most 2.30 GHz | 2.248 GHz | slow_mos_fast_passives | sweep |
-| band_high, highest frequency of the eight codes | at least 2.60 GHz | 2.661 GHz | fast_mos_slow_passives | sweep |
-| band_overlap, least overlap of adjacent codes | at least 40% | 60.4% | fast_mos_slow_passives | sweep |
-| amplitude, least core amplitude, peak differential | at least 0.6 V | 1.029 V | slow | sweep |
-| startup_margin, code 7 | at least 2 | 2.32 | slow, -40 C | gm |
-| startup_margin_mismatch, 10 samples | at least 2 | 2.31 | slow, -40 C | gm |
-| startup_time to 90% | at most 20 ns | 7.2 ns | slow, -40 C | startup |
-| power | at most 10 mW | 3.96 mW | tt | main |
-| main_typical, divider input amplitude | at least 0.3 V | 0.60 V | tt | main |
+| band_low, lowest frequency of the eight codes | at most 2.30 GHz | 2.241 GHz | slow_mos_fast_passives | sweep |
+| band_high, highest frequency of the eight codes | at least 2.60 GHz | 2.639 GHz | fast_mos_slow_passives | sweep |
+| band_overlap, least overlap of adjacent codes | at least 40% | 65.2% | fast_mos_slow_passives | sweep |
+| amplitude, least core amplitude, peak differential | at least 0.6 V | 1.024 V | slow | sweep |
+| startup_margin, code 7 | at least 2 | 2.31 | slow, -40 C | gm |
+| startup_margin_mismatch, 10 samples | at least 2 | 2.30 | slow, -40 C | gm |
+| startup_time to 90% | at most 20 ns | 7.1 ns | slow, -40 C | startup |
+| power | at most 10 mW | 4.20 mW | tt | main |
+| main_typical, divider input amplitude | at least 0.3 V | 0.59 V | tt | main |
 | main_corners, divider input amplitude | at least 0.3 V | 0.47 V | slow_mos_fast_passives | main |
-| amplitude_mismatch, core amplitude, 10 samples | at least 0.6 V | 1.28 V | tt | main |
-| calibration_window (own row) | at least 0 MHz | 8.1 MHz | fast_mos_slow_passives | sweep |
-| stress_sweep, stress_sweep_cold (own rows) | at most 1.65 V | 1.54 V | slow | sweep (stress_sweep_cold: stress, 1.53 V at fast, -40 C) |
-| stress_main, stress_main_cold (own rows) | at most 1.65 V | 1.52 V | fast, -40 C | main |
-| stress_startup, stress_startup_cold (own rows) | at most 1.65 V | 1.51 V | fast, -40 C | startup |
+| amplitude_mismatch, core amplitude, 10 samples | at least 0.6 V | 1.23 V | tt | main |
+| calibration_window (own row) | at least 0 MHz | 15.9 MHz | fast_mos_slow_passives | sweep |
+| stress_sweep, stress_sweep_cold (own rows) | at most 1.65 V | 1.55 V | slow | sweep (stress_sweep_cold: stress, 1.58 V at fast, -40 C) |
+| stress_main, stress_main_cold (own rows) | at most 1.65 V | 1.45 V | fast, -40 C | main |
+| stress_startup, stress_startup_cold (own rows) | at most 1.65 V | 1.44 V | fast, -40 C | startup |
 | source_node_2f (own row), impedance at twice the band's ends against the peak | at least 0.5 | 0.83 | slow | sweep |
-| gate_offset_sweep (own row), gates' distance from their settled level | at most 2 mV | 0.67 mV | fast | sweep |
-| gate_offset_main (own row) | at most 2 mV | 0.41 mV | tt | main |
+| gate_offset_sweep (own row), gates' distance from their settled level | at most 2 mV | 0.88 mV | slow | sweep |
+| gate_offset_main (own row) | at most 2 mV | 0.30 mV | slow | main |
 | varactor_midpoint (own row) | 0.5 to 0.7 V | 0.591 to 0.623 V | over the five corners, highest at fast_mos_slow_passives | varactor_cv |
 | view_table (own row), frequency of the corner's ngspice view against its own table, every code at vtune 0, 0.6 and 1.2 V | at most 0.05% | 0.00008% | slow_mos_fast_passives | view |
 
@@ -46,14 +46,15 @@ The model's rows come from the model bench at each corner in the same run, and a
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| phase_noise at 1 MHz from 2.44 GHz, an estimate from .noise and Leeson's relation | at most -108 dBc/Hz | -118.8 dBc/Hz | tt |
-| phase_noise_stretch (gates nothing) | at most -114 dBc/Hz | -118.8 dBc/Hz | tt |
-| calibration_low, lowest vtune that lands a 2.40 to 2.48 GHz target | at least 0.2 V | 0.360 V | fast_mos_slow_passives |
-| calibration_high, highest vtune that lands a target | at most 1.0 V | 0.786 V | fast_mos_slow_passives |
-| model_agreement, frequency error against eight whole-circuit transients | at most 1% | 0.16% | slow |
-| gate_offset_model (own row), gates in the eight comparison transients | at most 2 mV | 0.94 mV | slow |
+| phase_noise at 1 MHz from 2.44 GHz, an estimate from .noise and Leeson's relation | at most -108 dBc/Hz | -118.4 dBc/Hz | tt |
+| phase_noise_stretch (gates nothing) | at most -114 dBc/Hz | -118.4 dBc/Hz | tt |
+| calibration_low, lowest vtune that lands a 2.40 to 2.48 GHz target | at least 0.2 V | 0.432 V | fast_mos_slow_passives |
+| calibration_high, highest vtune that lands a target | at most 1.0 V | 0.795 V | fast_mos_slow_passives |
+| model_agreement, frequency error against eight whole-circuit transients, vtune through 10 ohm | at most 1% | 0.50% | fast_mos_slow_passives |
+| model_agreement_loop_filter (own row), the same at codes 0, 4 and 7 and vtune 0.6 V, with vtune through 1 kohm and 10 pF at the pin | at most 1% | 0.22% | slow |
+| gate_offset_model (own row), gates in the eleven comparison transients | at most 2 mV | 0.48 mV | fast_mos_slow_passives |
 
-The goals band_low at most 2.2655 GHz and band_high at least 2.639 GHz keep 1.5% margin at each end of the band, and both are met. `signoff run signoff/vco_core.toml` judges the five drawn leaf cells and the drawn routing alone:
+The goals band_low at most 2.2655 GHz and band_high at least 2.639 GHz keep 1.5% margin at each end of the band, and both are met, band_high with 0.3 MHz to spare. `signoff run signoff/vco_core.toml` judges the five drawn leaf cells and the drawn routing alone:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -62,9 +63,9 @@ The goals band_low at most 2.2655 GHz and band_high at least 2.639 GHz keep 1.5%
 | array_code7, differential capacitance at code 7 | 475 to 670 fF | 515.4 to 624.0 fF | lowest at slow_mos_fast_passives |
 | array_side_imbalance, tankp against tankn to ground at codes 0 and 7 | at most 0.8 fF | 0.74 fF | fast |
 | varactor_window_span, differential capacitance gained from vtune 0.2 to 1.0 V | at least 165 fF | 188.3 fF | fast |
-| varactor_c_mid, differential capacitance at vtune 0.6 V | 260 to 315 fF | 291.1 to 304.8 fF | highest at slow |
-| varactor_q_mid, the varactor's differential Q at vtune 0.6 V in the kit's RF mode | at least 12 | 13.4 | slow |
-| routing_tank_cap, the drawn routing's capacitance at tankp or tankn | at most 35 fF | 24.8 fF | tt |
+| varactor_c_mid, differential capacitance at vtune 0.6 V | 260 to 315 fF | 292.5 to 306.3 fF | highest at slow |
+| varactor_q_mid, the varactor's differential Q at vtune 0.6 V in the kit's RF mode | at least 12 | 13.5 | slow |
+| routing_tank_cap, the drawn routing's capacitance at tankp or tankn | at most 35 fF | 30.8 fF | tt |
 | routing_tank_imbalance, tankp against tankn | at most 0.8 fF | 0.12 fF | tt |
 | latchup_tie_distance, farthest point of N+ outside an n-well from a substrate tie, every drawn cell and vco_macro | at most 20 um | 10.18 um | the cross pair |
 | driver_level_drop, largest distance of b or bn from its rail into the array | at most 100 mV | 59.2 mV | slow_mos_fast_passives |
@@ -76,8 +77,8 @@ The goals band_low at most 2.2655 GHz and band_high at least 2.639 GHz keep 1.5%
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| macro_cap_code0, differential capacitance at tankp and tankn at code 0, vtune 0.6 V | 740 to 840 fF | 765.6 to 815.9 fF | lowest at slow_mos_fast_passives |
-| macro_cap_code7, the same at code 7 | 1,090 to 1,315 fF | 1,127.9 to 1,276.7 fF | lowest at slow_mos_fast_passives |
+| macro_cap_code0, differential capacitance at tankp and tankn at code 0, vtune 0.6 V | 740 to 840 fF | 773.9 to 824.3 fF | lowest at slow_mos_fast_passives |
+| macro_cap_code7, the same at code 7 | 1,090 to 1,315 fF | 1,136.2 to 1,285.1 fF | lowest at slow_mos_fast_passives |
 | antenna_violations, markers of the kit's antenna deck on vco_macro | at most 0 | 0 | |
 | drc, lvs, pex, lef | zero DRC errors, LVS match, LEF abstract | met | |
 
@@ -91,7 +92,7 @@ The band-select logic is judged by command benches with no corners in signoff/vc
 | flow_setup_slack, worse of slow and fast with 5% derate | at least 0 ns | 2.66 ns | flow |
 | flow_hold_slack, worse of slow and fast with 5% derate | at least 0 ns | 0.12 ns | flow |
 
-The drawn cells cover 1,106 um2 (vco_cross_pair), 8,942 um2 (vco_band_array), 11,184 um2 (vco_varactor), 1,199 um2 (vco_buffer) and 76 um2 (vco_band_driver), and the top cell vco_macro is 300 x 166 um (49,800 um2). The datasheet gives their device counts and pictures. The benches at the crossings beyond the five corners are recorded in [corners.md](doc/corners.md), and the [datasheet](doc/datasheet.md) has the tuning range per code and the start-up curve. vtune has an absolute maximum of 1.2 V, because at vtune = vdd the varactor's oxide exceeds 1.65 V at the fast corners and -40 C.
+The drawn cells cover 1,106 um2 (vco_cross_pair), 8,942 um2 (vco_band_array), 19,764 um2 (vco_varactor, with its well capacitor), 1,199 um2 (vco_buffer) and 76 um2 (vco_band_driver), and the top cell vco_macro is 356 x 166 um (59,096 um2). The datasheet gives their device counts and pictures. The benches at the crossings beyond the five corners are recorded in [corners.md](doc/corners.md), and the [datasheet](doc/datasheet.md) has the tuning range per code and the start-up curve. vtune has an absolute maximum of 1.2 V, because at vtune = vdd the varactor's oxide exceeds 1.65 V at the fast corners and -40 C.
 
 ## Setting up and running
 
@@ -121,7 +122,7 @@ The last run of .ci/run on a clean clone, with an empty HOME and CI=true, took 6
 | 7 | d81cb11 | 62.6 min | 470 min | SIGNOFF PASS on vco.toml and vco_macro.toml, SIGNOFF OPEN on vco_core.toml (the same tool row), with every bench on the drawn routing, the larger trim, the model's third-harmonic term, the views and their checks |
 | 8 | daf41c7 | 66.2 min | 496 min | the same verdicts on the same design, after changes to the documents only |
 
-Runs 1, 3 and 4 are the three recorded attempts at the bench economy's budget, and the best, run 4, misses it by 14.0 minutes of wall time and 142 CPU-minutes. The kit's RF mode more than doubled the cost of every whole-circuit transient, and the economy took back about half of that. Most of what remains is the settled transients themselves: 40 runs of the sweep and 24 of the model at each corner, each from its own operating point. In the sweep a third to half of each run after the first code waits for vtune to recover from the start through its 1 kohm source. A stiffer vtune source would remove that wait, but it moves every frequency by up to 0.4%, because the well's source impedance at twice the carrier sets the varactors' common-mode ripple (design notes, "Measuring window of the sweep"). The varactor's redraw for Q then added about 14% to every whole-circuit transient, and runs 6 and 7 are the recorded attempts at the whole macro's budget with the cost that the drawn macro brought. The drawn routing itself costs nothing measurable, since its extraction is 18 capacitors, so there was no extraction to make lighter. Run 7 took 119 CPU-minutes more than run 6. The model's third-harmonic probes (design notes, "Model bias") raised the model's CPU time a corner from 17.6 to 20.1 minutes to 27.0 to 32.4 minutes, 53 CPU-minutes in all, and the varactor_coupling fault, which runs the model bench again at the five corners, now takes 110 CPU-minutes. CPU time measured with all 8 cores busy is about 1.4 times the same work on an idle core, so run 7 would need about 170 minutes on a 2-core machine, over the 120 minutes in which CI must finish there (run 6 about 125 minutes). The budget stays open in signoff/pending, and the next change to the benches must take cost out first: the third-harmonic probes at fewer points of the drive table, and the model's comparison transients, which repeat 24 of the sweep's 40 points at every corner, are the largest candidates.
+Runs 1, 3 and 4 are the three recorded attempts at the bench economy's budget, and the best, run 4, misses it by 14.0 minutes of wall time and 142 CPU-minutes. The kit's RF mode more than doubled the cost of every whole-circuit transient, and the economy took back about half of that. Most of what remains is the settled transients themselves: 40 runs of the sweep and 24 of the model at each corner, each from its own operating point. Since the varactor cell holds its own well capacitor, every bench but the model's loop-filter runs drives vtune through 10 ohm, and no sweep run waits for vtune to recover from its start any more (the sweep at tt took 911 CPU-seconds against 1,220 with vtune through 1 kohm and its wait, design notes, "Well capacitor"). The varactor's redraw for Q then added about 14% to every whole-circuit transient, and runs 6 and 7 are the recorded attempts at the whole macro's budget with the cost that the drawn macro brought. The drawn routing itself costs nothing measurable, since its extraction is 18 capacitors, so there was no extraction to make lighter. Run 7 took 119 CPU-minutes more than run 6. The model's third-harmonic probes (design notes, "Model bias") raised the model's CPU time a corner from 17.6 to 20.1 minutes to 27.0 to 32.4 minutes, 53 CPU-minutes in all, and the varactor_coupling fault, which runs the model bench again at the five corners, now takes 110 CPU-minutes. CPU time measured with all 8 cores busy is about 1.4 times the same work on an idle core, so run 7 would need about 170 minutes on a 2-core machine, over the 120 minutes in which CI must finish there (run 6 about 125 minutes). The budget stays open in signoff/pending, and the next change to the benches must take cost out first: the third-harmonic probes at fewer points of the drive table, and the model's comparison transients, which repeat 24 of the sweep's 40 points at every corner, are the largest candidates.
 
 ### Time budget
 

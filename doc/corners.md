@@ -8,7 +8,7 @@ signoff sim benches/crossings.toml BENCH --corner CORNER --at vdd=VDD --at temp=
 
 with BENCH one of varactor_cv, source_node, gm, main and sweep. The supply and temperature are given explicitly in every call because the stress rows carry their own temperatures and would otherwise start more runs at -40 or 85 C. Every call produced exactly one run, and the run folders' names give the corner, supply and temperature of the table below.
 
-The runs on this page were made with every leaf cell drawn and extracted, the varactor gates settled and the RF mode in place, but before the benches took the drawn routing and the band array its larger trim, when an estimated wire load of about 105 fF a tank node joined the cells. They were not run again on the drawn routing. At the five corners that move put the band ends 0.1 to 0.9% higher (the design notes, Benches on the drawn routing), and the figures below are those of the heavier tank. The 30 calls of `make crossings` were run two at a time, and each sweep settled vtune before its gates but did not yet give the well its charge back (see the design notes); the mismatch sweep did.
+The runs on this page were made with every leaf cell drawn and extracted, the varactor gates settled and the RF mode in place, but before the benches took the drawn routing and the band array its larger trim, when an estimated wire load of about 105 fF a tank node joined the cells. They were not run again on the drawn routing, nor after the varactor cell took its well capacitor, and every vtune there was driven through 1 kohm. At the five corners the drawn routing put the band ends 0.1 to 0.9% higher, and the well capacitor then lowered the frequencies at vtune 0.6 V by 0.6 to 2.7% and the band ends by 0.3 to 0.8% (the design notes, Benches on the drawn routing and Well capacitor). The figures below are therefore those of the heavier tank and of a well that floated at twice the carrier. The 30 calls of `make crossings` were run two at a time, and each sweep settled vtune before its gates but did not yet give the well its charge back (see the design notes); the mismatch sweep did.
 
 ## Crossings
 

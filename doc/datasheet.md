@@ -8,11 +8,13 @@ Mystank is a differential LC VCO for the 2.4 GHz ISM band on IHP SG13G2 sg13_lv 
 |---|---|---|
 | vdd | supply | 1.2 V, 1.08 to 1.32 V |
 | vss | supply | ground |
-| vtune | analog input | tuning voltage, 0 to 1.2 V, drives only the varactor's n-well and diffusions, absolute maximum 1.2 V |
+| vtune | analog input | tuning voltage, 0 to 1.2 V, drives the varactor's n-well and diffusions and the well capacitor, 9.4 to 12.2 pF to vss, absolute maximum 1.2 V |
 | band0, band1, band2 | digital input | band code, band2 is the MSB, CMOS levels at vdd |
 | outp, outn | analog output | source-follower outputs, common mode near 0.4 V, for the prescaler's PMOS input pair |
 
 vtune must not exceed 1.2 V, even at a 1.32 V supply. With vtune at 1.32 V the varactor's gate oxide sees 1.682 V at fast and -40 C and 1.680 V at fast_mos_slow_passives and -40 C, above the 1.65 V of the process specification (`make vtune_supply`, schematic varactor and buffer, doc/corners.md). A charge pump that can reach the supply while the synthesizer acquires lock must be clamped to 1.2 V.
+
+vtune's input capacitance is 10.4 to 11.2 pF over 0 to 1.2 V at tt and 9.4 to 12.2 pF over the five corners, at 1 MHz (varactor_cv bench on the extracted varactor). Most of it is the macro's own 9.6 pF cmim from vtune to vss, which returns the varactors' common-mode current at twice the carrier inside the macro, so the frequency does not depend on what drives vtune. Between vtune through 1 kohm alone and with a loop filter's 10 pF at the pin the frequency moves by at most 0.14% (codes 4 and 7 at 0.6 V, fast, model bench). The input capacitance forms a pole with the loop filter's series resistance, and it adds to the loop filter's last capacitor.
 
 ## Operating conditions
 
@@ -32,36 +34,36 @@ Each code was run from its operating point with a differential kick, its gates w
 
 | Code | tt | slow | fast | slow_mos_fast_passives | fast_mos_slow_passives |
 |---|---|---|---|---|---|
-| 0 | 2.545 to 2.800 | 2.610 to 2.916 | 2.503 to 2.705 | 2.650 to 2.955 | 2.464 to 2.661 |
-| 1 | 2.475 to 2.708 | 2.526 to 2.801 | 2.444 to 2.631 | 2.580 to 2.859 | 2.394 to 2.573 |
-| 2 | 2.410 to 2.624 | 2.450 to 2.699 | 2.389 to 2.564 | 2.514 to 2.772 | 2.328 to 2.493 |
-| 3 | 2.350 to 2.548 | 2.380 to 2.607 | 2.338 to 2.501 | 2.454 to 2.692 | 2.268 to 2.421 |
-| 4 | 2.294 to 2.478 | 2.315 to 2.524 | 2.289 to 2.442 | 2.397 to 2.619 | 2.212 to 2.354 |
-| 5 | 2.242 to 2.414 | 2.255 to 2.448 | 2.243 to 2.388 | 2.344 to 2.552 | 2.160 to 2.293 |
-| 6 | 2.193 to 2.354 | 2.199 to 2.378 | 2.200 to 2.337 | 2.295 to 2.489 | 2.111 to 2.236 |
-| 7 | 2.147 to 2.298 | 2.147 to 2.314 | 2.159 to 2.289 | 2.248 to 2.430 | 2.066 to 2.183 |
+| 0 | 2.528 to 2.789 | 2.605 to 2.912 | 2.460 to 2.679 | 2.643 to 2.949 | 2.422 to 2.639 |
+| 1 | 2.458 to 2.697 | 2.521 to 2.797 | 2.402 to 2.605 | 2.573 to 2.853 | 2.353 to 2.552 |
+| 2 | 2.393 to 2.613 | 2.444 to 2.694 | 2.348 to 2.538 | 2.507 to 2.766 | 2.289 to 2.472 |
+| 3 | 2.333 to 2.536 | 2.373 to 2.602 | 2.298 to 2.476 | 2.446 to 2.686 | 2.231 to 2.400 |
+| 4 | 2.278 to 2.466 | 2.309 to 2.519 | 2.250 to 2.417 | 2.390 to 2.613 | 2.176 to 2.333 |
+| 5 | 2.226 to 2.402 | 2.249 to 2.443 | 2.206 to 2.364 | 2.337 to 2.545 | 2.126 to 2.273 |
+| 6 | 2.177 to 2.342 | 2.193 to 2.373 | 2.164 to 2.313 | 2.288 to 2.482 | 2.079 to 2.216 |
+| 7 | 2.132 to 2.287 | 2.142 to 2.309 | 2.125 to 2.266 | 2.241 to 2.424 | 2.034 to 2.164 |
 
 ![Tuning range per code at the five corners](bands.png)
 
-The least overlap of adjacent codes is 60.4% of the narrower span (fast_mos_slow_passives), against the 40% that the specification asks for. The band reaches from 2.248 GHz or lower to 2.661 GHz or higher at every corner, 2.3% and 2.4% beyond the 2.30 to 2.60 GHz that the specification asks for.
+The least overlap of adjacent codes is 65.2% of the narrower span (fast_mos_slow_passives), against the 40% that the specification asks for. The band reaches from 2.241 GHz or lower to 2.639 GHz or higher at every corner, 2.6% and 1.5% beyond the 2.30 to 2.60 GHz that the specification asks for. The top end keeps the 1.5% margin of the project's goal with 0.3 MHz to spare, at code 0 and vtune 0 V at fast_mos_slow_passives.
 
 ## Tuning curves and Kvco
 
-The model gives f(code, vtune) at each corner from block runs alone. Eight whole-circuit transients per corner (one per code, at vtune 0.2, 0.6 and 1.0 V in turn), none of them used in the fit, agree with it within 0.11% at tt, 0.16% at slow, 0.12% at fast, 0.12% at slow_mos_fast_passives and 0.13% at fast_mos_slow_passives. The transients and the model's varactor drive both settle the gates.
+The model gives f(code, vtune) at each corner from block runs alone. Eight whole-circuit transients per corner (one per code, at vtune 0.2, 0.6 and 1.0 V in turn), none of them used in the fit, agree with it within 0.39% at tt, 0.27% at slow, 0.48% at fast, 0.26% at slow_mos_fast_passives and 0.50% at fast_mos_slow_passives, the model reading low at every point, most at vtune 0.2 V. Three more transients per corner, codes 0, 4 and 7 at 0.6 V with vtune through 1 kohm and a loop filter's 10 pF at the pin, agree within 0.20%, 0.22%, 0.10%, 0.21% and 0.18%. The transients and the model's varactor drive both settle the gates.
 
 ![Model per code and whole-circuit transients at the five corners](tuning.png)
 
 | Kvco at vtune 0.6 V, MHz/V (model) | code 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt | -291 | -267 | -247 | -230 | -211 | -198 | -187 | -176 |
-| slow | -378 | -344 | -316 | -292 | -268 | -251 | -236 | -223 |
-| fast | -224 | -208 | -194 | -179 | -168 | -159 | -150 | -143 |
-| slow_mos_fast_passives | -384 | -355 | -331 | -309 | -290 | -272 | -256 | -243 |
-| fast_mos_slow_passives | -220 | -201 | -182 | -169 | -158 | -148 | -139 | -132 |
+| tt | -317 | -291 | -269 | -246 | -229 | -215 | -202 | -190 |
+| slow | -403 | -366 | -335 | -308 | -284 | -265 | -248 | -233 |
+| fast | -251 | -234 | -213 | -200 | -189 | -178 | -169 | -160 |
+| slow_mos_fast_passives | -409 | -378 | -351 | -327 | -306 | -286 | -270 | -256 |
+| fast_mos_slow_passives | -246 | -220 | -203 | -188 | -176 | -164 | -154 | -145 |
 
 ## Supply pushing
 
-At code 4 and vtune 0.6 V the main bench at tt gives 2.4034, 2.3960 and 2.3889 GHz at 1.14, 1.2 and 1.26 V (`signoff sim signoff/vco.toml main --corner tt --at vdd=1.14,1.2,1.26 --at temp=27`), a pushing of -121 MHz/V. The tail-less core's swing and its capacitance follow the supply, so the pushing is of the size of Kvco itself. To keep the pushing's contribution 6 dB under the phase-noise estimate below (-125.1 dBc/Hz at 1 MHz), the supply noise density at 1 MHz must stay under 6.5 nV/sqrt(Hz), from L = (K_push v_n)^2 / (2 f_m^2). The run settles the gates at each point. It was made before the varactor and the pairs ran in the kit's RF mode and was not repeated.
+At code 4 and vtune 0.6 V the main bench at tt gives 2.4034, 2.3960 and 2.3889 GHz at 1.14, 1.2 and 1.26 V (`signoff sim signoff/vco.toml main --corner tt --at vdd=1.14,1.2,1.26 --at temp=27`), a pushing of -121 MHz/V. The tail-less core's swing and its capacitance follow the supply, so the pushing is of the size of Kvco itself. To keep the pushing's contribution 6 dB under the phase-noise estimate below (-125.1 dBc/Hz at 1 MHz), the supply noise density at 1 MHz must stay under 6.5 nV/sqrt(Hz), from L = (K_push v_n)^2 / (2 f_m^2). The run settles the gates at each point. It was made before the varactor and the pairs ran in the kit's RF mode and before the well capacitor, and was not repeated.
 
 ## Calibration
 
@@ -69,11 +71,11 @@ The model runs the band search of mystank/search.py (the same algorithm as band_
 
 | Corner | lowest vtune | highest vtune | targets not landed |
 |---|---|---|---|
-| tt | 0.443 V | 0.755 V | 0 of 168 |
-| slow | 0.457 V | 0.744 V | 0 of 168 |
-| fast | 0.431 V | 0.777 V | 0 of 168 |
-| slow_mos_fast_passives | 0.474 V | 0.720 V | 0 of 168 |
-| fast_mos_slow_passives | 0.359 V | 0.786 V | 0 of 168 |
+| tt | 0.462 V | 0.749 V | 0 of 168 |
+| slow | 0.455 V | 0.723 V | 0 of 168 |
+| fast | 0.469 V | 0.764 V | 0 of 168 |
+| slow_mos_fast_passives | 0.482 V | 0.712 V | 0 of 168 |
+| fast_mos_slow_passives | 0.432 V | 0.795 V | 0 of 168 |
 
 The specification asks for 0.2 to 1.0 V. These are model figures.
 
@@ -83,35 +85,35 @@ Phase noise is an estimate. ngspice has no periodic noise analysis and its devic
 
 | Term at 1 MHz from 2.44 GHz (model) | tt | slow | fast | slow_mos_fast_passives | fast_mos_slow_passives |
 |---|---|---|---|---|---|
-| code, vtune | 3, 0.68 V | 4, 0.55 V | 3, 0.57 V | 5, 0.64 V | 2, 0.53 V |
-| loaded Q | 8.7 | 8.6 | 9.0 | 8.7 | 8.9 |
-| noise factor F | 9.3 | 4.7 | 13.5 | 4.8 | 13.2 |
-| signal power in the tank | 1.63 mW | 1.18 mW | 2.06 mW | 1.16 mW | 2.08 mW |
-| Leeson term | -120.3 dBc/Hz | -122.9 dBc/Hz | -119.2 dBc/Hz | -122.8 dBc/Hz | -119.2 dBc/Hz |
-| FM of the vtune source | -124.9 dBc/Hz | -124.2 dBc/Hz | -125.8 dBc/Hz | -124.4 dBc/Hz | -125.9 dBc/Hz |
-| FM of the gate bias resistors | -131.6 dBc/Hz | -133.2 dBc/Hz | -129.8 dBc/Hz | -129.6 dBc/Hz | -133.7 dBc/Hz |
-| total | -118.8 dBc/Hz | -120.2 dBc/Hz | -118.1 dBc/Hz | -120.0 dBc/Hz | -118.3 dBc/Hz |
+| code, vtune | 3, 0.52 V | 4, 0.48 V | 2, 0.53 V | 5, 0.57 V | 1, 0.58 V |
+| loaded Q | 8.4 | 8.4 | 8.4 | 8.6 | 8.2 |
+| noise factor F | 8.9 | 4.4 | 12.6 | 4.7 | 12.3 |
+| signal power in the tank | 1.57 mW | 1.14 mW | 2.00 mW | 1.11 mW | 2.02 mW |
+| Leeson term | -120.1 dBc/Hz | -122.8 dBc/Hz | -118.9 dBc/Hz | -122.6 dBc/Hz | -118.8 dBc/Hz |
+| FM of the vtune source | -124.1 dBc/Hz | -124.3 dBc/Hz | -124.2 dBc/Hz | -123.8 dBc/Hz | -123.6 dBc/Hz |
+| FM of the gate bias resistors | -130.7 dBc/Hz | -133.3 dBc/Hz | -128.2 dBc/Hz | -129.1 dBc/Hz | -131.5 dBc/Hz |
+| total | -118.4 dBc/Hz | -120.3 dBc/Hz | -117.4 dBc/Hz | -119.6 dBc/Hz | -117.4 dBc/Hz |
 
-The specification asks for -108 dBc/Hz at tt, with -114 dBc/Hz as a stretch. At tt and 3.96 mW the figure of merit is FOM = L - 20 log(f0/fm) + 10 log(P/1 mW) = -180.6 dBc/Hz, and with the 26.4% tuning range FOMT = FOM - 20 log(FTR/10%) = -189.0 dBc/Hz. The loaded Q and the noise factor include the varactor's and the pairs' loss in the kit's RF mode.
+The specification asks for -108 dBc/Hz at tt, with -114 dBc/Hz as a stretch. At tt and 4.20 mW the figure of merit is FOM = L - 20 log(f0/fm) + 10 log(P/1 mW) = -179.9 dBc/Hz, and with the 26.7% tuning range FOMT = FOM - 20 log(FTR/10%) = -188.5 dBc/Hz. The loaded Q and the noise factor include the varactor's and the pairs' loss in the kit's RF mode.
 
 ## Calibration window
 
-The band search settles at vtune 0.6 V and keeps the nearer of two codes, so a code must reach half its step to the next code plus 7.5 MHz (one count and the target's rounding) above and below its frequency at 0.6 V, within 0.2 to 1.0 V. The varactor gates' memory adds an error to each window of the search (see Varactor gates), and where that exceeds 1 MHz it is added to the 7.5 MHz. The sweep measures every code at 0.2, 0.6 and 1.0 V. The least margin over the codes, with the gate error taken off, is 24.4 MHz at tt, 33.4 MHz at slow, 15.3 MHz at fast, 43.7 MHz at slow_mos_fast_passives and 8.1 MHz at fast_mos_slow_passives, in each case at code 7, where the large swing flattens the varactor's C-V and the step is smallest in MHz but the reach is smaller still. The extracted varactor has about 15% less tuning span than its schematic (see the design notes), which took the margin at fast_mos_slow_passives from 11.9 to 4.8 MHz, and the kit's RF mode and the longer reset wait brought it back to 8.4 MHz. The varactor's redraw for Q gave up 3 fF of its span there and 0.45 MHz of the margin, and the drawn routing with the larger trim gave 0.14 MHz back.
+The band search settles at vtune 0.6 V and keeps the nearer of two codes, so a code must reach half its step to the next code plus 7.5 MHz (one count and the target's rounding) above and below its frequency at 0.6 V, within 0.2 to 1.0 V. The varactor gates' memory adds an error to each window of the search (see Varactor gates), and where that exceeds 1 MHz it is added to the 7.5 MHz. The sweep measures every code at 0.2, 0.6 and 1.0 V. The least margin over the codes, with the gate error taken off, is 27.5 MHz at tt, 37.5 MHz at slow, 22.2 MHz at fast, 45.5 MHz at slow_mos_fast_passives and 15.9 MHz at fast_mos_slow_passives, in each case at code 7, where the large swing flattens the varactor's C-V and the step is smallest in MHz but the reach is smaller still. The extracted varactor has about 15% less tuning span than its schematic (see the design notes), which took the margin at fast_mos_slow_passives from 11.9 to 4.8 MHz, and the kit's RF mode and the longer reset wait brought it back to 8.4 MHz. The varactor's redraw for Q gave up 3 fF of its span there and 0.45 MHz of the margin, and the drawn routing with the larger trim gave 0.14 MHz back. The well capacitor took it from 8.1 to 15.9 MHz.
 
 | Code | f at vtune 0.6 V, GHz: tt | slow | fast | slow_mos_fast_passives | fast_mos_slow_passives |
 |---|---|---|---|---|---|
-| 0 | 2.688 | 2.772 | 2.626 | 2.809 | 2.585 |
-| 1 | 2.606 | 2.672 | 2.558 | 2.725 | 2.504 |
-| 2 | 2.530 | 2.582 | 2.495 | 2.649 | 2.430 |
-| 3 | 2.461 | 2.501 | 2.437 | 2.578 | 2.362 |
-| 4 | 2.397 | 2.427 | 2.382 | 2.514 | 2.300 |
-| 5 | 2.339 | 2.358 | 2.331 | 2.453 | 2.242 |
-| 6 | 2.283 | 2.295 | 2.283 | 2.397 | 2.188 |
-| 7 | 2.232 | 2.237 | 2.238 | 2.344 | 2.138 |
+| 0 | 2.648 | 2.755 | 2.555 | 2.789 | 2.520 |
+| 1 | 2.566 | 2.655 | 2.490 | 2.705 | 2.442 |
+| 2 | 2.492 | 2.565 | 2.430 | 2.629 | 2.371 |
+| 3 | 2.424 | 2.484 | 2.374 | 2.559 | 2.305 |
+| 4 | 2.361 | 2.410 | 2.322 | 2.494 | 2.245 |
+| 5 | 2.303 | 2.342 | 2.273 | 2.434 | 2.190 |
+| 6 | 2.249 | 2.279 | 2.227 | 2.378 | 2.138 |
+| 7 | 2.199 | 2.221 | 2.184 | 2.325 | 2.090 |
 
 ## Varactor gates
 
-The varactor gates are coupled to the tank through 4.9 pF and fed from the replica bias through about 2 Mohm of rhigh. In silicon they settle where the feed carries the cycle-mean gate tunnelling current, at the bias plus the feed resistance times that current. A transient from the operating point leaves them instead on a plateau set by the tank's common-mode step and by what the varactor's nonlinear charge rectifies, 40 to 53 mV above the settled level at the slow corners. The sweep, the main bench and the model's comparison transients therefore stop at whole cycles and move each gate to its settled level with a charge pulse (benches/settle.ctl), and the model's varactor drive settles its gates the same way. Over the measuring windows every gate sat within 0.67 mV of its settled level in the sweep (fast), 0.41 mV in the main bench (tt) and 0.94 mV in the model's transients (slow).
+The varactor gates are coupled to the tank through 4.9 pF and fed from the replica bias through about 2 Mohm of rhigh. In silicon they settle where the feed carries the cycle-mean gate tunnelling current, at the bias plus the feed resistance times that current. A transient from the operating point leaves them instead on a plateau set by the tank's common-mode step and by what the varactor's nonlinear charge rectifies, 40 to 53 mV above the settled level at the slow corners. The sweep, the main bench and the model's comparison transients therefore stop at whole cycles and move each gate to its settled level with a charge pulse (benches/settle.ctl), and the model's varactor drive settles its gates the same way. Over the measuring windows every gate sat within 0.88 mV of its settled level in the sweep (slow), 0.30 mV in the main bench (slow) and 0.48 mV in the model's transients (fast_mos_slow_passives).
 
 The table compares the landed benches, whose gates stayed on the plateau (one `signoff run signoff/vco.toml` of the design before the change), with the settled ones of the CI run before the varactor, buffer and band driver were drawn. The band's ends barely move, because at vtune 0 and 1.2 V the varactor sits on the flat ends of its C-V, while mid-band frequencies move by up to 0.67%.
 
@@ -125,15 +127,15 @@ The table compares the landed benches, whose gates stayed on the plateau (one `s
 | calibration vtune range, V, settled | 0.466 to 0.744 | 0.466 to 0.715 | 0.455 to 0.754 | 0.493 to 0.708 | 0.401 to 0.775 |
 | model agreement, %, plateau / settled | 0.35 / 0.38 | 0.41 / 0.51 | 0.21 / 0.18 | 0.31 / 0.39 | 0.14 / 0.24 |
 
-During calibration the gates remember where they were. After each code change the tank's common mode and the rectified charge differ, so gates settled for one code sit off the next code's settled level by the difference of the two plateaus, and the 200 ns settling time and the 3.2 us window are short against the gates' time constant. After power-up the gates sit about 0.4 V above their settled level, and the 8192-cycle wait after reset (204.8 us) is at least 8.9 of the gate node's time constants, which leaves under 0.1 MHz at every corner. The sweep estimates the worst frequency error that both add to any window of a search, from each code's plateau at vtune 0.6 V, Kvco from 0.2 to 1.0 V, the gate node's time constant and a power-up run at the reset code (cal_gate_error_mhz, a transistor estimate from the sweep's runs, not a run of the search).
+During calibration the gates remember where they were. After each code change the tank's common mode and the rectified charge differ, so gates settled for one code sit off the next code's settled level by the difference of the two plateaus, and the 200 ns settling time and the 3.2 us window are short against the gates' time constant. After power-up the gates sit about 0.4 V above their settled level, and the 8192-cycle wait after reset (204.8 us) is at least 9.1 of the gate node's time constants, which leaves under 0.1 MHz at every corner. The sweep estimates the worst frequency error that both add to any window of a search, from each code's plateau at vtune 0.6 V, Kvco from 0.2 to 1.0 V, the gate node's time constant and a power-up run at the reset code (cal_gate_error_mhz, a transistor estimate from the sweep's runs, not a run of the search).
 
 | Gates during a search (sweep) | tt | slow | fast | slow_mos_fast_passives | fast_mos_slow_passives |
 |---|---|---|---|---|---|
-| gate time constant, feed resistance times the charge per volt | 13.6 us | 21.6 us | 8.2 us | 10.3 us | 14.9 us |
-| offset after power-up, before the wait | 407 mV | 422 mV | 388 mV | 421 mV | 392 mV |
-| power-up part of the error in a window | 0.00002 MHz | 0.008 MHz | 0.000 MHz | 0.000 MHz | 0.0001 MHz |
-| code-change part of the error in a window | 0.65 MHz | 0.34 MHz | 0.50 MHz | 0.22 MHz | 0.86 MHz |
-| worst frequency error in a window | 0.65 MHz | 0.34 MHz | 0.50 MHz | 0.22 MHz | 0.85 MHz |
+| gate time constant, feed resistance times the charge per volt | 13.7 us | 22.5 us | 8.1 us | 9.0 us | 16.5 us |
+| offset after power-up, before the wait | 405 mV | 420 mV | 390 mV | 419 mV | 393 mV |
+| power-up part of the error in a window | 0.00002 MHz | 0.011 MHz | 0.000 MHz | 0.000 MHz | 0.0003 MHz |
+| code-change part of the error in a window | 0.61 MHz | 0.52 MHz | 0.49 MHz | 0.34 MHz | 0.86 MHz |
+| worst frequency error in a window | 0.61 MHz | 0.51 MHz | 0.49 MHz | 0.34 MHz | 0.86 MHz |
 
 Where the error exceeds 1 MHz the calibration window row adds it to its 7.5 MHz, and no corner's error does. With the 2048-cycle wait of the first version the power-up part dominated at slow (10.1 MHz), because the cold rhigh feed has about 3.6 Mohm and that wait was only 2.2 time constants long. The gate time constant comes from the charge per volt that the settling pulses find, and since most of the sweep's runs now need no pulse, it is carried from the codes before and reads up to 9% lower than when each code measured its own.
 
@@ -143,32 +145,32 @@ The source inductor resonates with the capacitance at src near twice the carrier
 
 | Source node (extracted pair) | tt | slow | fast | slow_mos_fast_passives | fast_mos_slow_passives |
 |---|---|---|---|---|---|
-| peak frequency | 4.79 GHz | 4.40 GHz | 5.16 GHz | 4.68 GHz | 4.82 GHz |
-| peak impedance | 52.9 ohm | 84.6 ohm | 42.1 ohm | 88.2 ohm | 41.3 ohm |
-| at twice the lowest frequency, against the peak | 0.987 (4.29 GHz) | 0.999 (4.30 GHz) | 0.979 (4.32 GHz) | 0.996 (4.50 GHz) | 0.982 (4.13 GHz) |
-| at twice the highest frequency, against the peak | 0.972 (5.60 GHz) | 0.832 (5.83 GHz) | 0.998 (5.41 GHz) | 0.884 (5.91 GHz) | 0.992 (5.32 GHz) |
+| peak frequency | 4.76 GHz | 4.37 GHz | 5.14 GHz | 4.68 GHz | 4.82 GHz |
+| peak impedance | 52.8 ohm | 84.3 ohm | 42.0 ohm | 87.8 ohm | 41.3 ohm |
+| at twice the lowest frequency, against the peak | 0.986 (4.26 GHz) | 0.999 (4.28 GHz) | 0.976 (4.25 GHz) | 0.995 (4.48 GHz) | 0.979 (4.07 GHz) |
+| at twice the highest frequency, against the peak | 0.973 (5.58 GHz) | 0.832 (5.82 GHz) | 0.999 (5.36 GHz) | 0.884 (5.90 GHz) | 0.993 (5.28 GHz) |
 
-The project's own row source_node_2f holds the smaller ratio at 0.5 or more at every corner. The bench carries the drawn routing on the pair's drains and src, which puts the peak at 4.79 GHz at tt, below the 4.88 GHz for which the source inductor and the src cmim were sized with src alone. With the estimated wire load of about 105 fF a tank node it was 4.50 GHz.
+The project's own row source_node_2f holds the smaller ratio at 0.5 or more at every corner. The bench carries the drawn routing on the pair's drains and src, which puts the peak at 4.76 GHz at tt, below the 4.88 GHz for which the source inductor and the src cmim were sized with src alone. With the estimated wire load of about 105 fF a tank node it was 4.50 GHz.
 
 ## Start-up
 
-The start-up bench ramps vdd and the band pins in 100 ps at code 7 and vtune 1.2 V, from a 10 mV differential initial condition. At the slow corner and 1.08 V the envelope reaches 90% of its final amplitude in 7.2 ns at -40 C and 5.1 ns at 85 C (startup bench, final amplitude from 20 to 30 ns). The start-up bench starts every node from 0 V, so its gates do not start settled, as silicon's do not at power-up.
+The start-up bench ramps vdd and the band pins in 100 ps at code 7 and vtune 1.2 V, from a 10 mV differential initial condition. At the slow corner and 1.08 V the envelope reaches 90% of its final amplitude in 7.1 ns at -40 C and 5.1 ns at 85 C (startup bench, final amplitude from 20 to 30 ns). The start-up bench starts every node from 0 V, so its gates do not start settled, as silicon's do not at power-up.
 
 ![Start-up envelope at the slow corner](startup.png)
 
-The small-signal margin at the same point is 2.32 at -40 C and 2.70 at 85 C, and 2.31 at worst over 10 mismatch samples (gm bench, on the extracted cells and routing, with the varactor and the pairs in the kit's RF mode). The varactor's first drawing, 20 fingers of 15.6 um a side, gave 2.20, 2.57 and 2.19, and in the models' standard mode 2.53, 2.95 and 2.51. The device table and the start-up budget are in [devices.md](devices.md).
+The small-signal margin at the same point is 2.31 at -40 C and 2.69 at 85 C, and 2.30 at worst over 10 mismatch samples (gm bench, on the extracted cells and routing, with the varactor and the pairs in the kit's RF mode). The varactor's first drawing, 20 fingers of 15.6 um a side, gave 2.20, 2.57 and 2.19, and in the models' standard mode 2.53, 2.95 and 2.51. The device table and the start-up budget are in [devices.md](devices.md).
 
 ## Power, amplitude and stress
 
 | Figure, main bench (code 4, vtune 0.6 V, last 20 cycles of 35 ns) | tt | slow | fast | slow_mos_fast_passives | fast_mos_slow_passives |
 |---|---|---|---|---|---|
-| frequency | 2.398 GHz | 2.427 GHz | 2.382 GHz | 2.514 GHz | 2.300 GHz |
-| core amplitude, peak differential | 1.28 V | 1.08 V | 1.46 V | 1.10 V | 1.44 V |
-| divider input amplitude, peak differential | 0.60 V | 0.50 V | 0.66 V | 0.47 V | 0.70 V |
-| macro power | 3.96 mW | 2.54 mW | 5.66 mW | 2.59 mW | 5.55 mW |
-| peak device stress | 1.31 V | 1.18 V | 1.50 V | 1.15 V | 1.48 V |
+| frequency | 2.361 GHz | 2.410 GHz | 2.321 GHz | 2.494 GHz | 2.245 GHz |
+| core amplitude, peak differential | 1.23 V | 1.05 V | 1.38 V | 1.07 V | 1.36 V |
+| divider input amplitude, peak differential | 0.59 V | 0.51 V | 0.64 V | 0.47 V | 0.68 V |
+| macro power | 4.20 mW | 2.59 mW | 6.11 mW | 2.65 mW | 5.99 mW |
+| peak device stress | 1.29 V | 1.19 V | 1.43 V | 1.17 V | 1.42 V |
 
-The divider input is supplied separately and its current is not part of the macro power. Peak stress is the largest |Vgs| or |Vgd| of the cross pairs, an off switch, the varactor and the buffer followers. Over the sweep's measuring windows it is 1.51 V at fast, 1.53 V at fast and -40 C (stress bench) and 1.54 V at slow, below the 1.65 V of the process specification, with vtune at most 1.2 V. At the slow corners the varactor's gate-to-well voltage sets the peak at vtune 1.2 V, because the replica puts the gates lowest there (near 0.1 V). The swing is limited by the supply rather than by the core current, so a smaller pair lowers the current but hardly the stress.
+The divider input is supplied separately and its current is not part of the macro power. Peak stress is the largest |Vgs| or |Vgd| of the cross pairs, an off switch, the varactor and the buffer followers. Over the sweep's measuring windows it is 1.51 V at fast, 1.58 V at fast and -40 C (stress bench) and 1.55 V at slow, below the 1.65 V of the process specification, with vtune at most 1.2 V. At the slow corners the varactor's gate-to-well voltage sets the peak at vtune 1.2 V, because the replica puts the gates lowest there (near 0.1 V). The swing is limited by the supply rather than by the core current, so a smaller pair lowers the current but hardly the stress.
 
 ## Bias
 
@@ -176,7 +178,7 @@ No block is self-biased. The varactor's gate bias, the buffer's gate bias and th
 
 ## Band-select logic
 
-band_select.sv runs on the 40 MHz reference and calibrates the band code at vtune 0.6 V. After reset it waits 8192 reference cycles (204.8 us) for the varactor bias to settle, which is 8.9 time constants of the gate node where its feed is slowest (slow, -40 C). On start it binary-searches the code from the MSB, counting rising edges of the prescaler's divide-by-16 output over 128 reference cycles (3.2 us, 488 counts at 2.44 GHz, one count per 5 MHz) for each trial, keeps each bit while the count is above the target, and ends with one window on the code found and one on the next code, keeping the nearer. A search takes five windows of 140 reference cycles each (a settling wait, the window and its handshake), about 17.5 us after the bias wait, so a calibration started at reset is done about 222 us (8892 reference cycles) after reset is released. A search that ends on code 7 takes three windows.
+band_select.sv runs on the 40 MHz reference and calibrates the band code at vtune 0.6 V. After reset it waits 8192 reference cycles (204.8 us) for the varactor bias to settle, which is 9.1 time constants of the gate node where its feed is slowest (slow, -40 C). On start it binary-searches the code from the MSB, counting rising edges of the prescaler's divide-by-16 output over 128 reference cycles (3.2 us, 488 counts at 2.44 GHz, one count per 5 MHz) for each trial, keeps each bit while the count is above the target, and ends with one window on the code found and one on the next code, keeping the nearer. A search takes five windows of 140 reference cycles each (a settling wait, the window and its handshake), about 17.5 us after the bias wait, so a calibration started at reset is done about 222 us (8892 reference cycles) after reset is released. A search that ends on code 7 takes three windows.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -194,7 +196,7 @@ The count runs in the div16 domain and crosses into the reference domain through
 
 ## Behavioural views
 
-Two behavioural views of the macro are provided for synthesizer studies, so that a loop can be simulated with the macro's own tuning curves in place of a guessed Kvco. Both are written by views/generate.py from the model bench's tables at the five corners (`make views` after a sign-off run), and both say in their first lines which command and which tables wrote them. Their frequencies, amplitudes and noise are model figures (mystank/model.py), not transistor figures. The committed views come from the model bench at the five corners on the drawn routing (`signoff sim signoff/vco.toml sweep model --samples 0 --out build/after`), and the test after CI's sign-off run holds them to that run's own model tables.
+Two behavioural views of the macro are provided for synthesizer studies, so that a loop can be simulated with the macro's own tuning curves in place of a guessed Kvco. Both are written by views/generate.py from the model bench's tables at the five corners (`make views` after a sign-off run), and both say in their first lines which command and which tables wrote them. Their frequencies, amplitudes and noise are model figures (mystank/model.py), not transistor figures. The committed views come from the model bench at the five corners of a `make signoff` run on the macro with its well capacitor (`python3 views/generate.py build/signoff/vco/spec/model`), and the test after CI's sign-off run holds them to that run's own model tables.
 
 | File | Contents |
 |---|---|
@@ -231,11 +233,11 @@ Both views add white frequency noise of one-sided density S_f = 2 (1 MHz)² 10^(
 
 | Corner | L at 1 MHz (model) | S_f |
 |---|---|---|
-| tt | -118.8 dBc/Hz | 2.64 Hz²/Hz |
-| slow | -120.2 dBc/Hz | 1.90 Hz²/Hz |
-| fast | -118.1 dBc/Hz | 3.12 Hz²/Hz |
-| slow_mos_fast_passives | -120.0 dBc/Hz | 1.99 Hz²/Hz |
-| fast_mos_slow_passives | -118.3 dBc/Hz | 2.99 Hz²/Hz |
+| tt | -118.4 dBc/Hz | 2.92 Hz²/Hz |
+| slow | -120.3 dBc/Hz | 1.88 Hz²/Hz |
+| fast | -117.4 dBc/Hz | 3.66 Hz²/Hz |
+| slow_mos_fast_passives | -119.6 dBc/Hz | 2.18 Hz²/Hz |
+| fast_mos_slow_passives | -117.4 dBc/Hz | 3.65 Hz²/Hz |
 
 ### Checks
 
@@ -268,7 +270,7 @@ print f_early_ghz f_late_ghz
 .end
 ```
 
-It prints 2.5243 GHz for the div16 cycle near vtune 0.28 V and 2.3915 GHz near 0.90 V, and takes about 0.4 s of CPU time. The maximum step sets only how finely outp and outn are drawn: at code 3 and vtune 0.6 V the frequency was the same within 0.01% at steps of 1, 5 and 20 ps under gear (tests/test_views.py).
+It prints 2.4918 GHz for the div16 cycle near vtune 0.28 V and 2.3483 GHz near 0.90 V, and takes about 0.4 s of CPU time. The maximum step sets only how finely outp and outn are drawn: at code 3 and vtune 0.6 V the frequency was the same within 0.01% at steps of 1, 5 and 20 ps under gear (tests/test_views.py).
 
 ### Using the SystemVerilog view
 
@@ -282,13 +284,13 @@ The band search of rtl/band_select.sv runs closed in ngspice on the ngspice view
 
 Every leaf cell of the core is drawn by its own script under layout/ and passes the kit's DRC and netgen LVS (`signoff run signoff/vco_core.toml`). The cells share the kit's rules and the drawing helpers in layout/rules.py. Each pair of the cross pair is split into four devices placed ABBA with a shorted dummy at each end, and tankp and tankn run mirror-symmetric over the rows. The array places its units u2 u1 u2 u0 u2 u1 u2 about its axis, each unit mirrored between two 6 um TopMetal1 tank busses, and a fixed 5.3 um trim cmim at its right end, sized to centre the band on the drawn routing.
 
-The varactor places its two devices in two rows, each row a shorted dummy, A B B A and a shorted dummy, in one n-well at vtune between two full-height ntap columns, and its two 57 um coupling cmim mirrored above and below the rows, their top plates on the tank pins at the cell's top and bottom edges. Each gate is contacted at both ends of its fingers. The replica sits beside the rows in its own n-well at the tap, one finger of the varactors' length and finger width, and each 2 Mohm gate feed is five straight rhigh bodies of 152 um. The buffer is mirrored about its axis, with the bias divider and the two gate feeds on the axis, each follower between two substrate ties and its coupling cmim above it. The band driver's six inverters stand in one row between a vss rail over a ptap strip and a vdd rail over an ntap strip, and b0 to b2 and bn0 to bn2 leave its right edge at the band array's bias-line pitch.
+The varactor places its two devices in two rows, each row a shorted dummy, A B B A and a shorted dummy, in one n-well at vtune between two full-height ntap columns, and its two 57 um coupling cmim mirrored above and below the rows, their top plates on the tank pins at the cell's top and bottom edges. Each gate is contacted at both ends of its fingers. The replica sits beside the rows in its own n-well at the tap, one finger of the varactors' length and finger width, and each 2 Mohm gate feed is five straight rhigh bodies of 152 um. The well capacitor, three 48 um cmim from vtune to vss with 9.6 pF in all, stands in a column left of the coupling cmim, each plate 1.64 um clear of the routing's TopMetal1 tank busses that cross the column. Its bottom plates join a Metal4 vtune spine on the column's right edge, next to the well, and its top plates are stacked down to a Metal3 vss spine on the left edge. The buffer is mirrored about its axis, with the bias divider and the two gate feeds on the axis, each follower between two substrate ties and its coupling cmim above it. The band driver's six inverters stand in one row between a vss rail over a ptap strip and a vdd rail over an ntap strip, and b0 to b2 and bn0 to bn2 leave its right edge at the band array's bias-line pitch.
 
 | Cell | Size | Area | Devices in the extraction |
 |---|---|---|---|
 | vco_cross_pair | 30.7 x 36.1 um | 1,106 um2 | 60 transistor fingers, 4 dummies, 1 cmim |
 | vco_band_array | 133.0 x 67.2 um | 8,942 um2 | 35 switch fingers, 28 rhigh, 15 cmim |
-| vco_varactor | 73.0 x 153.2 um | 11,184 um2 | 56 varactor fingers, 4 dummies, 1 replica finger, 10 rhigh, 3 rppd, 2 cmim |
+| vco_varactor | 129.0 x 153.2 um | 19,764 um2 | 56 varactor fingers, 4 dummies, 1 replica finger, 10 rhigh, 3 rppd, 5 cmim |
 | vco_buffer | 33.4 x 36.0 um | 1,199 um2 | 8 follower fingers, 11 rppd, 2 cmim |
 | vco_band_driver | 7.4 x 10.3 um | 76 um2 | 12 transistors |
 
@@ -296,11 +298,11 @@ The varactor has 28 fingers of 10.7 um a side (299.6 um). Its loss comes from th
 
 | Corner | Q at 0.2 / 0.6 / 1.0 V | C at 0.2 / 0.6 / 1.0 V, fF | C-V midpoint |
 |---|---|---|---|
-| tt | 58.8 / 14.2 / 25.6 | 197.7 / 295.3 / 393.5 | 0.605 V |
-| slow | 62.0 / 13.4 / 26.5 | 194.9 / 304.8 / 396.9 | 0.594 V |
-| fast | 54.7 / 15.1 / 25.3 | 201.3 / 291.1 / 389.5 | 0.615 V |
-| slow_mos_fast_passives | 62.6 / 13.8 / 27.4 | 192.0 / 301.2 / 384.7 | 0.591 V |
-| fast_mos_slow_passives | 54.1 / 14.8 / 24.4 | 204.6 / 292.5 / 401.6 | 0.623 V |
+| tt | 60.3 / 14.4 / 25.9 | 199.2 / 296.7 / 394.9 | 0.605 V |
+| slow | 63.7 / 13.5 / 26.8 | 196.5 / 306.3 / 398.3 | 0.594 V |
+| fast | 56.0 / 15.3 / 25.5 | 202.7 / 292.5 / 390.9 | 0.615 V |
+| slow_mos_fast_passives | 64.3 / 13.9 / 27.7 | 193.5 / 302.6 / 386.0 | 0.591 V |
+| fast_mos_slow_passives | 55.5 / 14.9 / 24.6 | 206.1 / 294.0 / 403.0 | 0.623 V |
 
 ![Varactor C and Q](varactor.png)
 
@@ -308,21 +310,21 @@ The inductors are lumped models outside the drawn cells. vco_core and vco, which
 
 ### Macro
 
-The top cell vco_macro (layout/vco_macro.py) places the five leaf cells and the drawn routing vco_routing (layout/vco_routing.py) and nothing else. It is 300.0 x 166.0 um (49,800 um2) and passes the kit's DRC, netgen LVS against cells/vco_macro.spice, extraction and signoff's LEF check in its own configuration (`signoff run signoff/vco_macro.toml`). The tank's axis runs horizontally, with the band driver, band array, varactor, buffer and cross pair from left to right, and tankp and tankn on 6 um TopMetal1 busses 27.6 to 33.6 um either side of the axis. The tank and source inductors stay off the macro, so their terminals are pins. `make layout` writes the LEF abstract to build/lef/vco_macro.lef, with each pin on its own net's metal and every metal layer up to TopMetal1 under obstruction outside the pins.
+The top cell vco_macro (layout/vco_macro.py) places the five leaf cells and the drawn routing vco_routing (layout/vco_routing.py) and nothing else. It is 356.0 x 166.0 um (59,096 um2) and passes the kit's DRC, netgen LVS against cells/vco_macro.spice, extraction and signoff's LEF check in its own configuration (`signoff run signoff/vco_macro.toml`). The tank's axis runs horizontally, with the band driver, band array, varactor, buffer and cross pair from left to right, and tankp and tankn on 6 um TopMetal1 busses 27.6 to 33.6 um either side of the axis. The tank and source inductors stay off the macro, so their terminals are pins. `make layout` writes the LEF abstract to build/lef/vco_macro.lef, with each pin on its own net's metal and every metal layer up to TopMetal1 under obstruction outside the pins.
 
 | Pin | Layer | Position, um from the lower left corner |
 |---|---|---|
 | tankp | TopMetal1 | right edge, y 110.61 to 116.61 |
 | tankn | TopMetal1 | right edge, y 49.39 to 55.39 |
 | src | TopMetal1 | right edge, y 80.0 to 86.0 |
-| vdd | Metal3 | top edge, x 0 to 268.0, y 163.0 to 166.0 |
-| vss | Metal3 | bottom edge, x 0 to 282.0, y 0 to 3.0 |
+| vdd | Metal3 | top edge, x 0 to 324.0, y 163.0 to 166.0 |
+| vss | Metal3 | bottom edge, x 0 to 338.0, y 0 to 3.0 |
 | vtune | Metal2 | bottom edge, x 140.2 to 140.8 |
 | band0, band1, band2 | Metal2 | bottom edge, x 1.98, 4.38 and 6.78, 0.2 um wide |
-| outp | Metal2 | top edge, x 233.3 to 234.3 |
-| outn | Metal2 | bottom edge, x 233.3 to 234.3 |
+| outp | Metal2 | top edge, x 289.3 to 290.3 |
+| outn | Metal2 | bottom edge, x 289.3 to 290.3 |
 
-The extracted macro has a differential capacitance at tankp and tankn of 766 to 816 fF at code 0 and 1,128 to 1,277 fF at code 7 over the five corners (vtune 0.6 V, 2.44 GHz, inductors taken out, benches/macro_cap.sp in `signoff run signoff/vco_macro.toml`). The drawn routing alone puts about 24 fF on each tank node, and every bench on this page simulates its extraction.
+The extracted macro has a differential capacitance at tankp and tankn of 774 to 824 fF at code 0 and 1,136 to 1,285 fF at code 7 over the five corners (vtune 0.6 V, 2.44 GHz, inductors taken out, benches/macro_cap.sp in `signoff run signoff/vco_macro.toml`). The drawn routing alone puts about 31 fF on each tank node, where its busses also cross the varactor's well-capacitor column, and every bench on this page simulates its extraction.
 
 ![Macro](layout_macro.png)
 

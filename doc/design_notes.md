@@ -676,3 +676,37 @@ The table compares the CI run on fcd483e (estimated wire load, 2.2 um trim) with
 | phase noise (model) | tt | -118.6 dBc/Hz | not run | -118.8 dBc/Hz |
 
 The runs outside CI were `signoff sim signoff/vco.toml sweep --corner slow_mos_fast_passives --samples 0`, the same with `--corner fast_mos_slow_passives --at temp=85`, and `signoff sim signoff/vco.toml gm --corner slow --at temp=-40 --samples 0`, on a copy of the project with the wire load replaced in the sweep, power-up, source-node and gm decks. Every row and goal of signoff/vco.toml is met in CI run 7, and both 1.5% band goals with more margin at the top than before. The start-up margin is back where it was, since the trim's capacitance loads the tank as the estimate did. The model's calibration range at fast_mos_slow_passives moved down by about 0.02 V, mostly from its third-harmonic term (see Model bias).
+
+## Well capacitor
+
+The varactors' n-well is the vtune net and carries their common-mode current at twice the carrier. With no capacitance of its own on vtune, the source impedance near 4.9 GHz set the well's ripple, and with it the varactors' large-signal capacitance. Through 1 kohm the well swung by 448 mV peak to peak at fast, code 0 and vtune 0.6 V, and the frequency depended on what drove vtune. With a loop filter's 10 pF at the pin the macro ran 2.55% below the model at fast (codes 0, 4 and 7 at 0.6 V, `signoff sim signoff/vco.toml model --corner fast` with the row model_agreement_loop_filter), while every bench and the model's own runs drove vtune through 1 kohm alone. The well current is now returned inside the macro by three 48 um cmim from vtune to vss in vco_varactor, 9.6 pF in all.
+
+The value came from the main deck at fast, code 4 changed to code 0, vtune 0.6 V through 1 kohm, with a capacitor at the pin in place of the well capacitor (extracted cells before the capacitor was drawn, ngspice on a copy of the deck, not kept). The frequency falls about as 1/C toward 2.5559 GHz:
+
+| Capacitance at vtune | none | 3 pF | 6 pF | 10 pF | 13 pF | 16 pF | 20 pF |
+|---|---|---|---|---|---|---|---|
+| frequency, GHz | 2.62601 | 2.56585 | 2.56090 | 2.55888 | 2.55826 | 2.55781 | 2.55741 |
+| vtune ripple, peak to peak | 448 mV | 90 mV | 50 mV | 31 mV | 25 mV | 20 mV | 17 mV |
+
+A loop filter's 10 pF then moves the frequency by 0.30% on 3 pF, 0.12% on 6 pF and 0.057% on 10 pF. About 10 pF fits in a column 56 um wide beside the coupling caps, with each plate clear of the routing's tank busses.
+
+Through 1 kohm, vtune now settles with a time constant near 10 ns after each start, which took the sweep's runs past their 40 ns stop. The capacitor holds the well at twice the carrier, so every transient bench and the model's block runs drive vtune through 10 ohm, and no run waits for vtune any more. Only the model's runs with the loop filter's capacitor keep 1 kohm, and they wait for vtune as the sweep did. The sweep at tt, with vtune through 1 kohm and the old wait (its stop moved to 150 ns) against 10 ohm, extracted cells with the well capacitor (`signoff sim signoff/vco.toml sweep --corner tt --samples 0` on a copy of each):
+
+| Figure | 1 kohm | 10 ohm | Difference |
+|---|---|---|---|
+| frequency, largest change of 40 | | | +0.054% (f_code1_vt600_ghz) |
+| amplitude, largest change of 40 | | | -0.049% (amp_code7_vt600_v) |
+| gate offset, largest change of 40 | | | +0.43 mV (code 2, 0.2 V) |
+| f_low_ghz | 2.13115 | 2.13165 | +0.0005 GHz |
+| f_high_ghz | 2.78888 | 2.78933 | +0.00045 GHz |
+| overlap_pct | 70.54 | 70.48 | -0.06 % |
+| amp_min_v | 1.2116 | 1.2110 | -0.6 mV |
+| gate_offset_mv | 0.400 | 0.461 | +0.06 mV |
+| cal_gate_error_mhz | 0.688 | 0.612 | -0.08 MHz |
+| window_margin_mhz | 27.11 | 27.49 | +0.38 MHz |
+| stress_max_v | 1.5352 | 1.5345 | -0.8 mV |
+| sweep_cpu_s | 1,220 | 911 | -25% |
+
+The frequencies differ by up to 0.054%, more than the 0.02% that the bench economy asks of a cheaper method. The two runs leave the well different source impedances (1 kohm or 10 ohm beside the capacitor's 3.4 ohm at twice the carrier), and the 1 kohm runs settle vtune only to within 1 mV of its source. Which of the two sets the difference was not separated. The window margin moves with the frequencies at vtune 0.6 V.
+
+With the well decoupled, the varactors' common-mode current moves the tank's common mode and with it the pairs' admittance, and since that current follows the slope of the C-V it depends on vtune. The model took the core's admittance from runs with the varactor at vtune 0.6 V, and missed the transistors by 0.96% at fast at vtune 0.2 V. With the core run at 0.2 V instead it missed by 0.26% there, and with it at 1.0 V by 0.02% at 1.0 V. The model now repeats the plain core run at vtune 0, 0.3, 0.9 and 1.2 V on the frequency row nearest the carrier, adds their change to the core's admittance, and drives the varactor on each vtune's common mode. The error at fast fell from 0.96% to 0.48%, and the model bench's CPU time rose by about 4 minutes a corner for the four runs. The errors per corner after the change are in the README.

@@ -53,4 +53,4 @@ The budget is taken at code 7 and vtune 1.2 V, where the tank capacitance is lar
 | cross-pair capacitance, differential | 275 fF | 278 fF | 350 fF or less |
 | (gm,n + gm,p) over the pair capacitance on one node | 2.06e10/s | 2.40e10/s | 1.8e10/s or more |
 
-The last line is the differential negative conductance over the differential pair capacitance, which equals the plan's single-node ratio. Over 10 mismatch samples the least margin of the sizing run is 2.63 at -40 C, and its loss is below the plan's budget of 3.1 mS. These figures are not those of the current design, whose varactor runs in the kit's RF mode. The current margin on the extracted cells and routing is 2.32 at -40 C, 2.70 at 85 C and 2.31 at worst over 10 mismatch samples (datasheet, Start-up). The start-up rows are judged on those extracted cells, where they are met.
+The last line is the differential negative conductance over the differential pair capacitance, which equals the plan's single-node ratio. Over 10 mismatch samples the least margin of the sizing run is 2.63 at -40 C, and its loss is below the plan's budget of 3.1 mS. These figures are not those of the current design, whose varactor runs in the kit's RF mode. The current margin on the extracted cells and routing is 2.31 at -40 C, 2.69 at 85 C and 2.30 at worst over 10 mismatch samples (datasheet, Start-up). The start-up rows are judged on those extracted cells, where they are met.
