@@ -40,67 +40,65 @@ runs `python3 benches/calibration.py --out build/calibration`, which reads views
 
 ## Results
 
-The run recorded here used commit d81cb11, whose views were generated from the model bench at the five corners on the drawn routing (their first lines name the run). The corners were run as three processes side by side, each with two ngspice at a time:
+The run recorded here used commit b759803, whose views were generated from the model bench at the five corners of the macro with its well capacitor (their first lines name the run). The corners were run as five processes side by side, one a corner:
 
 ```
-python3 benches/calibration.py --corners tt,slow --out build/calibration_tt_slow
-python3 benches/calibration.py --corners fast,slow_mos_fast_passives --out build/calibration_fast_slow_mos_fast_passives
-python3 benches/calibration.py --corners fast_mos_slow_passives --out build/calibration_fast_mos_slow_passives
+python3 benches/calibration.py --corners CORNER --out build/calibration_CORNER
 ```
 
 Every one of the 25 searches ended on the code that the Python search chooses on the same counts, after the same windows, and every count lay within 2 of the view's frequency. No search missed.
 
 | Corner | Target (GHz) | Target count | Windows, code:count | RTL code | Python code | Agreement |
 |---|---|---|---|---|---|---|
-| tt | 2.4000 | 480 | 4:479 2:505 3:492 3:491 4:479 | 4 | 4 | yes |
-| tt | 2.4200 | 484 | 4:479 2:505 3:491 3:492 4:479 | 4 | 4 | yes |
-| tt | 2.4417 | 488 | 4:479 2:505 3:492 3:491 4:479 | 3 | 3 | yes |
-| tt | 2.4600 | 492 | 4:479 2:506 3:492 2:505 3:492 | 3 | 3 | yes |
-| tt | 2.4835 | 497 | 4:479 2:506 3:491 2:506 3:492 | 3 | 3 | yes |
-| slow | 2.4000 | 480 | 4:486 6:459 5:472 4:485 5:471 | 4 | 4 | yes |
-| slow | 2.4200 | 484 | 4:485 6:459 5:472 4:485 5:471 | 4 | 4 | yes |
-| slow | 2.4417 | 488 | 4:486 2:516 3:499 3:500 4:485 | 4 | 4 | yes |
-| slow | 2.4600 | 492 | 4:485 2:516 3:500 3:500 4:485 | 4 | 4 | yes |
-| slow | 2.4835 | 497 | 4:485 2:517 3:500 3:500 4:485 | 3 | 3 | yes |
-| fast | 2.4000 | 480 | 4:476 2:499 3:486 3:487 4:476 | 4 | 4 | yes |
-| fast | 2.4200 | 484 | 4:476 2:499 3:486 3:487 4:476 | 3 | 3 | yes |
-| fast | 2.4417 | 488 | 4:475 2:499 3:487 2:499 3:486 | 3 | 3 | yes |
-| fast | 2.4600 | 492 | 4:476 2:499 3:487 2:498 3:487 | 3 | 3 | yes |
-| fast | 2.4835 | 497 | 4:476 2:499 3:487 2:498 3:487 | 2 | 2 | yes |
-| slow_mos_fast_passives | 2.4000 | 480 | 4:502 6:479 5:490 5:490 6:479 | 6 | 6 | yes |
-| slow_mos_fast_passives | 2.4200 | 484 | 4:502 6:479 5:490 5:490 6:479 | 6 | 6 | yes |
-| slow_mos_fast_passives | 2.4417 | 488 | 4:502 6:479 5:491 5:490 6:479 | 5 | 5 | yes |
-| slow_mos_fast_passives | 2.4600 | 492 | 4:503 6:480 5:491 4:503 5:490 | 5 | 5 | yes |
-| slow_mos_fast_passives | 2.4835 | 497 | 4:503 6:479 5:491 4:503 5:491 | 4 | 4 | yes |
-| fast_mos_slow_passives | 2.4000 | 480 | 4:459 2:486 3:472 2:486 3:472 | 2 | 2 | yes |
-| fast_mos_slow_passives | 2.4200 | 484 | 4:460 2:486 3:472 2:486 3:472 | 2 | 2 | yes |
-| fast_mos_slow_passives | 2.4417 | 488 | 4:459 2:485 1:500 1:500 2:485 | 2 | 2 | yes |
-| fast_mos_slow_passives | 2.4600 | 492 | 4:459 2:485 1:501 1:500 2:485 | 2 | 2 | yes |
-| fast_mos_slow_passives | 2.4835 | 497 | 4:460 2:486 1:500 1:501 2:485 | 1 | 1 | yes |
+| tt | 2.4000 | 480 | 4:472 2:497 3:484 3:484 4:472 | 3 | 3 | yes |
+| tt | 2.4200 | 484 | 4:471 2:497 3:484 2:497 3:484 | 3 | 3 | yes |
+| tt | 2.4417 | 488 | 4:471 2:497 3:484 2:497 3:484 | 3 | 3 | yes |
+| tt | 2.4600 | 492 | 4:471 2:497 3:484 2:497 3:484 | 2 | 2 | yes |
+| tt | 2.4835 | 497 | 4:472 2:497 1:512 1:512 2:497 | 2 | 2 | yes |
+| slow | 2.4000 | 480 | 4:482 6:455 5:468 4:481 5:468 | 4 | 4 | yes |
+| slow | 2.4200 | 484 | 4:481 2:512 3:496 3:496 4:481 | 4 | 4 | yes |
+| slow | 2.4417 | 488 | 4:481 2:513 3:496 3:497 4:482 | 4 | 4 | yes |
+| slow | 2.4600 | 492 | 4:482 2:512 3:497 3:496 4:482 | 3 | 3 | yes |
+| slow | 2.4835 | 497 | 4:481 2:513 3:496 2:513 3:496 | 3 | 3 | yes |
+| fast | 2.4000 | 480 | 4:463 2:485 3:473 2:485 3:474 | 2 | 2 | yes |
+| fast | 2.4200 | 484 | 4:464 2:484 1:496 1:496 2:485 | 2 | 2 | yes |
+| fast | 2.4417 | 488 | 4:463 2:485 1:497 1:497 2:485 | 2 | 2 | yes |
+| fast | 2.4600 | 492 | 4:464 2:484 1:497 1:496 2:485 | 1 | 1 | yes |
+| fast | 2.4835 | 497 | 4:464 2:485 1:497 0:510 1:497 | 1 | 1 | yes |
+| slow_mos_fast_passives | 2.4000 | 480 | 4:499 6:475 5:487 5:487 6:475 | 6 | 6 | yes |
+| slow_mos_fast_passives | 2.4200 | 484 | 4:498 6:475 5:486 5:486 6:475 | 5 | 5 | yes |
+| slow_mos_fast_passives | 2.4417 | 488 | 4:499 6:475 5:487 4:499 5:486 | 5 | 5 | yes |
+| slow_mos_fast_passives | 2.4600 | 492 | 4:499 6:475 5:486 4:499 5:486 | 5 | 5 | yes |
+| slow_mos_fast_passives | 2.4835 | 497 | 4:499 6:475 5:486 4:499 5:486 | 4 | 4 | yes |
+| fast_mos_slow_passives | 2.4000 | 480 | 4:449 2:473 1:487 1:487 2:473 | 1 | 1 | yes |
+| fast_mos_slow_passives | 2.4200 | 484 | 4:449 2:473 1:487 1:487 2:473 | 1 | 1 | yes |
+| fast_mos_slow_passives | 2.4417 | 488 | 4:448 2:473 1:487 0:502 1:487 | 1 | 1 | yes |
+| fast_mos_slow_passives | 2.4600 | 492 | 4:448 2:473 1:487 0:502 1:487 | 1 | 1 | yes |
+| fast_mos_slow_passives | 2.4835 | 497 | 4:448 2:473 1:487 0:502 1:487 | 0 | 0 | yes |
 
 The view's div16 frequency times 16 at vtune 0.6 V, from the frequency deck, is:
 
 | Corner | Code 0 | Code 1 | Code 2 | Code 3 | Code 4 | Code 5 | Code 6 | Code 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2.6851 GHz | 2.6029 GHz | 2.5275 GHz | 2.4582 GHz | 2.3951 GHz | 2.3364 GHz | 2.2816 GHz | 2.2303 GHz |
-| slow | 2.7686 GHz | 2.6698 GHz | 2.5806 GHz | 2.4994 GHz | 2.4256 GHz | 2.3578 GHz | 2.2951 GHz | 2.2368 GHz |
-| fast | 2.6238 GHz | 2.5556 GHz | 2.4924 GHz | 2.4337 GHz | 2.3796 GHz | 2.3286 GHz | 2.2807 GHz | 2.2355 GHz |
-| slow_mos_fast_passives | 2.8052 GHz | 2.7229 GHz | 2.6472 GHz | 2.5772 GHz | 2.5125 GHz | 2.4520 GHz | 2.3958 GHz | 2.3431 GHz |
-| fast_mos_slow_passives | 2.5832 GHz | 2.5012 GHz | 2.4268 GHz | 2.3594 GHz | 2.2973 GHz | 2.2395 GHz | 2.1857 GHz | 2.1354 GHz |
+| tt | 2.6406 GHz | 2.5602 GHz | 2.4866 GHz | 2.4193 GHz | 2.3577 GHz | 2.3002 GHz | 2.2466 GHz | 2.1965 GHz |
+| slow | 2.7486 GHz | 2.6505 GHz | 2.5618 GHz | 2.4813 GHz | 2.4080 GHz | 2.3405 GHz | 2.2782 GHz | 2.2204 GHz |
+| fast | 2.5486 GHz | 2.4836 GHz | 2.4237 GHz | 2.3686 GHz | 2.3171 GHz | 2.2685 GHz | 2.2228 GHz | 2.1797 GHz |
+| slow_mos_fast_passives | 2.7824 GHz | 2.7006 GHz | 2.6254 GHz | 2.5560 GHz | 2.4919 GHz | 2.4321 GHz | 2.3763 GHz | 2.3241 GHz |
+| fast_mos_slow_passives | 2.5130 GHz | 2.4350 GHz | 2.3650 GHz | 2.3005 GHz | 2.2411 GHz | 2.1857 GHz | 2.1341 GHz | 2.0858 GHz |
 
-An earlier record on the views from the model before the benches took the drawn routing (commit 947f13c) also agreed in all 25 searches.
+Earlier records on the views of the macro before its well capacitor (commit d81cb11) and before the benches took the drawn routing (commit 947f13c) also agreed in all 25 searches.
 
 ## Run time
 
 | Corner | Closed run, wall | Closed run, CPU | Frequency run, wall | Frequency run, CPU |
 |---|---|---|---|---|
-| tt | 1430 s | 1391 s | 56 s | 56 s |
-| slow | 1424 s | 1386 s | 56 s | 56 s |
-| fast | 1425 s | 1383 s | 56 s | 56 s |
-| slow_mos_fast_passives | 1413 s | 1373 s | 56 s | 56 s |
-| fast_mos_slow_passives | 1422 s | 1382 s | 56 s | 56 s |
+| tt | 1508 s | 1105 s | 115 s | 55 s |
+| slow | 1531 s | 1112 s | 114 s | 55 s |
+| fast | 1520 s | 1096 s | 115 s | 55 s |
+| slow_mos_fast_passives | 1515 s | 1096 s | 112 s | 55 s |
+| fast_mos_slow_passives | 1496 s | 1095 s | 113 s | 55 s |
 
-The five closed runs took 6,916 s of CPU time in all, and the three processes about 1,480 s of wall time each, with five ngspice on 8 cores and no other job.
+The five closed runs took 5,503 s of CPU time in all, and the five processes 1,609 to 1,645 s of wall time each, with five ngspice on 8 cores beside the last half hour of a `make signoff` run, so the wall times are high.
 
 Every closed run simulates 305 us. The bias wait after reset and the first search take 225 us of it, and each further target adds one slot of 20 us, so five targets cost about 1.36 times one target. The bias wait is paid once a corner, so the searches share one run, and five separate runs would have cost about 3.7 times as much. Five targets a corner were chosen because one corner takes about 23 minutes.
 
