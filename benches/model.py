@@ -140,10 +140,10 @@ def tune_name(tune):
     return "core" if math.isclose(tune, SEARCH_TUNE) else f"tune{round(tune * 1000)}"
 
 
-def common_mode(folder, core_log, name="core"):
+def common_mode(folder, core_log):
     """Tank common mode of the core run nearest the carrier: its operating point, and per varactor
     amplitude its second harmonic and the phase as ngspice's SIN takes it beside a sine drive."""
-    second = second_harmonics(folder, name)
+    second = second_harmonics(folder, "core")
     # the drive is sin(w t), a cosine at -90 degrees, so its second harmonic sits at -180 degrees
     phases = np.degrees(np.angle(second)) - 90
     return printed(core_log, "core_cm_op_v", f"core_{nearest_core_row()}.sp"), np.abs(second), phases
@@ -237,9 +237,9 @@ def main():
         **common, "CODES": spice_list(FILTER_CODES), "TUNES": spice_list(FILTER_TUNE for _ in FILTER_CODES),
         "TUNE_PIN": FILTER_PIN, "OUT": "filter", **filter_gates})
 
-    # The varactor decks wait for the common mode of the core deck nearest the carrier, so that deck
-    # goes first. The others fill the free slots, with the probe decks queued behind the varactor
-    # decks because those take longest. The noise deck waits for the fit.
+    # The varactor decks wait for the common mode of the core decks nearest the carrier at every
+    # vtune, so those go first. The others fill the free slots, with the probe decks queued behind
+    # the varactor decks because those take longest. The noise deck waits for the fit.
     logs = {}
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         carrier_run = pool.submit(run_deck, folder, core_decks["core"][carrier_row])
