@@ -153,7 +153,8 @@ def coupling_caps(d, gap):
 def well_caps(d, right, top):
     # Each cmim keeps its TopMetal1 plate 1.64 um from the routing's tank busses, which cross the
     # column. The bottom plates are vtune, through a Metal5 tab on a Metal4 spine at the right; the top
-    # plates are vss, through a stack to a Metal3 spine at the left.
+    # plates are vss, through a stack to a Metal3 spine at the left. Returns the column's left edge
+    # and the two spines.
     mim_right = right - WELL_CAP_GAP - WELL_TAB - MIM_M5_ENCLOSURE
     mim_left = mim_right - WELL_CAP_WIDTH
     inner = TANK_BUS[0] - TOP_METAL_SPACE
@@ -161,11 +162,9 @@ def well_caps(d, right, top):
     spans = [(-inner, inner), (outer, top - MIM_M5_ENCLOSURE), (-(top - MIM_M5_ENCLOSURE), -outer)]
     tune_x = (mim_right + MIM_M5_ENCLOSURE, right - WELL_CAP_GAP)
     vss_x = (mim_left - MIM_M5_ENCLOSURE - WELL_CAP_GAP - WELL_TAB, mim_left - MIM_M5_ENCLOSURE - WELL_CAP_GAP)
-    caps = []
     for low, high in spans:
         height = snap(high - low)
         child, trans = d.pcell("cmim", {"w": f"{WELL_CAP_WIDTH}u", "l": f"{height}u"}, mim_left, low)
-        caps.append(height)
         d.box("Metal5", tune_x[0] - 0.2, low - MIM_M5_ENCLOSURE, tune_x[1], low + height + MIM_M5_ENCLOSURE)
         d.cuts("Via4", tune_x[0] + VIA_ENCLOSURE, low, tune_x[1] - VIA_ENCLOSURE, low + height)
         plate = d.shapes_of(child, trans, "TopMetal1")[0]
@@ -173,7 +172,7 @@ def well_caps(d, right, top):
         d.stack("Metal3", "TopMetal1", vss_x[0], plate.bottom, vss_x[1], plate.top)
     d.box("Metal4", tune_x[0], -top, tune_x[1], top)
     d.box("Metal3", vss_x[0], -top, vss_x[1], top)
-    return vss_x[0], tune_x, vss_x, caps
+    return vss_x[0], tune_x, vss_x
 
 
 def resistor(d, kind, column, y, length, down=False):
@@ -304,7 +303,7 @@ def draw_varactor(layout):
     line(d, "Metal2", vss_x, rep_low.center().y, rep_low.center().x, rep_low.center().y)
 
     # well capacitor in its column, vss and vtune out to the column's left edge
-    column_left, tune_spine, vss_spine, _ = well_caps(d, left_edge, edge)
+    column_left, tune_spine, vss_spine = well_caps(d, left_edge, edge)
     line(d, "Metal2", column_left, vss_y, left_edge, vss_y, 0.5)
     d.cuts("Via2", vss_spine[0] + VIA_ENCLOSURE, vss_y - 0.15, vss_spine[1] - VIA_ENCLOSURE, vss_y + 0.15)
     middle = min(row["bands"], key=lambda band: abs(band[0] + band[1]))
