@@ -40,7 +40,7 @@ The figures below come from `signoff run signoff/vco.toml`, with the five drawn 
 | gate_offset_sweep (own row), gates' distance from their settled level | at most 2 mV | 0.88 mV | slow | sweep |
 | gate_offset_main (own row) | at most 2 mV | 0.30 mV | slow | main |
 | varactor_midpoint (own row) | 0.5 to 0.7 V | 0.591 to 0.623 V | over the five corners, highest at fast_mos_slow_passives | varactor_cv |
-| view_table (own row), frequency of the corner's ngspice view against its own table, every code at vtune 0, 0.6 and 1.2 V | at most 0.05% | 0.00008% | slow_mos_fast_passives | view |
+| view_table (own row), frequency of the corner's ngspice view against its own table, every code at vtune 0, 0.6 and 1.2 V | at most 0.05% | 0.00006% | slow_mos_fast_passives | view |
 
 The model's rows come from the model bench at each corner in the same run, and are model figures:
 
@@ -109,7 +109,7 @@ The layout is built with the klayout module of `$PYTHON_EXE` (default /opt/eda/b
 
 The project needs `signoff`, the sign-off command installed on these machines. `make test` builds the layout and runs it on `signoff/vco_core.toml` (kind analog: DRC, LVS, extraction and one or two rows on each drawn leaf cell and the routing, the own LU.b row, and the planted missing via and missing substrate tie), on `signoff/vco_macro.toml` (kind analog: DRC, LVS, extraction and LEF of the top cell, its tank capacitance, the kit's antenna deck as the project's own row, and the planted band antenna) and on `signoff/vco.toml`, which includes the locked limits in `signoff/vco.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. After the three sign-off runs, `make test` runs tests/after_signoff, which fails if a committed view's table differs by more than 0.1% from the model tables of the same run, holds the model's tuning slope (f(1.0 V) - f(0.2 V))/0.8 V of every code and corner within 5% of the band sweep's and applies the planted stale_view_table fault to a copy of the views, which it must catch. Every row, cell and planted fault that is not met or not built stands in `signoff/pending` with its reason, and CI prints that list at its end.
 
-The last run of .ci/run on a clean clone, with an empty HOME and CI=true, took 62.6 minutes of wall time and 470 minutes of CPU time on 8 cores (`/usr/bin/time -v bash .ci/run`, on commit d81cb11, CI run 7 below), with nothing else running on the machine but short scripts. It ended SIGNOFF PASS on signoff/vco.toml and signoff/vco_macro.toml, and SIGNOFF OPEN on signoff/vco_core.toml, whose only open item is the LVS of the drawn routing that signoff refuses (see signoff/pending), and the test after the sign-off runs passed. The varactor and the cross pairs run in the kit's RF mode, which makes every whole-circuit transient about 2.3 times as costly as in the models' standard mode (main bench at tt, 207 s of CPU against 122 s with only the varactor in RF mode). The bench economy takes cost out of how each figure is measured and keeps every corner, code, tuning voltage, temperature, sample and row; each change was run beside the method it replaced at one corner first (doc/design_notes.md). Its budget was 150 CPU-minutes and 25 minutes of wall time on 8 cores, and the whole macro's was 170 CPU-minutes and 30 minutes. Neither is met:
+The last run of .ci/run on a clean clone, with an empty HOME and CI=true, took 70.3 minutes of wall time and 495 minutes of CPU time on 8 cores (`/usr/bin/time -v bash .ci/run`, on commit 602940a, CI run 9 below). For its first 45 minutes twelve ngspice runs of the main deck, about 35 CPU-minutes in all, shared the machine with it, so its wall time is a few minutes high. It ended SIGNOFF PASS on signoff/vco.toml and signoff/vco_macro.toml, and SIGNOFF OPEN on signoff/vco_core.toml, whose only open item is the LVS of the drawn routing that signoff refuses (see signoff/pending), and the test after the sign-off runs passed. The varactor and the cross pairs run in the kit's RF mode, which makes every whole-circuit transient about 2.3 times as costly as in the models' standard mode (main bench at tt, 207 s of CPU against 122 s with only the varactor in RF mode). The bench economy takes cost out of how each figure is measured and keeps every corner, code, tuning voltage, temperature, sample and row; each change was run beside the method it replaced at one corner first (doc/design_notes.md). Its budget was 150 CPU-minutes and 25 minutes of wall time on 8 cores, and the whole macro's was 170 CPU-minutes and 30 minutes. Neither is met:
 
 | CI run | Commit | Wall time | CPU time | Result |
 |---|---|---|---|---|
@@ -121,22 +121,23 @@ The last run of .ci/run on a clean clone, with an empty HOME and CI=true, took 6
 | 6 | 54e9221 | 47.3 min | 351 min | SIGNOFF PASS on vco.toml and vco_macro.toml, SIGNOFF OPEN on vco_core.toml (the routing's LVS, a tool row in signoff/pending), with the redrawn varactor, the drawn routing and top cell, and the own LU.b and antenna rows |
 | 7 | d81cb11 | 62.6 min | 470 min | SIGNOFF PASS on vco.toml and vco_macro.toml, SIGNOFF OPEN on vco_core.toml (the same tool row), with every bench on the drawn routing, the larger trim, the model's third-harmonic term, the views and their checks |
 | 8 | daf41c7 | 66.2 min | 496 min | the same verdicts on the same design, after changes to the documents only |
+| 9 | 602940a | 70.3 min | 495 min | SIGNOFF PASS on vco.toml (34 rows, 17 goals, 3 faults) and vco_macro.toml, SIGNOFF OPEN on vco_core.toml (the same tool row), with the well capacitor, vtune through 10 ohm in the benches, the model's core runs at five tuning voltages and its loop-filter runs |
 
-Runs 1, 3 and 4 are the three recorded attempts at the bench economy's budget, and the best, run 4, misses it by 14.0 minutes of wall time and 142 CPU-minutes. The kit's RF mode more than doubled the cost of every whole-circuit transient, and the economy took back about half of that. Most of what remains is the settled transients themselves: 40 runs of the sweep and 24 of the model at each corner, each from its own operating point. Since the varactor cell holds its own well capacitor, every bench but the model's loop-filter runs drives vtune through 10 ohm, and no sweep run waits for vtune to recover from its start any more (the sweep at tt took 911 CPU-seconds against 1,220 with vtune through 1 kohm and its wait, design notes, "Well capacitor"). The varactor's redraw for Q then added about 14% to every whole-circuit transient, and runs 6 and 7 are the recorded attempts at the whole macro's budget with the cost that the drawn macro brought. The drawn routing itself costs nothing measurable, since its extraction is 18 capacitors, so there was no extraction to make lighter. Run 7 took 119 CPU-minutes more than run 6. The model's third-harmonic probes (design notes, "Model bias") raised the model's CPU time a corner from 17.6 to 20.1 minutes to 27.0 to 32.4 minutes, 53 CPU-minutes in all, and the varactor_coupling fault, which runs the model bench again at the five corners, now takes 110 CPU-minutes. CPU time measured with all 8 cores busy is about 1.4 times the same work on an idle core, so run 7 would need about 170 minutes on a 2-core machine, over the 120 minutes in which CI must finish there (run 6 about 125 minutes). The budget stays open in signoff/pending, and the next change to the benches must take cost out first: the third-harmonic probes at fewer points of the drive table, and the model's comparison transients, which repeat 24 of the sweep's 40 points at every corner, are the largest candidates.
+Runs 1, 3 and 4 are the three recorded attempts at the bench economy's budget, and the best, run 4, misses it by 14.0 minutes of wall time and 142 CPU-minutes. The kit's RF mode more than doubled the cost of every whole-circuit transient, and the economy took back about half of that. Most of what remains is the settled transients themselves: 40 runs of the sweep and 24 of the model at each corner, each from its own operating point. Since the varactor cell holds its own well capacitor, every bench but the model's loop-filter runs drives vtune through 10 ohm, and no sweep run waits for vtune to recover from its start any more (the sweep at tt took 911 CPU-seconds against 1,220 with vtune through 1 kohm and its wait, design notes, "Well capacitor"). The varactor's redraw for Q then added about 14% to every whole-circuit transient, and runs 6 and 7 are the recorded attempts at the whole macro's budget with the cost that the drawn macro brought. The drawn routing itself costs nothing measurable, since its extraction is 18 capacitors, so there was no extraction to make lighter. Run 7 took 119 CPU-minutes more than run 6, and run 9 25 more than run 7: the sweep took 42 CPU-minutes fewer with vtune through 10 ohm, while the model took 48 more and its rerun under the varactor_coupling fault 24 more, for the core runs at four more tuning voltages and the three runs with a loop filter's capacitor (design notes, "Well capacitor"). The model's third-harmonic probes (design notes, "Model bias") raised the model's CPU time a corner from 17.6 to 20.1 minutes to 27.0 to 32.4 minutes, 53 CPU-minutes in all, and the varactor_coupling fault, which runs the model bench again at the five corners, now takes 110 CPU-minutes. CPU time measured with all 8 cores busy is about 1.4 times the same work on an idle core, so run 9 would need about 177 minutes on a 2-core machine, over the 120 minutes in which CI must finish there (run 6 about 125 minutes). The budget stays open in signoff/pending, and the next change to the benches must take cost out first: the third-harmonic probes at fewer points of the drive table, and the model's comparison transients, which repeat 24 of the sweep's 40 points at every corner, are the largest candidates.
 
 ### Time budget
 
-Each bench's time is given from the CI run before the RF mode and the economy ("before", 236 CPU-minutes in all) and from CI run 7 ("now"), both on 8 cores with every bench sharing them. CPU times are those of ngspice. The sweep runs its five tuning voltages as five decks side by side, beside a power-up run and the source node's AC, and the model runs up to six ngspice at once.
+Each bench's time is given from the CI run before the RF mode and the economy ("before", 236 CPU-minutes in all) and from CI run 9 ("now"), both on 8 cores with every bench sharing them. CPU times are those of ngspice. The sweep runs its five tuning voltages as five decks side by side, beside a power-up run and the source node's AC, and the model runs up to six ngspice at once.
 
 | Bench | Runs in CI | Before, a run | Now, a run | Now, in CI |
 |---|---|---|---|---|
-| sweep | 5 (five corners) | 14.3 to 15.6 min CPU, 9.7 to 11.2 min wall, in 7 runs | 23.7 to 33.6 min CPU, 18.5 to 21.2 min wall | 145 min |
-| stress | 2 (fast and fast_mos_slow_passives at -40 C), in place of two sweeps | | 4.0 to 4.3 min CPU | 8.3 min |
-| main, nominal | 7 (five corners, two at -40 C) | 1.4 to 1.6 min CPU | 2.2 to 3.0 min CPU | 18.6 min |
-| main, mismatch samples | 10 | 1.4 to 1.6 min CPU | 1.4 to 1.5 min CPU | 14.4 min |
-| model | 5 | 10.6 to 12.4 min CPU, 11.0 to 12.2 min wall | 27.0 to 32.4 min CPU, 20.7 to 21.8 min wall | 145 min |
-| model under the varactor_coupling fault | 5 | | 20.6 to 23.1 min CPU, 4.9 to 7.0 min wall | 110 min |
-| startup, the other faults, gm, varactor_cv, view, logic, flow, vco_core.toml, vco_macro.toml, pytest and the layout build | | | not timed apart | about 28 min |
+| sweep | 5 (five corners) | 14.3 to 15.6 min CPU, 9.7 to 11.2 min wall, in 7 runs | 17.8 to 23.4 min CPU, 14.2 to 16.8 min wall | 103 min |
+| stress | 2 (fast and fast_mos_slow_passives at -40 C), in place of two sweeps | | 2.5 min CPU | 5.0 min |
+| main, nominal | 7 (five corners, two at -40 C) | 1.4 to 1.6 min CPU | 2.1 to 3.2 min CPU | 19.0 min |
+| main, mismatch samples | 10 | 1.4 to 1.6 min CPU | 1.1 to 1.4 min CPU | 12.2 min |
+| model | 5 | 10.6 to 12.4 min CPU, 11.0 to 12.2 min wall | 32.2 to 46.6 min CPU, 25.6 to 31.0 min wall | 193 min |
+| model under the varactor_coupling fault | 5 | | 24.1 to 30.4 min CPU, 5.7 to 8.4 min wall | 134 min |
+| startup, the other faults, gm, varactor_cv, view, logic, flow, vco_core.toml, vco_macro.toml, pytest and the layout build | | | not timed apart | about 29 min |
 
 The project adds its own rows to the locked ones:
 - the peak |Vgs| and |Vgd| of the devices in each transient bench, held to the 1.65 V of the process specification at every corner in the sweep and main benches, and at fast and fast_mos_slow_passives in the start-up bench, each also at -40 C;

@@ -241,7 +241,7 @@ Both views add white frequency noise of one-sided density S_f = 2 (1 MHz)² 10^(
 
 ### Checks
 
-The row view_table of signoff/vco.toml runs the corner's ngspice view for every code at vtune 0, 0.6 and 1.2 V and holds the frequency of outp - outn and of div16 to the view's own table within 0.05%. After the sign-off run, a test regenerates the tables from the run's model output and fails if a committed entry differs by more than 0.1%, and it holds the model's (f(1.0 V) - f(0.2 V))/0.8 V of every code and corner to the same figure of the band sweep within 5%, because the views replace a guessed Kvco with the model's slope. In CI run 7 the largest error of a view against its table was 0.00008% (slow_mos_fast_passives), and the model's slope was 0.978 to 0.998 times the sweep's (code 7 at slow and code 2 at tt).
+The row view_table of signoff/vco.toml runs the corner's ngspice view for every code at vtune 0, 0.6 and 1.2 V and holds the frequency of outp - outn and of div16 to the view's own table within 0.05%. After the sign-off run, a test regenerates the tables from the run's model output and fails if a committed entry differs by more than 0.1%, and it holds the model's (f(1.0 V) - f(0.2 V))/0.8 V of every code and corner to the same figure of the band sweep within 5%, because the views replace a guessed Kvco with the model's slope. In CI run 9 the largest error of a view against its table was 0.00006% (slow_mos_fast_passives), and the model's slope was 0.954 to 1.011 times the sweep's (code 2 at fast_mos_slow_passives and code 1 at tt).
 
 ### Using the ngspice view
 

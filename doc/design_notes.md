@@ -709,4 +709,27 @@ Through 1 kohm, vtune now settles with a time constant near 10 ns after each sta
 
 The frequencies differ by up to 0.054%, more than the 0.02% that the bench economy asks of a cheaper method. The two runs leave the well different source impedances (1 kohm or 10 ohm beside the capacitor's 3.4 ohm at twice the carrier), and the 1 kohm runs settle vtune only to within 1 mV of its source. Which of the two sets the difference was not separated. The window margin moves with the frequencies at vtune 0.6 V.
 
-With the well decoupled, the varactors' common-mode current moves the tank's common mode and with it the pairs' admittance, and since that current follows the slope of the C-V it depends on vtune. The model took the core's admittance from runs with the varactor at vtune 0.6 V, and missed the transistors by 0.96% at fast at vtune 0.2 V. With the core run at 0.2 V instead it missed by 0.26% there, and with it at 1.0 V by 0.02% at 1.0 V. The model now repeats the plain core run at vtune 0, 0.3, 0.9 and 1.2 V on the frequency row nearest the carrier, adds their change to the core's admittance, and drives the varactor on each vtune's common mode. The error at fast fell from 0.96% to 0.48%, and the model bench's CPU time rose by about 4 minutes a corner for the four runs. The errors per corner after the change are in the README.
+With the well decoupled, the varactors' common-mode current moves the tank's common mode and with it the pairs' admittance, and since that current follows the slope of the C-V it depends on vtune. The model took the core's admittance from runs with the varactor at vtune 0.6 V, and missed the transistors by 0.96% at fast at vtune 0.2 V. With the core run at 0.2 V instead it missed by 0.26% there, and with it at 1.0 V by 0.02% at 1.0 V. The model now repeats the plain core run at vtune 0, 0.3, 0.9 and 1.2 V on the frequency row nearest the carrier, adds their change to the core's admittance, and drives the varactor on each vtune's common mode. The error at fast fell from 0.96% to 0.48%, and the model bench's CPU time rose by about 4 minutes a corner for the four runs.
+
+The model bench at the five corners on the macro with its well capacitor (`make signoff` on commit 1c48ff6, extracted cells and routing) gives:
+
+| Figure | tt | slow | fast | slow_mos_fast_passives | fast_mos_slow_passives |
+|---|---|---|---|---|---|
+| model_agreement, eight transients through 10 ohm | 0.39% | 0.27% | 0.48% | 0.26% | 0.50% |
+| model_agreement_loop_filter, codes 0, 4 and 7 at 0.6 V through 1 kohm and 10 pF | 0.20% | 0.22% | 0.10% | 0.21% | 0.18% |
+| largest move of the transistors' frequency from 10 ohm to 1 kohm and 10 pF, codes 4 and 7 | -0.08% | -0.05% | -0.14% | -0.05% | -0.10% |
+
+The same comparison with vtune through 1 kohm alone, on the main deck changed to codes 0, 4 and 7 at vtune 0.6 V with and without 10 pF at the pin (ngspice on copies of the main deck of that run, 35 ns each, not kept), gives:
+
+| Corner, code | 1 kohm alone | 1 kohm and 10 pF | Move | vtune's mean over the window |
+|---|---|---|---|---|
+| fast, 0 | 2.55363 GHz | 2.55185 GHz | -0.070% | 602.5 and 599.9 mV |
+| fast, 4 | 2.32033 GHz | 2.31861 GHz | -0.074% | 601.7 and 599.5 mV |
+| fast, 7 | 2.18275 GHz | 2.18109 GHz | -0.076% | 601.2 and 599.2 mV |
+| tt, 0 | 2.64661 GHz | 2.64635 GHz | -0.010% | 601.3 and 599.4 mV |
+| tt, 4 | 2.36077 GHz | 2.36032 GHz | -0.019% | 600.9 and 599.2 mV |
+| tt, 7 | 2.19862 GHz | 2.19807 GHz | -0.025% | 600.6 and 599.1 mV |
+
+Before the capacitor the same move at fast was -2.44% at code 4 and -2.34% at code 7 (the model bench at fast on commit bb1b09a). The 1 to 2.6 mV of vtune above its source through 1 kohm alone is a DC current of the well under the swing, and it would move the frequency by at most 0.03% at fast.
+
+The model reads low at every point but one (slow, code 7 with the loop filter, +0.0003%), by up to 0.50%, most at vtune 0.2 V, where its core lies between the runs at 0 and 0.3 V.
