@@ -63,7 +63,7 @@ The model gives f(code, vtune) at each corner from block runs alone. Eight whole
 
 ## Supply pushing
 
-At code 4 and vtune 0.6 V the main bench at tt gives 2.4034, 2.3960 and 2.3889 GHz at 1.14, 1.2 and 1.26 V (`signoff sim signoff/vco.toml main --corner tt --at vdd=1.14,1.2,1.26 --at temp=27`), a pushing of -121 MHz/V. The tail-less core's swing and its capacitance follow the supply, so the pushing is of the size of Kvco itself. To keep the pushing's contribution 6 dB under the phase-noise estimate below (-125.1 dBc/Hz at 1 MHz), the supply noise density at 1 MHz must stay under 6.5 nV/sqrt(Hz), from L = (K_push v_n)^2 / (2 f_m^2). The run settles the gates at each point. It was made before the varactor and the pairs ran in the kit's RF mode and before the well capacitor, and was not repeated.
+This datasheet gives no supply pushing figure, and so no limit on supply noise, for the macro as drawn: no pushing run has been made on it. The run that would give one is `signoff sim signoff/vco.toml main --corner tt --at vdd=1.14,1.2,1.26 --at temp=27` at code 4 and vtune 0.6 V.
 
 ## Calibration
 
